@@ -1,0 +1,34 @@
+# Bunif build and checks
+
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+CONFIG := signoff/bunif.toml
+export PATH := $(abspath $(BIN)):$(PATH)
+
+.PHONY: all setup test sim fit check clean
+
+all: check
+
+$(BIN)/activate: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -r requirements.txt
+	touch $@
+
+setup: $(BIN)/activate
+
+test: setup
+	$(BIN)/python -m pytest tests -v
+
+sim: setup
+	signoff sim $(CONFIG) spectrum --corner tt
+	$(BIN)/python scripts/plot_spectrum.py build/signoff/bunif.sim.spectrum/spec/spectrum/tt doc/spectrum.png
+
+fit: setup
+	$(BIN)/python scripts/fit_schematic.py
+
+check: test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,68 @@
+# Modulator bench: trim search, tone, DAC current and power on transistors
+
+import sys
+
+import numpy as np
+
+from bunif import bench, measure, spice
+
+CYCLES = 500
+DISCARD = 100
+
+
+# string start of each F tap, xp side then xn side; the tap signs are in the wiring
+FDAC_TAPS = (("d0h", "d0l"), ("d1l", "d1h"), ("d2h", "d2l"), ("d3l", "d3h"))
+
+
+def fdac_current(vectors):
+    """Differential F DAC current, from the voltage across each tap resistor string."""
+    total = 0
+    for to_p, to_n in FDAC_TAPS:
+        into_p = vectors[f"v(xdut.xfdac.{to_p})"] - vectors["v(xdut.xp)"]
+        into_n = vectors[f"v(xdut.xfdac.{to_n})"] - vectors["v(xdut.xn)"]
+        total = total + (into_p - into_n) / bench.FDAC_TAP_OHMS
+    return total
+
+
+def main():
+    context = spice.environment()
+    folder = context["dir"]
+    vdd = context["vdd"]
+
+    # Find the trim code on the AC table
+    table = bench.ac_table(context, folder / "ac")
+    code = bench.best_code(table)
+    print(f"trim search: code {code} puts the notch at {table[code]['notch_hz'] / 1e6:.4f} MHz", flush=True)
+
+    # Run the modulator with the -6 dBFS tone
+    saves = [f"v(xdut.xfdac.{node})" for pair in FDAC_TAPS for node in pair] + ["v(xdut.xp)", "v(xdut.xn)"]
+    vectors = bench.transient(context, folder / "tran", "modulator", code, CYCLES, saves,
+                              amplitude=0.5 * bench.FULL_SCALE, frequency=bench.NOTCH + 160e3)
+    bits = bench.bits(vectors, vdd, CYCLES)
+    np.savetxt(folder / "bits.txt", bits, fmt="%d")
+
+    # Measure the recovered tone
+    tone = measure.tone_error_db(bits[DISCARD:CYCLES])
+
+    # Compare the F DAC current with the unfiltered bitstream's
+    edges = bench.decision_instants(vectors, vdd, CYCLES)
+    tap = (bench.VREFP - bench.VCM) / bench.FDAC_TAP_OHMS * 2
+    reference = measure.nrz_reference(bits[DISCARD:], tap, bench.PERIOD, edges[DISCARD])
+    measured = (vectors["time"], fdac_current(vectors))
+    ratio = measure.dac_rms_ratio(measured, reference, edges[DISCARD], edges[CYCLES])
+
+    # Average the power after reset
+    power = bench.power(vectors, vdd)
+
+    print(f"trim_code = {code}")
+    print(f"tone_error_db = {tone:.3f}")
+    print(f"dac_rms_ratio = {ratio:.4f}")
+    print(f"power_mw = {power:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"modulator bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

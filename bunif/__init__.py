@@ -1,0 +1,1 @@
+"""Bunif modulator tools"""

@@ -1,0 +1,128 @@
+# Ngspice runs for command benches
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+# Log lines that void a run. A failed operating point that falls back to a
+# transient one is caught too, because it leaves latches metastable.
+FATAL = re.compile(
+    r"(^|\s)error|timestep too small|simulation\(s\) aborted"
+    r"|gmin stepping failed|source stepping failed|no such vector|not available or has zero length",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """The corner context that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    context = {name[8:].lower(): os.environ[name] for name in names}
+    context["vdd"] = float(context["vdd"])
+    context["temp"] = float(context["temp"])
+    context["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    context["dir"] = pathlib.Path(context["dir"])
+    return context
+
+
+def write_spiceinit(folder):
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def kit_cells(names):
+    """The kit's standard-cell subcircuits of the given names, as netlist text."""
+    path = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    text = path.read_text()
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        if match.group(1) in names:
+            found[match.group(1)] = match.group(0)
+    missing = set(names) - set(found)
+    if missing:
+        raise SimulationError("kit cells not found: " + ", ".join(sorted(missing)))
+    return "\n".join(found[name] for name in sorted(found))
+
+
+def deck(title, context, body, includes=()):
+    """A deck on the corner's header and the signed-off cells, plus parent levels.
+
+    Kit cells that only the testbench uses are added, because the cell
+    netlist holds just those that the signed-off cells instantiate.
+    """
+    netlist = pathlib.Path(context["netlist"]).read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE))
+    sources = [body] + [(ROOT / path).read_text() for path in includes]
+    used = {name for text in sources for name in re.findall(r"\b(sg13g2_\w+)\s*(?:[;$].*)?$", text, re.MULTILINE)}
+    lines = [f"* {title}", f".include {context['header']}", f".include {context['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in includes]
+    extra = sorted(used - defined)
+    if extra:
+        lines.append(kit_cells(extra))
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def run(text, name, folder):
+    """Run one deck in batch mode and return its log; any ngspice error raises."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"running {name} in {folder.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FATAL.search(line)]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
+    return log
+
+
+def read_raw(path):
+    """Vectors of an ngspice raw file (binary or ascii, real data) by lower-case name."""
+    data = pathlib.Path(path).read_bytes()
+    for marker in (b"Binary:\n", b"Values:\n"):
+        cut = data.find(marker)
+        if cut >= 0:
+            break
+    else:
+        raise SimulationError(f"{path}: no data section")
+    header = data[:cut].decode()
+    fields = dict(re.findall(r"^([A-Za-z. ]+):\s*(.*)$", header, re.MULTILINE))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: garbled header") from error
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationError(f"{path}: complex data is not read here")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", header.split("\nVariables:")[-1], re.MULTILINE)
+    if len(names) != count:
+        raise SimulationError(f"{path}: {len(names)} names for {count} variables")
+    body = data[cut + len(marker):]
+    if marker == b"Binary:\n":
+        values = np.frombuffer(body[: 8 * count * points], dtype="<f8")
+    else:
+        tokens = body.decode().split()
+        values = np.array([float(token) for index, token in enumerate(tokens) if index % (count + 1)])
+    if values.size != count * points or not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: expected {count} x {points} finite values")
+    table = values.reshape(points, count)
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}

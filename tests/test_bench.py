@@ -1,0 +1,121 @@
+# Tests of the bench helpers: raw files, resonance, oscillation, trim choice, Fc strings
+
+import numpy as np
+import pytest
+
+from bunif import bench, fcdac, spice
+
+
+def write_raw(path, names, table, binary=True):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    if binary:
+        path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    else:
+        rows = [f" {row}\t" + "\n\t".join(f"{value:.15e}" for value in values) for row, values in enumerate(table)]
+        path.write_text("\n".join(header) + "\nValues:\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    table = np.column_stack([np.linspace(0, 1e-6, 7), np.arange(7.0), -np.arange(7.0) * 2])
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(a)", "I(Vdd)"], table, binary)
+    vectors = spice.read_raw(path)
+    assert sorted(vectors) == ["i(vdd)", "time", "v(a)"]
+    assert np.allclose(vectors["i(vdd)"], -2 * np.arange(7.0))
+
+
+def test_raw_truncated_fails(tmp_path):
+    table = np.column_stack([np.linspace(0, 1e-6, 7), np.arange(7.0)])
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(a)"], table)
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(path)
+
+
+def test_raw_without_data_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(path)
+
+
+def resonator(frequency, notch, zeta, delay=3e-9):
+    w0 = 2 * np.pi * notch
+    s = 2j * np.pi * frequency
+    return -2e4 * w0 * (s + w0) / (s ** 2 + 2 * zeta * w0 * s + w0 ** 2) * np.exp(-s * delay)
+
+
+@pytest.mark.parametrize("notch, zeta", [(8.0e6, 0.002), (7.3e6, -0.003), (9.1e6, 0.0005), (6.2e6, 0.02)])
+def test_resonance_known_pole(notch, zeta):
+    frequency = np.linspace(5e6, 12e6, 351)
+    found = bench.resonance(frequency, resonator(frequency, notch, zeta))
+    assert found["notch_hz"] == pytest.approx(notch, rel=1e-5)
+    assert found["zeta"] == pytest.approx(zeta, rel=0.02)
+
+
+def test_resonance_at_sweep_edge_fails():
+    frequency = np.linspace(5e6, 12e6, 351)
+    with pytest.raises(spice.SimulationError):
+        bench.resonance(frequency, resonator(frequency, 4.0e6, 0.002))
+
+
+def test_resonance_not_finite_fails():
+    frequency = np.linspace(5e6, 12e6, 351)
+    response = resonator(frequency, 8e6, 0.002)
+    response[10] = np.nan
+    with pytest.raises(spice.SimulationError):
+        bench.resonance(frequency, response)
+
+
+def test_best_code_in_both_orders():
+    low_first = {0: {"notch_hz": 7.90e6}, 1: {"notch_hz": 8.05e6}, 2: {"notch_hz": 8.30e6}}
+    high_first = {0: {"notch_hz": 8.30e6}, 1: {"notch_hz": 8.05e6}, 2: {"notch_hz": 7.90e6}}
+    assert bench.best_code(low_first) == 1
+    assert bench.best_code(high_first) == 1
+    assert bench.best_code({3: {"notch_hz": 7.98e6}, 4: {"notch_hz": 8.03e6}}) == 3
+
+
+def test_oscillation_frequency_and_amplitude():
+    time = np.arange(0, 20e-6, 1e-9)
+    signal = 0.3 * np.sin(2 * np.pi * 8.01e6 * time) + 0.4
+    frequency, amplitude = bench.oscillation(time, signal, 5e-6)
+    assert frequency == pytest.approx(8.01e6, rel=1e-5)
+    assert amplitude == pytest.approx(0.3, rel=1e-3)
+
+
+def test_oscillation_that_died_fails():
+    time = np.arange(0, 20e-6, 1e-9)
+    signal = 0.3 * np.sin(2 * np.pi * 8e6 * time) * (time < 2e-6)
+    with pytest.raises(spice.SimulationError):
+        bench.oscillation(time, signal, 5e-6)
+
+
+def test_envelope_start_counts_cycles_from_the_kick():
+    time = np.arange(0, 20e-6, 0.5e-9)
+    kick = 1e-6
+    envelope = np.where(time < kick, 0.0, np.minimum(0.01 * np.exp((time - kick) / 1e-6), 0.3))
+    signal = envelope * np.sin(2 * np.pi * 8e6 * time)
+    cycles = bench.envelope_start(time, signal, kick, 0.3)
+    expected = 1e-6 * np.log(0.27 / 0.01) / bench.PERIOD
+    assert cycles == pytest.approx(expected, abs=1.5)
+
+
+def test_fc_strings_follow_counts_and_signs():
+    text = fcdac.strings([4, 17, 25, 50, 0], [1, -1, 1, -1], "note")
+    lines = [line for line in text.splitlines() if line.startswith("x")]
+    assert len(lines) == 2 * (4 + 17 + 25 + 50)
+    assert "xr0p_1 d0h r0p_1" in text and "xr1p_1 d1l r1p_1" in text
+    assert "tap 3, left open" in text
+    assert "xr0p_17 r0p_16 sp" in text and "xr0n_17 r0n_16 sn" in text
+
+
+@pytest.mark.parametrize("counts, signs", [([0, 17, 25, 50, 0], [1, -1, 1, -1]),
+                                           ([4, 17, 25, 50, 0], [1, 0, 1, -1]),
+                                           ([4, 17, 25, 50], [1, -1, 1, -1])])
+def test_fc_strings_reject_bad_input(counts, signs):
+    with pytest.raises(ValueError):
+        fcdac.strings(counts, signs, "note")

@@ -1,0 +1,37 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and its fix.
+
+## Loop sizing
+
+**STF tilt of +-12% over +-160 kHz in the sizing model.** The Fc taps were applied at delays 3, 5, 7 and 9 instead of 2, 4, 6 and 8, one cycle late, so the loop filter no longer matched the target NTF near the notch. With the delays corrected the ideal loop's STF is flat at 1.11 over +-160 kHz (0.900 of the NRZ pulse), and Rin is 1.11 times the parallel tap resistance.
+
+**Resonator swing sets the DAC resistor ratio.** The ideal loop at -6 dBFS peaks at 3.4 units of Rn times the F DAC full-scale current at the resonator output. To keep the outputs within about 0.2 V per side, each F tap is 25 times Rn (250 kohm against 10 kohm). A lower ratio would overdrive the op-amp, and a higher one makes the rppd strings long enough for their own RC to shape the DAC pulse.
+
+## Resonator core
+
+**Positive DC feedback.** The first op-amp netlist had the input pair's drains crossed, so outp - outn = -A(inp - inn) and the resonator's DC loop was positive. An operating point still converged and hid it until the loop-gain phase read 180 degrees at DC. The drains were swapped.
+
+**Midpoint sensing moved the frequency.** An oscillation transconductor that senses the Rp-Cp midpoints alone injects a current in quadrature with the one that damps, so it pulled w0 and gave almost no negative damping. Each pair now senses the voltage across its Rp, which is the Cp branch current. The first amplitude-setting resistors also shifted w0 by 2.6%, and a 1.72:1 ratio between the resistor across Rn and the one across Cp fixed that.
+
+**CMFB phase margin read from a positive loop.** The input pair's tail turns a common-mode swing of the virtual grounds into a positive common-mode loop, which made the broken-loop port impedance negative and the CMFB figure meaningless. The opamp bench now holds the op-amp inputs for AC while it measures the CMFB loop at its control node.
+
+**CMFB control-node pole.** Long-channel loads on the CMFB node put a pole near 40 MHz and gave 21 degrees of CMFB phase margin. The CMFB share of the load moved to separate L = 1 um devices.
+
+**Start-up latch at ss_cold.** The outputs stuck at 1.02 V because the CMFB tail ran out of headroom and the first detector never tripped. A second detector, an NMOS gated by the common-mode sense at 0.40 V, leaked at tt and ff_cold and pulled the common mode down. The detector is now a PMOS that holds the start-up node high and turns off within |VTP| of vdd.
+
+**Output common-mode error at ff_cold.** The common mode sat 21 mV low because the fixed first-stage loads came from a different mirror than the tail. Loads derived from a replica of the tail brought it within 3 mV at every corner.
+
+## Measurements and benches
+
+**Short-record SNDR read low.** An unweighted least-squares sine fit on a 1,024-point record read 0.7 to 2.2 dB below a long record, because strong out-of-band noise leaks into the fitted sine through the rectangular window. The fit now weights its squared error by the Hann window.
+
+**Trim code never changed in the AC table.** The first AC table set the code with `alterparam` and `reset`, which does not reach the values of voltage sources, so all 32 codes gave the same response. The code sources are now changed with `alter`.
+
+**Raw-file names not found.** The raw-file reader split the header at the first "Variables:", which is inside "No. Variables:". It now splits at the section line.
+
+**Included top level read as a B source.** A file reached by `.include` has no title line, so the top level's first line "Bunif modulator" was read as an instance of a behavioural source. Parent levels that are included begin with a comment.
+
+**Clocked transistor runs too slow.** With `reltol=1e-4` the modulator took 8.4 s a cycle at tt, so 500 cycles would take 70 minutes. Half of that time is the delay line's 450 standard-cell transistors. `reltol=1e-3` and a 1 ns step limit bring it to about 3.5 s a cycle. KLU saved another 10%, but it stopped one run with "timestep too small" at the reference node, which then had no decoupling. KLU is not used, and each reference now has 2 pF of on-chip decoupling. The remaining overrun of the CI time is recorded in the README.
+
+**Runs stopped with "timestep too small" at the reference node.** The oscillator run stopped at 2.14 us and one modulator run at 0.42 us, both with the trouble reported at `vrefp`. The trim banks leave the plates of their off units floating on a switch junction, and the solver had no DC path there. A shunt of 1 Tohm on every node (`rshunt=1e12`) with `gmin=1e-11` let the same oscillator deck run through. With the smallest cap of 32 fF the shunt's time constant is 32 ms, far longer than any run.
