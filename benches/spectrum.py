@@ -6,8 +6,8 @@ import numpy as np
 
 from bunif import bench, measure, spice
 
-CYCLES = 1124
-KEEP = 1024
+CYCLES = 612
+KEEP = 512
 TONE = bench.NOTCH + 160e3
 BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 

@@ -169,13 +169,14 @@ def error_pct(notch_hz):
 
 
 # A relative tolerance of 1e-3 halves the run time of the clocked transistor
-# runs, whose figures need far less accuracy than that. Some runs stop with
-# "timestep too small" about 2 ns after a rising clock edge, while the
-# comparator regenerates, so such a run is repeated once with trtol=1, which
-# passed that edge and costs about 1.7 times the run time. The 1 Tohm shunts
-# give the trim banks' floating plates a DC path.
-TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12",
-                     ".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12 trtol=1")
+# runs, whose figures need far less accuracy than that. With the default
+# truncation-error tolerance those runs stopped with "timestep too small"
+# about 2 ns after a rising clock edge, once every few hundred cycles at every
+# corner, so trtol=1 is used, which passed such an edge at 1.7 times the run
+# time. A run that still stops is repeated once at reltol=1e-4. The 1 Tohm
+# shunts give the trim banks' floating plates a DC path.
+TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12",
+                     ".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12")
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
 
 
