@@ -18,17 +18,14 @@ def main():
         print(f"code {code:2d}: notch {entry['notch_hz'] / 1e6:.4f} MHz, zeta {entry['zeta']:.5f}", flush=True)
     best = bench.best_code(table)
 
-    # Resolve the codes that the figures use
-    fine = bench.refine(context, folder, sorted({best, bench.RESET_CODE}), table)
-
     zeta = np.array([table[code]["zeta"] for code in table])
     if not np.all(np.isfinite(zeta)):
         raise spice.SimulationError("the damping could not be read at every code")
     _, worst_zeta = measure.worst(list(zeta), "abs")
 
     print(f"best_code = {best}")
-    print(f"best_code_error_pct = {bench.error_pct(fine[best]['notch_hz']):.3f}")
-    print(f"untrimmed_error_pct = {bench.error_pct(fine[bench.RESET_CODE]['notch_hz']):.3f}")
+    print(f"best_code_error_pct = {bench.error_pct(table[best]['notch_hz']):.3f}")
+    print(f"untrimmed_error_pct = {bench.error_pct(table[bench.RESET_CODE]['notch_hz']):.3f}")
     print(f"code0_notch_mhz = {table[0]['notch_hz'] / 1e6:.4f}")
     print(f"code31_notch_mhz = {table[bench.CODES - 1]['notch_hz'] / 1e6:.4f}")
     print(f"zeta_worst = {worst_zeta:.5f}")

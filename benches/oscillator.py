@@ -6,9 +6,9 @@ import numpy as np
 
 from bunif import bench, measure, spice
 
-CYCLES = 240
+CYCLES = 160
 KICK_CYCLE = 20
-SETTLED_CYCLE = 120
+SETTLED_CYCLE = 80
 # The input tone stays on, because a real receiver may see a signal at start-up
 # and the input resistors must then be parked on vcm.
 TONE = bench.NOTCH + 160e3

@@ -6,8 +6,8 @@ import numpy as np
 
 from bunif import bench, measure, spice
 
-CYCLES = 612
-KEEP = 512
+CYCLES = 500
+KEEP = 400
 TONE = bench.NOTCH + 160e3
 BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 

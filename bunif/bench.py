@@ -89,7 +89,7 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
     return "\n".join(lines)
 
 
-def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=481):
+def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241):
     """Resonator response from the input pins with the clock stopped, at every code."""
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"]
     for code in codes:

@@ -28,7 +28,7 @@ On a fresh machine two commands do all of the set-up and the work. The Makefile 
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the typical-corner transistor modulator (612 cycles, the last 512 kept) and writes its spectrum to `doc/spectrum.png` |
+| `make sim` | runs the typical-corner transistor modulator (500 cycles, the last 400 kept) and writes its spectrum to `doc/spectrum.png` |
 | `make check` | runs the Python tests and then `signoff run signoff/bunif.toml`, the whole sign-off |
 
 `make fit` simulates the loop's impulse response on the schematic at typical, fits the compensation taps by closed-loop fitting, and rewrites the unit counts in `spice/bunif_fcdac.spice`. `make test` runs the Python tests alone. CI runs `.ci/run`, which installs what is missing and calls `make check`.

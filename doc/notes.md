@@ -36,4 +36,4 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Runs stopped with "timestep too small" at the reference node.** The oscillator run stopped at 2.14 us and one modulator run at 0.42 us, both with the trouble reported at `vrefp`. The trim banks leave the plates of their off units floating on a switch junction, and the solver had no DC path there. A shunt of 1 Tohm on every node (`rshunt=1e12`) with `gmin=1e-11` let the same oscillator deck run through. With the smallest cap of 32 fF the shunt's time constant is 32 ms, far longer than any run.
 
-**"Timestep too small" about 2 ns after a rising clock edge.** With `reltol=1e-3` and the default truncation-error tolerance, clocked runs stopped once every few hundred cycles at every corner (at 0.6 us to 19.5 us), always 1 to 2 ns after a rising clock edge, while the comparator regenerates and the F taps switch. The node named in the message was a reference or `vcm`. Decoupling the references, a series resistor in the decoupling, larger summing-node caps, single-device DAC strings, ideal DAC resistors (as a diagnostic only) and `itl4=100` each moved the stop but did not remove it. `trtol=1` and `reltol=1e-4` each ran through the edge where the ss_cold run had stopped. The benches now use `trtol=1` and repeat a failed run once at `reltol=1e-4`. Because that costs 1.7 times the run time, the typical-corner spectrum was cut from 1,124 to 612 cycles with the last 512 kept, so that CI stays within its time limit. The root cause is not found yet.
+**"Timestep too small" about 2 ns after a rising clock edge.** With `reltol=1e-3` and the default truncation-error tolerance, clocked runs stopped once every few hundred cycles at every corner (at 0.6 us to 19.5 us), always 1 to 2 ns after a rising clock edge, while the comparator regenerates and the F taps switch. The node named in the message was a reference or `vcm`. Decoupling the references, a series resistor in the decoupling, larger summing-node caps, single-device DAC strings, ideal DAC resistors (as a diagnostic only) and `itl4=100` each moved the stop but did not remove it. `trtol=1` and `reltol=1e-4` each ran through the edge where the ss_cold run had stopped. The benches now use `trtol=1` and repeat a failed run once at `reltol=1e-4`. Because that costs 1.7 times the run time, the typical-corner spectrum was cut from 1,124 to 500 cycles with the last 400 kept, the same record as the tone, so that CI stays within its time limit. `trtol=3` failed within 0.11 us, at a node inside the bench's clock buffer, so the loose tolerance itself leaves the standard cells close to failure. The root cause is not found yet.
