@@ -4,6 +4,8 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
 CONFIG := signoff/bunif.toml
+# one job more than cores, so the long typical spectrum starts beside the corner runs
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 export PATH := $(abspath $(BIN)):$(PATH)
 
 .PHONY: all setup test sim fit check clean
@@ -28,7 +30,7 @@ fit: setup
 	$(BIN)/python scripts/fit_schematic.py
 
 check: test
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
 	rm -rf build
