@@ -49,7 +49,9 @@ def main():
     tap = (bench.VREFP - bench.VCM) / bench.FDAC_TAP_OHMS * 2
     reference = measure.nrz_reference(bits[DISCARD:], tap, bench.PERIOD, edges[DISCARD])
     measured = (vectors["time"], fdac_current(vectors))
-    ratio = measure.dac_rms_ratio(measured, reference, edges[DISCARD], edges[CYCLES])
+    # The reference spans exactly 400 ideal periods, which can end a few fs
+    # before the last measured edge, so the window is the reference's own span.
+    ratio = measure.dac_rms_ratio(measured, reference, reference.time[0], reference.time[-1])
 
     # Average the power after reset
     power = bench.power(vectors, vdd)
