@@ -18,7 +18,48 @@ Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with estimated wire loads); nothing is drawn yet, and the model is not built. The run that made each figure is named under the table. The specification's limits are in `signoff/bunif.limits.toml`, and every row that is not met or not built stands in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| `sndr_transistors` (dB) | >= 36 at tt | 39.2 | | | | A |
+| `tone` (dB) | -1 to +1 | +0.41 | +0.21 | +0.54 | +0.51 | B |
+| `tone_mismatch` (dB), 4 samples at tt | -1 to +1 | +0.84, +0.44, +0.51, +0.33 | | | | B |
+| `dac_current` (ratio) | <= 0.5 at tt | 0.406 | 0.412 | 0.410 | 0.421 | B |
+| `power` (mW) | <= 4 at tt | 1.31 | 1.08 | 1.10 | 1.56 | B |
+| `opamp_gbw` (MHz) | >= 80 | 146 | 141 | 117 | 178 | C |
+| `opamp_pm` (deg) | >= 55 | 87 | 88 | 88 | 86 | C |
+| `cmfb_pm` (deg) | >= 45 | 64 | 66 | 64 | 62 | C |
+| `startup` (us) | <= 5 | 0.98 | 0.98 | 0.99 | 0.99 | C |
+| `oscillator_start` (cycles) | <= 1024 | 0.3 | 8.3 | 5.5 | 0 | D |
+| `fit_ideal` (% of NTF peak) | <= 1 | 1.3e-13 | | | | E |
+| `notch_untrimmed` (%, stretch) | none | -1.64 | -17.3 | -19.4 | +21.8 | B |
+
+Unlocked figures of the same runs:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| best trim code, by AC table | 15 | 5 | 4 | 30 | B |
+| notch error at that code (%) | -0.03 | +0.40 | -0.40 | -0.40 | B |
+| notch at codes 0 and 31 (MHz) | 10.55, 6.35 | 8.90, 5.33 | 8.65, 5.21 | 13.07, 7.87 | B |
+| worst resonator damping over 32 codes | -0.0021 | -0.0024 | +0.0017 | -0.0027 | B |
+| op-amp loaded DC gain (dB) | 53.2 | 54.2 | 52.5 | 53.7 | C |
+| oscillation against the AC notch (%) | -0.09 | +0.22 | -0.01 | -0.10 | D |
+| oscillation amplitude per side (mV) | 168 | 184 | 132 | 189 | D |
+| 400-cycle SNDR of the tone record (dB) | 39.2 | 38.6 | 38.8 | 43.8 | B |
+| Fc fit on the schematic (% of NTF peak) | 3.26 | | | | F |
+
+Runs:
+- A: `signoff sim signoff/bunif.toml spectrum --corner tt`, 500 cycles with the last 400 kept.
+- B: `signoff run` in CI form from a fresh clone, before the DAC-window fix. The calibration and modulator benches of that run gave these figures. At ss_cold, ss_hot, ff_cold and the second mismatch sample the modulator bench stopped on a window check after its transient, and the figures were computed from those runs' saved waveforms with the fixed code.
+- C: `signoff sim` of the opamp and startup benches. The tt figures are from the committed netlist. The other corners are from the block's own development runs, made before the last change to the Q-tuning skew cap.
+- D: `signoff sim` of the oscillator bench. The ss_cold and ff_cold figures are from the committed bench. The tt and ss_hot figures are from a version that ran 240 cycles in place of 160. The start figure is counted from the kick, after 18 cycles of normal operation with the input tone, as in the calibration sequence. The resonator then already carries the loop's signal, so the figure is short.
+- E: `signoff sim signoff/bunif.toml fit --corner tt`.
+- F: `make fit`, which wrote the Fc unit counts.
+
+![Spectrum](doc/spectrum.png)
+
+The spectrum plot is run A's bitstream, with the -6 dBFS tone at fs/4 + 160 kHz and the noise notch at fs/4. It comes from `scripts/plot_spectrum.py`.
 
 ## Using the design
 
@@ -48,4 +89,15 @@ The modulator's ports, conditions and budgets are those of the architecture. Ben
 
 ## Run times
 
-RUN_TIMES
+Measured on this 8-core machine, with one ngspice thread a run:
+
+| Run | Time |
+|---|---|
+| modulator bench, 500 cycles at one corner | about 60 min, with eight such runs side by side |
+| spectrum bench, 500 cycles | about 55 min |
+| oscillator bench, 160 cycles | about 17 min |
+| calibration bench, AC table at 32 codes | about 3 min |
+| opamp, startup and fit benches | under 1 min each |
+| delay bench | about 5.5 min |
+
+Clocked transistor runs cost about 6 s a cycle. Half of that goes into the 450 transistors of the standard-cell delay line, and `trtol=1` (see the design notes) adds 70%. CI is therefore over its 30-minute aim. The whole `signoff run` is estimated at 85 to 95 minutes with `-j 9`, which `make check` sets. That is about 6 minutes of AC tables, then the eight modulator runs beside the spectrum, then the remaining benches and the fault. A CI run of an earlier commit, at `-j 8` with a 612-cycle spectrum, had finished its calibration and modulator benches after 70 minutes. The time will be cut by finding the cause of the solver failure, so that `trtol` can return to its default. The record lengths will not be cut.

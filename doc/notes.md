@@ -37,3 +37,13 @@ Each entry is a failure met while designing, with its cause and its fix.
 **Runs stopped with "timestep too small" at the reference node.** The oscillator run stopped at 2.14 us and one modulator run at 0.42 us, both with the trouble reported at `vrefp`. The trim banks leave the plates of their off units floating on a switch junction, and the solver had no DC path there. A shunt of 1 Tohm on every node (`rshunt=1e12`) with `gmin=1e-11` let the same oscillator deck run through. With the smallest cap of 32 fF the shunt's time constant is 32 ms, far longer than any run.
 
 **"Timestep too small" about 2 ns after a rising clock edge.** With `reltol=1e-3` and the default truncation-error tolerance, clocked runs stopped once every few hundred cycles at every corner (at 0.6 us to 19.5 us), always 1 to 2 ns after a rising clock edge, while the comparator regenerates and the F taps switch. The node named in the message was a reference or `vcm`. Decoupling the references, a series resistor in the decoupling, larger summing-node caps, single-device DAC strings, ideal DAC resistors (as a diagnostic only) and `itl4=100` each moved the stop but did not remove it. `trtol=1` and `reltol=1e-4` each ran through the edge where the ss_cold run had stopped. The benches now use `trtol=1` and repeat a failed run once at `reltol=1e-4`. Because that costs 1.7 times the run time, the typical-corner spectrum was cut from 1,124 to 500 cycles with the last 400 kept, the same record as the tone, so that CI stays within its time limit. `trtol=3` failed within 0.11 us, at a node inside the bench's clock buffer, so the loose tolerance itself leaves the standard cells close to failure. The root cause is not found yet.
+
+**DAC current window past the reference.** The modulator bench measured the DAC current between the measured clock edges 100 and 500. The reference waveform spans exactly 400 ideal periods from edge 100, and at three corners and one mismatch sample the measured edge 500 fell a few fs later, so the window check rejected the run after its transient. The window is now the reference's own span.
+
+## Open points
+
+**Tone error.** The recovered tone reads +0.2 to +0.5 dB over the corners and up to +0.84 dB in one mismatch sample, against +-1 dB. The typical offset of +0.4 dB is systematic, so Rin (5 units against 18 for each tap) can be scaled up by about 5% to centre it.
+
+**Oscillation against the notch.** In calibration mode on the clocked modulator the oscillation lies within -0.10% to +0.22% of the AC notch at code 16. With the clock stopped it lay -0.72%, -0.33% and -0.14% below the notch at codes 0, 16 and 31 (an earlier calibration bench at tt). Both exceed the 0.1% that the notch chain allows, so the amplitude-setting resistor ratio must be retuned with the real loads before the calibration engine relies on it.
+
+**Op-amp gain.** The loaded DC gain is 52.5 to 54.5 dB against 60 dB at ss_hot. The resonator damping stays within +-0.003 at every code and corner thanks to the Q-tuning skew, but the margin to 0.005 is small.
