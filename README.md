@@ -27,10 +27,10 @@ Every figure below is from the schematic (transistors with estimated wire loads)
 | `tone_mismatch` (dB), 4 samples at tt | -1 to +1 | +0.84, +0.44, +0.51, +0.33 | | | | B |
 | `dac_current` (ratio) | <= 0.5 at tt | 0.406 | 0.412 | 0.410 | 0.421 | B |
 | `power` (mW) | <= 4 at tt | 1.31 | 1.08 | 1.10 | 1.56 | B |
-| `opamp_gbw` (MHz) | >= 80 | 146 | 141 | 117 | 178 | C |
-| `opamp_pm` (deg) | >= 55 | 87 | 88 | 88 | 86 | C |
-| `cmfb_pm` (deg) | >= 45 | 64 | 66 | 64 | 62 | C |
-| `startup` (us) | <= 5 | 0.98 | 0.98 | 0.99 | 0.99 | C |
+| `opamp_gbw` (MHz) | >= 80 | 146 | 141 | 117 | 178 | B |
+| `opamp_pm` (deg) | >= 55 | 87 | 88 | 88 | 86 | B |
+| `cmfb_pm` (deg) | >= 45 | 64 | 66 | 64 | 62 | B |
+| `startup` (us) | <= 5 | 0.98 | 0.98 | 0.99 | 0.98 | B |
 | `oscillator_start` (cycles) | <= 1024 | 0.3 | 8.3 | 5.5 | 0 | D |
 | `fit_ideal` (% of NTF peak) | <= 1 | 1.3e-13 | | | | E |
 | `notch_untrimmed` (%, stretch) | none | -1.64 | -17.3 | -19.4 | +21.8 | B |
@@ -43,7 +43,8 @@ Unlocked figures of the same runs:
 | notch error at that code (%) | -0.03 | +0.40 | -0.40 | -0.40 | B |
 | notch at codes 0 and 31 (MHz) | 10.55, 6.35 | 8.90, 5.33 | 8.65, 5.21 | 13.07, 7.87 | B |
 | worst resonator damping over 32 codes | -0.0021 | -0.0024 | +0.0017 | -0.0027 | B |
-| op-amp loaded DC gain (dB) | 53.2 | 54.2 | 52.5 | 53.7 | C |
+| op-amp loaded DC gain (dB) | 53.2 | 54.2 | 52.5 | 53.7 | B |
+| op-amp headroom, smallest margin (mV) | 130 | -2.8 | -5.1 | 175 | B |
 | oscillation against the AC notch (%) | -0.09 | +0.22 | -0.01 | -0.10 | D |
 | oscillation amplitude per side (mV) | 168 | 184 | 132 | 189 | D |
 | 400-cycle SNDR of the tone record (dB) | 39.2 | 38.6 | 38.8 | 43.8 | B |
@@ -51,8 +52,7 @@ Unlocked figures of the same runs:
 
 Runs:
 - A: `signoff sim signoff/bunif.toml spectrum --corner tt`, 500 cycles with the last 400 kept.
-- B: `signoff run` in CI form from a fresh clone, before the DAC-window fix. The calibration and modulator benches of that run gave these figures. At ss_cold, ss_hot, ff_cold and the second mismatch sample the modulator bench stopped on a window check after its transient, and the figures were computed from those runs' saved waveforms with the fixed code.
-- C: `signoff sim` of the opamp and startup benches. The tt figures are from the committed netlist. The other corners are from the block's own development runs, made before the last change to the Q-tuning skew cap.
+- B: `signoff run` in CI form from a fresh clone, before the DAC-window fix. Its calibration, modulator, opamp and startup benches gave these figures. The session ended before that run's spectrum, oscillator, comparator, delay and DAC benches. At ss_cold, ss_hot, ff_cold and the second mismatch sample the modulator bench stopped on a window check after its transient, and the figures were computed from those runs' saved waveforms with the fixed code.
 - D: `signoff sim` of the oscillator bench. The ss_cold and ff_cold figures are from the committed bench. The tt and ss_hot figures are from a version that ran 240 cycles in place of 160. The start figure is counted from the kick, after 18 cycles of normal operation with the input tone, as in the calibration sequence. The resonator then already carries the loop's signal, so the figure is short.
 - E: `signoff sim signoff/bunif.toml fit --corner tt`.
 - F: `make fit`, which wrote the Fc unit counts.

@@ -47,3 +47,5 @@ Each entry is a failure met while designing, with its cause and its fix.
 **Oscillation against the notch.** In calibration mode on the clocked modulator the oscillation lies within -0.10% to +0.22% of the AC notch at code 16. With the clock stopped it lay -0.72%, -0.33% and -0.14% below the notch at codes 0, 16 and 31 (an earlier calibration bench at tt). Both exceed the 0.1% that the notch chain allows, so the amplitude-setting resistor ratio must be retuned with the real loads before the calibration engine relies on it.
 
 **Op-amp gain.** The loaded DC gain is 52.5 to 54.5 dB against 60 dB at ss_hot. The resonator damping stays within +-0.003 at every code and corner thanks to the Q-tuning skew, but the margin to 0.005 is small.
+
+**Slow-corner headroom.** The CMFB tail has -2.8 mV (ss_cold) and -5.1 mV (ss_hot) of margin between VDS and VDSAT, and the input pair's tail 15 to 17 mV. The op-amp still meets its rows there, but the CMFB tail is in the triode edge and needs its share of the 1.08 V reworked.
