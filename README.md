@@ -31,8 +31,8 @@ Every figure below is from the schematic (transistors with estimated wire loads)
 | `opamp_pm` (deg) | >= 55 | 87 | 88 | 88 | 86 | B |
 | `cmfb_pm` (deg) | >= 45 | 64 | 66 | 64 | 62 | B |
 | `startup` (us) | <= 5 | 0.98 | 0.98 | 0.99 | 0.98 | B |
-| `oscillator_start` (cycles) | <= 1024 | 0.3 | 8.3 | 5.5 | 0 | D |
-| `fit_ideal` (% of NTF peak) | <= 1 | 1.3e-13 | | | | E |
+| `oscillator_start` (cycles) | <= 1024 | 0.4 | 8.3 | 5.6 | 0 | C |
+| `fit_ideal` (% of NTF peak) | <= 1 | 1.3e-13 | | | | D |
 | `notch_untrimmed` (%, stretch) | none | -1.64 | -17.3 | -19.4 | +21.8 | B |
 
 Unlocked figures of the same runs:
@@ -45,17 +45,17 @@ Unlocked figures of the same runs:
 | worst resonator damping over 32 codes | -0.0021 | -0.0024 | +0.0017 | -0.0027 | B |
 | op-amp loaded DC gain (dB) | 53.2 | 54.2 | 52.5 | 53.7 | B |
 | op-amp headroom, smallest margin (mV) | 130 | -2.8 | -5.1 | 175 | B |
-| oscillation against the AC notch (%) | -0.09 | +0.22 | -0.01 | -0.10 | D |
-| oscillation amplitude per side (mV) | 168 | 184 | 132 | 189 | D |
+| oscillation against the AC notch (%) | -0.08 | +0.22 | -0.00 | -0.10 | C |
+| oscillation amplitude per side (mV) | 174 | 184 | 140 | 189 | C |
 | 400-cycle SNDR of the tone record (dB) | 39.2 | 38.6 | 38.8 | 43.8 | B |
-| Fc fit on the schematic (% of NTF peak) | 3.26 | | | | F |
+| Fc fit on the schematic (% of NTF peak) | 3.26 | | | | E |
 
 Runs:
 - A: `signoff sim signoff/bunif.toml spectrum --corner tt`, 500 cycles with the last 400 kept.
-- B: `signoff run` in CI form from a fresh clone, before the DAC-window fix. Its calibration, modulator, opamp and startup benches gave these figures. The session ended before that run's spectrum, oscillator, comparator, delay and DAC benches. At ss_cold, ss_hot, ff_cold and the second mismatch sample the modulator bench stopped on a window check after its transient, and the figures were computed from those runs' saved waveforms with the fixed code.
-- D: `signoff sim` of the oscillator bench. The ss_cold and ff_cold figures are from the committed bench. The tt and ss_hot figures are from a version that ran 240 cycles in place of 160. The start figure is counted from the kick, after 18 cycles of normal operation with the input tone, as in the calibration sequence. The resonator then already carries the loop's signal, so the figure is short.
-- E: `signoff sim signoff/bunif.toml fit --corner tt`.
-- F: `make fit`, which wrote the Fc unit counts.
+- B: `signoff run` in CI form from a fresh clone, before the DAC-window fix. Its calibration, modulator, opamp and startup benches gave these figures. Its spectrum, oscillator, comparator, delay and DAC benches had not finished when this table was written. At ss_cold, ss_hot, ff_cold and the second mismatch sample the modulator bench stopped on a window check after its transient, and the figures were computed from those runs' saved waveforms with the fixed code.
+- C: `signoff sim` of the committed oscillator bench at each corner. The start figure is counted from the kick, after 18 cycles of normal operation with the input tone, as in the calibration sequence. The resonator then already carries the loop's signal, so the figure is short.
+- D: `signoff sim signoff/bunif.toml fit --corner tt`.
+- E: `make fit`, which wrote the Fc unit counts.
 
 ![Spectrum](doc/spectrum.png)
 
