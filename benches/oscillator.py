@@ -20,9 +20,8 @@ def main():
     vdd = context["vdd"]
     code = bench.RESET_CODE
 
-    # Resolve the AC notch at the reset code
-    coarse = bench.ac_table(context, folder / "ac", [code])
-    notch = bench.refine(context, folder, [code], coarse)[code]["notch_hz"]
+    # Read the AC notch at the reset code
+    notch = bench.ac_table(context, folder / "ac", [code])[code]["notch_hz"]
     print(f"ac notch at code {code}: {notch / 1e6:.4f} MHz", flush=True)
 
     # Enter calibration mode two cycles ahead of the kick, as the engine does

@@ -150,16 +150,6 @@ def resonance(frequency, response, span=0.04):
     return {"notch_hz": natural * scale / (2 * np.pi), "zeta": -pole.real / natural}
 
 
-def refine(context, folder, codes, table, span=0.02, points=801):
-    """A fine sweep around each coarse peak, for the figures that need 0.01% resolution."""
-    fine = {}
-    for code in codes:
-        centre = table[code]["notch_hz"]
-        fine.update(ac_table(context, pathlib.Path(folder) / f"fine_{code}", [code],
-                             centre * (1 - span), centre * (1 + span), points))
-    return fine
-
-
 def best_code(table):
     return min(table, key=lambda code: abs(table[code]["notch_hz"] - NOTCH))
 
