@@ -25,7 +25,7 @@ rd4 highs d4 50
 rosc lows osc 50
 
 * resonator
-xdut xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd 0 bunif_res
+xdut xp xn xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd 0 bunif_res
 
 * comparator summing network on each output
 xk0p outp sum 0 rppd w=0.5u l=53.8u b=0

@@ -31,7 +31,7 @@ xrinn4 rinn3 rinn4 vss rppd w=0.5u l=27u b=0
 xrinn5 rinn4 xp vss rppd w=0.5u l=27u b=0
 
 * resonator
-xres xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd vss bunif_res
+xres xp xn xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd vss bunif_res
 
 * feedback DACs
 xfdac t0 t1 t2 t3 t0b t1b t2b t3b xp xn vrefp vrefn vdd vss bunif_fdac

@@ -1,8 +1,10 @@
 * Bunif resonator core
-.subckt bunif_res xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd vss
+.subckt bunif_res xp xn ap an outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd vss
 
 * op-amp
-xamp xp xn outp outn vcm ibias vdd vss bunif_opamp
+* Its inputs have their own pins, joined to the virtual grounds one level up, so that
+* the loop can be broken inside the drawn core.
+xamp ap an outp outn vcm ibias vdd vss bunif_opamp
 
 * own-side feedback Rn || Cn
 xrn1a outn rnp vss rppd w=1u l=19u b=0                      ; Rn is two Rp units in series
