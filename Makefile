@@ -8,7 +8,7 @@ CONFIG := signoff/bunif.toml
 JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all setup test sim fit check clean
+.PHONY: all setup test sim spectrum crossed fit check clean
 
 all: check
 
@@ -23,8 +23,12 @@ test: setup
 	$(BIN)/python -m pytest tests -v
 
 sim: setup
-	signoff sim $(CONFIG) spectrum --corner tt
-	$(BIN)/python scripts/plot_spectrum.py build/signoff/bunif.sim.spectrum/spec/spectrum/tt doc/spectrum.png
+	signoff sim $(CONFIG) modulator --corner tt
+	$(BIN)/python scripts/plot_spectrum.py build/signoff/bunif.sim.modulator/spec/modulator/tt doc/spectrum.png
+
+spectrum: setup
+	signoff sim long/bunif_long.toml spectrum --corner tt
+	$(BIN)/python scripts/plot_spectrum.py build/signoff/bunif_long.sim.spectrum/spec/spectrum/tt doc/spectrum_long.png
 
 fit: setup
 	$(BIN)/python scripts/fit_schematic.py

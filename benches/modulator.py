@@ -1,4 +1,4 @@
-# Modulator bench: trim search, tone, DAC current and power on transistors
+# Modulator bench: trim search, tone, SNDR, DAC current and power on transistors
 
 import sys
 
@@ -8,6 +8,8 @@ from bunif import bench, measure, spice
 
 CYCLES = 500
 DISCARD = 100
+TONE = bench.NOTCH + 160e3
+BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 
 
 # string start of each F tap, xp side then xn side; the tap signs are in the wiring
@@ -37,12 +39,13 @@ def main():
     # Run the modulator with the -6 dBFS tone
     saves = [f"v(xdut.xfdac.{node})" for pair in FDAC_TAPS for node in pair] + ["v(xdut.xp)", "v(xdut.xn)"]
     vectors = bench.transient(context, folder / "tran", "modulator", code, CYCLES, saves,
-                              amplitude=0.5 * bench.FULL_SCALE, frequency=bench.NOTCH + 160e3)
+                              amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
     bits = bench.bits(vectors, vdd, CYCLES)
-    np.savetxt(folder / "bits.txt", bits, fmt="%d")
+    np.savetxt(folder / "bits.txt", bits[DISCARD:CYCLES], fmt="%d")
 
-    # Measure the recovered tone
+    # Measure the recovered tone and the SNDR of the kept cycles
     tone = measure.tone_error_db(bits[DISCARD:CYCLES])
+    sndr = measure.sndr_db(bits[DISCARD:CYCLES], TONE, bench.FS, BAND)
 
     # Compare the F DAC current with the unfiltered bitstream's
     edges = bench.decision_instants(vectors, vdd, CYCLES)
@@ -58,6 +61,7 @@ def main():
 
     print(f"trim_code = {code}")
     print(f"tone_error_db = {tone:.3f}")
+    print(f"sndr_db = {sndr:.2f}")
     print(f"dac_rms_ratio = {ratio:.4f}")
     print(f"power_mw = {power:.4f}")
 

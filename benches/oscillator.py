@@ -1,4 +1,4 @@
-# Oscillator bench: calibration mode on transistors, started by one cal_bit kick
+# Oscillator bench: calibration mode from rest, kicked at the reset code, then stepped to the best code
 
 import sys
 
@@ -6,9 +6,10 @@ import numpy as np
 
 from bunif import bench, measure, spice
 
-CYCLES = 160
-KICK_CYCLE = 20
-SETTLED_CYCLE = 80
+KICK_CYCLE = 4
+STEP_CYCLE = 40
+MEASURE_CYCLE = 72
+CYCLES = 168
 # The input tone stays on, because a real receiver may see a signal at start-up
 # and the input resistors must then be parked on vcm.
 TONE = bench.NOTCH + 160e3
@@ -18,32 +19,42 @@ def main():
     context = spice.environment()
     folder = context["dir"]
     vdd = context["vdd"]
-    code = bench.RESET_CODE
 
-    # Read the AC notch at the reset code
-    notch = bench.ac_table(context, folder / "ac", [code])[code]["notch_hz"]
-    print(f"ac notch at code {code}: {notch / 1e6:.4f} MHz", flush=True)
+    # Find the best code on the AC table
+    table = bench.ac_table(context, folder / "ac")
+    best = bench.best_code(table)
+    notch = table[best]["notch_hz"]
+    print(f"best code {best}: ac notch {notch / 1e6:.4f} MHz", flush=True)
 
-    # Enter calibration mode two cycles ahead of the kick, as the engine does
+    # Kick at the reset code from rest, then step to the best code
+    # osc and cal_mode are high from reset, as the engine holds them.
     kick = (KICK_CYCLE + 0.5) * bench.PERIOD
-    mode_on = (KICK_CYCLE - 2 + 0.5) * bench.PERIOD
-    vectors = bench.transient(context, folder / "tran", "oscillator", code, CYCLES,
+    step = (STEP_CYCLE + 0.5) * bench.PERIOD
+    vectors = bench.transient(context, folder / "tran", "oscillator", bench.RESET_CODE, CYCLES,
                               ["v(xdut.outp)", "v(xdut.outn)"], amplitude=0.5 * bench.FULL_SCALE,
-                              frequency=TONE, cal_bit_flip_ns=kick * 1e9, mode_on_ns=mode_on * 1e9)
+                              frequency=TONE, osc=1, cal_mode=1, cal_bit_flip_ns=kick * 1e9,
+                              code_step=(best, step * 1e9))
     time = vectors["time"]
     differential = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
 
-    # Measure the settled oscillation
-    settled = SETTLED_CYCLE * bench.PERIOD
-    frequency, amplitude = bench.oscillation(time, differential, settled)
-    start = bench.envelope_start(time, differential, kick, amplitude)
+    # Measure the start at the reset code
+    before_step = time < step
+    last = before_step & (time >= step - 12 * bench.PERIOD)
+    start_amplitude = 0.5 * (np.max(differential[last]) - np.min(differential[last]))
+    start = bench.envelope_start(time[before_step], differential[before_step], kick, start_amplitude)
 
-    # Count dout edges over the settled part
-    bits = bench.bits(vectors, vdd, CYCLES)[SETTLED_CYCLE:]
+    # Measure the oscillation at the best code
+    settled = MEASURE_CYCLE * bench.PERIOD
+    frequency, amplitude = bench.oscillation(time, differential, settled)
+
+    # Count dout edges over the measured part
+    bits = bench.bits(vectors, vdd, CYCLES)[MEASURE_CYCLE:]
     edges = int(np.count_nonzero(np.diff(bits)))
     expected = 2 * frequency * bench.PERIOD * (bits.size - 1)
 
-    print(f"oscillation: {frequency / 1e6:.4f} MHz, {edges} dout edges where {expected:.1f} are expected", flush=True)
+    print(f"oscillation at code {best}: {frequency / 1e6:.4f} MHz, {edges} dout edges where {expected:.1f} "
+          "are expected", flush=True)
+    print(f"best_code = {best}")
     print(f"start_cycles = {start:.1f}")
     print(f"freq_error_pct = {100 * (frequency - notch) / notch:.4f}")
     print(f"amplitude_mv = {1e3 * amplitude / 2:.1f}")

@@ -1,4 +1,4 @@
-# Spectrum bench: SNDR of the transistor modulator at typical
+# Long spectrum: SNDR of the transistor modulator over 1,024 kept cycles
 
 import sys
 
@@ -6,8 +6,8 @@ import numpy as np
 
 from bunif import bench, measure, spice
 
-CYCLES = 500
-KEEP = 400
+CYCLES = 1124
+KEEP = 1024
 TONE = bench.NOTCH + 160e3
 BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 

@@ -34,8 +34,8 @@ xcwp outp 0 cparasitic c=50f
 xcwn outn 0 cparasitic c=50f
 
 * input resistor and F DAC taps on each virtual ground
-xrinp xp in 0 rppd w=0.5u l=132.6u b=0
-xrinn xn in 0 rppd w=0.5u l=132.6u b=0
+xrinp xp in 0 rppd w=0.5u l=139.2u b=0
+xrinn xn in 0 rppd w=0.5u l=139.2u b=0
 xt0p xp dacref 0 rppd w=0.5u l=480u b=0
 xt1p xp dacref 0 rppd w=0.5u l=480u b=0
 xt2p xp dacref 0 rppd w=0.5u l=480u b=0

@@ -24,7 +24,7 @@ def code_params(code):
 
 
 def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0, cal_mode=0,
-              cal_bit_flip_ns=None, rst_release_ns=None, mode_on_ns=None):
+              cal_bit_flip_ns=None, rst_release_ns=None, mode_on_ns=None, code_step=None):
     """Sources, loads and the modulator instance, as the IP sees them on a board."""
     rst_release_ns = 1.5 * PERIOD * 1e9 if rst_release_ns is None else rst_release_ns
     lines = [
@@ -66,7 +66,14 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
         "rrst rst_source rst_n 50",
     ]
     for bit in range(5):
-        lines += [f"vd{bit} d{bit}_source 0 {{vdd*b{bit}}}", f"rd{bit} d{bit}_source d{bit} 50"]
+        if code_step is None:
+            lines.append(f"vd{bit} d{bit}_source 0 {{vdd*b{bit}}}")
+        else:
+            # step to a second code, as the search does
+            after, step_ns = code_step
+            lines.append(f"vd{bit} d{bit}_source 0 pwl(0 {{vdd*b{bit}}} {step_ns}n {{vdd*b{bit}}} "
+                         f"{step_ns + 0.1}n {{vdd*{(after >> bit) & 1}}})")
+        lines.append(f"rd{bit} d{bit}_source d{bit} 50")
     if mode_on_ns is None:
         lines += ["vosc osc_source 0 {vdd*osc_on}", "vcal cal_source 0 {vdd*cal_on}"]
     else:

@@ -16,19 +16,29 @@ xmipn inn cal_mode rinn0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
 xmcnn vcm cal_mode rinn0 vss sg13_lv_nmos w=10u l=0.13u ng=4
 xmcpn vcm cal_mode_b rinn0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
 
-* input resistors, 5 F DAC units per side
+* input resistors, 5.25 F DAC units per side
 * The input enters the opposite virtual ground, because the F DAC's positive
-* tap drives xp and the loop needs the input against the feedback.
+* tap drives xp and the loop needs the input against the feedback. Five units
+* in series with four in parallel give 5.25 units, which centres the recovered
+* tone that read +0.4 dB with five.
 xrinp1 rinp0 rinp1 vss rppd w=0.5u l=27u b=0
 xrinp2 rinp1 rinp2 vss rppd w=0.5u l=27u b=0
 xrinp3 rinp2 rinp3 vss rppd w=0.5u l=27u b=0
 xrinp4 rinp3 rinp4 vss rppd w=0.5u l=27u b=0
-xrinp5 rinp4 xn vss rppd w=0.5u l=27u b=0
+xrinp5 rinp4 rinp5 vss rppd w=0.5u l=27u b=0
+xrinp6 rinp5 xn vss rppd w=0.5u l=27u b=0
+xrinp7 rinp5 xn vss rppd w=0.5u l=27u b=0
+xrinp8 rinp5 xn vss rppd w=0.5u l=27u b=0
+xrinp9 rinp5 xn vss rppd w=0.5u l=27u b=0
 xrinn1 rinn0 rinn1 vss rppd w=0.5u l=27u b=0
 xrinn2 rinn1 rinn2 vss rppd w=0.5u l=27u b=0
 xrinn3 rinn2 rinn3 vss rppd w=0.5u l=27u b=0
 xrinn4 rinn3 rinn4 vss rppd w=0.5u l=27u b=0
-xrinn5 rinn4 xp vss rppd w=0.5u l=27u b=0
+xrinn5 rinn4 rinn5 vss rppd w=0.5u l=27u b=0
+xrinn6 rinn5 xp vss rppd w=0.5u l=27u b=0
+xrinn7 rinn5 xp vss rppd w=0.5u l=27u b=0
+xrinn8 rinn5 xp vss rppd w=0.5u l=27u b=0
+xrinn9 rinn5 xp vss rppd w=0.5u l=27u b=0
 
 * resonator
 xres xp xn xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd vss bunif_res

@@ -12,8 +12,8 @@ xmrd nfix nfix vss vss sg13_lv_nmos w=10u l=2u ng=2         ; sets the fixed loa
 
 * input stage
 xmtail tail ptail vdd vdd sg13_lv_pmos w=200u l=1u ng=32    ; 160 uA, 0.8 uA/um keeps VDSAT low for ss_cold headroom
-xm1 firstp inp tail vdd sg13_lv_pmos w=128u l=0.5u ng=16    ; weak inversion, |VGS| near 0.5 V at ss_cold leaves tail headroom
-xm2 firstn inn tail vdd sg13_lv_pmos w=128u l=0.5u ng=16    ; matched to xm1
+xm1 firstp inp tail tail sg13_lv_pmos w=192u l=0.5u ng=24    ; own well on the tail removes the body effect, 192u for |VGS| near 0.49 V at ss_cold
+xm2 firstn inn tail tail sg13_lv_pmos w=192u l=0.5u ng=24    ; matched to xm1
 xm3 firstn nfix vss vss sg13_lv_nmos w=10u l=2u ng=2        ; fixed 20 uA of the load, L=2u for first-stage gain
 xm4 firstp nfix vss vss sg13_lv_nmos w=10u l=2u ng=2        ; matched to xm3
 xm3c firstn ncmfb vss vss sg13_lv_nmos w=10u l=1u ng=2      ; CMFB share of 60 uA, L=1u keeps the control node pole near 150 MHz
@@ -39,8 +39,8 @@ xcs2 outn cmsense cap_cmim w=8u l=8u                        ; matched to xcs1
 
 * common-mode amplifier
 xmctail ctail ptail vdd vdd sg13_lv_pmos w=75u l=1u ng=12   ; 60 uA tail from the input tail diode, so the CMFB share tracks the pair
-xmc1 ncmfb cmsense ctail vdd sg13_lv_pmos w=32u l=0.5u ng=8 ; weak inversion, high gm and low |VGS| for the CM tail
-xmc2 ndump vcm ctail vdd sg13_lv_pmos w=32u l=0.5u ng=8     ; reference side, matched to xmc1
+xmc1 ncmfb cmsense ctail ctail sg13_lv_pmos w=96u l=0.5u ng=24 ; own well on the tail, wide for low |VGS|, keeps 50 mV on the CMFB tail at 1.08 V
+xmc2 ndump vcm ctail ctail sg13_lv_pmos w=96u l=0.5u ng=24 ; reference side, matched to xmc1
 xmd1 ncmfb ncmfb vss vss sg13_lv_nmos w=5u l=1u ng=1        ; 30 uA diode, copied 1:2 into xm3c and xm4c
 xmd2 ndump ndump vss vss sg13_lv_nmos w=5u l=1u ng=1        ; matched to xmd1
 
@@ -54,14 +54,4 @@ xms3 firstp kick vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1     ; pull-up, overcomes
 xms4 firstn kick vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1     ; matched to xms3
 
 * wire loads
-xcw1 firstp vss cparasitic c=10f
-xcw2 firstn vss cparasitic c=10f
-xcw3 outp vss cparasitic c=20f
-xcw4 outn vss cparasitic c=20f
-xcw5 tail vss cparasitic c=10f
-xcw6 ncmfb vss cparasitic c=5f
-xcw7 pbias vss cparasitic c=5f
-xcw8 cmsense vss cparasitic c=5f
-xcw9 ptail vss cparasitic c=5f
-xcw10 nfix vss cparasitic c=5f
 .ends bunif_opamp

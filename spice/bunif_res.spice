@@ -7,24 +7,27 @@
 xamp ap an outp outn vcm ibias vdd vss bunif_opamp
 
 * own-side feedback Rn || Cn
-xrn1a outn rnp vss rppd w=1u l=19u b=0                      ; Rn is two Rp units in series
-xrn1b rnp xp vss rppd w=1u l=19u b=0                        ; second Rn unit
+xrn1a outn rnp vss rppd w=2u l=38.14u b=0                    ; Rn is two units 0.37% longer than Rp, part of the Q-tuning skew
+xrn1b rnp xp vss rppd w=2u l=38.14u b=0                      ; second Rn unit
 xcn1 outn xp d0 d1 d2 d3 d4 vdd vss bunif_trim
-xrn2a outp rnn vss rppd w=1u l=19u b=0                      ; matched to xrn1a
-xrn2b rnn xn vss rppd w=1u l=19u b=0                        ; matched to xrn1b
+xrn2a outp rnn vss rppd w=2u l=38.14u b=0                    ; matched to xrn1a
+xrn2b rnn xn vss rppd w=2u l=38.14u b=0                      ; matched to xrn1b
 xcn2 outp xn d0 d1 d2 d3 d4 vdd vss bunif_trim
 
 * cross branch Rp then Cp
-xrp1 outp midp vss rppd w=1u l=19u b=0                      ; 5 kohm unit
+xrp1 outp midp vss rppd w=2u l=38u b=0                      ; 5 kohm, 76 um2 for a damping spread under 0.001
 xcp1a midp xp d0 d1 d2 d3 d4 vdd vss bunif_trim
 xcp1b midp xp d0 d1 d2 d3 d4 vdd vss bunif_trim
-xrp2 outn midn vss rppd w=1u l=19u b=0                      ; matched to xrp1
+xrp2 outn midn vss rppd w=2u l=38u b=0                      ; matched to xrp1
 xcp2a midn xn d0 d1 d2 d3 d4 vdd vss bunif_trim
 xcp2b midn xn d0 d1 d2 d3 d4 vdd vss bunif_trim
 
 * Q-tuning skew
-xcq1 midp xp cap_cmim w=8.98u l=8.98u                       ; 121 fF above 2Cn centres the op-amp damping over the corners
-xcq2 midn xn cap_cmim w=8.98u l=8.98u                       ; matched to xcq1
+* A fixed cap above 2Cn damps most at the low codes and Rn above 2Rp damps
+* equally at every code. Together they cancel the op-amp's damping and the
+* trim switches' growing share of it at the high codes.
+xcq1 midp xp cap_cmim w=6.5u l=6.5u                         ; 64 fF above 2Cn
+xcq2 midn xn cap_cmim w=6.5u l=6.5u                         ; matched to xcq1
 
 * oscillation cell bias
 * Off when osc is low, because the PMOS diode is pulled to vdd and every tail and sink loses its gate drive.
@@ -62,8 +65,4 @@ xrd4b dp4a dp4 vss rppd w=0.5u l=129u b=0                   ; matched to xrd2b
 xsd4 dp4 osc xn vss sg13_lv_nmos w=1u l=0.13u ng=1          ; matched to xsd1
 
 * wire loads
-xcw1 xp vss cparasitic c=20f
-xcw2 xn vss cparasitic c=20f
-xcw3 midp vss cparasitic c=10f
-xcw4 midn vss cparasitic c=10f
 .ends bunif_res

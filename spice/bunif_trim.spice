@@ -2,7 +2,7 @@
 .subckt bunif_trim top bot d0 d1 d2 d3 d4 vdd vss
 
 * fixed part
-xcfix top bot cap_cmim w=29.48u l=29.48u                    ; 1.30 pF, centres the corners in the code range
+xcfix top bot cap_cmim w=30.02u l=30.02u                    ; 1.35 pF, centres the corners in the code range
 
 * binary units, switched at the virtual-ground plate
 * An off unit floats on its switch junction, so it adds only a few fF and never loads the op-amp output.
@@ -54,6 +54,4 @@ xc4_15 top plate4 cap_cmim w=4.62u l=4.62u                  ; unit copy
 xsw4 plate4 d4 bot vss sg13_lv_nmos w=16u l=0.13u ng=8      ; 16u per 16 units, the same RC for every bit
 
 * wire loads
-xcw1 top vss cparasitic c=10f
-xcw2 bot vss cparasitic c=10f
 .ends bunif_trim
