@@ -1,14 +1,16 @@
 # Bunif build and checks
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
 CONFIG := signoff/bunif.toml
-# one job more than cores, so the long typical spectrum starts beside the corner runs
-JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+JOBS ?= $(shell nproc)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all setup test sim spectrum crossed fit check clean
+.PHONY: all setup test layout sim spectrum crossed fit check clean
 
 all: check
 
@@ -22,19 +24,24 @@ setup: $(BIN)/activate
 test: setup
 	$(BIN)/python -m pytest tests -v
 
-sim: setup
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunif_res.tcl
+	test -s build/layout/bunif_res.gds
+
+sim: setup layout
 	signoff sim $(CONFIG) modulator --corner tt
 	$(BIN)/python scripts/plot_spectrum.py build/signoff/bunif.sim.modulator/spec/modulator/tt doc/spectrum.png
 
-spectrum: setup
+spectrum: setup layout
 	signoff sim long/bunif_long.toml spectrum --corner tt
 	$(BIN)/python scripts/plot_spectrum.py build/signoff/bunif_long.sim.spectrum/spec/spectrum/tt doc/spectrum_long.png
 
-fit: setup
+fit: setup layout
 	$(BIN)/python scripts/fit_schematic.py
 
-check: test
-	signoff run $(CONFIG) -j $(JOBS)
+check: test layout
+	signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log
+	signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log
 
 clean:
 	rm -rf build

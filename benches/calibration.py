@@ -24,6 +24,7 @@ def main():
     _, worst_zeta = measure.worst(list(zeta), "abs")
 
     print(f"best_code = {best}")
+    print(f"best_code_margin = {min(best, bench.CODES - 1 - best)}")
     print(f"best_code_error_pct = {bench.error_pct(table[best]['notch_hz']):.3f}")
     print(f"untrimmed_error_pct = {bench.error_pct(table[bench.RESET_CODE]['notch_hz']):.3f}")
     print(f"code0_notch_mhz = {table[0]['notch_hz'] / 1e6:.4f}")

@@ -15,7 +15,7 @@ VREFN = 0.05
 FULL_SCALE = VREFP - VCM          # input amplitude per side at 0 dBFS
 CODES = 32
 RESET_CODE = 16
-MODULATOR_FILES = ("spice/bunif_res.spice", "spice/bunif_mod.spice")
+MODULATOR_FILES = ("spice/bunif_mod.spice",)
 FDAC_TAP_OHMS = 250e3           # nominal; cancels in the DAC current ratio
 
 

@@ -17,7 +17,7 @@ FLIP_CYCLE = 20
 K0_UNITS = 4
 MAX_UNITS = 64
 FCDAC = ROOT / "spice" / "bunif_fcdac.spice"
-CELLS = ("bunif_opamp", "bunif_trim", "bunif_comp", "bunif_fdac", "bunif_fcdac", "bunif_delay")
+CELLS = ("bunif_res", "bunif_opamp", "bunif_trim", "bunif_comp", "bunif_fdac", "bunif_fcdac", "bunif_delay")
 MODELS = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
           ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt"))
 

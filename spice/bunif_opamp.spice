@@ -53,5 +53,4 @@ xms2 kick ibias vss vss sg13_lv_nmos w=1u l=2u ng=1         ; 2 uA pulls kick do
 xms3 firstp kick vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1     ; pull-up, overcomes the fixed load
 xms4 firstn kick vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1     ; matched to xms3
 
-* wire loads
 .ends bunif_opamp

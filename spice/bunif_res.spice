@@ -64,5 +64,4 @@ xrd4a outp dp4a vss rppd w=0.5u l=129u b=0                  ; matched to xrd2a
 xrd4b dp4a dp4 vss rppd w=0.5u l=129u b=0                   ; matched to xrd2b
 xsd4 dp4 osc xn vss sg13_lv_nmos w=1u l=0.13u ng=1          ; matched to xsd1
 
-* wire loads
 .ends bunif_res

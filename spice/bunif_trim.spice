@@ -53,5 +53,4 @@ xc4_14 top plate4 cap_cmim w=4.62u l=4.62u                  ; unit copy
 xc4_15 top plate4 cap_cmim w=4.62u l=4.62u                  ; unit copy
 xsw4 plate4 d4 bot vss sg13_lv_nmos w=16u l=0.13u ng=8      ; 16u per 16 units, the same RC for every bit
 
-* wire loads
 .ends bunif_trim

@@ -22,6 +22,10 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Output common-mode error at ff_cold.** The common mode sat 21 mV low because the fixed first-stage loads came from a different mirror than the tail. Loads derived from a replica of the tail brought it within 3 mV at every corner.
 
+**Op-amp tails at the triode edge at 1.08 V.** At ss_cold the input tail had 15 mV and the CMFB tail -2.8 mV of VDS - VDSAT, because both PMOS pairs sat with their wells on vdd and their |VGS| near 0.52 V and 0.53 V. Each pair now has its own well on its tail, the input pair is 192 um wide and the CMFB pair 96 um. The smallest margin of any saturated op-amp device is 62 mV at ss_cold and 76 mV at ss_hot (`opamp` bench on the schematic op-amp).
+
+**Damping that tracked the code.** The fixed 121 fF skew cap above 2Cn cancelled the op-amp's damping near code 16, but it is a larger share of Cp at the low codes, so at ss_hot the damping ran from -0.0044 at code 0 to +0.0002 at code 28, and one mismatch sample reached -0.0073. Without any skew the damping is +0.013 to +0.016 and almost flat over the codes, and the trim switches add a negative share that grows with the code. A resistive skew (Rn 0.37% above 2Rp) now takes the flat part and a 64 fF cap the rest, which leaves -0.0019 to +0.0018 over every code at the four corners (calibration bench, AC table). The Rn and Rp units are four times larger (2 um by 38 um), to cut the mismatch spread of the damping.
+
 ## Measurements and benches
 
 **Short-record SNDR read low.** An unweighted least-squares sine fit on a 1,024-point record read 0.7 to 2.2 dB below a long record, because strong out-of-band noise leaks into the fitted sine through the rectangular window. The fit now weights its squared error by the Hann window.
@@ -39,6 +43,8 @@ Each entry is a failure met while designing, with its cause and its fix.
 **"Timestep too small" about 2 ns after a rising clock edge.** With `reltol=1e-3` and the default truncation-error tolerance, clocked runs stopped once every few hundred cycles at every corner (at 0.6 us to 19.5 us), always 1 to 2 ns after a rising clock edge, while the comparator regenerates and the F taps switch. The node named in the message was a reference or `vcm`. Decoupling the references, a series resistor in the decoupling, larger summing-node caps, single-device DAC strings, ideal DAC resistors (as a diagnostic only) and `itl4=100` each moved the stop but did not remove it. `trtol=1` and `reltol=1e-4` each ran through the edge where the ss_cold run had stopped. The benches now use `trtol=1` and repeat a failed run once at `reltol=1e-4`. Because that costs 1.7 times the run time, the typical-corner spectrum was cut from 1,124 to 500 cycles with the last 400 kept, the same record as the tone, so that CI stays within its time limit. `trtol=3` failed within 0.11 us, at a node inside the bench's clock buffer, so the loose tolerance itself leaves the standard cells close to failure. The root cause is not found yet.
 
 **DAC current window past the reference.** The modulator bench measured the DAC current between the measured clock edges 100 and 500. The reference waveform spans exactly 400 ideal periods from edge 100, and at three corners and one mismatch sample the measured edge 500 fell a few fs later, so the window check rejected the run after its transient. The window is now the reference's own span.
+
+**Loop gain identical at three codes.** The first loop-gain sweep over codes 0, 16 and 31 set the code sources with `alter vd4 dc = $&level`, which ngspice takes as zero, so every pass ran at code 0. The level is now copied into a shell variable first (`set high = "$&level"`), and the three codes give 143, 153 and 161 MHz at tt.
 
 ## Open points
 
