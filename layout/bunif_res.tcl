@@ -29,13 +29,13 @@ set core_devices {
 
 # Resonator resistors: width, length (um), segments, ends
 set core_resistors {
-    xrn1a  2    38.14 1  outn  rnp
-    xrn1b  2    38.14 1  rnp   xp
-    xrn2a  2    38.14 1  outp  rnn
-    xrn2b  2    38.14 1  rnn   xn
+    xrn1a  2    37.1  1  outn  rnp
+    xrn1b  2    37.1  1  rnp   xp
+    xrn2a  2    37.1  1  outp  rnn
+    xrn2b  2    37.1  1  rnn   xn
     xrp1   2    38    1  outp  midp
     xrp2   2    38    1  outn  midn
-    rdummy 2    38.14 1  vss   vss
+    rdummy 2    37.1  1  vss   vss
     xrd1   0.5  149.7 4  midp  dp1
     xrd2a  0.5  129   4  outn  dp2a
     xrd2b  0.5  129   4  dp2a  dp2
@@ -45,9 +45,9 @@ set core_resistors {
 }
 
 # Trim bank: fixed plate, unit plate, Q-tuning plate (um), and switches (total width, length, fingers)
-set trim_fixed 30.02
+set trim_fixed 29.26
 set trim_unit 4.62
-set q_plate 6.5
+set q_plate 13.5
 
 # Trim bank unit map, bottom row first: the bit of each unit, x for the shorted dummy
 set unit_map {

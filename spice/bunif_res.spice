@@ -7,11 +7,11 @@
 xamp ap an outp outn vcm ibias vdd vss bunif_opamp
 
 * own-side feedback Rn || Cn
-xrn1a outn rnp vss rppd w=2u l=38.14u b=0                    ; Rn is two units 0.37% longer than Rp, part of the Q-tuning skew
-xrn1b rnp xp vss rppd w=2u l=38.14u b=0                      ; second Rn unit
+xrn1a outn rnp vss rppd w=2u l=37.1u b=0                    ; Rn is two units 2.4% shorter than Rp, part of the Q-tuning skew
+xrn1b rnp xp vss rppd w=2u l=37.1u b=0                      ; second Rn unit
 xcn1 outn xp d0 d1 d2 d3 d4 vdd vss bunif_trim
-xrn2a outp rnn vss rppd w=2u l=38.14u b=0                    ; matched to xrn1a
-xrn2b rnn xn vss rppd w=2u l=38.14u b=0                      ; matched to xrn1b
+xrn2a outp rnn vss rppd w=2u l=37.1u b=0                    ; matched to xrn1a
+xrn2b rnn xn vss rppd w=2u l=37.1u b=0                      ; matched to xrn1b
 xcn2 outp xn d0 d1 d2 d3 d4 vdd vss bunif_trim
 
 * cross branch Rp then Cp
@@ -23,11 +23,13 @@ xcp2a midn xn d0 d1 d2 d3 d4 vdd vss bunif_trim
 xcp2b midn xn d0 d1 d2 d3 d4 vdd vss bunif_trim
 
 * Q-tuning skew
-* A fixed cap above 2Cn damps most at the low codes and Rn above 2Rp damps
-* equally at every code. Together they cancel the op-amp's damping and the
-* trim switches' growing share of it at the high codes.
-xcq1 midp xp cap_cmim w=6.5u l=6.5u                         ; 64 fF above 2Cn
-xcq2 midn xn cap_cmim w=6.5u l=6.5u                         ; matched to xcq1
+* The drawn core's wiring and trim-plate capacitance damps the resonator by
+* +0.005 to +0.02, most at the low codes. A fixed cap above 2Cn cancels that
+* share, because it too acts most where the trim capacitance is smallest, and
+* Rn below 2Rp takes back the excess at every code. Both were fitted on the
+* extracted core at ss_hot and ff_cold.
+xcq1 midp xp cap_cmim w=13.5u l=13.5u                       ; 280 fF above 2Cn
+xcq2 midn xn cap_cmim w=13.5u l=13.5u                       ; matched to xcq1
 
 * oscillation cell bias
 * Off when osc is low, because the PMOS diode is pulled to vdd and every tail and sink loses its gate drive.
