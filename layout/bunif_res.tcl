@@ -45,7 +45,7 @@ set core_resistors {
 }
 
 # Trim bank: fixed plate, unit plate, Q-tuning plate (um), and switches (total width, length, fingers)
-set trim_fixed 29.26
+set trim_fixed 29.11
 set trim_unit 4.62
 set q_plate 13.5
 

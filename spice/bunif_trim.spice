@@ -2,7 +2,7 @@
 .subckt bunif_trim top bot d0 d1 d2 d3 d4 vdd vss
 
 * fixed part
-xcfix top bot cap_cmim w=29.26u l=29.26u                    ; 1.28 pF, centres the corners of the drawn core in the code range
+xcfix top bot cap_cmim w=29.11u l=29.11u                    ; 1.28 pF, centres the corners of the drawn core in the code range
 
 * binary units, switched at the virtual-ground plate
 * An off unit floats on its switch junction, so it adds only a few fF and never loads the op-amp output.

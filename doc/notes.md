@@ -24,8 +24,9 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Op-amp tails at the triode edge at 1.08 V.** At ss_cold the input tail had 15 mV and the CMFB tail -2.8 mV of VDS - VDSAT, because both PMOS pairs sat with their wells on vdd and their |VGS| near 0.52 V and 0.53 V. Each pair now has its own well on its tail, the input pair is 192 um wide and the CMFB pair 96 um. The smallest margin of any saturated op-amp device is 62 mV at ss_cold and 76 mV at ss_hot (`opamp` bench on the schematic op-amp).
 
-**Damping that tracked the code.** The fixed 121 fF skew cap above 2Cn cancelled the op-amp's damping near code 16, but it is a larger share of Cp at the low codes, so at ss_hot the damping ran from -0.0044 at code 0 to +0.0002 at code 28, and one mismatch sample reached -0.0073. Without any skew the damping is +0.013 to +0.016 and almost flat over the codes, and the trim switches add a negative share that grows with the code. A resistive skew (Rn 0.37% above 2Rp) now takes the flat part and a 64 fF cap the rest, which leaves -0.0019 to +0.0018 over every code at the four corners (calibration bench, AC table). The Rn and Rp units are four times larger (2 um by 38 um), to cut the mismatch spread of the damping.
+**Damping that tracked the code.** The fixed 121 fF skew cap above 2Cn cancelled the op-amp's damping near code 16, but it is a larger share of Cp at the low codes, so at ss_hot the damping ran from -0.0044 at code 0 to +0.0002 at code 28, and one mismatch sample reached -0.0073. Without any skew the schematic's damping is +0.013 to +0.016 and almost flat over the codes, and the trim switches add a negative share that grows with the code. The Rn and Rp units were made four times larger (2 um by 38 um), to cut the mismatch spread of the damping.
 
+**Damping of the drawn core.** On the first extraction the damping rose to +0.017 (ss_hot) and +0.0195 (ff_cold) at code 0 and +0.005 to +0.007 at code 30, and the best codes fell by two steps, because the core's wiring adds about 190 fF on each of outp, outn, xp, xn, midp and midn and up to 83 fF on the trim plates. Removing groups of extracted capacitors one at a time showed no single cause (the midpoints, the virtual grounds, the outputs and the trim plates each move it, and not additively). A larger skew cap (280 fF) flattens the damping over the codes and Rn 2.4% below 2Rp centres it. Both were fitted on the extracted netlist at ss_hot and ff_cold, and the fixed trim cap was cut to 1.28 pF to centre the codes again. The worst damping over 32 codes is now -0.0034 (calibration bench at each corner, extracted core).
 ## Measurements and benches
 
 **Short-record SNDR read low.** An unweighted least-squares sine fit on a 1,024-point record read 0.7 to 2.2 dB below a long record, because strong out-of-band noise leaks into the fitted sine through the rectangular window. The fit now weights its squared error by the Hann window.
