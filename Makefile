@@ -36,6 +36,9 @@ spectrum: setup layout
 	signoff sim long/bunif_long.toml spectrum --corner tt
 	$(BIN)/python scripts/plot_spectrum.py build/signoff/bunif_long.sim.spectrum/spec/spectrum/tt doc/spectrum_long.png
 
+crossed: setup layout
+	signoff run crossed/bunif_crossed.toml -j $(JOBS) | tee build/bunif_crossed.log
+
 fit: setup layout
 	$(BIN)/python scripts/fit_schematic.py
 

@@ -1,11 +1,11 @@
 Comparator decision time, offset, kickback and power
 
-* Run 1 ramps the differential input from -20 mV to +20 mV over 100 cycles
+* Run 1 ramps the differential input from -40 mV to +40 mV over 200 cycles
 * and reads the offset. Run 2 steps the input by +-1 mV about that offset
 * on alternate cycles for the decision time, kickback and supply current.
 .param period=31.25n tfirst=10n
-.param rampstart=-20m rampend=20m pattern=0
-.param tramp0={tfirst-period/2} tramp1={tfirst+99.5*period}
+.param rampstart=-40m rampend=40m pattern=0
+.param tramp0={tfirst-period/2} tramp1={tfirst+199.5*period}
 
 * supplies
 vddc vddc 0 {vdd}
@@ -41,12 +41,18 @@ xmux muxout q 0 0 vdd 0 sg13g2_mux2_1
 save v(clk) v(q) v(inp) v(inn) v(srcp) v(srcn) v(vdd) i(vddc)
 
 * find the offset from the ramp
-tran 100p 3.2u
+tran 100p 6.4u
 meas tran tflip when v(q)=0.6 rise=1 from=15n
 let edge = floor((tflip - 10n) / 31.25n)
-let offset = -20m + 0.4m * edge
+let offset = -40m + 0.4m * edge
 let offset_mv = offset * 1000
-echo "offset_mv = $&offset_mv"
+
+* A flip at either end of the ramp only bounds the offset, so none is printed.
+if edge > 0 & edge < 199
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset beyond the ramp: q rose at edge $&edge"
+end
 
 * step +-1 mV about the offset
 let ramphalf = offset

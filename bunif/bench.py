@@ -166,12 +166,15 @@ def error_pct(notch_hz):
 
 
 # A relative tolerance of 1e-3 halves the run time of the clocked transistor
-# runs, whose figures need far less accuracy than that. With the default
-# truncation-error tolerance those runs stopped with "timestep too small"
-# about 2 ns after a rising clock edge, once every few hundred cycles at every
-# corner, so trtol=1 is used, which passed such an edge at 1.7 times the run
-# time. A run that still stops is repeated once at reltol=1e-4. The 1 Tohm
-# shunts give the trim banks' floating plates a DC path.
+# runs, whose figures need far less accuracy than that. Keep trtol=1. With the
+# default truncation-error tolerance the step grows to 0.2 to 0.4 ns while the
+# comparator outputs rise slowly after a rising edge (1.5 ns at tt, over 2 ns
+# at the slow corners), and once in tens to hundreds of cycles a step lands on
+# the regeneration and the SR latch flip. Newton then fails at that step and at
+# every shorter one down to the minimum step. The node named in the message is
+# only the first free bench node in the solver's order (vcm, vrefp or vrefn).
+# A run that still stops is repeated once at reltol=1e-4. The 1 Tohm shunts
+# give the trim banks' floating plates a DC path.
 TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12",
                      ".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12")
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}

@@ -11,12 +11,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 # Log lines that void a run. A failed operating point that falls back to a
-# transient one is caught too, because it leaves latches metastable.
+# transient one is caught too, because it leaves latches metastable. A failed
+# gmin stepping alone is not, because ngspice then goes on to source stepping,
+# which either completes the operating point or reports its own failure.
 FATAL = re.compile(
     r"(^|\s)error|timestep too small|simulation\(s\) aborted"
-    r"|gmin stepping failed|source stepping failed|no such vector|not available or has zero length",
+    r"|source stepping failed|transient op started|no such vector|not available or has zero length",
     re.IGNORECASE,
 )
+
+
+def fatal_lines(log):
+    return [line for line in log.splitlines() if FATAL.search(line)]
 
 
 class SimulationError(RuntimeError):
@@ -88,7 +94,7 @@ def run(text, name, folder):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FATAL.search(line)]
+    bad = fatal_lines(log)
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bunif import bench, fcdac, spice
+from conftest import CASES
 
 
 def write_raw(path, names, table, binary=True):
@@ -119,3 +120,19 @@ def test_fc_strings_follow_counts_and_signs():
 def test_fc_strings_reject_bad_input(counts, signs):
     with pytest.raises(ValueError):
         fcdac.strings(counts, signs, "note")
+
+
+def test_operating_point_by_source_stepping_is_kept():
+    log = (CASES / "op_source_stepping.log").read_text()
+    assert spice.fatal_lines(log) == []
+
+
+def test_operating_point_from_a_transient_voids_the_run():
+    log = (CASES / "op_transient_fallback.log").read_text()
+    bad = spice.fatal_lines(log)
+    assert any("source stepping failed" in line for line in bad)
+    assert any("Transient op started" in line for line in bad)
+
+
+def test_timestep_too_small_voids_the_run():
+    assert spice.fatal_lines("Error: timestep too small; time = 1e-6") != []
