@@ -54,6 +54,7 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
     if clocked:
         half = PERIOD / 2
         lines.append(f"vclk clk_source 0 pulse(0 {{vdd}} {half} 100p 100p {half - 100e-12} {PERIOD})")
+        lines += breakpoints(half)
     else:
         lines.append("vclk clk_source 0 0")
     lines += [
@@ -94,6 +95,22 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
         "xload dout_q dout_qn clk dout rst_n vdd_bench 0 sg13g2_dfrbp_1",
     ]
     return "\n".join(lines)
+
+
+def breakpoints(edge):
+    """Solver breakpoints every 0.25 ns from 0.8 to 2.55 ns after each rising clock edge.
+
+    While the StrongARM outputs rise together after a rising edge the step
+    grows to 0.2 to 0.4 ns, and a step that lands on the regeneration fails
+    Newton at every shorter step down to the minimum. Breakpoints over that
+    window keep the steps short there alone. The sources drive only their own
+    resistors.
+    """
+    lines = ["", "* solver breakpoints over the comparator decision"]
+    for index, delay in enumerate((0.8e-9, 1.8e-9)):
+        lines += [f"vbreak{index} break{index} 0 pulse(0 1 {edge + delay} 0.25n 0.25n 0.25n {PERIOD})",
+                  f"rbreak{index} break{index} 0 1k"]
+    return lines
 
 
 def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241):
@@ -166,16 +183,11 @@ def error_pct(notch_hz):
 
 
 # A relative tolerance of 1e-3 halves the run time of the clocked transistor
-# runs, whose figures need far less accuracy than that. Keep trtol=1. With the
-# default truncation-error tolerance the step grows to 0.2 to 0.4 ns while the
-# comparator outputs rise slowly after a rising edge (1.5 ns at tt, over 2 ns
-# at the slow corners), and once in tens to hundreds of cycles a step lands on
-# the regeneration and the SR latch flip. Newton then fails at that step and at
-# every shorter one down to the minimum step. The node named in the message is
-# only the first free bench node in the solver's order (vcm, vrefp or vrefn).
-# A run that still stops is repeated once at reltol=1e-4. The 1 Tohm shunts
+# runs, whose figures need far less accuracy than that. The default
+# truncation-error tolerance holds with the breakpoints of the testbench. A
+# run that still stops is repeated once at reltol=1e-4. The 1 Tohm shunts
 # give the trim banks' floating plates a DC path.
-TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12",
+TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12",
                      ".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12")
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
 
