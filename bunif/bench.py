@@ -98,7 +98,7 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
 
 
 def breakpoints(edge):
-    """Solver breakpoints every 0.25 ns from 0.8 to 2.55 ns after each rising clock edge.
+    """Solver breakpoints every 0.25 ns from 0.8 to 4.55 ns after each rising clock edge.
 
     While the StrongARM outputs rise together after a rising edge the step
     grows to 0.2 to 0.4 ns, and a step that lands on the regeneration fails
@@ -107,7 +107,7 @@ def breakpoints(edge):
     resistors.
     """
     lines = ["", "* solver breakpoints over the comparator decision"]
-    for index, delay in enumerate((0.8e-9, 1.8e-9)):
+    for index, delay in enumerate((0.8e-9, 1.8e-9, 2.8e-9, 3.8e-9)):
         lines += [f"vbreak{index} break{index} 0 pulse(0 1 {edge + delay} 0.25n 0.25n 0.25n {PERIOD})",
                   f"rbreak{index} break{index} 0 1k"]
     return lines
@@ -184,10 +184,12 @@ def error_pct(notch_hz):
 
 # A relative tolerance of 1e-3 halves the run time of the clocked transistor
 # runs, whose figures need far less accuracy than that. The default
-# truncation-error tolerance holds with the breakpoints of the testbench. A
-# run that still stops is repeated once at reltol=1e-4. The 1 Tohm shunts
-# give the trim banks' floating plates a DC path.
+# truncation-error tolerance mostly holds with the breakpoints of the
+# testbench, but one ss_cold run still stopped at 5.39 us, so a run that stops
+# is repeated with trtol=1 and then at reltol=1e-4. The 1 Tohm shunts give the
+# trim banks' floating plates a DC path.
 TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12",
+                     ".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12",
                      ".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12")
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
 

@@ -20,7 +20,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 2
      - The NRZ pulse keeps sinc(pi/4) = 0.900 of its fundamental at fs/4, so Rin equal to the parallel tap resistance lifts the tone by about 1 dB.
      - serious
-     - Rin is 5 units against 18 for each F tap, which is 1.11 times the parallel tap resistance. Full scale is set by the bitstream.
+     - Rin is 5.25 units against 18 for each F tap, about 1.17 times the parallel tap resistance, which centres the recovered tone on the transistors. Full scale is set by the bitstream.
      - ``tone`` row at every corner, ``tone_mismatch``
    * - 3
      - In calibration mode ``dout`` carried the delayed ``cal_bit``, so the engine saw no oscillation.
@@ -90,5 +90,65 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 16
      - Rows that the requirements take from the extracted layout are judged on the schematic.
      - serious
-     - The drawn resonator core gets its own configuration of kind ``analog``, which judges ``notch``, ``opamp_gbw``, ``opamp_pm`` and ``model_notch`` on the extracted netlist.
-     - pending with the drawn core
+     - The drawn resonator core has its own configuration of kind ``analog`` with DRC, LVS and the op-amp rows on its extraction, and every bench of the modulator simulates that extraction.
+     - ``bunif_core`` configuration; ``notch`` and ``model_notch`` pending with the engine and the model
+   * - 17
+     - Clocked transistor runs cost 6.8 s a cycle with ``trtol=1``, so CI could not grow and a two-core machine could not land it.
+     - serious
+     - The stops at the default truncation tolerance come from steps of 0.2 to 0.4 ns that land on the StrongARM regeneration 1.5 to 2.2 ns after a rising edge. The testbench places solver breakpoints every 0.25 ns over that window, and the clocked runs use the default tolerance (about 135 time points a cycle against 205). The tap buffers of the delay line are gone, and the flip-flops drive the reference inverters. The 500-cycle spectrum run left CI, and ``sndr_transistors`` reads ``modulator.sndr_db``.
+     - README run times; whole ``.ci/run``
+   * - 18
+     - The oscillator start figure counted from a resonator that already carried the loop's signal.
+     - serious
+     - The ``oscillator`` bench starts from rest with ``osc`` and ``cal_mode`` high from reset and the tone applied, kicks at code 16 and then steps to the corner's best code.
+     - ``oscillator_start`` row
+   * - 19
+     - The oscillation sat up to 0.11% from the AC notch at the calibrating codes.
+     - minor
+     - ``freq_error_pct`` is printed at each corner's best code and held within 0.1% by a row of the project's own. The amplitude resistors were retuned on the drawn core.
+     - ``oscillation_frequency`` row
+   * - 20
+     - A 400-point SNDR is a pessimistic estimate of the loop's SNDR.
+     - minor
+     - ``make spectrum`` runs 1,124 cycles with the last 1,024 kept, and its result is recorded in the README.
+     - ``make spectrum``
+   * - 21
+     - The comparator's reset kicks the summing node just before the next decision.
+     - minor
+     - The ``summing`` bench clocks the comparator on the Fc DAC and prints the settling after a tap edge and its time constant at every corner.
+     - ``summing_settle`` row
+   * - 22
+     - The CMFB tail had -2.8 mV and -5.1 mV of VDS - VDSAT at the slow corners.
+     - serious
+     - Both PMOS pairs have their own wells on their tails, the input pair is 192 um and the CMFB pair 96 um wide. Every saturated op-amp device keeps at least 50 mV.
+     - ``opamp_headroom`` row (``tail_margin_mv``)
+   * - 23
+     - The stretch rows ``model_sndr_40`` and ``jitter`` were missing from the pending list.
+     - minor
+     - Both are listed until the model prints them.
+     - ``signoff/pending``
+   * - 24
+     - The extracted op-amp could not be judged in its own network.
+     - serious
+     - The core has op-amp input pins ``ap`` and ``an`` apart from the virtual grounds ``xp`` and ``xn``, joined in ``bunif_mod``. The ``opamp`` bench breaks the loop between them inside the drawn cell, and ``signoff/bunif_core.toml`` judges it with DRC and LVS.
+     - ``bunif_core`` configuration
+   * - 28
+     - Eight 500-cycle runs at 3.5 s a cycle do not fit two cores.
+     - serious
+     - See 17. Each bench's core-minutes are tabled in the README.
+     - README run times
+   * - 29
+     - The 400-cycle SNDR spans 36 to 49 dB over input phases on an ideal loop.
+     - serious
+     - The stimulus phase stays at zero. The typical damping and trim error were kept small (worst damping within 0.005 at every code, best code within half a step).
+     - ``sndr_transistors`` row; ``make spectrum``
+   * - 30
+     - The ``opamp`` bench read device vectors that extraction renumbers, and held code 16 alone.
+     - minor
+     - The headroom comes from a schematic op-amp in the same bench, and the loop gain is taken at codes 0, 16 and 31 with the worst printed.
+     - ``opamp`` bench
+   * - 31
+     - The oscillator bench kicked at the wrong code.
+     - minor
+     - See 18.
+     - ``oscillator`` bench

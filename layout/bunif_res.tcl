@@ -37,11 +37,11 @@ set core_resistors {
     xrp2   2    38    1  outn  midn
     rdummy 2    37.1  1  vss   vss
     xrd1   0.5  149.7 4  midp  dp1
-    xrd2a  0.5  134.2 4  outn  dp2a
-    xrd2b  0.5  134.2 4  dp2a  dp2
+    xrd2a  0.5  160.5 4  outn  dp2a
+    xrd2b  0.5  160.5 4  dp2a  dp2
     xrd3   0.5  149.7 4  midn  dp3
-    xrd4a  0.5  134.2 4  outp  dp4a
-    xrd4b  0.5  134.2 4  dp4a  dp4
+    xrd4a  0.5  160.5 4  outp  dp4a
+    xrd4b  0.5  160.5 4  dp4a  dp4
 }
 
 # Trim bank: fixed plate, unit plate, Q-tuning plate (um), and switches (total width, length, fingers)

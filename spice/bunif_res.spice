@@ -54,17 +54,17 @@ xmk2 xn onbias vss vss sg13_lv_nmos w=1u l=1u ng=1          ; matched to xmk1
 
 * positive damping that sets the amplitude
 * Ra across Cp and Rb across Rn damp by about +0.07. Rb = 2Ra would leave w0 alone with an ideal op-amp, and
-* Rb = 1.79 Ra instead lifts w0 slightly to cancel the pull of the pairs through the real op-amp and
+* Rb = 2.14 Ra instead lowers w0 slightly to cancel the pull of the pairs through the real op-amp and
 * the drawn core.
 xrd1 midp dp1 vss rppd w=0.5u l=149.7u b=0                  ; Ra = 77 kohm, 3/4 of the pair gm sets the amplitude
 xsd1 dp1 osc xp vss sg13_lv_nmos w=1u l=0.13u ng=1          ; switch at the virtual ground
-xrd2a outn dp2a vss rppd w=0.5u l=134.2u b=0                ; Rb = 138 kohm as two 69 kohm units
-xrd2b dp2a dp2 vss rppd w=0.5u l=134.2u b=0                 ; second unit of Rb
+xrd2a outn dp2a vss rppd w=0.5u l=160.5u b=0                ; Rb = 165 kohm as two 82 kohm units
+xrd2b dp2a dp2 vss rppd w=0.5u l=160.5u b=0                 ; second unit of Rb
 xsd2 dp2 osc xp vss sg13_lv_nmos w=1u l=0.13u ng=1          ; matched to xsd1
 xrd3 midn dp3 vss rppd w=0.5u l=149.7u b=0                  ; matched to xrd1
 xsd3 dp3 osc xn vss sg13_lv_nmos w=1u l=0.13u ng=1          ; matched to xsd1
-xrd4a outp dp4a vss rppd w=0.5u l=134.2u b=0                ; matched to xrd2a
-xrd4b dp4a dp4 vss rppd w=0.5u l=134.2u b=0                 ; matched to xrd2b
+xrd4a outp dp4a vss rppd w=0.5u l=160.5u b=0                ; matched to xrd2a
+xrd4b dp4a dp4 vss rppd w=0.5u l=160.5u b=0                 ; matched to xrd2b
 xsd4 dp4 osc xn vss sg13_lv_nmos w=1u l=0.13u ng=1          ; matched to xsd1
 
 .ends bunif_res

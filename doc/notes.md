@@ -41,11 +41,18 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Runs stopped with "timestep too small" at the reference node.** The oscillator run stopped at 2.14 us and one modulator run at 0.42 us, both with the trouble reported at `vrefp`. The trim banks leave the plates of their off units floating on a switch junction, and the solver had no DC path there. A shunt of 1 Tohm on every node (`rshunt=1e12`) with `gmin=1e-11` let the same oscillator deck run through. With the smallest cap of 32 fF the shunt's time constant is 32 ms, far longer than any run.
 
-**"Timestep too small" about 2 ns after a rising clock edge.** With `reltol=1e-3` and the default truncation-error tolerance, clocked runs stopped once every few hundred cycles at every corner (at 0.6 us to 19.5 us), always 1 to 2 ns after a rising clock edge, while the comparator regenerates and the F taps switch. The node named in the message was a reference or `vcm`. Decoupling the references, a series resistor in the decoupling, larger summing-node caps, single-device DAC strings, ideal DAC resistors (as a diagnostic only) and `itl4=100` each moved the stop but did not remove it. `trtol=1` and `reltol=1e-4` each ran through the edge where the ss_cold run had stopped. The benches now use `trtol=1` and repeat a failed run once at `reltol=1e-4`. Because that costs 1.7 times the run time, the typical-corner spectrum was cut from 1,124 to 500 cycles with the last 400 kept, the same record as the tone, so that CI stays within its time limit. `trtol=3` failed within 0.11 us, at a node inside the bench's clock buffer, so the loose tolerance itself leaves the standard cells close to failure. The root cause is not found yet.
+**"Timestep too small" about 2 ns after a rising clock edge.** With `reltol=1e-3` and the default truncation-error tolerance, clocked runs stopped once every few hundred cycles at every corner (at 0.6 us to 19.5 us), always 1 to 2 ns after a rising clock edge, while the comparator regenerates and the F taps switch. The node named in the message was a reference or `vcm`. Decoupling the references, a series resistor in the decoupling, larger summing-node caps, single-device DAC strings, ideal DAC resistors (as a diagnostic only), `itl4=100`, removing `gmin` and `rshunt`, plain capacitors in place of every cap_cmim (diagnostic only), a four times stronger comparator tail and `chgtol=1e-15` each moved the stop or cost as much as `trtol=1`. The cause is the step control. After a rising edge both StrongARM outputs rise together for 1.5 ns (tt) to 2.2 ns (slow corners) before they regenerate, and over that slow rise the step grows from 20 to 40 ps to 0.2 to 0.4 ns. A step that lands on the regeneration and the SR latch flip fails Newton, and so does every shorter step down to the minimum. The named node is only the first free bench node in the solver's order. The testbench now places solver breakpoints every 0.25 ns after each rising edge, from pulse sources that drive only their own resistors, and the clocked runs use the default tolerance. With breakpoints from 0.8 to 2.55 ns they ran 200 cycles through the edges where ss_cold and ss_hot had stopped, at about 135 time points a cycle against 205 with `trtol=1`, but a 500-cycle ss_cold run on the drawn core still stopped at 5.39 us, 3.5 ns after the clock source's edge. The window now reaches 4.55 ns, and a run that still stops is repeated with `trtol=1` before `reltol=1e-4`.
 
+**Tap buffers.** The sixteen `sg13g2_buf_2` between the delay line's flip-flops and the DAC reference inverters were removed, and each flip-flop's Q and Q_N drive their tap directly. Q_N switches about 22 ps before Q, which shortens the DAC pulses by less than 0.08% of a cycle.
 **DAC current window past the reference.** The modulator bench measured the DAC current between the measured clock edges 100 and 500. The reference waveform spans exactly 400 ideal periods from edge 100, and at three corners and one mismatch sample the measured edge 500 fell a few fs later, so the window check rejected the run after its transient. The window is now the reference's own span.
 
 **Loop gain identical at three codes.** The first loop-gain sweep over codes 0, 16 and 31 set the code sources with `alter vd4 dc = $&level`, which ngspice takes as zero, so every pass ran at code 0. The level is now copied into a shell variable first (`set high = "$&level"`), and the three codes give 143, 153 and 161 MHz at tt.
+
+**Operating point of the AC table at ss_cold.** On the drawn core the clock-stopped operating point needed source stepping at a few codes, after gmin stepping failed at a node between the segments of an oscillation-cell resistor that is switched off in modulator mode. The benches voided any run whose log said "gmin stepping failed", although source stepping then completed and the AC results were sound. A run is now voided when source stepping fails or the operating point falls back to a transient one, which is what leaves latches metastable. Tests in `tests/test_bench.py` hold both logs.
+
+**CMFB fault no longer reached the simulation.** The planted CMFB fault patched the op-amp netlist, but once the core is drawn every bench simulates its extraction, so the patch would only have broken LVS. The fault now swaps the CMFB inputs in the netlist and the layout script alike, as a designer working from one wrong table would, and CI rebuilds the layout in the patched copy.
+
+**Oscillation 0.6% above the notch on the drawn core.** With the larger skew cap and the extracted wiring, the oscillation sat +0.60% (tt), +0.67% (ss_hot) and +0.65% (ff_cold) above the AC notch at the best code. Rb was lengthened to 1.79 times Ra, which left +0.47% (tt) and +0.56% (ss_hot), and then to 2.08 times Ra, which gave +0.029% (tt), +0.136% (ss_hot) and +0.066% (ff_cold) with an amplitude of 269 to 274 mV per side (oscillator bench, `signoff sim` at each corner). Rb is now 2.14 times Ra, a step that the same slope puts within 0.1% at the three corners.
 
 ## Open points
 
