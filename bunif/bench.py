@@ -124,7 +124,9 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
                     "let vd = v(xdut.outp) - v(xdut.outn)",
                     f"wrdata ac_{code}.txt vd", "destroy all"]
     control.append(".endc")
-    body = testbench(RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4\n" + "\n".join(control)
+    # Skip gmin stepping, which on the drawn core can run for tens of minutes at
+    # ss_cold before it fails, and go straight to source stepping.
+    body = testbench(RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
     spice.run(spice.deck("resonator ac table", context, body, MODULATOR_FILES), "ac_table", folder)
     table = {}
     for code in codes:

@@ -50,16 +50,18 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Operating point of the AC table at ss_cold.** On the drawn core the clock-stopped operating point needed source stepping at a few codes, after gmin stepping failed at a node between the segments of an oscillation-cell resistor that is switched off in modulator mode. The benches voided any run whose log said "gmin stepping failed", although source stepping then completed and the AC results were sound. A run is now voided when source stepping fails or the operating point falls back to a transient one, which is what leaves latches metastable. Tests in `tests/test_bench.py` hold both logs.
 
+**AC table stuck at ss_cold.** On the drawn core the calibration bench's ss_cold AC table ran for over 20 minutes on one code, in ngspice's true gmin stepping after the dynamic gmin stepping had failed, and CI's 30-minute limit would have voided it. With gmin stepping skipped (`gminsteps=0`) the same operating point converges by source stepping in seconds, and the code's notch (7.541 MHz, damping -0.0020) sits where its neighbours put it. The AC table now skips gmin stepping.
+
 **CMFB fault no longer reached the simulation.** The planted CMFB fault patched the op-amp netlist, but once the core is drawn every bench simulates its extraction, so the patch would only have broken LVS. The fault now swaps the CMFB inputs in the netlist and the layout script alike, as a designer working from one wrong table would, and CI rebuilds the layout in the patched copy.
 
 **Oscillation 0.6% above the notch on the drawn core.** With the larger skew cap and the extracted wiring, the oscillation sat +0.60% (tt), +0.67% (ss_hot) and +0.65% (ff_cold) above the AC notch at the best code. Rb was lengthened to 1.79 times Ra, which left +0.47% (tt) and +0.56% (ss_hot), and then to 2.08 times Ra, which gave +0.029% (tt), +0.136% (ss_hot) and +0.066% (ff_cold) with an amplitude of 269 to 274 mV per side (oscillator bench, `signoff sim` at each corner). Rb is now 2.14 times Ra, a step that the same slope puts within 0.1% at the three corners.
 
 ## Open points
 
-**Tone error.** The recovered tone reads +0.2 to +0.5 dB over the corners and up to +0.84 dB in one mismatch sample, against +-1 dB. The typical offset of +0.4 dB is systematic, so Rin (5 units against 18 for each tap) can be scaled up by about 5% to centre it.
+**Oscillation amplitude.** With Rb at 2.08 times Ra the oscillation reached 269 to 274 mV per side, above the 0.2 V that the architecture allows the op-amp in oscillation mode. The counts were clean (`dout_edge_error` within 0.6), and the op-amp stayed in its output range, but Ra and Rb must both come down to restore the margin, and their ratio then retuned.
 
-**Oscillation against the notch.** In calibration mode on the clocked modulator the oscillation lies within -0.10% to +0.22% of the AC notch at code 16. With the clock stopped it lay -0.72%, -0.33% and -0.14% below the notch at codes 0, 16 and 31 (an earlier calibration bench at tt). Both exceed the 0.1% that the notch chain allows, so the amplitude-setting resistor ratio must be retuned with the real loads before the calibration engine relies on it.
+**Op-amp gain.** The loaded DC gain is 53.4 to 55.2 dB against the 60 dB budget. The damping is held within 0.005 at every code and corner of the extracted core instead, by the skew cap and Rn below 2Rp.
 
-**Op-amp gain.** The loaded DC gain is 52.5 to 54.5 dB against 60 dB at ss_hot. The resonator damping stays within +-0.003 at every code and corner thanks to the Q-tuning skew, but the margin to 0.005 is small.
+**Summing-node time constant.** The summing node settles to 1% of an Fc tap step with 1.7 ns or more to spare before the next sample, but its edge-to-63% time on a falling step is 3.56 ns (ss_cold) and 3.61 ns (ss_hot) against the 3.4 ns budget, because the comparator's reset kick lands with the tap edge.
 
-**Slow-corner headroom.** The CMFB tail has -2.8 mV (ss_cold) and -5.1 mV (ss_hot) of margin between VDS and VDSAT, and the input pair's tail 15 to 17 mV. The op-amp still meets its rows there, but the CMFB tail is in the triode edge and needs its share of the 1.08 V reworked.
+**Simulation cost.** The clocked runs at the default truncation tolerance cost about 135 time points a cycle, against the 2.5 s a cycle that CI's budget asks for. The comparator's slow common rise after each edge is the cause. A decision within about 0.8 ns would let the step control pass it without breakpoints.
