@@ -127,7 +127,8 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
     # Skip gmin stepping, which on the drawn core can run for tens of minutes at
     # ss_cold before it fails, and go straight to source stepping.
     body = testbench(RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
-    spice.run(spice.deck("resonator ac table", context, body, MODULATOR_FILES), "ac_table", folder)
+    spice.run(spice.deck("resonator ac table", context, body, MODULATOR_FILES), "ac_table", folder,
+              accept_transient_op=True)
     table = {}
     for code in codes:
         frequency, response = read_ac(pathlib.Path(folder) / f"ac_{code}.txt")

@@ -21,8 +21,16 @@ FATAL = re.compile(
 )
 
 
-def fatal_lines(log):
-    return [line for line in log.splitlines() if FATAL.search(line)]
+# A transient operating point is kept where the clock is stopped, because no
+# latch then acts on the small-signal response.
+TRANSIENT_OP = re.compile(r"source stepping failed|transient op started", re.IGNORECASE)
+
+
+def fatal_lines(log, accept_transient_op=False):
+    lines = [line for line in log.splitlines() if FATAL.search(line)]
+    if accept_transient_op and any("transient op finished successfully" in line.lower() for line in log.splitlines()):
+        lines = [line for line in lines if not TRANSIENT_OP.search(line)]
+    return lines
 
 
 class SimulationError(RuntimeError):
@@ -83,7 +91,7 @@ def deck(title, context, body, includes=()):
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
 
-def run(text, name, folder):
+def run(text, name, folder, accept_transient_op=False):
     """Run one deck in batch mode and return its log; any ngspice error raises."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -94,7 +102,7 @@ def run(text, name, folder):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = fatal_lines(log)
+    bad = fatal_lines(log, accept_transient_op)
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")

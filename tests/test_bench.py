@@ -136,3 +136,13 @@ def test_operating_point_from_a_transient_voids_the_run():
 
 def test_timestep_too_small_voids_the_run():
     assert spice.fatal_lines("Error: timestep too small; time = 1e-6") != []
+
+
+def test_transient_operating_point_is_kept_with_the_clock_stopped():
+    log = (CASES / "op_transient_fallback.log").read_text()
+    assert spice.fatal_lines(log, accept_transient_op=True) == []
+
+
+def test_failed_transient_operating_point_voids_the_run():
+    log = "Warning: source stepping failed\nNote: Transient op started\nError: Transient op failed\n"
+    assert spice.fatal_lines(log, accept_transient_op=True) != []

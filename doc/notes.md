@@ -50,7 +50,7 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Operating point of the AC table at ss_cold.** On the drawn core the clock-stopped operating point needed source stepping at a few codes, after gmin stepping failed at a node between the segments of an oscillation-cell resistor that is switched off in modulator mode. The benches voided any run whose log said "gmin stepping failed", although source stepping then completed and the AC results were sound. A run is now voided when source stepping fails or the operating point falls back to a transient one, which is what leaves latches metastable. Tests in `tests/test_bench.py` hold both logs.
 
-**AC table stuck at ss_cold.** On the drawn core the calibration bench's ss_cold AC table ran for over 20 minutes on one code, in ngspice's true gmin stepping after the dynamic gmin stepping had failed, and CI's 30-minute limit would have voided it. With gmin stepping skipped (`gminsteps=0`) the same operating point converges by source stepping in seconds, and the code's notch (7.541 MHz, damping -0.0020) sits where its neighbours put it. The AC table now skips gmin stepping.
+**AC table stuck at ss_cold.** On the drawn core the calibration bench's ss_cold AC table ran for over 20 minutes on one code, in ngspice's true gmin stepping after the dynamic gmin stepping had failed, and CI's 30-minute limit would have voided it. With gmin stepping skipped (`gminsteps=0`) the same operating point converges by source stepping in seconds, and the code's notch (7.541 MHz, damping -0.0020) sits where its neighbours put it. The AC table now skips gmin stepping. In CI's run one typical mismatch sample then failed source stepping at a few codes, and ngspice found those operating points by its transient method, which the benches voided. The AC table alone now keeps an operating point that the transient method finished, because its clock is stopped and no latch acts on the resonator's small-signal response. A resonator that settled in a wrong state would still fail the pole fit.
 
 **CMFB fault no longer reached the simulation.** The planted CMFB fault patched the op-amp netlist, but once the core is drawn every bench simulates its extraction, so the patch would only have broken LVS. The fault now swaps the CMFB inputs in the netlist and the layout script alike, as a designer working from one wrong table would, and CI rebuilds the layout in the patched copy.
 
