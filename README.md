@@ -18,70 +18,110 @@ Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads); nothing is drawn yet, and the model is not built. The run that made each figure is named under the table. The specification's limits are in `signoff/bunif.limits.toml`, and every row that is not met or not built stands in `signoff/pending`.
+The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine and the model are not built yet. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met or not built stands in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| `sndr_transistors` (dB) | >= 36 at tt | 39.2 | | | | A |
-| `tone` (dB) | -1 to +1 | +0.41 | +0.21 | +0.54 | +0.51 | B |
-| `tone_mismatch` (dB), 4 samples at tt | -1 to +1 | +0.84, +0.44, +0.51, +0.33 | | | | B |
-| `dac_current` (ratio) | <= 0.5 at tt | 0.406 | 0.412 | 0.410 | 0.421 | B |
-| `power` (mW) | <= 4 at tt | 1.31 | 1.08 | 1.10 | 1.56 | B |
-| `opamp_gbw` (MHz) | >= 80 | 146 | 141 | 117 | 178 | B |
-| `opamp_pm` (deg) | >= 55 | 87 | 88 | 88 | 86 | B |
-| `cmfb_pm` (deg) | >= 45 | 64 | 66 | 64 | 62 | B |
-| `startup` (us) | <= 5 | 0.98 | 0.98 | 0.99 | 0.98 | B |
-| `oscillator_start` (cycles) | <= 1024 | 0.4 | 8.3 | 5.6 | 0 | C |
-| `fit_ideal` (% of NTF peak) | <= 1 | 1.3e-13 | | | | D |
-| `notch_untrimmed` (%, stretch) | none | -1.64 | -17.3 | -19.4 | +21.8 | B |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Run |
+|---|---|---|---|---|---|---|---|
+| `opamp_gbw` (MHz), worst of codes 0, 16, 31 | >= 80 | 119.0 | 120.3 | 97.1 | 143.9 | extracted | CI |
+| `opamp_pm` (deg), worst of codes 0, 16, 31 | >= 55 | 77.5 | 77.9 | 78.8 | 75.9 | extracted | CI |
+| `cmfb_pm` (deg) | >= 45 | 54.4 | 57.7 | 55.4 | 52.9 | extracted | CI |
+| `opamp_headroom` (mV), smallest VDS - VDSAT | >= 50 | 161 | 61.6 | 76.0 | 153 | schematic op-amp | CI |
+| `tone` (dB) | -1 to +1 | +0.11 | | +0.39 | | extracted core | M |
+| `sndr_transistors` (dB), 400 kept cycles | >= 36 at tt | 39.9 | | 34.6 (no limit) | | extracted core | M |
+| `dac_current` (ratio) | <= 0.5 at tt | 0.402 | | 0.404 | | extracted core | M |
+| `power` (mW) | <= 4 at tt | 1.31 | | 1.10 | | extracted core | M |
+| `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | CI |
+| `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | CI |
+| `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0014 to -0.0041 (7 samples) | | | | extracted | CI |
+| `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | +0.029 | | +0.136 | +0.066 | extracted | O |
+| `oscillator_start` (cycles) | <= 1024 | 20.3 | | 26.6 | 23.8 | extracted | O |
+| `notch_untrimmed` (%, stretch) | none | -4.71 | -19.6 | -21.6 | +17.6 | extracted | CI |
 
 Unlocked figures of the same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| best trim code, by AC table | 15 | 5 | 4 | 30 | B |
-| notch error at that code (%) | -0.03 | +0.40 | -0.40 | -0.40 | B |
-| notch at codes 0 and 31 (MHz) | 10.55, 6.35 | 8.90, 5.33 | 8.65, 5.21 | 13.07, 7.87 | B |
-| worst resonator damping over 32 codes | -0.0021 | -0.0024 | +0.0017 | -0.0027 | B |
-| op-amp loaded DC gain (dB) | 53.2 | 54.2 | 52.5 | 53.7 | B |
-| op-amp headroom, smallest margin (mV) | 130 | -2.8 | -5.1 | 175 | B |
-| oscillation against the AC notch (%) | -0.08 | +0.22 | -0.00 | -0.10 | C |
-| oscillation amplitude per side (mV) | 174 | 184 | 140 | 189 | C |
-| 400-cycle SNDR of the tone record (dB) | 39.2 | 38.6 | 38.8 | 43.8 | B |
-| Fc fit on the schematic (% of NTF peak) | 3.26 | | | | E |
+| best trim code, by AC table | 13 | 4 | 3 | 28 | CI |
+| notch error at that code (%) | -0.33 | -0.00 | -0.70 | +0.56 | CI |
+| notch at codes 0 and 31 (MHz) | 10.34, 6.28 | 8.74, 5.28 | 8.49, 5.16 | 12.78, 7.76 | CI |
+| op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
+| oscillation amplitude per side (mV) | 269 | | 274 | 269 | O |
+
+The `oscillation_frequency` figures are from Rb at 2.08 times Ra. The committed Rb is 2.14 times Ra, a step that the measured slope puts within 0.1% at those three corners, and the committed oscillator bench has not been run on it here. The second typical mismatch sample of CI's run voided its AC table over an operating point that only ngspice's transient method found, which the AC table now keeps.
 
 Runs:
-- A: `signoff sim signoff/bunif.toml spectrum --corner tt`, 500 cycles with the last 400 kept.
-- B: `signoff run` in CI form from a fresh clone, before the DAC-window fix. Its calibration, modulator, opamp and startup benches gave these figures. Its spectrum, oscillator, comparator, delay and DAC benches had not finished when this table was written. At ss_cold, ss_hot, ff_cold and the second mismatch sample the modulator bench stopped on a window check after its transient, and the figures were computed from those runs' saved waveforms with the fixed code.
-- C: `signoff sim` of the committed oscillator bench at each corner. The start figure is counted from the kick, after 18 cycles of normal operation with the input tone, as in the calibration sequence. The resonator then already carries the loop's signal, so the figure is short.
-- D: `signoff sim signoff/bunif.toml fit --corner tt`.
-- E: `make fit`, which wrote the Fc unit counts.
+- CI: `.ci/run` from a fresh clone of commit 5b34e16 beside the shared folder, on this 8-core machine. Its `bunif_core` run ended SIGNOFF PASS. Its `bunif` run had not finished when this table was written, and the figures are read from the logs of the benches that had. Its figures come from `build/signoff/bunif/spec/values.csv` and `build/signoff/bunif_core/spec/values.csv` of that clone.
+- O: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on the working tree between commits 89b644b and 48604c4, with Rb at 2.08 times Ra.
+- M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
+- S: `make spectrum` on commit 48604c4 (same modulator).
+- X: `signoff sim crossed/bunif_crossed.toml calibration --corner X` on b7e3f85, and `signoff run crossed/bunif_crossed.toml` on an earlier core for the other benches (see below).
 
 ![Spectrum](doc/spectrum.png)
 
-The spectrum plot is run A's bitstream, with the -6 dBFS tone at fs/4 + 160 kHz and the noise notch at fs/4. It comes from `scripts/plot_spectrum.py`.
+The spectrum plot is the typical-corner modulator bench's bitstream (400 kept cycles), with the -6 dBFS tone at fs/4 + 160 kHz and the noise notch at fs/4. `scripts/plot_spectrum.py` draws it, and `make sim` runs it again.
+
+The datasheet's transistor SNDR will come from `make spectrum` (1,124 cycles, the last 1,024 kept). Its run on commit 48604c4's modulator had not finished when this was written, so no long-record figure is recorded yet.
+
+### Drawn core
+
+![Layout](doc/bunif_res_layout.png)
+
+`layout/bunif_res.tcl` draws the core with the kit's Magic device generators: the op-amp with its CMFB and start-up devices, Rn and Rp, the six trim banks, the Q-tuning caps and the oscillation cell. The input pair is placed ABBA ABBA with dummies, every matched pair of the op-amp sits in ABBA order, Rn and Rp units are interleaved with dummies, and each side's Cp, Cn and Cp banks form one array with its Q-tuning cap. Every unit of a trim bit is placed symmetrically about the bank's centre. The cell measures 312 um by 444 um. The op-amp inputs (`ap`, `an`) have pins of their own, joined to the virtual grounds (`xp`, `xn`) in `bunif_mod`, so the `opamp` bench breaks the loop inside the drawn cell.
+
+### Crossed corners
+
+`make crossed` runs `crossed/bunif_crossed.toml`: ss transistors with bcs passives and ff with wcs passives at -10 and 70 C, ff at 1.08 V and 70 C, ss at 1.32 V and -10 C, and sf and fs at both ends for the comparator, delay line and trim. Its rows are the op-amp, start-up, comparator, delay-line and summing-node budgets, and the trim's reach, centring and damping.
+
+The blocks' rows below come from `signoff run crossed/bunif_crossed.toml` on the first drawn core of commit fd33e39, before the skew and trim range were refitted on the extraction. The op-amp, comparator, delay line and DACs have not changed since, apart from the core's passives. Every block row is met at every crossing:
+
+| Row (limit) | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_low_hot | ss_high_cold | sf, fs (four) |
+|---|---|---|---|---|---|---|---|
+| op-amp GBW, MHz (>= 80) | 128.7 | 102.9 | 142.3 | 113.7 | 109.2 | 137.6 | not run |
+| op-amp phase margin, deg (>= 55) | 75.8 | 77.9 | 77.7 | 77.9 | 77.4 | 76.5 | not run |
+| CMFB phase margin, deg (>= 45) | 50.9 | 48.4 | 58.9 | 56.6 | 53.1 | 55.2 | not run |
+| start-up, us (<= 5) | 0.976 | 0.973 | 0.977 | 0.980 | 0.982 | 0.972 | not run |
+| comparator resolves 1 mV, ns (<= 10) | 3.40 | 3.53 | 1.64 | 1.90 | 2.62 | 2.01 | 1.78 to 3.12 |
+| delay-line tap errors (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| summing node within 1%, ns (<= 15.6) | 9.76 | 10.03 | 12.22 | 12.46 | 11.18 | 10.92 | not run |
+
+On that earlier core the calibration bench voided its ss_bcs_cold run over a failed gmin stepping (now mended, see the design notes), and the damping reached +0.018 at every crossing. On the present core `signoff sim crossed/bunif_crossed.toml calibration --corner X` gives:
+
+| Crossing | best code | its notch error (%) | worst damping |
+|---|---|---|---|
+| ss_bcs_cold | 28 | -0.25 | -0.0018 |
+| ss_bcs_hot | 25 | +0.56 | -0.0024 |
+| ff_wcs_cold | 4 | +0.97 | -0.0036 |
+
+The other seven crossings were not run again on the present core, because CI's own run needed the machine. They stay to be run with `make crossed`.
 
 ## Using the design
 
-You need the tools of a chip design machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Python 3.11, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of a chip design machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Magic, Netgen and KLayout, Python 3.11, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine two commands do all of the set-up and the work. The Makefile builds a virtual environment in `build/venv` with the Python packages of `requirements.txt`.
+The Makefile builds a virtual environment in `build/venv` with the Python packages of `requirements.txt`, and the core's GDS in `build/layout/` from the layout script.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the typical-corner transistor modulator (500 cycles, the last 400 kept) and writes its spectrum to `doc/spectrum.png` |
-| `make check` | runs the Python tests and then `signoff run signoff/bunif.toml`, the whole sign-off |
+| `make check` | runs the Python tests, builds the layout and runs `signoff run` on `signoff/bunif_core.toml` and `signoff/bunif.toml`, the whole sign-off |
+| `make layout` | draws the resonator core into `build/layout/bunif_res.gds` |
+| `make sim` | runs the typical-corner modulator bench (500 cycles, the last 400 kept) and writes `doc/spectrum.png` |
+| `make spectrum` | runs the typical-corner modulator over 1,124 cycles with the last 1,024 kept (outside CI) and writes `doc/spectrum_long.png` |
+| `make crossed` | runs the crossed corners (outside CI) |
+| `make fit` | simulates the loop's impulse response on the schematic at typical, fits the compensation taps by closed-loop fitting and rewrites the unit counts in `spice/bunif_fcdac.spice` |
+| `make test` | runs the Python tests alone |
 
-`make fit` simulates the loop's impulse response on the schematic at typical, fits the compensation taps by closed-loop fitting, and rewrites the unit counts in `spice/bunif_fcdac.spice`. `make test` runs the Python tests alone. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a block: op-amp, trim bank, resonator, comparator, F DAC, Fc DAC, delay line and the top level `bunif_mod` |
+| `spice/` | one subcircuit a block: op-amp, trim bank, resonator core, comparator, F DAC, Fc DAC, delay line and the top level `bunif_mod` |
+| `layout/` | the Magic script of the resonator core and the GDS fix-up that marks its rppd resistors |
 | `benches/` | ngspice decks and the command benches in Python |
 | `bunif/` | measurements, the tap fitter and the bench helpers |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations, their locked limits and the pending list |
+| `crossed/`, `long/` | configurations of the crossed corners and the long spectrum, outside CI |
 | `tests/` | unit tests of the measurements and the fitter, test cases and the planted faults |
 | `doc/` | design review table, design notes and plots |
 
@@ -89,15 +129,15 @@ The modulator's ports, conditions and budgets are those of the architecture. Ben
 
 ## Run times
 
-Measured on this 8-core machine, with one ngspice thread a run:
+The clocked transistor runs set CI's time. Measured on this 8-core machine with one ngspice thread a run:
 
-| Run | Time |
-|---|---|
-| modulator bench, 500 cycles at one corner | about 60 min, with eight such runs side by side |
-| spectrum bench, 500 cycles | about 55 min |
-| oscillator bench, 160 cycles | about 17 min |
-| calibration bench, AC table at 32 codes | about 3 min |
-| opamp, startup and fit benches | under 1 min each |
-| delay bench | about 5.5 min |
+| Run | Cost | Run that measured it |
+|---|---|---|
+| modulator testbench, committed options before this work (`trtol=1`) | 6.8 s and 205 time points a cycle at tt, alone | 40 cycles, as the architecture records |
+| default truncation tolerance with the breakpoint window, tap buffers removed | 3.1 to 3.3 s and 134 to 141 time points a cycle (tt, ss_cold, ss_hot) | 40 and 200 cycles beside other runs, load 4 to 7 |
+| modulator bench, 500 cycles | about 45 minutes each, eight side by side beside four other runs | M |
+| calibration bench, 32-code AC table | 2 to 4 minutes each, eight side by side | CI |
+| `bunif_core` configuration, DRC, LVS, extraction, four op-amp runs and the layout fault | 3 minutes on eight cores | CI |
+| `make spectrum`, 1,124 cycles | over 110 minutes beside other runs | S |
 
-Clocked transistor runs cost about 6 s a cycle. Half of that goes into the 450 transistors of the standard-cell delay line, and `trtol=1` (see the design notes) adds 70%. CI is therefore over its 30-minute aim. The whole `signoff run` is estimated at 85 to 95 minutes with `-j 9`, which `make check` sets. That is about 6 minutes of AC tables, then the eight modulator runs beside the spectrum, then the remaining benches and the fault. A CI run of an earlier commit, at `-j 8` with a 612-cycle spectrum, had finished its calibration and modulator benches after 70 minutes. The time will be cut by finding the cause of the solver failure, so that `trtol` can return to its default. The record lengths will not be cut.
+The target of 2.5 s a cycle at tt is missed: the default tolerance with breakpoints gives about 3.1 s a cycle with other runs beside it, because the comparator's slow common rise after each edge still needs short steps. The whole CI run was not measured to its end in this state. Its 500-cycle modulator runs (four corners and four samples) alone are about 8 x 500 x 3.2 s, or 215 core-minutes, so the whole run is over the 220 core-minute and 40-minute aims. A ss_cold run that still stops is repeated with `trtol=1`, which adds its time again. No record was shortened.
