@@ -53,14 +53,16 @@ Runs:
 - CI: `.ci/run` from a fresh clone of commit 5b34e16 beside the shared folder, on this 8-core machine. Its `bunif_core` run ended SIGNOFF PASS. Its `bunif` run had not finished when this table was written, and the figures are read from the logs of the benches that had. Its figures come from `build/signoff/bunif/spec/values.csv` and `build/signoff/bunif_core/spec/values.csv` of that clone.
 - O: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on the working tree between commits 89b644b and 48604c4, with Rb at 2.08 times Ra.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
-- S: `make spectrum` on commit 48604c4 (same modulator).
+- S: `make spectrum`, started on commit 89b644b (same modulator as M).
 - X: `signoff sim crossed/bunif_crossed.toml calibration --corner X` on b7e3f85, and `signoff run crossed/bunif_crossed.toml` on an earlier core for the other benches (see below).
 
 ![Spectrum](doc/spectrum.png)
 
-The spectrum plot is the typical-corner modulator bench's bitstream (400 kept cycles), with the -6 dBFS tone at fs/4 + 160 kHz and the noise notch at fs/4. `scripts/plot_spectrum.py` draws it, and `make sim` runs it again.
+The spectrum plot is run M's typical-corner bitstream (400 kept cycles), with the -6 dBFS tone at fs/4 + 160 kHz and the noise notch at fs/4. `scripts/plot_spectrum.py` draws it, and `make sim` runs it again.
 
-The datasheet's transistor SNDR will come from `make spectrum` (1,124 cycles, the last 1,024 kept). Its run on commit 48604c4's modulator had not finished when this was written, so no long-record figure is recorded yet.
+`make spectrum` (run S) ran the typical-corner modulator over 1,124 cycles and kept the last 1,024, with the same tone and trim code 13. It gives an SNDR of 43.8 dB over fs/4 +- 250 kHz, against 39.9 dB on the 400-cycle record of run M. The datasheet's transistor SNDR comes from this long record.
+
+![Long spectrum](doc/spectrum_long.png)
 
 ### Drawn core
 
@@ -138,6 +140,6 @@ The clocked transistor runs set CI's time. Measured on this 8-core machine with 
 | modulator bench, 500 cycles | about 45 minutes each, eight side by side beside four other runs | M |
 | calibration bench, 32-code AC table | 2 to 4 minutes each, eight side by side | CI |
 | `bunif_core` configuration, DRC, LVS, extraction, four op-amp runs and the layout fault | 3 minutes on eight cores | CI |
-| `make spectrum`, 1,124 cycles | over 110 minutes beside other runs | S |
+| `make spectrum`, 1,124 cycles | 124 minutes beside other runs | S |
 
 The target of 2.5 s a cycle at tt is missed: the default tolerance with breakpoints gives about 3.1 s a cycle with other runs beside it, because the comparator's slow common rise after each edge still needs short steps. The whole CI run was not measured to its end in this state. Its 500-cycle modulator runs (four corners and four samples) alone are about 8 x 500 x 3.2 s, or 215 core-minutes, so the whole run is over the 220 core-minute and 40-minute aims. A ss_cold run that still stops is repeated with `trtol=1`, which adds its time again. No record was shortened.
