@@ -53,7 +53,7 @@ Runs:
 - CI: `.ci/run` from a fresh clone of commit 5b34e16 beside the shared folder, on this 8-core machine. Its `bunif_core` run ended SIGNOFF PASS. Its `bunif` run had not finished when this table was written, and the figures are read from the logs of the benches that had. Its figures come from `build/signoff/bunif/spec/values.csv` and `build/signoff/bunif_core/spec/values.csv` of that clone.
 - O: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on the working tree between commits 89b644b and 48604c4, with Rb at 2.08 times Ra.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
-- S: `make spectrum`, started on commit 89b644b (same modulator as M).
+- S: `make spectrum` on commit 3dff62d, whose modulator is that of run M.
 - X: `signoff sim crossed/bunif_crossed.toml calibration --corner X` on b7e3f85, and `signoff run crossed/bunif_crossed.toml` on an earlier core for the other benches (see below).
 
 ![Spectrum](doc/spectrum.png)
