@@ -32,7 +32,7 @@ The modulator's transistor rows are simulated with the resonator core drawn and 
 | `power` (mW) | <= 4 at tt | 1.31 | | 1.10 | | extracted core | M |
 | `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | CI |
 | `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | CI |
-| `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0014 to -0.0041 (7 samples) | | | | extracted | CI |
+| `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0014 to -0.0041 (samples 1, 3 to 8); -0.0028 (sample 2) | | | | extracted | CI; sample 2 by `signoff sim ... calibration --corner tt --samples 2` on 9d8048a |
 | `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | +0.029 | | +0.136 | +0.066 | extracted | O |
 | `oscillator_start` (cycles) | <= 1024 | 20.3 | | 26.6 | 23.8 | extracted | O |
 | `notch_untrimmed` (%, stretch) | none | -4.71 | -19.6 | -21.6 | +17.6 | extracted | CI |
@@ -47,7 +47,7 @@ Unlocked figures of the same runs:
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
 | oscillation amplitude per side (mV) | 269 | | 274 | 269 | O |
 
-The `oscillation_frequency` figures are from Rb at 2.08 times Ra. The committed Rb is 2.14 times Ra, a step that the measured slope puts within 0.1% at those three corners, and the committed oscillator bench has not been run on it here. The second typical mismatch sample of CI's run voided its AC table over an operating point that only ngspice's transient method found, which the AC table now keeps.
+The `oscillation_frequency` figures are from Rb at 2.08 times Ra. The committed Rb is 2.14 times Ra, a step that the measured slope puts within 0.1% at those three corners, and the committed oscillator bench has not been run on it here. The second typical mismatch sample of CI's run voided its AC table over an operating point that only ngspice's transient method found. The AC table now keeps such an operating point, and the sample then gives best code 13 and a worst damping of -0.0028.
 
 Runs:
 - CI: `.ci/run` from a fresh clone of commit 5b34e16 beside the shared folder, on this 8-core machine. Its `bunif_core` run ended SIGNOFF PASS. Its `bunif` run had not finished when this table was written, and the figures are read from the logs of the benches that had. Its figures come from `build/signoff/bunif/spec/values.csv` and `build/signoff/bunif_core/spec/values.csv` of that clone.
