@@ -54,7 +54,7 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **CMFB fault no longer reached the simulation.** The planted CMFB fault patched the op-amp netlist, but once the core is drawn every bench simulates its extraction, so the patch would only have broken LVS. The fault now swaps the CMFB inputs in the netlist and the layout script alike, as a designer working from one wrong table would, and CI rebuilds the layout in the patched copy.
 
-**Oscillation 0.6% above the notch on the drawn core.** With the larger skew cap and the extracted wiring, the oscillation sat +0.60% (tt), +0.67% (ss_hot) and +0.65% (ff_cold) above the AC notch at the best code. Rb was lengthened to 1.79 times Ra, which left +0.47% (tt) and +0.56% (ss_hot), and then to 2.08 times Ra, which gave +0.029% (tt), +0.136% (ss_hot) and +0.066% (ff_cold) with an amplitude of 269 to 274 mV per side (oscillator bench, `signoff sim` at each corner). Rb is now 2.14 times Ra, a step that the same slope puts within 0.1% at the three corners.
+**Oscillation 0.6% above the notch on the drawn core.** With the larger skew cap and the extracted wiring, the oscillation sat +0.60% (tt), +0.67% (ss_hot) and +0.65% (ff_cold) above the AC notch at the best code. Rb was lengthened to 1.79 times Ra, which left +0.47% (tt) and +0.56% (ss_hot), and then to 2.08 times Ra, which gave +0.029% (tt), +0.136% (ss_hot) and +0.066% (ff_cold) with an amplitude of 269 to 274 mV per side (oscillator bench, `signoff sim` at each corner). Rb is now 2.14 times Ra, which gives -0.047% (tt) and +0.064% (ss_hot) but +0.40% at ss_cold, where it was not measured before. The row stays pending until the cell is retuned with its amplitude.
 
 ## Open points
 
