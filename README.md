@@ -33,8 +33,8 @@ The modulator's transistor rows are simulated with the resonator core drawn and 
 | `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | CI |
 | `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | CI |
 | `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0014 to -0.0041 (samples 1, 3 to 8); -0.0028 (sample 2) | | | | extracted | CI; sample 2 by `signoff sim ... calibration --corner tt --samples 2` on 9d8048a |
-| `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | -0.047 | +0.40 (missed, pending) | +0.064 | | extracted | O2 |
-| `oscillator_start` (cycles) | <= 1024 | 20.3 | 23.7 | 26.6 | | extracted | O2 |
+| `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | -0.047 | +0.40 (missed, pending) | +0.064 | -0.009 | extracted | O2 |
+| `oscillator_start` (cycles) | <= 1024 | 20.3 | 23.7 | 26.6 | 23.8 | extracted | O2 |
 | `notch_untrimmed` (%, stretch) | none | -4.71 | -19.6 | -21.6 | +17.6 | extracted | CI |
 
 Unlocked figures of the same runs:
@@ -45,13 +45,13 @@ Unlocked figures of the same runs:
 | notch error at that code (%) | -0.33 | -0.00 | -0.70 | +0.56 | CI |
 | notch at codes 0 and 31 (MHz) | 10.34, 6.28 | 8.74, 5.28 | 8.49, 5.16 | 12.78, 7.76 | CI |
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
-| oscillation amplitude per side (mV) | 275 | 284 | 280 | | O2 |
+| oscillation amplitude per side (mV) | 275 | 284 | 280 | 275 | O2 |
 
 The oscillation misses its 0.1% at ss_cold and stands in `signoff/pending`. The second typical mismatch sample of CI's run voided its AC table over an operating point that only ngspice's transient method found. The AC table now keeps such an operating point, and the sample then gives best code 13 and a worst damping of -0.0028.
 
 Runs:
 - CI: `.ci/run` from a fresh clone of commit 5b34e16 beside the shared folder, on this 8-core machine. Its `bunif_core` run ended SIGNOFF PASS. Its `bunif` run had not finished when this table was written, and the figures are read from the logs of the benches that had. Its figures come from `build/signoff/bunif/spec/values.csv` and `build/signoff/bunif_core/spec/values.csv` of that clone.
-- O2: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit c155a9e (ff_cold had not finished).
+- O2: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit c155a9e.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
 - S: `make spectrum` on commit 3dff62d, whose modulator is that of run M.
 - X: `signoff sim crossed/bunif_crossed.toml calibration --corner X` on b7e3f85, and `signoff run crossed/bunif_crossed.toml` on an earlier core for the other benches (see below).
