@@ -1,0 +1,337 @@
+# Real-number model: parameters from block simulations, and runs in Icarus
+
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from . import bench, spice
+
+ROOT = spice.ROOT
+SOURCES = ("model/bunif_model.sv", "rtl/bunif_cal.sv", "tb/bunif_model_tb.sv")
+TAPS = 4
+SCALARS = ("res_gain", "k0", "zeta_osc", "osc_limit_v", "comp_offset_v", "comp_noise_v", "input_noise_vrthz",
+           "tap_delay_ns")
+# Eight tone offsets inside fs/4 +- 250 kHz, each on a bin of a 16,384-point record
+BIN_HZ = bench.FS / 16384
+OFFSETS_HZ = tuple(sign * count * BIN_HZ for count in (112, 80, 48, 16) for sign in (-1, 1))
+# The op-amp's output swing budget in oscillation mode sets the limiting level,
+# 0.2 V a side, because no block simulation gives it short of a transient.
+OSC_LIMIT_V = 0.4
+PROBE_STEP_V = 0.1
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def names():
+    """Every parameter the model reads."""
+    keys = [f"f0_{code:02d}" for code in range(bench.CODES)] + [f"zeta_{code:02d}" for code in range(bench.CODES)]
+    keys += [f"fdac_tap{tap}_v" for tap in range(TAPS)] + [f"fc_tap{tap}_v" for tap in range(TAPS)]
+    return keys + list(SCALARS)
+
+
+def write_parameters(parameters, path, note):
+    missing = [key for key in names() if key not in parameters]
+    if missing:
+        raise ModelError("model parameters missing: " + ", ".join(missing))
+    bad = [key for key in names() if not math.isfinite(parameters[key])]
+    if bad:
+        raise ModelError("model parameters not finite: " + ", ".join(bad))
+    path = pathlib.Path(path)
+    path.with_suffix(".txt").write_text(note + "\n")
+    path.write_text("".join(f"{key} {parameters[key]:.9e}\n" for key in names()))
+    return path
+
+
+def read_parameters(path):
+    parameters = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelError(f"{path}:{number}: expected a name and a value")
+        try:
+            parameters[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: {fields[1]} is not a number") from error
+    missing = [key for key in names() if key not in parameters]
+    if missing:
+        raise ModelError(f"{path}: missing " + ", ".join(missing))
+    return parameters
+
+
+def resonator_gain(frequency, response, notch_hz, zeta):
+    """Signed gain A of A w0 (s + w0) / (s^2 + 2 zeta w0 s + w0^2), fitted to a response.
+
+    The fit weights every point alike, and a fitted phase more than 0.1 rad
+    from real means the response is not of this form.
+    """
+    w0 = 2 * np.pi * notch_hz
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    shape = w0 * (s + w0) / (s * s + 2 * zeta * w0 * s + w0 * w0)
+    response = np.asarray(response, dtype=complex)
+    gain = np.vdot(shape, response) / np.vdot(shape, shape)
+    if not np.isfinite(gain) or abs(gain) == 0 or abs(np.angle(gain * np.sign(gain.real))) > 0.1:
+        raise spice.SimulationError(f"the resonator response does not fit its form (gain {gain:.4g})")
+    return float(gain.real)
+
+
+def probe_deck(context):
+    """Operating points of the input resistors, both DACs and the summing network."""
+    vdd = context["vdd"]
+    lines = [bench.testbench(bench.RESET_CODE, clocked=False), "", "* probe DACs on their own references",
+             f"vpvrefp pvrefp_source 0 {bench.VREFP}", "rpvrefp pvrefp_source pvrefp 50",
+             f"vpvrefn pvrefn_source 0 {bench.VREFN}", "rpvrefn pvrefn_source pvrefn 50",
+             f"vfvcm fvcm 0 {bench.VCM}", "vfxp fxp fvcm 0", "vfxn fxn fvcm 0",
+             f"vcop cop 0 {bench.VCM}", f"vcon con 0 {bench.VCM}"]
+    for tap in range(TAPS):
+        lines += [f"vpt{tap} pt{tap} 0 0", f"vpt{tap}b pt{tap}b 0 {vdd}"]
+    taps = " ".join(f"pt{tap}" for tap in range(TAPS)) + " " + " ".join(f"pt{tap}b" for tap in range(TAPS))
+    lines += [f"xfprobe {taps} fxp fxn pvrefp pvrefn vdd 0 bunif_fdac",
+              f"xcprobe {taps} cop con csp csn pvrefp pvrefn vdd 0 bunif_fcdac",
+              ".options method=gear reltol=1e-4 gminsteps=0", ".control", "option noinit"]
+
+    def measure(label):
+        return [f"op",
+                f"let f_{label} = i(vfxp) - i(vfxn)",
+                f"let c_{label} = v(csp) - v(csn)",
+                f"let i_{label} = i(vinp) - i(vinn)",
+                f"echo \"probe {label} $&f_{label} $&c_{label} $&i_{label}\""]
+
+    control = measure("base")
+    for tap in range(TAPS):
+        control += [f"alter vpt{tap} dc={vdd}", f"alter vpt{tap}b dc=0"] + measure(f"tap{tap}")
+        control += [f"alter vpt{tap} dc=0", f"alter vpt{tap}b dc={vdd}"]
+    half = PROBE_STEP_V / 2
+    control += [f"alter vinp dc={bench.VCM + half}", f"alter vinn dc={bench.VCM - half}",
+                f"alter vcop dc={bench.VCM + half}", f"alter vcon dc={bench.VCM - half}"] + measure("step")
+    return "\n".join(lines + control + [".endc"])
+
+
+def read_probes(log):
+    probes = {}
+    for label, *values in re.findall(r"^probe (\S+) (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+        try:
+            probes[label] = tuple(float(value) for value in values)
+        except ValueError as error:
+            raise spice.SimulationError(f"probe {label} printed {values}") from error
+    expected = ["base", "step"] + [f"tap{tap}" for tap in range(TAPS)]
+    missing = [label for label in expected if label not in probes]
+    if missing:
+        raise spice.SimulationError("probe runs missing: " + ", ".join(missing))
+    return probes
+
+
+def dac_parameters(probes):
+    """Tap weights in the model's units from the probe operating points."""
+    base_f, base_c, base_i = probes["base"]
+    step_f, step_c, step_i = probes["step"]
+    input_per_volt = (step_i - base_i) / PROBE_STEP_V
+    if not input_per_volt:
+        raise spice.SimulationError("no input current through Rin")
+    parameters = {"k0": (step_c - base_c) / PROBE_STEP_V}
+    for tap in range(TAPS):
+        tap_f, tap_c, _ = probes[f"tap{tap}"]
+        parameters[f"fdac_tap{tap}_v"] = (tap_f - base_f) / 2 / input_per_volt
+        parameters[f"fc_tap{tap}_v"] = (tap_c - base_c) / 2
+    return parameters
+
+
+def noise_density(context, folder, table_response):
+    """Input-referred noise density of the resonator around fs/4, from .noise on the clock-stopped modulator.
+
+    ngspice's noise analysis has no periodic noise of a clocked circuit, so this
+    is an estimate of the resonator's own noise with the DACs parked.
+    """
+    band = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
+    control = [".control", "option noinit",
+               f"noise v(xdut.outp, xdut.outn) vinp lin 11 {band[0]} {band[1]}",
+               "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc"]
+    body = bench.testbench(bench.RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
+    spice.run(spice.deck("resonator noise", context, body, bench.MODULATOR_FILES), "noise", folder,
+              accept_transient_op=True)
+    data = np.loadtxt(pathlib.Path(folder) / "noise.txt")
+    if data.ndim != 2 or data.shape[0] < 5 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError("noise.txt holds no noise spectrum")
+    frequency, response = table_response
+    gain = np.interp(data[:, 0], frequency, np.abs(response))
+    return float(np.sqrt(np.mean((data[:, 1] / gain) ** 2)))
+
+
+def tap_delay_deck(context, cycles):
+    """The delay line alone, loaded by both DACs, with an alternating bit at q."""
+    vdd = context["vdd"]
+    period = bench.PERIOD
+    # q moves 2 ns after each rising edge, as the SR latch does
+    toggle = f"pulse(0 {vdd} {period / 2 + 2e-9} 100p 100p {period - 100e-12} {2 * period})"
+    inverse = f"pulse({vdd} 0 {period / 2 + 2e-9} 100p 100p {period - 100e-12} {2 * period})"
+    lines = [
+        f"vvdd vdd 0 {vdd}",
+        f"vclk clk_source 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
+        "rclk clk_source clk_in 50",
+        "xclkbuf1 clk_mid clk_in vdd 0 sg13g2_buf_1",
+        "xclkbuf2 clk clk_mid vdd 0 sg13g2_buf_1",
+        f"vrst rst_source 0 pwl(0 0 {period * 1e9}n 0 {period * 1e9 + 0.1}n {vdd})",
+        "rrst rst_source rst_n 50",
+        f"vq q 0 {toggle}", f"vqb qb 0 {inverse}", "vcal cal_mode 0 0", "vcalbit cal_bit 0 0",
+        "xdelay clk rst_n q qb cal_mode cal_bit dout t0 t1 t2 t3 t0b t1b t2b t3b c0 c1 c2 c3 c0b c1b c2b c3b vdd 0 bunif_delay",
+        "xload dout_q dout_qn clk dout rst_n vdd 0 sg13g2_dfrbp_1",
+        f"vpvrefp pvrefp_source 0 {bench.VREFP}", "rpvrefp pvrefp_source pvrefp 50",
+        f"vpvrefn pvrefn_source 0 {bench.VREFN}", "rpvrefn pvrefn_source pvrefn 50",
+        f"vfvcm fvcm 0 {bench.VCM}", "vfxp fxp fvcm 0", "vfxn fxn fvcm 0",
+        f"vcop cop 0 {bench.VCM}", f"vcon con 0 {bench.VCM}",
+        "xfprobe t0 t1 t2 t3 t0b t1b t2b t3b fxp fxn pvrefp pvrefn vdd 0 bunif_fdac",
+        "xcprobe c0 c1 c2 c3 c0b c1b c2b c3b cop con csp csn pvrefp pvrefn vdd 0 bunif_fcdac",
+        ".options method=gear reltol=1e-4",
+        ".control", "option noinit", "save v(clk) i(vfxp)",
+        f"tran 50p {cycles * period} 0 100p", "write delay.raw", ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def tap_delay(context, folder, cycles=12):
+    """Median delay from a rising clock edge to the midpoint of the F DAC's current step."""
+    spice.run(spice.deck("model tap delay", context, tap_delay_deck(context, cycles)), "delay", folder)
+    vectors = spice.read_raw(pathlib.Path(folder) / "delay.raw")
+    return edge_to_step_delay(vectors["time"], vectors["v(clk)"], vectors["i(vfxp)"], context["vdd"] / 2, skip=5)
+
+
+def edge_to_step_delay(time, clock, current, threshold, skip):
+    """Median time from each rising clock crossing to the next crossing of the current's mean."""
+    time, clock, current = (np.asarray(vector, dtype=float) for vector in (time, clock, current))
+    above = clock > threshold
+    rising = np.nonzero(~above[:-1] & above[1:])[0][skip:]
+    middle = 0.5 * (np.max(current[time > time[rising[0]]]) + np.min(current[time > time[rising[0]]])) if rising.size else 0
+    sign = np.sign(current - middle)
+    steps = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    delays = []
+    for edge in rising:
+        later = steps[steps >= edge]
+        if later.size:
+            index = later[0]
+            cross = time[index] + (middle - current[index]) * (time[index + 1] - time[index]) / (current[index + 1] - current[index])
+            edge_time = time[edge] + (threshold - clock[edge]) * (time[edge + 1] - time[edge]) / (clock[edge + 1] - clock[edge])
+            delays.append(cross - edge_time)
+    if len(delays) < 4:
+        raise spice.SimulationError(f"the F DAC current stepped after only {len(delays)} clock edges")
+    return float(np.median(delays))
+
+
+def block_parameters(context, folder):
+    """Every model parameter from simulations of the corner's blocks."""
+    folder = pathlib.Path(folder)
+    parameters = {}
+
+    # Pole-fit the resonator at every code
+    table = bench.ac_table(context, folder / "ac")
+    for code, entry in table.items():
+        parameters[f"f0_{code:02d}"] = entry["notch_hz"]
+        parameters[f"zeta_{code:02d}"] = entry["zeta"]
+    frequency, response = bench.read_ac(folder / "ac" / f"ac_{bench.RESET_CODE}.txt")
+    entry = table[bench.RESET_CODE]
+    parameters["res_gain"] = resonator_gain(frequency, response, entry["notch_hz"], entry["zeta"])
+
+    # Add the oscillation cell's damping at the reset code
+    oscillating = bench.ac_table(context, folder / "ac_osc", codes=[bench.RESET_CODE], osc=1)
+    parameters["zeta_osc"] = oscillating[bench.RESET_CODE]["zeta"] - entry["zeta"]
+    parameters["osc_limit_v"] = OSC_LIMIT_V
+
+    # Read the DAC taps and the summing network
+    log = spice.run(spice.deck("model probes", context, probe_deck(context), bench.MODULATOR_FILES), "probes",
+                    folder / "probes", accept_transient_op=True)
+    parameters.update(dac_parameters(read_probes(log)))
+
+    # Estimate the noise
+    parameters["input_noise_vrthz"] = noise_density(context, folder / "noise", (frequency, response))
+    parameters["tap_delay_ns"] = 1e9 * tap_delay(context, folder / "delay")
+    parameters["comp_offset_v"] = 0.0
+    parameters["comp_noise_v"] = 0.0
+    return table, parameters
+
+
+def compile_model(folder):
+    """Icarus image of the model, the engine and the model testbench."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "bunif_model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("model compile failed: " + (result.stderr or result.stdout).strip())
+    return image
+
+
+def run_model(image, folder, parameters_path, mode, cycles, **settings):
+    """One model run; returns the printed figures and the bitstream."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bits_path = folder / "bits.txt"
+    arguments = ["vvp", "-n", str(image), f"+model_params={pathlib.Path(parameters_path).resolve()}",
+                 f"+mode={mode}", f"+cycles={cycles}", f"+bits={bits_path.resolve()}"]
+    arguments += [f"+{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or "run complete" not in log or re.search(r"fatal|error:", log, re.IGNORECASE):
+        raise ModelError(f"model run in {folder.name} failed: " + log.strip().splitlines()[-1] if log.strip() else "no output")
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
+    bits = np.loadtxt(bits_path, ndmin=1)
+    if bits.size == 0 or not np.all(np.isin(bits, (0, 1))):
+        raise ModelError(f"model run in {folder.name} wrote no clean bitstream")
+    return figures, 2 * bits - 1
+
+
+def calibrate(image, folder, parameters_path, seed=1):
+    """The engine and the model from reset: the code found and the cycles to modulator mode."""
+    figures, _ = run_model(image, folder, parameters_path, "calibrate", 9000, model_seed=seed)
+    try:
+        return int(figures["code"]), int(figures["cycles"]), int(figures["error"])
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"calibration in {folder} printed no code, cycles and error") from error
+
+
+def trace_frequency(path, start_ns):
+    """Natural frequency and damping of a free ring in a model trace."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise ModelError(f"{path}: expected time and value columns")
+    keep = data[:, 0] >= start_ns
+    return ring_frequency(data[keep, 0] * 1e-9, data[keep, 1])
+
+
+def ring_frequency(time, value):
+    """Natural frequency and damping of a sampled decaying or growing sinusoid.
+
+    The damped frequency comes from the upward zero crossings and the decay
+    rate from a straight line through the log of the peaks, so that
+    w0 = sqrt(wd^2 + sigma^2) and zeta = sigma / w0.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 64 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise ModelError("ring trace is short or not finite")
+    value = value - np.mean(value)
+    rising = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    if rising.size < 8:
+        raise ModelError(f"only {rising.size} ring periods")
+    crossings = time[rising] - value[rising] * (time[rising + 1] - time[rising]) / (value[rising + 1] - value[rising])
+    periods = rising.size - 1
+    damped = 2 * np.pi * periods / (crossings[-1] - crossings[0])
+
+    # Fit the envelope through each period's peak
+    peaks, instants = [], []
+    for first, last in zip(rising[:-1], rising[1:]):
+        segment = np.abs(value[first:last + 1])
+        peaks.append(np.max(segment))
+        instants.append(time[first + int(np.argmax(segment))])
+    slope = np.polyfit(instants, np.log(peaks), 1)[0]
+    sigma = -slope
+    natural = math.hypot(damped, sigma)
+    return natural / (2 * np.pi), sigma / natural
