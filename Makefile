@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all setup test layout sim spectrum crossed fit check clean
+.PHONY: all setup test layout sim spectrum crossed fit logic flow datasheet check clean
 
 all: check
 
@@ -42,7 +42,17 @@ crossed: setup layout
 fit: setup layout
 	$(BIN)/python scripts/fit_schematic.py
 
+datasheet: setup
+	$(BIN)/python scripts/datasheet.py
+
+logic:
+	PYTHONPATH=. $(PYTHON) benches/logic.py
+
+flow:
+	bash flow/run.sh
+
 check: test layout
+	{ git rev-parse --short HEAD 2>/dev/null || echo unknown; git status --porcelain 2>/dev/null | grep -q . && echo dirty; true; } > build/check_commit.txt
 	signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log
 	signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from bunif import bench, measure, spice
+from bunif import bench, measure, model, spice
 
 CYCLES = 500
 DISCARD = 100
@@ -31,8 +31,8 @@ def main():
     folder = context["dir"]
     vdd = context["vdd"]
 
-    # Find the trim code on the AC table
-    table = bench.ac_table(context, folder / "ac")
+    # Find the trim code on the AC table, and take the model's parameters
+    table, parameters = model.block_parameters(context, folder / "blocks")
     code = bench.best_code(table)
     print(f"trim search: code {code} puts the notch at {table[code]['notch_hz'] / 1e6:.4f} MHz", flush=True)
 
@@ -59,16 +59,27 @@ def main():
     # Average the power after reset
     power = bench.power(vectors, vdd)
 
+    # Run the model on the same stimulus and code
+    parameters_path = model.write_parameters(parameters, folder / "model.params",
+                                             f"block simulations at {context['corner']} {context['seed']}".strip())
+    image = model.compile_model(folder / "image")
+    _, model_bits = model.run_model(image, folder / "model", parameters_path, "modulate", CYCLES, code=code,
+                                    amplitude=bench.FULL_SCALE, frequency=TONE)
+    model_tone = measure.tone_error_db(model_bits[DISCARD:CYCLES])
+    print(f"model on the same stimulus: tone {model_tone:+.3f} dB", flush=True)
+
     print(f"trim_code = {code}")
     print(f"tone_error_db = {tone:.3f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"dac_rms_ratio = {ratio:.4f}")
     print(f"power_mw = {power:.4f}")
+    print(f"model_tone_error_db = {model_tone:.3f}")
+    print(f"model_delta_db = {model_tone - tone:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"modulator bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -161,6 +161,11 @@ foreach code 0 16 31
   end
   let gbw_mhz = gbw/1e6
   echo "code $code: gbw $&gbw_mhz MHz, phase margin $&pm deg, dc gain $&adc dB"
+
+  * keep the mid-scale loop gain for the datasheet
+  if $code = 16
+    wrdata loop_gain_16.txt loopmag loopph
+  end
   if gbw_mhz < $gbw_worst
     set gbw_worst = "$&gbw_mhz"
   end

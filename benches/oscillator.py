@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from bunif import bench, measure, spice
+from bunif import bench, measure, model, spice
 
 KICK_CYCLE = 4
 STEP_CYCLE = 40
@@ -20,8 +20,8 @@ def main():
     folder = context["dir"]
     vdd = context["vdd"]
 
-    # Find the best code on the AC table
-    table = bench.ac_table(context, folder / "ac")
+    # Find the best code on the AC table, and take the model's parameters
+    table, parameters = model.block_parameters(context, folder / "blocks")
     best = bench.best_code(table)
     notch = table[best]["notch_hz"]
     print(f"best code {best}: ac notch {notch / 1e6:.4f} MHz", flush=True)
@@ -54,16 +54,27 @@ def main():
 
     print(f"oscillation at code {best}: {frequency / 1e6:.4f} MHz, {edges} dout edges where {expected:.1f} "
           "are expected", flush=True)
+    # Run the model the same way and measure its oscillation
+    parameters_path = model.write_parameters(parameters, folder / "model.params",
+                                             f"block simulations at {context['corner']}")
+    image = model.compile_model(folder / "image")
+    run = folder / "model_oscillate"
+    model.run_model(image, run, parameters_path, "oscillate", CYCLES, code=best, trace=(run / "trace.txt").resolve())
+    trace = np.loadtxt(run / "trace.txt")
+    model_frequency, model_amplitude = bench.oscillation(trace[:, 0] * 1e-9, trace[:, 1], settled)
+    print(f"model oscillation at code {best}: {model_frequency / 1e6:.4f} MHz, {1e3 * model_amplitude:.1f} mV", flush=True)
+
     print(f"best_code = {best}")
     print(f"start_cycles = {start:.1f}")
     print(f"freq_error_pct = {100 * (frequency - notch) / notch:.4f}")
     print(f"amplitude_mv = {1e3 * amplitude / 2:.1f}")
+    print(f"model_freq_error_pct = {100 * (model_frequency - notch) / notch:.4f}")
     print(f"dout_edge_error = {edges - expected:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"oscillator bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -113,8 +113,12 @@ def breakpoints(edge):
     return lines
 
 
-def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241):
-    """Resonator response from the input pins with the clock stopped, at every code."""
+def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241, osc=0):
+    """Resonator response from the input pins with the clock stopped, at every code.
+
+    With osc high the oscillation cell is on and cal_mode stays low, so the
+    inputs still reach the resonator and its small-signal damping is read.
+    """
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"]
     for code in codes:
         # alter the code sources, because alterparam does not reach source values
@@ -126,7 +130,7 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
     control.append(".endc")
     # Skip gmin stepping, which on the drawn core can run for tens of minutes at
     # ss_cold before it fails, and go straight to source stepping.
-    body = testbench(RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
+    body = testbench(RESET_CODE, clocked=False, osc=osc) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
     spice.run(spice.deck("resonator ac table", context, body, MODULATOR_FILES), "ac_table", folder,
               accept_transient_op=True)
     table = {}

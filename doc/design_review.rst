@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it with loop models and pole solutions, and reported faults that they could show. A second reading of the plan added cases 13 to 16. The table keeps each finding with the fix as built and the test or run that covers it. A cover marked pending names the part that will carry it, and that part stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it with loop models and pole solutions, and reported faults that they could show. A second reading of the plan added cases 13 to 16. The table keeps each finding with the fix as built and the test or run that covers it. A row that is not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - In calibration mode ``dout`` carried the delayed ``cal_bit``, so the engine saw no oscillation.
      - serious
      - The ``dout`` flop samples the comparator latch in every mode, and the ``cal_bit`` mux sits after it.
-     - ``oscillator`` bench (``dout_edge_error``); engine bench pending
+     - ``oscillator`` bench (``dout_edge_error``); ``logic`` bench, whose corner cases calibrate through ``dout``
    * - 4
      - An oscillation whose amplitude is limited by the op-amp's swing runs 1.4% to 8.6% below the AC notch.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The notch error chain reaches 1.69% with a one-sided 0.39% count.
      - serious
      - Both ``dout`` edges are counted and the nearer of the two codes around the crossing is kept. The worst case is 1.3%.
-     - ``notch`` and ``notch_mismatch`` rows, pending until the engine and the drawn core exist
+     - ``notch`` and ``notch_mismatch`` rows, judged on the extracted core at the code that the engine finds
    * - 7
      - The trim range runs out at ff_cold.
      - serious
@@ -50,8 +50,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 8
      - The calibration sequence fails on its error paths, and a retry overruns 8,192 cycles.
      - serious
-     - Counting starts after 32 consecutive periods, a count outside 512 +- 35% is a failed oscillator, and no sixth window is run.
-     - pending with the calibration engine (``logic`` bench cases, ``calibration_cycles`` row)
+     - Counting starts after 32 consecutive periods, a count outside 512 +- 35% is a failed oscillator, and no sixth window is run. The worst case with one repeated kick is 7,881 cycles, because the kick waits 8 cycles for the delay line to hold only ``cal_bit``.
+     - ``logic`` bench cases ``no_oscillation``, ``decaying_ring``, ``out_of_range`` and ``kick_retry``; ``calibration_cycles`` row
    * - 9
      - Excluding bins around the tone from a 1,024-point record reads SNDR up to 4.8 dB high.
      - serious
@@ -60,8 +60,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 10
      - One tone offset is no SNDR budget, because the ideal loop spans 37.1 to 53.8 dB over offsets.
      - serious
-     - The model's SNDR is taken over eight offsets.
-     - pending with the model (``model_sndr`` row)
+     - The model's ``sndr_db`` is the minimum over eight offsets at -6 dBFS, 16,384 cycles each, and the median is printed beside it.
+     - ``model_sndr`` row; datasheet SNDR-against-offset plot
    * - 11
      - The DAC-ratio reference was zero, because the four signed taps cancel.
      - minor
@@ -85,13 +85,13 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 15
      - A median over eight tone offsets passes the binding SNDR row while the worst offset misses 36 dB.
      - serious
-     - The model's ``sndr_db`` will be the minimum over the eight offsets, with the median printed beside it.
-     - pending with the model (``model_sndr`` row)
+     - The model's ``sndr_db`` is the minimum over the eight offsets, with the median printed beside it.
+     - ``model_sndr`` row
    * - 16
      - Rows that the requirements take from the extracted layout are judged on the schematic.
      - serious
      - The drawn resonator core has its own configuration of kind ``analog`` with DRC, LVS and the op-amp rows on its extraction, and every bench of the modulator simulates that extraction.
-     - ``bunif_core`` configuration; ``notch`` and ``model_notch`` pending with the engine and the model
+     - ``bunif_core`` configuration; ``notch`` and ``model_notch`` rows on the extracted core
    * - 17
      - Clocked transistor runs cost 6.8 s a cycle with ``trtol=1``, so CI could not grow and a two-core machine could not land it.
      - serious
@@ -125,8 +125,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 23
      - The stretch rows ``model_sndr_40`` and ``jitter`` were missing from the pending list.
      - minor
-     - Both are listed until the model prints them.
-     - ``signoff/pending``
+     - Both were listed until the model printed them, and the ``model`` bench now prints ``sndr_db`` and ``jitter_loss_db``.
+     - ``model_sndr_40`` and ``jitter`` rows
    * - 24
      - The extracted op-amp could not be judged in its own network.
      - serious
@@ -152,3 +152,23 @@ The plan was reviewed before design work by readers who had only the requirement
      - minor
      - See 18.
      - ``oscillator`` bench
+   * - 25
+     - The model's own error sets the calibrated code. A model notch 0.7% low passes the 1% row and makes the search keep a code that is 1.6% off on the extracted core.
+     - serious
+     - The model's natural frequency and damping at every code come from a pole fit of the extracted core's AC response, simulated by the same bench at the same corner and sample. Its own notch and damping are measured from a free ring of the model and held within 0.05% and 0.002 at every code.
+     - ``model_notch``, ``model_notch_goal`` and ``model_damping_goal`` rows; ``calibration`` bench
+   * - 26
+     - The notch chain at the slow corners is 1.6% with a 0.3% oscillation allowance.
+     - serious
+     - The transistor oscillation is held within 0.1% of the AC notch at the best code (see the pending list where it is not), the model within 0.05%, and the notch is sampled with mismatch at ss_hot.
+     - ``oscillation_frequency``, ``model_oscillation_frequency`` and ``notch_mismatch_ss_hot`` rows
+   * - 27
+     - A search that ends on code 0 returns a code that it never counted.
+     - serious
+     - The engine extrapolates code 0's count from codes 1 and 2 and keeps whichever of codes 0 and 1 is nearer 512. The trim range is centred so that every corner's best code is at least two steps from either end.
+     - ``logic`` bench case ``crossing_0_1``; ``trim_centring`` row
+   * - 32
+     - Trim mismatch was sampled only at tt, where the chain has room.
+     - minor
+     - Four mismatch samples at ss_hot carry the notch, the step error and the damping.
+     - ``notch_mismatch_ss_hot``, ``calibration_mismatch_ss_hot`` and ``damping_mismatch_ss_hot`` rows

@@ -65,3 +65,15 @@ Each entry is a failure met while designing, with its cause and its fix.
 **Summing-node time constant.** The summing node settles to 1% of an Fc tap step with 1.7 ns or more to spare before the next sample, but its edge-to-63% time on a falling step is 3.56 ns (ss_cold) and 3.61 ns (ss_hot) against the 3.4 ns budget, because the comparator's reset kick lands with the tap edge.
 
 **Simulation cost.** The clocked runs at the default truncation tolerance cost about 135 time points a cycle, against the 2.5 s a cycle that CI's budget asks for. The comparator's slow common rise after each edge is the cause. A decision within about 0.8 ns would let the step control pass it without breakpoints.
+
+## Model and calibration engine
+
+**Oscillation limiting moved the model's frequency by 1%.** The first model limited its oscillation with a damping term that followed the square of the instantaneous resonator output. Because that output leads the state's velocity by 45 degrees, the term carried a reactive part at the oscillation frequency and pulled the model's oscillation 0.98% above its natural frequency at code 16, and the engine landed one code high. The limiting now follows the envelope of the resonator state, which is constant over a cycle, so it damps without adding a harmonic. The model then oscillates within 1e-9 of its natural frequency.
+
+**Clock jitter drifted the clock's phase.** The first model testbench added the jitter to every half period, so the edge times walked away from their ideal instants, and the SNDR with 1% rms jitter fell to about 1 dB. Each edge now moves about its own ideal instant.
+
+**Unknown trim before reset.** The model read its natural frequency at the trim code before the engine's first clock edge, when the code was still unknown, and its state went to NaN. The model now keeps the last known code (mid-scale at power-up), and the testbench asserts reset with an edge at once.
+
+**The engine's period window.** A window of 2.96 to 6.15 cycles, that is +-35% of a fs/4 period, misses the sampled periods at ss_hot's mid-scale code, which runs at 5.1 cycles and gives spacings of 5 and 6. The engine takes rising `dout` edges 3 to 6 cycles apart as a period. It also waits 8 cycles after raising `cal_mode` before the kick, so that the delay line holds only `cal_bit`, which makes the worst case 7,881 cycles.
+
+**Model delay from the clock to the DAC current.** The fitted Fc taps compensate the real delay of the F DAC pulses, about 1.1 ns from the rising clock edge at ss_hot. The model takes that delay from a transient of the delay line loaded by both DACs at the same corner. Without it the model's worst offset read within 0.5 dB of the figure with it at tt, so it is a small term.
