@@ -163,12 +163,12 @@ def noise_density(context, folder, table_response):
 
 
 def tap_delay_deck(context, cycles):
-    """The delay line alone, loaded by both DACs, with an alternating bit at q."""
+    """The delay line alone, loaded by both DACs, with one step of the bit at q."""
     vdd = context["vdd"]
     period = bench.PERIOD
-    # q moves 2 ns after each rising edge, as the SR latch does
-    toggle = f"pulse(0 {vdd} {period / 2 + 2e-9} 100p 100p {period - 100e-12} {2 * period})"
-    inverse = f"pulse({vdd} 0 {period / 2 + 2e-9} 100p 100p {period - 100e-12} {2 * period})"
+    # q steps 2 ns after a rising edge, as the SR latch does, and reaches the
+    # four F taps on four later edges
+    step = 1.5 * period + 2e-9
     lines = [
         f"vvdd vdd 0 {vdd}",
         f"vclk clk_source 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
@@ -177,7 +177,9 @@ def tap_delay_deck(context, cycles):
         "xclkbuf2 clk clk_mid vdd 0 sg13g2_buf_1",
         f"vrst rst_source 0 pwl(0 0 {period * 1e9}n 0 {period * 1e9 + 0.1}n {vdd})",
         "rrst rst_source rst_n 50",
-        f"vq q 0 {toggle}", f"vqb qb 0 {inverse}", "vcal cal_mode 0 0", "vcalbit cal_bit 0 0",
+        f"vq q 0 pwl(0 0 {step} 0 {step + 100e-12} {vdd})",
+        f"vqb qb 0 pwl(0 {vdd} {step} {vdd} {step + 100e-12} 0)",
+        "vcal cal_mode 0 0", "vcalbit cal_bit 0 0",
         "xdelay clk rst_n q qb cal_mode cal_bit dout t0 t1 t2 t3 t0b t1b t2b t3b c0 c1 c2 c3 c0b c1b c2b c3b vdd 0 bunif_delay",
         "xload dout_q dout_qn clk dout rst_n vdd 0 sg13g2_dfrbp_1",
         f"vpvrefp pvrefp_source 0 {bench.VREFP}", "rpvrefp pvrefp_source pvrefp 50",
@@ -188,37 +190,104 @@ def tap_delay_deck(context, cycles):
         "xcprobe c0 c1 c2 c3 c0b c1b c2b c3b cop con csp csn pvrefp pvrefn vdd 0 bunif_fcdac",
         ".options method=gear reltol=1e-4",
         ".control", "option noinit", "save v(clk) i(vfxp)",
-        f"tran 50p {cycles * period} 0 100p", "write delay.raw", ".endc",
+        f"tran 50p {cycles * period} 0 250p", "write delay.raw", ".endc",
     ]
     return "\n".join(lines)
 
 
-def tap_delay(context, folder, cycles=12):
-    """Median delay from a rising clock edge to the midpoint of the F DAC's current step."""
+def tap_delay(context, folder, cycles=9):
+    """Median delay from a rising clock edge to the midpoint of each F tap's current step."""
     spice.run(spice.deck("model tap delay", context, tap_delay_deck(context, cycles)), "delay", folder)
     vectors = spice.read_raw(pathlib.Path(folder) / "delay.raw")
-    return edge_to_step_delay(vectors["time"], vectors["v(clk)"], vectors["i(vfxp)"], context["vdd"] / 2, skip=5)
+    return edge_to_step_delay(vectors["time"], vectors["v(clk)"], vectors["i(vfxp)"], context["vdd"] / 2)
 
 
-def edge_to_step_delay(time, clock, current, threshold, skip):
-    """Median time from each rising clock crossing to the next crossing of the current's mean."""
+def edge_to_step_delay(time, clock, current, threshold, before=1e-9, after=10e-9):
+    """Median time from a rising clock crossing to the midpoint of the current step that follows it.
+
+    An edge counts when the current moves by more than half the largest such
+    move between `before` ahead of the edge and `after` behind it.
+    """
     time, clock, current = (np.asarray(vector, dtype=float) for vector in (time, clock, current))
     above = clock > threshold
-    rising = np.nonzero(~above[:-1] & above[1:])[0][skip:]
-    middle = 0.5 * (np.max(current[time > time[rising[0]]]) + np.min(current[time > time[rising[0]]])) if rising.size else 0
-    sign = np.sign(current - middle)
-    steps = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = time[rising] + (threshold - clock[rising]) * (time[rising + 1] - time[rising]) / (clock[rising + 1] - clock[rising])
+    edges = edges[(edges - before > time[0]) & (edges + after < time[-1])]
+    levels_before = np.interp(edges - before, time, current)
+    levels_after = np.interp(edges + after, time, current)
+    moves = np.abs(levels_after - levels_before)
+    if edges.size == 0 or np.max(moves) <= 0:
+        raise spice.SimulationError("the F DAC current never stepped")
     delays = []
-    for edge in rising:
-        later = steps[steps >= edge]
-        if later.size:
-            index = later[0]
-            cross = time[index] + (middle - current[index]) * (time[index + 1] - time[index]) / (current[index + 1] - current[index])
-            edge_time = time[edge] + (threshold - clock[edge]) * (time[edge + 1] - time[edge]) / (clock[edge + 1] - clock[edge])
-            delays.append(cross - edge_time)
-    if len(delays) < 4:
+    for edge, start, end, move in zip(edges, levels_before, levels_after, moves):
+        if move < 0.5 * np.max(moves):
+            continue
+        middle = 0.5 * (start + end)
+        window = (time >= edge) & (time <= edge + after)
+        index = np.nonzero(window)[0]
+        side = np.sign(current[index] - middle)
+        cross = np.nonzero(side[:-1] * side[1:] <= 0)[0]
+        if cross.size == 0:
+            raise spice.SimulationError(f"no crossing of the current step after the edge at {edge * 1e9:.2f} ns")
+        first, second = index[cross[0]], index[cross[0] + 1]
+        delays.append(time[first] + (middle - current[first]) * (time[second] - time[first]) / (current[second] - current[first]) - edge)
+    if len(delays) < 3:
         raise spice.SimulationError(f"the F DAC current stepped after only {len(delays)} clock edges")
     return float(np.median(delays))
+
+
+def offset_deck(context, cycles, span):
+    """The comparator alone on a slow differential ramp through the summing network's resistance."""
+    vdd = context["vdd"]
+    period = bench.PERIOD
+    first = 10e-9
+    # each side carries half of the differential ramp
+    ramp = f"pwl(0 {-span / 4} {first} {-span / 4} {first + cycles * period} {span / 4})"
+    return "\n".join([
+        f"vvdd vdd 0 {vdd}",
+        f"vclk clk_source 0 pulse(0 {vdd} {first - 50e-12} 100p 100p {period / 2 - 100e-12} {period})",
+        "rclk clk_source clk_in 50",
+        "xclkbuf1 clk_mid clk_in vdd 0 sg13g2_buf_1",
+        "xclkbuf2 clk clk_mid vdd 0 sg13g2_buf_1",
+        f"vcm cm 0 {bench.VCM}",
+        f"vrampp rp cm {ramp}", f"vrampn cm rn {ramp}",
+        "rsump rp inp 19k", "rsumn rn inn 19k", "csump inp 0 100f", "csumn inn 0 100f",
+        "xdut clk inp inn q qb vdd 0 bunif_comp",
+        "xload qload qloadb clk q vdd vdd 0 sg13g2_dfrbp_1",
+        ".options method=gear reltol=1e-4",
+        ".control", "option noinit", "save v(clk) v(q)",
+        f"tran 100p {first + (cycles + 1) * period}", "write offset.raw", ".endc",
+    ])
+
+
+def comparator_offset(context, folder, cycles=40, span=0.016):
+    """Input offset of the comparator from the first decision that flips on a slow ramp.
+
+    The ramp runs from -span/2 to +span/2 over the given cycles, so the offset
+    is read to one ramp step, span/cycles.
+    """
+    spice.run(spice.deck("model comparator offset", context, offset_deck(context, cycles, span)), "offset", folder)
+    vectors = spice.read_raw(pathlib.Path(folder) / "offset.raw")
+    return first_flip_offset(vectors["time"], vectors["v(clk)"], vectors["v(q)"], context["vdd"], cycles, span)
+
+
+def first_flip_offset(time, clock, q, vdd, cycles, span, first=10e-9):
+    """Ramp level at the first rising clock edge after which q stays high for the rest of the run."""
+    time, clock, q = (np.asarray(vector, dtype=float) for vector in (time, clock, q))
+    above = clock > vdd / 2
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    if rising.size < cycles // 2:
+        raise spice.SimulationError(f"only {rising.size} clock edges in the offset run")
+    # Read q half a period after each edge, when the SR latch has settled
+    decisions = np.interp(time[rising] + bench.PERIOD / 2, time, q) > vdd / 2
+    low = np.nonzero(~decisions)[0]
+    if low.size == 0 or low[-1] == decisions.size - 1:
+        raise spice.SimulationError("the comparator did not flip inside the offset ramp")
+    flip = time[rising][low[-1] + 1]
+    fraction = (flip - first) / (cycles * bench.PERIOD)
+    if not 0 < fraction < 1:
+        raise spice.SimulationError("the comparator flipped at an end of the offset ramp")
+    return -span / 2 + span * fraction
 
 
 def block_parameters(context, folder):
@@ -248,7 +317,11 @@ def block_parameters(context, folder):
     # Estimate the noise
     parameters["input_noise_vrthz"] = noise_density(context, folder / "noise", (frequency, response))
     parameters["tap_delay_ns"] = 1e9 * tap_delay(context, folder / "delay")
-    parameters["comp_offset_v"] = 0.0
+    # The model adds its offset to the decision, so the input offset enters with its sign turned
+    parameters["comp_offset_v"] = -comparator_offset(context, folder / "offset")
+    # The comparator's own noise is left out: a clocked latch has no .noise
+    # figure in ngspice, and its noise is shaped by the loop like the
+    # quantisation error.
     parameters["comp_noise_v"] = 0.0
     return table, parameters
 

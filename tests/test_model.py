@@ -133,10 +133,35 @@ def clock_and_step(delay, sign=1.0, cycles=16, period=31.25e-9, step=1e-11):
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_tap_delay_known_answer(sign):
     time, clock, current = clock_and_step(0.7e-9, sign)
-    assert model.edge_to_step_delay(time, clock, current, 0.6, skip=4) == pytest.approx(0.7e-9, abs=2e-11)
+    assert model.edge_to_step_delay(time, clock, current, 0.6) == pytest.approx(0.7e-9, abs=2e-11)
 
 
 def test_tap_delay_without_steps_fails():
     time, clock, _ = clock_and_step(0.7e-9)
     with pytest.raises(spice.SimulationError):
-        model.edge_to_step_delay(time, clock, np.zeros_like(time), 0.6, skip=4)
+        model.edge_to_step_delay(time, clock, np.zeros_like(time), 0.6)
+
+
+def ramp_decisions(offset, cycles=100, span=0.02, vdd=1.2, period=31.25e-9, step=1e-10):
+    """Clock and q of an ideal comparator on the offset ramp, flipping where the ramp crosses the offset."""
+    first = 10e-9
+    time = np.arange(0, first + (cycles + 1) * period, step)
+    clock = np.where(((time - first) / period) % 1.0 < 0.5, vdd, 0.0)
+    clock[time < first] = 0.0
+    q = np.zeros_like(time)
+    for edge in first + np.arange(cycles + 1) * period:
+        level = -span / 2 + span * (edge - first) / (cycles * period)
+        q[time >= edge + 1e-9] = vdd if level > offset else 0.0
+    return time, clock, q
+
+
+@pytest.mark.parametrize("offset", [-3.3e-3, 2.1e-3])
+def test_comparator_offset_known_answer(offset):
+    time, clock, q = ramp_decisions(offset)
+    assert model.first_flip_offset(time, clock, q, 1.2, 100, 0.02) == pytest.approx(offset, abs=2.1e-4)
+
+
+def test_comparator_offset_outside_the_ramp_fails():
+    time, clock, q = ramp_decisions(0.05)
+    with pytest.raises(spice.SimulationError):
+        model.first_flip_offset(time, clock, q, 1.2, 100, 0.02)
