@@ -14,8 +14,15 @@ JITTER = 0.01
 BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 
 
-def notch_agreement(image, folder, parameters_path, table):
-    """The model's own ring at every code against the extracted core's pole fit."""
+def notch_agreement(image, folder, parameters, table):
+    """The model's own ring at every code against the extracted core's pole fit.
+
+    The ring runs without noise, as an AC analysis would, because far from
+    fs/4 the kick excites the resonator weakly and noise moves its zero
+    crossings.
+    """
+    quiet = dict(parameters, input_noise_vrthz=0.0, comp_noise_v=0.0)
+    parameters_path = model.write_parameters(quiet, folder / "ring.params", "block simulations, noise off for the ring")
     worst_pct, worst_zeta = 0.0, 0.0
     for code in sorted(table):
         run = folder / f"ring_{code}"
@@ -55,7 +62,7 @@ def main():
     image = model.compile_model(folder / "image")
 
     # Measure the model's own notch and damping
-    worst_pct, worst_zeta = notch_agreement(image, folder, parameters_path, table)
+    worst_pct, worst_zeta = notch_agreement(image, folder, parameters, table)
 
     # Calibrate from reset
     code, cycles, error = model.calibrate(image, folder / "calibrate", parameters_path)
