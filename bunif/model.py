@@ -13,7 +13,7 @@ from . import bench, spice
 ROOT = spice.ROOT
 SOURCES = ("model/bunif_model.sv", "rtl/bunif_cal.sv", "tb/bunif_model_tb.sv")
 TAPS = 4
-SCALARS = ("res_gain", "k0", "zeta_osc", "osc_limit_v", "comp_offset_v", "comp_noise_v", "input_noise_vrthz",
+SCALARS = ("res_gain", "res_zero", "k0", "zeta_osc", "osc_limit_v", "comp_offset_v", "comp_noise_v", "input_noise_vrthz",
            "tap_delay_ns")
 # Eight tone offsets inside fs/4 +- 250 kHz, each on a bin of a 16,384-point record
 BIN_HZ = bench.FS / 16384
@@ -64,20 +64,30 @@ def read_parameters(path):
     return parameters
 
 
-def resonator_gain(frequency, response, notch_hz, zeta):
-    """Signed gain A of A w0 (s + w0) / (s^2 + 2 zeta w0 s + w0^2), fitted to a response.
+def resonator_numerator(frequency, response, notch_hz, zeta):
+    """Signed gain A and zero ratio k of A w0 (s + k w0) / (s^2 + 2 zeta w0 s + w0^2), fitted to a response.
 
-    The fit weights every point alike, and a fitted phase more than 0.1 rad
-    from real means the response is not of this form.
+    The pole pair is the one the pole fit found, so the numerator follows by
+    linear least squares over the whole sweep. The zero sits above w0 on the
+    drawn core, because the Q-tuning skew and the op-amp turn the residue.
     """
-    w0 = 2 * np.pi * notch_hz
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    shape = w0 * (s + w0) / (s * s + 2 * zeta * w0 * s + w0 * w0)
+    frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    gain = np.vdot(shape, response) / np.vdot(shape, shape)
-    if not np.isfinite(gain) or abs(gain) == 0 or abs(np.angle(gain * np.sign(gain.real))) > 0.1:
-        raise spice.SimulationError(f"the resonator response does not fit its form (gain {gain:.4g})")
-    return float(gain.real)
+    if frequency.shape != response.shape or frequency.size < 8 or not np.all(np.isfinite(response)):
+        raise spice.SimulationError("AC response is short, mismatched or not finite")
+    w0 = 2 * np.pi * notch_hz
+    s = 2j * np.pi * frequency
+    target = response * (s * s + 2 * zeta * w0 * s + w0 * w0) / w0
+    basis = np.column_stack([s, w0 * np.ones_like(s)])
+    matrix = np.vstack([basis.real, basis.imag])
+    (gain, product), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
+    if not np.isfinite(gain) or gain == 0:
+        raise spice.SimulationError("the resonator response has no numerator gain")
+    fitted = gain * w0 * (s + product / gain * w0) / (s * s + 2 * zeta * w0 * s + w0 * w0)
+    error = np.max(np.abs(fitted - response)) / np.max(np.abs(response))
+    if error > 0.15:
+        raise spice.SimulationError(f"the resonator response does not fit its form ({100 * error:.1f}% of its peak)")
+    return float(gain), float(product / gain)
 
 
 def probe_deck(context):
@@ -302,7 +312,8 @@ def block_parameters(context, folder):
         parameters[f"zeta_{code:02d}"] = entry["zeta"]
     frequency, response = bench.read_ac(folder / "ac" / f"ac_{bench.RESET_CODE}.txt")
     entry = table[bench.RESET_CODE]
-    parameters["res_gain"] = resonator_gain(frequency, response, entry["notch_hz"], entry["zeta"])
+    parameters["res_gain"], parameters["res_zero"] = resonator_numerator(frequency, response, entry["notch_hz"],
+                                                                          entry["zeta"])
 
     # Add the oscillation cell's damping at the reset code
     oscillating = bench.ac_table(context, folder / "ac_osc", codes=[bench.RESET_CODE], osc=1)

@@ -22,6 +22,7 @@ module bunif_model (
     real f0 [CODES];
     real zeta [CODES];
     real res_gain;                 // signed, resonator output per volt of input
+    real res_zero;                 // resonator zero over w0
     real fdac_tap_v [TAPS];        // F tap current in input volts, per +-1
     real k0;                       // summing gain from the resonator output
     real fc_tap_v [TAPS];          // Fc tap at the comparator, volts per +-1
@@ -32,7 +33,7 @@ module bunif_model (
     real comp_noise_v;             // rms at the comparator input
     real input_noise_vrthz;        // input-referred density of the resonator
 
-    // State: x1'' + 2 zeta w0 x1' + w0^2 x1 = u, and res_v = res_gain w0 (x1' + w0 x1)
+    // State: x1'' + 2 zeta w0 x1' + w0^2 x1 = u, and res_v = res_gain w0 (x1' + res_zero w0 x1)
     real x1, x2;
     real u_input, u_dac;
     real res_v;
@@ -63,7 +64,7 @@ module bunif_model (
         bit seen_zeta [CODES];
         bit seen_fdac [TAPS];
         bit seen_fc [TAPS];
-        bit [7:0] seen_scalar;
+        bit [8:0] seen_scalar;
         seen_scalar = '0;
         for (index = 0; index < CODES; index++) begin
             seen_f0[index] = 0;
@@ -98,6 +99,7 @@ module bunif_model (
             else if (name == "comp_noise_v") begin comp_noise_v = value; seen_scalar[5] = 1; end
             else if (name == "input_noise_vrthz") begin input_noise_vrthz = value; seen_scalar[6] = 1; end
             else if (name == "tap_delay_ns") begin tap_delay_ns = value; seen_scalar[7] = 1; end
+            else if (name == "res_zero") begin res_zero = value; seen_scalar[8] = 1; end
             else if (stem == "f0" && index >= 0 && index < CODES) begin f0[index] = value; seen_f0[index] = 1; end
             else if (stem == "zeta" && index >= 0 && index < CODES) begin zeta[index] = value; seen_zeta[index] = 1; end
             else if (name.len() == 11 && name.substr(0, 7) == "fdac_tap" && name.substr(9, 10) == "_v") begin
@@ -125,7 +127,7 @@ module bunif_model (
             if (!seen_f0[index] || !seen_zeta[index]) missing++;
         for (index = 0; index < TAPS; index++)
             if (!seen_fdac[index] || !seen_fc[index]) missing++;
-        if (seen_scalar != 8'hff) missing++;
+        if (seen_scalar != 9'h1ff) missing++;
         if (missing != 0)
             $fatal(1, "bunif_model: %0d parameters missing in %s", missing, path);
     endtask
@@ -149,7 +151,7 @@ module bunif_model (
             // Limit the oscillation by its envelope, so that the limiting adds no
             // harmonic and leaves the frequency alone
             if (osc === 1'b1) begin
-                envelope = $sqrt(2.0 * (v0 * v0 + w0 * w0 * y0 * y0)) * w0 * (res_gain < 0.0 ? -res_gain : res_gain);
+                envelope = $sqrt((1.0 + res_zero * res_zero) * (v0 * v0 + w0 * w0 * y0 * y0)) * w0 * (res_gain < 0.0 ? -res_gain : res_gain);
                 damping = damping + zeta_osc * (1.0 - (envelope / osc_limit_v) ** 2);
             end
 
@@ -160,7 +162,7 @@ module bunif_model (
             s = $sin(wd * dt);
             x1 = x1_eq + decay * (y0 * c + (v0 + sigma * y0) / wd * s);
             x2 = decay * (v0 * c - (w0 * w0 * y0 + sigma * v0) / wd * s);
-            res_v = res_gain * w0 * (x2 + w0 * x1);
+            res_v = res_gain * w0 * (x2 + res_zero * w0 * x1);
         end
     endtask
 

@@ -44,22 +44,29 @@ def test_ring_garbled_trace_fails(tmp_path):
         model.trace_frequency(path, 0.0)
 
 
-@pytest.mark.parametrize("gain", [-3.2, 1.7])
-def test_resonator_gain_known_answer(gain):
+@pytest.mark.parametrize("gain, zero", [(-3.2, 1.18), (1.7, 0.9)])
+def test_resonator_numerator_known_answer(gain, zero):
     frequency = np.linspace(4e6, 16e6, 241)
     w0, zeta = 2 * np.pi * 8.05e6, 0.003
     s = 2j * np.pi * frequency
-    response = gain * w0 * (s + w0) / (s * s + 2 * zeta * w0 * s + w0 * w0)
-    assert model.resonator_gain(frequency, response, 8.05e6, zeta) == pytest.approx(gain, rel=1e-9)
+    response = gain * w0 * (s + zero * w0) / (s * s + 2 * zeta * w0 * s + w0 * w0)
+    fitted_gain, fitted_zero = model.resonator_numerator(frequency, response, 8.05e6, zeta)
+    assert fitted_gain == pytest.approx(gain, rel=1e-9)
+    assert fitted_zero == pytest.approx(zero, rel=1e-9)
 
 
-def test_resonator_gain_refuses_another_form():
+def test_resonator_numerator_refuses_another_form():
     frequency = np.linspace(4e6, 16e6, 241)
     w0 = 2 * np.pi * 8e6
     s = 2j * np.pi * frequency
-    response = 1j * w0 * w0 / (s * s + 0.006 * w0 * s + w0 * w0)
+    response = w0 * (s + w0) / (s * s + 0.006 * w0 * s + w0 * w0)
     with pytest.raises(spice.SimulationError):
-        model.resonator_gain(frequency, response, 8e6, 0.003)
+        model.resonator_numerator(frequency, response, 8.4e6, 0.003)
+
+
+def test_resonator_numerator_garbled_fails():
+    with pytest.raises(spice.SimulationError):
+        model.resonator_numerator(np.linspace(4e6, 16e6, 5), np.ones(5), 8e6, 0.003)
 
 
 def test_probe_log_known_answer():

@@ -18,10 +18,28 @@ Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13
 
 ## Results
 
-The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine and the model are not built yet. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met or not built stands in `signoff/pending`.
+The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner, and its code is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met stands in `signoff/pending`. `make datasheet` writes [the datasheet](doc/datasheet.md) from the records of a whole sign-off run.
+
+Source names where a figure comes from: extracted (the drawn core's extraction in its bench), schematic, or model (the real-number model in Icarus).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
+| `notch` (%), at the calibrated code | <= 1.5 | 0.33 | 0.002 | 0.70 | 0.56 | extracted core AC, code from the model | V |
+| `notch_untrimmed` (%, stretch) | none | 4.72 | 19.6 | 21.6 | 17.6 | extracted | V |
+| `calibration_steps` (steps) | <= 1 | 0 | 0 | 0 | 0 | model with the engine | V |
+| `calibration_cycles` | <= 8192 | 5,972 | 5,996 | 6,001 | 5,947 | model with the engine | V |
+| `notch_mismatch_ss_hot`, 8 samples at ss_hot | <= 1.5 | | | 0.54 to 0.90 | | extracted core AC, code from the model | V2 |
+| `calibration_mismatch_ss_hot`, 8 samples at ss_hot | <= 1 | | | 0 | | model with the engine | V2 |
+| `model_sndr` (dB), worst of 8 offsets | >= 36 | 37.82 | 38.10 | 37.18 | 37.33 | model | V |
+| `model_sndr_40` (dB, stretch) | >= 40 | 37.82 | 38.10 | 37.18 | 37.33 | model | V |
+| `jitter` (dB, stretch), loss with 1% rms jitter | <= 3 | -0.15 | 2.68 | 0.12 | 1.03 | model | V |
+| `model_notch` (%), model ring against the extracted pole fit | <= 1 | 0.0091 | 0.0143 | 0.0170 | 0.6121 (noise in the ring, since mended) | model against extracted | V |
+| `model_oscillation_frequency` (%) | -0.1 to +0.1 | +0.0033 | | | | model | V |
+| `logic_bench` (failures) | 0 | 0 | | | | RTL and model | L |
+| `logic_reset` (unknown outputs) | 0 | 0 | | | | RTL | L |
+| `flow_violations` | 0 | 0 | | | | routed engine | F |
+| `flow_setup` (ns), worst of slow and fast, 5% derate | >= 0 | 13.834 | | | | routed engine | F |
+| `flow_hold` (ns), worst of slow and fast, 5% derate | >= 0 | 0.106 | | | | routed engine | F |
 | `opamp_gbw` (MHz), worst of codes 0, 16, 31 | >= 80 | 119.0 | 120.3 | 97.1 | 143.9 | extracted | CI |
 | `opamp_pm` (deg), worst of codes 0, 16, 31 | >= 55 | 77.5 | 77.9 | 78.8 | 75.9 | extracted | CI |
 | `cmfb_pm` (deg) | >= 45 | 54.4 | 57.7 | 55.4 | 52.9 | extracted | CI |
@@ -30,27 +48,30 @@ The modulator's transistor rows are simulated with the resonator core drawn and 
 | `sndr_transistors` (dB), 400 kept cycles | >= 36 at tt | 39.9 | | 34.6 (no limit) | | extracted core | M |
 | `dac_current` (ratio) | <= 0.5 at tt | 0.402 | | 0.404 | | extracted core | M |
 | `power` (mW) | <= 4 at tt | 1.31 | | 1.10 | | extracted core | M |
-| `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | CI |
-| `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | CI |
-| `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0014 to -0.0041 (samples 1, 3 to 8); -0.0028 (sample 2) | | | | extracted | CI; sample 2 by `signoff sim ... calibration --corner tt --samples 2` on 9d8048a |
+| `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | V |
+| `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | V |
 | `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | -0.047 | +0.40 (missed, pending) | +0.064 | -0.009 | extracted | O2 |
 | `oscillator_start` (cycles) | <= 1024 | 20.3 | 23.7 | 26.6 | 23.8 | extracted | O2 |
-| `notch_untrimmed` (%, stretch) | none | -4.71 | -19.6 | -21.6 | +17.6 | extracted | CI |
 
 Unlocked figures of the same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| best trim code, by AC table | 13 | 4 | 3 | 28 | CI |
-| notch error at that code (%) | -0.33 | -0.00 | -0.70 | +0.56 | CI |
+| calibrated code (best code of the AC table) | 13 (13) | 4 (4) | 3 (3) | 28 (28) | V |
 | notch at codes 0 and 31 (MHz) | 10.34, 6.28 | 8.74, 5.28 | 8.49, 5.16 | 12.78, 7.76 | CI |
+| model SNDR, median of 8 offsets (dB) | 39.44 | 40.57 | 37.93 | 39.33 | V |
+| model tap delay, clock edge to F DAC current (ns) | 2.10 | 2.52 | 2.53 | 1.80 | V |
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
 | oscillation amplitude per side (mV) | 275 | 284 | 280 | 275 | O2 |
 
-The oscillation misses its 0.1% at ss_cold and stands in `signoff/pending`. The second typical mismatch sample of CI's run voided its AC table over an operating point that only ngspice's transient method found. The AC table now keeps such an operating point, and the sample then gives best code 13 and a worst damping of -0.0028.
+The oscillation misses its 0.1% at ss_cold and stands in `signoff/pending`.
 
 Runs:
-- CI: `.ci/run` from a fresh clone of commit 5b34e16 beside the shared folder, on this 8-core machine. Its `bunif_core` run ended SIGNOFF PASS. Its `bunif` run had not finished when this table was written, and the figures are read from the logs of the benches that had. Its figures come from `build/signoff/bunif/spec/values.csv` and `build/signoff/bunif_core/spec/values.csv` of that clone.
+- CI: `.ci/run` from a fresh clone of commit 5b34e16 beside the shared folder, on this 8-core machine. Its `bunif_core` run ended SIGNOFF PASS.
+- V: `signoff sim signoff/bunif.toml model calibration --corner X --samples 0` on commit c21bdff (the model at tt and the calibration at ss_hot on f434650, with the same circuit and model equations), and `signoff sim signoff/bunif.toml oscillator --corner tt --samples 0` on c21bdff.
+- V2: `signoff sim signoff/bunif.toml calibration --corner ss_hot` on f434650, which ran all eight mismatch samples at ss_hot.
+- L: `PYTHONPATH=. python3 benches/logic.py` on commit 4466129 (13 cases and the reset test).
+- F: `bash flow/run.sh` on commit 4466129's engine.
 - O2: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit c155a9e.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
 - S: `make spectrum` on commit 3dff62d, whose modulator is that of run M.
@@ -96,9 +117,23 @@ On that earlier core the calibration bench voided its ss_bcs_cold run over a fai
 
 The other seven crossings were not run again on the present core, because CI's own run needed the machine. They stay to be run with `make crossed`.
 
+## Calibration engine and model
+
+`rtl/bunif_cal.sv` holds the calibration engine. After reset it waits 128 cycles, raises `osc` and `cal_mode` at mid-scale, waits 8 cycles for the delay line to hold only `cal_bit`, and flips `cal_bit` once. It counts only after 32 periods in a row on `dout` (rising edges 3 to 6 cycles apart), with a 1,024-cycle time-out and one repeated kick. A 5-step binary search follows, with 64 settling cycles and a 1,024-cycle window counting both edges of `dout` at each step. An oscillator at fs/4 gives 512, and a count outside 512 +- 35% sets `error`. The nearer of the two codes around the crossing is kept, with code 0's count extrapolated from codes 1 and 2, and `done` rises 256 cycles after the return to modulator mode. The worst case is 7,881 cycles.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk`, `rst_n` | input | 32 MHz clock, asynchronous active-low reset |
+| `dout` | input | the modulator's bitstream |
+| `trim[4:0]` | output | trim code, 16 from reset |
+| `osc`, `cal_mode`, `cal_bit` | output | oscillation mode, delay line from `cal_bit`, and the kick |
+| `done`, `error` | output | modulator mode reached, and no usable oscillation |
+
+`model/bunif_model.sv` is the real-number model. The resonator is x'' + 2 zeta w0 x' + w0^2 x = u with an output of A w0 (x' + k w0 x), integrated exactly over each interval (16 a clock cycle, and at every clock edge). It takes w0 and zeta at each code from a pole fit of the extracted core's AC response, and A and k from the same response at the reset code. The zero sits at k = 1.14 to 1.24 times w0 on the drawn core rather than at w0, because of the Q-tuning skew and the op-amp. The DAC taps and summing gains come from operating points of the F and Fc DACs and of Rin, the delay from a clock edge to the F DAC current from a transient of the delay line, the comparator offset from a ramp, and the input-referred noise from `.noise` of the clock-stopped modulator (an estimate, because ngspice has no periodic noise analysis). In oscillation mode the damping gains the oscillation cell's small-signal share, read from the AC response with `osc` high, which falls with the square of the envelope above 0.4 V differential, the op-amp's swing budget. The comparator's own noise is left out. The `model` bench measures the model's notch and damping from a free ring at every code, calibrates with the engine, and runs eight tone offsets at -6 dBFS for 16,384 cycles each, with and without 1% rms clock jitter.
+
 ## Using the design
 
-You need the tools of a chip design machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Magic, Netgen and KLayout, Python 3.11, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of a chip design machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Magic, Netgen and KLayout, Icarus Verilog 12 or later, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The Makefile builds a virtual environment in `build/venv` with the Python packages of `requirements.txt`, and the core's GDS in `build/layout/` from the layout script.
 
@@ -110,6 +145,9 @@ The Makefile builds a virtual environment in `build/venv` with the Python packag
 | `make spectrum` | runs the typical-corner modulator over 1,124 cycles with the last 1,024 kept (outside CI) and writes `doc/spectrum_long.png` |
 | `make crossed` | runs the crossed corners (outside CI) |
 | `make fit` | simulates the loop's impulse response on the schematic at typical, fits the compensation taps by closed-loop fitting and rewrites the unit counts in `spice/bunif_fcdac.spice` |
+| `make logic` | runs the calibration engine's self-checking cases and reset test in Icarus |
+| `make flow` | runs the stock OpenROAD flow on the engine and times it at the slow and fast corners |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the records of the last `make check` |
 | `make test` | runs the Python tests alone |
 
 CI runs `.ci/run`, which installs what is missing and calls `make check`.
@@ -121,7 +159,12 @@ CI runs `.ci/run`, which installs what is missing and calls `make check`.
 | `spice/` | one subcircuit a block: op-amp, trim bank, resonator core, comparator, F DAC, Fc DAC, delay line and the top level `bunif_mod` |
 | `layout/` | the Magic script of the resonator core and the GDS fix-up that marks its rppd resistors |
 | `benches/` | ngspice decks and the command benches in Python |
-| `bunif/` | measurements, the tap fitter and the bench helpers |
+| `rtl/` | the calibration engine in SystemVerilog |
+| `model/` | the real-number model of the modulator in SystemVerilog |
+| `tb/` | the engine's testbench and reset test, and the model's testbench |
+| `flow/` | the engine's OpenROAD flow settings, constraints and run script |
+| `scripts/` | the tap fit on the schematic, the plots and the datasheet |
+| `bunif/` | measurements, the tap fitter, the bench helpers and the model's parameter transfer |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `crossed/`, `long/` | configurations of the crossed corners and the long spectrum, outside CI |
 | `tests/` | unit tests of the measurements and the fitter, test cases and the planted faults |

@@ -77,3 +77,5 @@ Each entry is a failure met while designing, with its cause and its fix.
 **The engine's period window.** A window of 2.96 to 6.15 cycles, that is +-35% of a fs/4 period, misses the sampled periods at ss_hot's mid-scale code, which runs at 5.1 cycles and gives spacings of 5 and 6. The engine takes rising `dout` edges 3 to 6 cycles apart as a period. It also waits 8 cycles after raising `cal_mode` before the kick, so that the delay line holds only `cal_bit`, which makes the worst case 7,881 cycles.
 
 **Model delay from the clock to the DAC current.** The fitted Fc taps compensate the real delay of the F DAC pulses, about 1.1 ns from the rising clock edge at ss_hot. The model takes that delay from a transient of the delay line loaded by both DACs at the same corner. Without it the model's worst offset read within 0.5 dB of the figure with it at tt, so it is a small term.
+
+**The model's tone read 0.3 dB under the transistors' at ss_hot.** The first model placed the resonator's zero at -w0, as in the ideal design, and fitted only the gain. On the drawn core the zero sits at 1.14 (ff_cold) to 1.24 (ss_hot) times w0, because the Q-tuning skew cap and the op-amp turn the residue, and the loop's signal transfer 160 kHz from the notch follows it. The model now fits the gain and the zero at the reset code with the pole pair held at the pole fit's, and its tone at ss_hot moved from -0.06 to +0.07 dB (400 cycles, block parameters of the calibration run at ss_hot on c21bdff).
