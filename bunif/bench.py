@@ -118,8 +118,15 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
 
     With osc high the oscillation cell is on and cal_mode stays low, so the
     inputs still reach the resonator and its small-signal damping is read.
+    The resonator is then unstable about its operating point, so a transient
+    operating point would land somewhere on the growing oscillation, where the
+    cell's pairs are switched. The operating point is therefore solved with
+    the cell off first and then again with it on, from that solution, which
+    lets source stepping finish, and a transient one voids the run.
     """
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"]
+    if osc:
+        control += ["op", f"alter vosc dc={context['vdd']}", "op"]
     for code in codes:
         # alter the code sources, because alterparam does not reach source values
         control += [f"alter vd{bit} dc={context['vdd'] * ((code >> bit) & 1)}" for bit in range(5)]
@@ -130,9 +137,9 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
     control.append(".endc")
     # Skip gmin stepping, which on the drawn core can run for tens of minutes at
     # ss_cold before it fails, and go straight to source stepping.
-    body = testbench(RESET_CODE, clocked=False, osc=osc) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
+    body = testbench(RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
     spice.run(spice.deck("resonator ac table", context, body, MODULATOR_FILES), "ac_table", folder,
-              accept_transient_op=True)
+              accept_transient_op=not osc)
     table = {}
     for code in codes:
         frequency, response = read_ac(pathlib.Path(folder) / f"ac_{code}.txt")

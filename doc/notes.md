@@ -54,7 +54,17 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **CMFB fault no longer reached the simulation.** The planted CMFB fault patched the op-amp netlist, but once the core is drawn every bench simulates its extraction, so the patch would only have broken LVS. The fault now swaps the CMFB inputs in the netlist and the layout script alike, as a designer working from one wrong table would, and CI rebuilds the layout in the patched copy.
 
-**Oscillation 0.6% above the notch on the drawn core.** With the larger skew cap and the extracted wiring, the oscillation sat +0.60% (tt), +0.67% (ss_hot) and +0.65% (ff_cold) above the AC notch at the best code. Rb was lengthened to 1.79 times Ra, which left +0.47% (tt) and +0.56% (ss_hot), and then to 2.08 times Ra, which gave +0.029% (tt), +0.136% (ss_hot) and +0.066% (ff_cold) with an amplitude of 269 to 274 mV per side (oscillator bench, `signoff sim` at each corner). Rb is now 2.14 times Ra, which gives -0.047% (tt) and +0.064% (ss_hot) but +0.40% at ss_cold, where it was not measured before. The row stays pending until the cell is retuned with its amplitude.
+**Oscillation 0.6% above the notch on the drawn core.** With the larger skew cap and the extracted wiring, the oscillation sat +0.60% (tt), +0.67% (ss_hot) and +0.65% (ff_cold) above the AC notch at the best code. Rb was lengthened to 1.79 times Ra, which left +0.47% (tt) and +0.56% (ss_hot), and then to 2.08 times Ra, which gave +0.029% (tt), +0.136% (ss_hot) and +0.066% (ff_cold) with an amplitude of 269 to 274 mV per side (oscillator bench, `signoff sim` at each corner). Rb is now 2.14 times Ra, which gives -0.047% (tt) and +0.064% (ss_hot) but +0.40% at ss_cold, where it was not measured before.
+
+**Oscillation frequency at ss_cold, further attempts.** The error at each corner is a fixed offset of -0.21% to -0.28% plus a share that grows with the amplitude, 0.0009 to 0.0012 %/mV at tt, ss_hot and ff_cold but 0.0022 to 0.003 %/mV at ss_cold, where the pair's tail has the least headroom. The Rb/Ra ratio moves every corner together (about -1.3% per unit of ratio), so it cannot close the spread alone. Oscillator bench at each corner (tt / ss_cold / ss_hot / ff_cold), on copies of the core with these sizes:
+
+| Attempt | Change | Error (%) | Amplitude (mV a side) |
+|---|---|---|---|
+| 4 | tails at 0.78 of 1.8 uA, Ra and Rb at 0.86 of their length (ratio 2.14) | -0.180 / +0.149 / -0.121 / -0.145 | 128 to 175 |
+| 5 | tails at 0.78, Ra 139.2 um, Rb 2 x 150.76 um (ratio 2.17) | -0.126 / +0.205 / -0.066 / -0.090 | 170 to 202 |
+| 6 | as 5, with 4 um tail devices for more headroom at ss_cold | -0.119 / +0.156 / -0.081 / -0.085 | 149 to 195 |
+
+Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.275% between ss_cold and tt, against a window of 0.2%, and halves the small-signal start margin (-0.011 at tt). The committed core keeps Rb = 2.14 Ra, and the row stays pending at +0.40% (ss_cold). More headroom for the pair at ss_cold (its bodies on their own tail, or a wider pair for a lower source-gate voltage) is the remaining lever.
 
 ## Open points
 
@@ -79,3 +89,5 @@ Each entry is a failure met while designing, with its cause and its fix.
 **Model delay from the clock to the DAC current.** The fitted Fc taps compensate the real delay of the F DAC pulses, about 1.1 ns from the rising clock edge at ss_hot. The model takes that delay from a transient of the delay line loaded by both DACs at the same corner. Without it the model's worst offset read within 0.5 dB of the figure with it at tt, so it is a small term.
 
 **The model's tone read 0.3 dB under the transistors' at ss_hot.** The first model placed the resonator's zero at -w0, as in the ideal design, and fitted only the gain. On the drawn core the zero sits at 1.14 (ff_cold) to 1.24 (ss_hot) times w0, because the Q-tuning skew cap and the op-amp turn the residue, and the loop's signal transfer 160 kHz from the notch follows it. The model now fits the gain and the zero at the reset code with the pole pair held at the pole fit's, and its tone at ss_hot moved from -0.06 to +0.07 dB (400 cycles, block parameters of the calibration run at ss_hot on c21bdff).
+
+**The oscillation cell's damping read positive in one mismatch sample.** In typical sample 8 the clock-stopped operating point with `osc` high needed a transient operating point, because source stepping failed. The resonator is unstable about that point, so the transient one ended on the growing oscillation with the cell's pairs switched, and the small-signal damping read +0.041 instead of -0.029. The model then did not oscillate and the engine set `error`. The AC table with `osc` high now solves the operating point with the cell off, turns it on and solves again from there, where source stepping finishes (sample 8: -0.0287), and a transient operating point voids that run.
