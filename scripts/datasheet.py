@@ -164,10 +164,23 @@ def plot_trace(path, trace):
     plt.close(figure)
 
 
+def read_columns(path, count):
+    """Numeric table of a wrdata file, with or without its line of vector names."""
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        float(lines[0][0])
+    except (IndexError, ValueError):
+        lines = lines[1:]
+    data = np.array(lines, dtype=float)
+    if data.ndim != 2 or data.shape[1] != count or data.shape[0] < 10:
+        raise DatasheetError(f"{path.relative_to(ROOT)} does not hold {count} columns")
+    return data
+
+
 def plot_loop_gain(path):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     for corner in CORNERS:
-        data = np.loadtxt(require(CORE_RUN / "spec" / "opamp" / corner / "loop_gain_16.txt"), skiprows=1)
+        data = read_columns(require(CORE_RUN / "spec" / "opamp" / corner / "loop_gain_16.txt"), 4)
         frequency = data[:, 0]
         magnitude.semilogx(frequency, 20 * np.log10(data[:, 1]), label=corner)
         phase.semilogx(frequency, data[:, 3], label=corner)
