@@ -121,8 +121,10 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
     The resonator is then unstable about its operating point, so a transient
     operating point would land somewhere on the growing oscillation, where the
     cell's pairs are switched. The operating point is therefore solved with
-    the cell off first and then again with it on, from that solution, which
-    lets source stepping finish, and a transient one voids the run.
+    the cell off first and then with it on, from that solution. Where that
+    still needs a transient operating point, it only seeds the AC analysis's
+    own operating point, which must then finish by source stepping, or the
+    run is void.
     """
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"]
     if osc:
@@ -139,7 +141,7 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
     # ss_cold before it fails, and go straight to source stepping.
     body = testbench(RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
     spice.run(spice.deck("resonator ac table", context, body, MODULATOR_FILES), "ac_table", folder,
-              accept_transient_op=not osc)
+              accept_transient_op="warm start" if osc else True)
     table = {}
     for code in codes:
         frequency, response = read_ac(pathlib.Path(folder) / f"ac_{code}.txt")

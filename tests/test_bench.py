@@ -146,3 +146,16 @@ def test_transient_operating_point_is_kept_with_the_clock_stopped():
 def test_failed_transient_operating_point_voids_the_run():
     log = "Warning: source stepping failed\nNote: Transient op started\nError: Transient op failed\n"
     assert spice.fatal_lines(log, accept_transient_op=True) != []
+
+
+def test_transient_operating_point_as_a_warm_start_is_kept():
+    log = (CASES / "op_warm_start.log").read_text()
+    assert spice.fatal_lines(log, accept_transient_op="warm start") == []
+    assert spice.fatal_lines(log) != []
+
+
+def test_transient_operating_point_left_last_voids_a_warm_start():
+    log = (CASES / "op_warm_start_unfinished.log").read_text()
+    assert spice.fatal_lines(log, accept_transient_op="warm start") != []
+    # A finished transient operating point alone would be kept elsewhere
+    assert spice.fatal_lines(log, accept_transient_op=True) == []
