@@ -18,24 +18,27 @@ Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13
 
 ## Results
 
-The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner, and its code is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met stands in `signoff/pending`. `make datasheet` writes [the datasheet](doc/datasheet.md) from the records of a whole sign-off run.
+The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner or sample, and the code it finds is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met stands in `signoff/pending`. `make datasheet` writes `doc/datasheet.md` and its plots from the records of a whole `make check`.
 
-Source names where a figure comes from: extracted (the drawn core's extraction in its bench), schematic, or model (the real-number model in Icarus).
+The source says where a figure comes from: extracted (the drawn core's extraction in its bench), schematic, model (the real-number model in Icarus), or RTL.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
-| `notch` (%), at the calibrated code | <= 1.5 | 0.33 | 0.002 | 0.70 | 0.56 | extracted core AC, code from the model | V |
-| `notch_untrimmed` (%, stretch) | none | 4.72 | 19.6 | 21.6 | 17.6 | extracted | V |
-| `calibration_steps` (steps) | <= 1 | 0 | 0 | 0 | 0 | model with the engine | V |
-| `calibration_cycles` | <= 8192 | 5,972 | 5,996 | 6,001 | 5,947 | model with the engine | V |
-| `notch_mismatch_ss_hot`, 8 samples at ss_hot | <= 1.5 | | | 0.54 to 0.90 | | extracted core AC, code from the model | V2 |
-| `calibration_mismatch_ss_hot`, 8 samples at ss_hot | <= 1 | | | 0 | | model with the engine | V2 |
-| `model_sndr` (dB), worst of 8 offsets | >= 36 | 37.82 | 38.10 | 37.18 | 37.33 | model | V |
-| `model_sndr_40` (dB, stretch) | >= 40 | 37.82 | 38.10 | 37.18 | 37.33 | model | V |
-| `jitter` (dB, stretch), loss with 1% rms jitter | <= 3 | -0.15 | 2.68 | 0.12 | 1.03 | model | V |
-| `model_notch` (%), model ring against the extracted pole fit | <= 1 | 0.0091 | 0.0143 | 0.0170 | 0.6121 (noise in the ring, since mended) | model against extracted | V |
+| `notch` (%), at the calibrated code | <= 1.5 | 0.328 | 0.002 | 0.696 | 0.556 | extracted core AC, code from the model | C3 |
+| `notch_untrimmed` (%, stretch), code 16 | none | -4.71 | -19.6 | -21.6 | +17.6 | extracted core AC | C3 |
+| `notch_mismatch` (%), 8 samples at tt | <= 1.5 | 0.190 to 0.582 | | | | extracted core AC, code from the model | C3 |
+| `notch_mismatch_ss_hot` (%), samples at ss_hot | <= 1.5 | | | 0.537 to 0.897 (8 samples) | | extracted core AC, code from the model | V2 |
+| `calibration_steps` (steps) | <= 1 | 0 | 0 | 0 | 0 | model with the engine | C3 |
+| `calibration_mismatch` (steps), 8 samples at tt | <= 1 | 0 | | | | model with the engine | C3 |
+| `calibration_mismatch_ss_hot` (steps) | <= 1 | | | 0 (8 samples) | | model with the engine | V2 |
+| `calibration_cycles` | <= 8192 | 5,972 | 5,997 | 6,001 | 5,947 | model with the engine | C3 |
+| `model_sndr` (dB), worst of 8 offsets | >= 36 | 37.94 | 37.85 | 36.80 | 36.98 | model | R |
+| `model_sndr_40` (dB, stretch) | >= 40 | the same figures, missed at every corner | | | | model | R |
+| `jitter` (dB, stretch), loss with 1% rms jitter | <= 3 | 0.82 | 0.80 | 0.50 | -1.48 | model | R |
+| `model_notch` (%), model ring against the extracted pole fit | <= 1 | 0.0023 | 0.0027 | 0.0021 | 0.0027 | model against extracted | R |
+| `model_notch_goal` (%) and `model_damping_goal` | <= 0.05 and <= 0.002 | 0.0023, 0.00004 | 0.0027, 0.00003 | 0.0021, 0.00005 | 0.0027, 0.00003 | model against extracted | R |
 | `model_oscillation_frequency` (%) | -0.1 to +0.1 | +0.0033 | | | | model | V |
-| `logic_bench` (failures) | 0 | 0 | | | | RTL and model | L |
+| `logic_bench` (failures), 13 cases | 0 | 0 | | | | RTL with the model | L |
 | `logic_reset` (unknown outputs) | 0 | 0 | | | | RTL | L |
 | `flow_violations` | 0 | 0 | | | | routed engine | F |
 | `flow_setup` (ns), worst of slow and fast, 5% derate | >= 0 | 13.834 | | | | routed engine | F |
@@ -48,8 +51,9 @@ Source names where a figure comes from: extracted (the drawn core's extraction i
 | `sndr_transistors` (dB), 400 kept cycles | >= 36 at tt | 39.9 | | 34.6 (no limit) | | extracted core | M |
 | `dac_current` (ratio) | <= 0.5 at tt | 0.402 | | 0.404 | | extracted core | M |
 | `power` (mW) | <= 4 at tt | 1.31 | | 1.10 | | extracted core | M |
-| `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | V |
-| `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | V |
+| `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | C3 |
+| `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | C3 |
+| `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0014 to -0.0041 | | | | extracted | C3 |
 | `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | -0.047 | +0.40 (missed, pending) | +0.064 | -0.009 | extracted | O2 |
 | `oscillator_start` (cycles) | <= 1024 | 20.3 | 23.7 | 26.6 | 23.8 | extracted | O2 |
 
@@ -57,21 +61,27 @@ Unlocked figures of the same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| calibrated code (best code of the AC table) | 13 (13) | 4 (4) | 3 (3) | 28 (28) | V |
+| calibrated code (best code of the AC table) | 13 (13) | 4 (4) | 3 (3) | 28 (28) | C3 |
+| notch at the calibrated code, signed (%) | -0.328 | -0.002 | -0.696 | +0.556 | C3 |
 | notch at codes 0 and 31 (MHz) | 10.34, 6.28 | 8.74, 5.28 | 8.49, 5.16 | 12.78, 7.76 | CI |
-| model SNDR, median of 8 offsets (dB) | 39.44 | 40.57 | 37.93 | 39.33 | V |
-| model tap delay, clock edge to F DAC current (ns) | 2.10 | 2.52 | 2.53 | 1.80 | V |
+| model SNDR, median of 8 offsets (dB) | 40.01 | 40.50 | 37.75 | 39.59 | R |
+| model tone at fs/4 + 160 kHz, 400 cycles (dB) | +0.056 | -0.104 | +0.074 | -0.114 | R |
+| resonator zero over w0, fitted at code 16 | 1.178 | 1.178 | 1.234 | 1.138 | C3 |
+| model tap delay, clock edge to F DAC current (ns) | 2.10 | 2.52 | 2.53 | 1.80 | C3 |
+| oscillation cell's damping at code 16 | -0.0284 | -0.0387 | -0.0231 | -0.0336 | C3 |
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
 | oscillation amplitude per side (mV) | 275 | 284 | 280 | 275 | O2 |
 
-The oscillation misses its 0.1% at ss_cold and stands in `signoff/pending`.
+The oscillation misses its 0.1% at ss_cold after six recorded attempts (design notes) and stands in `signoff/pending`. The transistor modulator rows (tone, SNDR, DAC current, power) and `model_agreement` are judged by CI's `modulator` runs. Their figures above are from run M, before the model was built, so `model_delta_db` has no figure in this table.
 
 Runs:
-- CI: `.ci/run` from a fresh clone of commit 5b34e16 beside the shared folder, on this 8-core machine. Its `bunif_core` run ended SIGNOFF PASS.
-- V: `signoff sim signoff/bunif.toml model calibration --corner X --samples 0` on commit c21bdff (the model at tt and the calibration at ss_hot on f434650, with the same circuit and model equations), and `signoff sim signoff/bunif.toml oscillator --corner tt --samples 0` on c21bdff.
-- V2: `signoff sim signoff/bunif.toml calibration --corner ss_hot` on f434650, which ran all eight mismatch samples at ss_hot.
-- L: `PYTHONPATH=. python3 benches/logic.py` on commit 4466129 (13 cases and the reset test).
-- F: `bash flow/run.sh` on commit 4466129's engine.
+- C3: `.ci/run` from a fresh clone of commit abea391 beside the shared folder, on this 8-core machine. Its `bunif_core` configuration ended SIGNOFF PASS. The figures above are read from the `calibration` bench records of its `bunif` run, which had not reached its verdict when this README was written.
+- R: the model bench's Icarus part (`benches/model.py`: the ring at every code, calibration, 8 offsets clean and with jitter) replayed on the block parameters and AC tables that run C3's `calibration` bench wrote at each corner. The same parameters feed the `model` bench in CI, which simulates them again.
+- V: `signoff sim signoff/bunif.toml oscillator --corner tt --samples 0` on commit c21bdff.
+- V2: `signoff sim signoff/bunif.toml calibration --corner ss_hot` on commit f434650, which ran all eight mismatch samples at ss_hot. Its model had no resonator zero, and it gave the same codes at the corners as run C3.
+- L: `PYTHONPATH=. python3 benches/logic.py` on commit 4466129, and after the model gained its zero, on f8c01aa.
+- F: `bash flow/run.sh` on commit 4466129's engine, unchanged since.
+- CI: `.ci/run` from a fresh clone of commit 5b34e16, whose core is the present one.
 - O2: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit c155a9e.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
 - S: `make spectrum` on commit 3dff62d, whose modulator is that of run M.
@@ -180,9 +190,13 @@ The clocked transistor runs set CI's time. Measured on this 8-core machine with 
 |---|---|---|
 | modulator testbench, committed options before this work (`trtol=1`) | 6.8 s and 205 time points a cycle at tt, alone | 40 cycles, as the architecture records |
 | default truncation tolerance with the breakpoint window, tap buffers removed | 3.1 to 3.3 s and 134 to 141 time points a cycle (tt, ss_cold, ss_hot) | 40 and 200 cycles beside other runs, load 4 to 7 |
-| modulator bench, 500 cycles | about 45 minutes each, eight side by side beside four other runs | M |
-| calibration bench, 32-code AC table | 2 to 4 minutes each, eight side by side | CI |
-| `bunif_core` configuration, DRC, LVS, extraction, four op-amp runs and the layout fault | 3 minutes on eight cores | CI |
+| modulator bench, 500 cycles plus the block simulations | 45 to 55 minutes each, eight side by side | C3 |
+| block simulations of the model (32-code AC table, AC with `osc` high, probes, noise, delay line, comparator ramp) | 9 to 12 minutes, most of it the AC table's operating point | C3 |
+| calibration bench | 10 to 13 minutes each, eight side by side | C3 |
+| model bench, Icarus part (32 rings, calibration, 16 runs of 16,896 cycles) | about 4 minutes | R |
+| logic bench | 18 s | L |
+| flow bench | 3 minutes 9 s | F |
+| `bunif_core` configuration, DRC, LVS, extraction, four op-amp runs and the layout fault | 3 minutes on eight cores | C3 |
 | `make spectrum`, 1,124 cycles | 124 minutes beside other runs | S |
 
-The target of 2.5 s a cycle at tt is missed: the default tolerance with breakpoints gives about 3.1 s a cycle with other runs beside it, because the comparator's slow common rise after each edge still needs short steps. The whole CI run was not measured to its end in this state. Its 500-cycle modulator runs (four corners and four samples) alone are about 8 x 500 x 3.2 s, or 215 core-minutes, so the whole run is over the 220 core-minute and 40-minute aims. A ss_cold run that still stops is repeated with `trtol=1`, which adds its time again. No record was shortened.
+The target of 2.5 s a cycle at tt is missed, and the whole CI is far over the 40-minute and 220 core-minute aims. Every command bench now runs the model's block simulations, and the AC table's operating point costs several minutes at each corner and sample. Run C3's `bunif` configuration started at 17:55 and its eight modulator runs between 18:05 and 18:18, and the model, oscillator, deck, flow and fault runs were still queued behind them at 18:45, so the whole run takes well over 100 minutes on eight cores. No record was shortened.
