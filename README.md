@@ -47,10 +47,12 @@ The source says where a figure comes from: extracted (the drawn core's extractio
 | `opamp_pm` (deg), worst of codes 0, 16, 31 | >= 55 | 77.5 | 77.9 | 78.8 | 75.9 | extracted | CI |
 | `cmfb_pm` (deg) | >= 45 | 54.4 | 57.7 | 55.4 | 52.9 | extracted | CI |
 | `opamp_headroom` (mV), smallest VDS - VDSAT | >= 50 | 161 | 61.6 | 76.0 | 153 | schematic op-amp | CI |
-| `tone` (dB) | -1 to +1 | +0.11 | | +0.39 | | extracted core | M |
-| `sndr_transistors` (dB), 400 kept cycles | >= 36 at tt | 39.9 | | 34.6 (no limit) | | extracted core | M |
-| `dac_current` (ratio) | <= 0.5 at tt | 0.402 | | 0.404 | | extracted core | M |
-| `power` (mW) | <= 4 at tt | 1.31 | | 1.10 | | extracted core | M |
+| `tone` (dB) | -1 to +1 | +0.104 | -0.113 | +0.199 | | extracted core | C3 |
+| `tone_mismatch` (dB), samples 1 and 3 at tt | -1 to +1 | +0.088, +0.164 | | | | extracted core | C3 |
+| `model_agreement` (dB), model tone minus transistor tone | -0.5 to +0.5 | -0.048 | +0.009 | -0.124 | | model against extracted core | C3 |
+| `sndr_transistors` (dB), 400 kept cycles | >= 36 at tt | 36.93 | 44.69 (no limit) | 39.36 (no limit) | | extracted core | C3 |
+| `dac_current` (ratio) | <= 0.5 at tt | 0.402 | 0.396 | 0.403 | | extracted core | C3 |
+| `power` (mW) | <= 4 at tt | 1.313 | 1.086 | 1.101 | | extracted core | C3 |
 | `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | C3 |
 | `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | C3 |
 | `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0014 to -0.0041 | | | | extracted | C3 |
@@ -72,10 +74,10 @@ Unlocked figures of the same runs:
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
 | oscillation amplitude per side (mV) | 275 | 284 | 280 | 275 | O2 |
 
-The oscillation misses its 0.1% at ss_cold after six recorded attempts (design notes) and stands in `signoff/pending`. The transistor modulator rows (tone, SNDR, DAC current, power) and `model_agreement` are judged by CI's `modulator` runs. Their figures above are from run M, before the model was built, so `model_delta_db` has no figure in this table.
+The oscillation misses its 0.1% at ss_cold after six recorded attempts (design notes) and stands in `signoff/pending`. The modulator figures of run C3 are those of the runs that had finished when this README was written: ff_cold and typical samples 2 and 4 were still running. The transistor SNDR at tt reads 36.93 dB over the fixed-phase 400-cycle record, against 39.93 dB in run M on the same modulator with an older breakpoint window. The 400-point estimate is that noisy (design review, finding 29), and `make spectrum` gives the long record.
 
 Runs:
-- C3: `.ci/run` from a fresh clone of commit abea391 beside the shared folder, on this 8-core machine. Its `bunif_core` configuration ended SIGNOFF PASS. The figures above are read from the `calibration` bench records of its `bunif` run, which had not reached its verdict when this README was written.
+- C3: `.ci/run` from a fresh clone of commit abea391 beside the shared folder, on this 8-core machine. Its `bunif_core` configuration ended SIGNOFF PASS. The figures above are read from the `calibration` and `modulator` bench records of its `bunif` run, which had not reached its verdict when this README was written.
 - R: the model bench's Icarus part (`benches/model.py`: the ring at every code, calibration, 8 offsets clean and with jitter) replayed on the block parameters and AC tables that run C3's `calibration` bench wrote at each corner. The same parameters feed the `model` bench in CI, which simulates them again.
 - V: `signoff sim signoff/bunif.toml oscillator --corner tt --samples 0` on commit c21bdff.
 - V2: `signoff sim signoff/bunif.toml calibration --corner ss_hot` on commit f434650, which ran all eight mismatch samples at ss_hot. Its model had no resonator zero, and it gave the same codes at the corners as run C3.
