@@ -47,9 +47,9 @@ The source says where a figure comes from: extracted (the drawn core's extractio
 | `opamp_pm` (deg), worst of codes 0, 16, 31 | >= 55 | 77.5 | 77.9 | 78.8 | 75.9 | extracted | CI |
 | `cmfb_pm` (deg) | >= 45 | 54.4 | 57.7 | 55.4 | 52.9 | extracted | CI |
 | `opamp_headroom` (mV), smallest VDS - VDSAT | >= 50 | 161 | 61.6 | 76.0 | 153 | schematic op-amp | CI |
-| `tone` (dB) | -1 to +1 | +0.104 | -0.113 | +0.199 | | extracted core | C3 |
-| `tone_mismatch` (dB), samples 1 and 3 at tt | -1 to +1 | +0.088, +0.164 | | | | extracted core | C3 |
-| `model_agreement` (dB), model tone minus transistor tone | -0.5 to +0.5 | -0.048 | +0.009 | -0.124 | | model against extracted core | C3 |
+| `tone` (dB) | -1 to +1 | +0.104 | -0.113 | +0.199 | +0.059 | extracted core | C3 |
+| `tone_mismatch` (dB), 4 samples at tt | -1 to +1 | +0.088 to +0.221 | | | | extracted core | C3 |
+| `model_agreement` (dB), model tone minus transistor tone | -0.5 to +0.5 | -0.048 | +0.009 | -0.124 | -0.173 | model against extracted core | C3 |
 | `sndr_transistors` (dB), 400 kept cycles | >= 36 at tt | 36.93 | 44.69 (no limit) | 39.36 (no limit) | | extracted core | C3 |
 | `dac_current` (ratio) | <= 0.5 at tt | 0.402 | 0.396 | 0.403 | | extracted core | C3 |
 | `power` (mW) | <= 4 at tt | 1.313 | 1.086 | 1.101 | | extracted core | C3 |
@@ -74,11 +74,11 @@ Unlocked figures of the same runs:
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
 | oscillation amplitude per side (mV) | 275 | 284 | 280 | 275 | O2 |
 
-The oscillation misses its 0.1% at ss_cold after six recorded attempts (design notes) and stands in `signoff/pending`. The modulator figures of run C3 are those of the runs that had finished when this README was written: ff_cold and typical samples 2 and 4 were still running. The transistor SNDR at tt reads 36.93 dB over the fixed-phase 400-cycle record, against 39.93 dB in run M on the same modulator with an older breakpoint window. The 400-point estimate is that noisy (design review, finding 29), and `make spectrum` gives the long record.
+The oscillation misses its 0.1% at ss_cold after six recorded attempts (design notes) and stands in `signoff/pending`. The transistor SNDR at tt reads 36.93 dB over the fixed-phase 400-cycle record, against 39.93 dB in run M on the same modulator with an older breakpoint window. The 400-point estimate is that noisy (design review, finding 29), and `make spectrum` gives the long record.
 
 Runs:
-- C3: `.ci/run` from a fresh clone of commit abea391 beside the shared folder, on this 8-core machine. Its `bunif_core` configuration ended SIGNOFF PASS. The figures above are read from the `calibration` and `modulator` bench records of its `bunif` run, which had not reached its verdict when this README was written.
-- R: the model bench's Icarus part (`benches/model.py`: the ring at every code, calibration, 8 offsets clean and with jitter) replayed on the block parameters and AC tables that run C3's `calibration` bench wrote at each corner. The same parameters feed the `model` bench in CI, which simulates them again.
+- C3: `.ci/run` from a fresh clone of commit abea391 beside the shared folder, on this 8-core machine. Its `bunif_core` configuration ended SIGNOFF PASS. The figures above are read from the `calibration`, `modulator` and `model` bench records of its `bunif` run, which had not reached its verdict when this README was written.
+- R: the model bench's Icarus part (`benches/model.py`: the ring at every code, calibration, 8 offsets clean and with jitter) replayed on the block parameters and AC tables that run C3's `calibration` bench wrote at each corner. Run C3's own `model` bench then printed the same SNDR, jitter and notch figures at all four corners.
 - V: `signoff sim signoff/bunif.toml oscillator --corner tt --samples 0` on commit c21bdff.
 - V2: `signoff sim signoff/bunif.toml calibration --corner ss_hot` on commit f434650, which ran all eight mismatch samples at ss_hot. Its model had no resonator zero, and it gave the same codes at the corners as run C3.
 - L: `PYTHONPATH=. python3 benches/logic.py` on commit 4466129, and after the model gained its zero, on f8c01aa.
