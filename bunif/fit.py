@@ -186,6 +186,34 @@ def round_to_units(weights, conversion, k0_count, max_count=64, basis_responses=
     return Rounding(np.concatenate([[k0_count], counts]), rounded, weight_error, error_pct)
 
 
+def ideal_loop_bits(stimulus):
+    """Bitstream of the target NTF's own loop with a one-bit quantizer and no noise.
+
+    The comparator sees y = -L (v - u), with L = D/N - 1 from the target
+    NTF = N/D, so NTF = 1/(1 + L) and the input's transfer is L/(1 + L),
+    which is 1 at fs/4. As a difference equation,
+    y[n] = sum_k (N - D)_k e[n - k] - sum_k N_k y[n - k] over k >= 1, with
+    e = v - u, and v[n] = +1 when y[n] >= 0, else -1. A datasheet reference
+    for the model, not a figure of the circuit.
+    """
+    try:
+        u = np.asarray(stimulus, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise FitError("stimulus is not numeric") from error
+    if u.ndim != 1 or u.size < 8 or not np.all(np.isfinite(u)):
+        raise FitError("stimulus must be a finite record of at least 8 samples")
+    numerator = np.asarray(NTF_NUMERATOR, dtype=float)
+    b = numerator - np.asarray(NTF_DENOMINATOR, dtype=float)
+    order = numerator.size - 1
+    y = np.zeros(u.size)
+    v = np.zeros(u.size)
+    for n in range(u.size):
+        for k in range(1, min(order, n) + 1):
+            y[n] += b[k] * (v[n - k] - u[n - k]) - numerator[k] * y[n - k]
+        v[n] = 1.0 if y[n] >= 0 else -1.0
+    return v
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bunif.fit", description="Fit the compensation FIR DAC taps.")
     parser.add_argument("source", choices=["ideal"], help="basis responses to fit (ideal: the analytic resonator)")

@@ -190,3 +190,29 @@ def test_command_rejects_unknown_source(capsys):
         fit.main(["schematic"])
     assert stop.value.code != 0
     assert "ideal_error_pct" not in capsys.readouterr().out
+
+
+def test_ideal_loop_from_rest_with_no_input():
+    print("checking the ideal one-bit loop's first steps by hand")
+    # y = 0, 0, 2/3, 2/3, 0, 0, ... so every decision is +1 and the
+    # bitstream holds no power at fs/4
+    bits = fit.ideal_loop_bits(np.zeros(64))
+    assert bits.tolist() == [1.0] * 64
+
+
+def test_ideal_loop_tone():
+    print("checking the ideal loop's SNDR at -6 dBFS against its known answer")
+    from bunif import bench, measure
+
+    tone = bench.NOTCH + 80 * 1953.125
+    n = np.arange(512 + 16384)
+    bits = fit.ideal_loop_bits(0.5 * np.sin(2 * np.pi * tone / bench.FS * n))[512:]
+    band = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
+    # 41.07 dB when this test was written
+    assert measure.sndr_db(bits, tone, bench.FS, band) == pytest.approx(41.07, abs=0.5)
+
+
+@pytest.mark.parametrize("stimulus", [[], [0.0] * 4, [0.0] * 10 + [math.nan], np.zeros((4, 4)), "abc"])
+def test_ideal_loop_rejects_garbled_stimulus(stimulus):
+    with pytest.raises(FitError):
+        fit.ideal_loop_bits(stimulus)

@@ -192,13 +192,22 @@ The clocked transistor runs set CI's time. Measured on this 8-core machine with 
 |---|---|---|
 | modulator testbench, committed options before this work (`trtol=1`) | 6.8 s and 205 time points a cycle at tt, alone | 40 cycles, as the architecture records |
 | default truncation tolerance with the breakpoint window, tap buffers removed | 3.1 to 3.3 s and 134 to 141 time points a cycle (tt, ss_cold, ss_hot) | 40 and 200 cycles beside other runs, load 4 to 7 |
-| modulator bench, 500 cycles plus the block simulations | 45 to 55 minutes each, eight side by side | C3 |
-| block simulations of the model (32-code AC table, AC with `osc` high, probes, noise, delay line, comparator ramp) | 9 to 12 minutes, most of it the AC table's operating point | C3 |
-| calibration bench | 10 to 13 minutes each, eight side by side | C3 |
-| model bench, Icarus part (32 rings, calibration, 16 runs of 16,896 cycles) | about 4 minutes | R |
-| logic bench | 18 s | L |
-| flow bench | 3 minutes 9 s | F |
-| `bunif_core` configuration, DRC, LVS, extraction, four op-amp runs and the layout fault | 3 minutes on eight cores | C3 |
 | `make spectrum`, 1,124 cycles | 124 minutes beside other runs | S |
 
-The target of 2.5 s a cycle at tt is missed, and the whole CI is far over the 40-minute and 220 core-minute aims. Every command bench now runs the model's block simulations, and the AC table's operating point costs several minutes at each corner and sample. Run C3's `bunif` configuration started at 17:55 and its eight modulator runs between 18:05 and 18:18, and the model, oscillator, deck, flow and fault runs were still queued behind them at 18:45, so the whole run takes well over 100 minutes on eight cores. No record was shortened.
+Each bench's cost in run C3 (`.ci/run` from a fresh clone, eight cores), from the first and last file that each run wrote:
+
+| Bench | Runs | Minutes a run | Core-minutes |
+|---|---|---|---|
+| `modulator` (block simulations, then 502 clocked cycles) | 8 | 51 to 64, of which the transient 47 to 53 (5.6 to 6.2 s a cycle, eight side by side) | 449 |
+| `calibration` (block simulations, engine on the model) | 16 | 4.2 to 17.8 (typical sample 2's AC table took 16) | 114 |
+| `oscillator` (block simulations, transistor oscillation, model) | 4 | 18 to 21 | 79 |
+| `model` (block simulations, 32 rings, calibration, 16 records of 16,896 cycles) | 4 | 5.3 to 8.0 | 25 |
+| `comparator` | 8 | 2.2 to 2.6 | 19 |
+| `summing`, `opamp`, `startup`, `flow`, `logic`, `fit` | 18 | 0 to 3.1 | 19 |
+| the `bunif` configuration's spec check | | 93 minutes on eight cores | 704 |
+| its three faults | | 10.6 minutes | |
+| the whole `.ci/run` (tests, layout, `bunif_core`, `bunif`) | | 106 minutes 20 s | 719 (user time) |
+
+The landing CI of the same code took 6,803 s (113 minutes).
+
+The targets are missed: 2.5 s a cycle at tt for a run alone (3.1 to 3.3 s beside four to seven other runs, 5.6 to 6.2 s with eight side by side), 40 minutes on eight cores (106 minutes) and 220 core-minutes (719). The cause is the transistor modulator transient, 64% of the spec check's core-minutes: eight runs of 502 cycles, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) each need at 400 kept cycles after 100, at 157 time points a cycle (C3, tt) through the comparator's regeneration window (design notes, "Simulation cost"). Every command bench also repeats the model's block simulations (4 to 16 minutes each, most of it the AC table's operating points) for its own corner or sample, because sign-off runs each bench in its own folder. No record was shortened.
