@@ -5,6 +5,7 @@ import csv
 import pathlib
 import re
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -229,17 +230,62 @@ def results_table():
     return text + "\n" + "\n".join(core[2:])
 
 
-def source_of(netlists):
-    return {"layout": "extracted", "schematic": "schematic"}.get(netlists, netlists)
+TRANSISTORS = "transistors: extracted core, other blocks from their SPICE netlists"
+SOURCES = {
+    "calibration.notch_error_pct": "extracted core's AC at the code that the engine found on the model",
+    "calibration.untrimmed_error_pct": "extracted core's AC",
+    "calibration.best_code_margin": "extracted core's AC",
+    "calibration.zeta_worst": "extracted core's AC",
+    "calibration.step_error": "engine on the model, against the extracted core's AC",
+    "calibration.cycles": "engine on the model",
+    "modulator.model_delta_db": "model against the transistors",
+    "oscillator.model_freq_error_pct": "model",
+    "opamp.tail_margin_mv": "schematic op-amp",
+    "opamp": "extracted core",
+    "startup": "extracted core",
+    "comparator": "comparator from its SPICE netlist",
+    "summing": "comparator and Fc DAC from their SPICE netlists",
+    "modulator": TRANSISTORS,
+    "oscillator": TRANSISTORS,
+    "model": "model, parameters from block simulations with the extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "routed engine in OpenSTA",
+    "fit": "ideal impulse responses",
+}
+
+
+def row_figures(config):
+    """Figure of every [[spec]] row of a configuration and the files that it includes."""
+    figures_ = {}
+    pending = [ROOT / config]
+    while pending:
+        data = tomllib.loads(require(pending.pop()).read_text())
+        include = data.get("include", [])
+        pending += [ROOT / path for path in ([include] if isinstance(include, str) else include)]
+        figures_.update({row["name"]: row["figure"] for row in data.get("spec", [])})
+    return figures_
+
+
+def source_of(figure, netlist):
+    source = SOURCES.get(figure) or SOURCES.get(figure.split(".")[0])
+    if source is None:
+        raise DatasheetError(f"no source is known for the figure {figure}")
+    if netlist == "layout" and "extracted" not in source:
+        raise DatasheetError(f"sign-off judged {figure} on the layout, but the datasheet calls it {source}")
+    return source
 
 
 def value_table():
     rows = []
-    for run in (RUN, CORE_RUN):
+    for run, config in ((RUN, "signoff/bunif.toml"), (CORE_RUN, "signoff/bunif_core.toml")):
+        figures_ = row_figures(config)
         with require(run / "spec" / "values.csv").open() as handle:
             for row in csv.DictReader(handle):
-                rows.append(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | {source_of(row['netlist'])} |")
-    return "| Row | Where | Value | Unit | Netlist |\n|---|---|---|---|---|\n" + "\n".join(rows)
+                if row["row"] not in figures_:
+                    raise DatasheetError(f"{config} has no row {row['row']}")
+                source = source_of(figures_[row["row"]], row["netlist"])
+                rows.append(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | {source} |")
+    return "| Row | Where | Value | Unit | Source |\n|---|---|---|---|---|\n" + "\n".join(rows)
 
 
 def main():

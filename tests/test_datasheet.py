@@ -58,3 +58,25 @@ def test_loop_gain_rejects_garbled_columns(doc, text):
     (doc / "loop.txt").write_text(text)
     with pytest.raises((datasheet.DatasheetError, ValueError)):
         datasheet.read_columns(doc / "loop.txt", 4)
+
+
+def test_sources_of_figures():
+    print("checking the datasheet's source words for figures")
+    assert datasheet.source_of("calibration.cycles", "schematic") == "engine on the model"
+    assert datasheet.source_of("modulator.tone_error_db", "schematic") == datasheet.TRANSISTORS
+    assert datasheet.source_of("modulator.model_delta_db", "schematic") == "model against the transistors"
+    assert datasheet.source_of("opamp.gbw_mhz", "layout") == "extracted core"
+
+
+def test_source_of_an_unknown_or_contradicted_figure():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_of("adc.enob", "schematic")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_of("comparator.offset_mv", "layout")
+
+
+def test_every_row_has_a_source():
+    print("checking that every row of both configurations has a source")
+    for config in ("signoff/bunif.toml", "signoff/bunif_core.toml"):
+        for figure in datasheet.row_figures(config).values():
+            assert datasheet.source_of(figure, "schematic")
