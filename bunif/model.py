@@ -1,6 +1,10 @@
 # Real-number model: parameters from block simulations, and runs in Icarus
 
+import fcntl
+import hashlib
+import json
 import math
+import os
 import pathlib
 import re
 import shutil
@@ -300,7 +304,66 @@ def first_flip_offset(time, clock, q, vdd, cycles, span, first=10e-9):
     return -span / 2 + span * fraction
 
 
-def block_parameters(context, folder):
+BLOCK_STORE = ROOT / "build" / "blocks"
+
+
+def block_key(context):
+    """Digest of all that the block simulations of a run depend on.
+
+    The corner's header and the cell netlist without their comment lines
+    (the first names the bench), the parent netlist, the code that writes and
+    reads the decks, and the corner's name, supply, temperature and seed.
+    """
+    digest = hashlib.sha256()
+    for path in (context["header"], context["netlist"]):
+        lines = pathlib.Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
+    for name in bench.MODULATOR_FILES:
+        digest.update((ROOT / name).read_bytes())
+    for module in ("bench.py", "model.py", "spice.py", "measure.py"):
+        digest.update((ROOT / "bunif" / module).read_bytes())
+    digest.update(repr((context["corner"], context["vdd"], context["temp"], context["seed"])).encode())
+    return digest.hexdigest()[:32]
+
+
+def block_parameters(context, folder, store=None):
+    """Every model parameter from simulations of the corner's blocks, simulated once for each run of sign-off.
+
+    Four benches need them at the same corner or sample. The first to ask
+    simulates them in its own folder and keeps the result in the store under
+    the digest of its inputs; the others wait on the same lock and read it.
+    `make check` empties the store first, so a sign-off run never reads an
+    earlier run's simulations.
+    """
+    store = pathlib.Path(store or BLOCK_STORE)
+    store.mkdir(parents=True, exist_ok=True)
+    key = block_key(context)
+    record = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.exists():
+            try:
+                kept = json.loads(record.read_text())
+                table = {int(code): entry for code, entry in kept["table"].items()}
+                parameters, source = kept["parameters"], kept["folder"]
+            except (ValueError, KeyError, AttributeError, TypeError) as error:
+                raise spice.SimulationError(f"block record {record} is garbled") from error
+            missing = [name for name in names() if name not in parameters]
+            if missing or sorted(table) != list(range(bench.CODES)):
+                raise spice.SimulationError(f"block record {record} is incomplete")
+            print(f"block simulations: those of {source}, on the same corner, sample, netlists and code", flush=True)
+            return table, parameters
+        table, parameters = simulate_block_parameters(context, folder)
+        kept = {"folder": str(folder),
+                "table": {str(code): {name: float(value) for name, value in entry.items()} for code, entry in table.items()},
+                "parameters": {name: float(value) for name, value in parameters.items()}}
+        partial = store / f"{key}.{os.getpid()}.part"
+        partial.write_text(json.dumps(kept, indent=1) + "\n")
+        partial.replace(record)
+    return {int(code): entry for code, entry in kept["table"].items()}, kept["parameters"]
+
+
+def simulate_block_parameters(context, folder):
     """Every model parameter from simulations of the corner's blocks."""
     folder = pathlib.Path(folder)
     parameters = {}

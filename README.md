@@ -210,4 +210,4 @@ Each bench's cost in run C3 (`.ci/run` from a fresh clone, eight cores), from th
 
 The landing CI of the same code took 6,803 s (113 minutes).
 
-The targets are missed: 2.5 s a cycle at tt for a run alone (3.1 to 3.3 s beside four to seven other runs, 5.6 to 6.2 s with eight side by side), 40 minutes on eight cores (106 minutes) and 220 core-minutes (719). The cause is the transistor modulator transient, 64% of the spec check's core-minutes: eight runs of 502 cycles, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) each need at 400 kept cycles after 100, at 157 time points a cycle (C3, tt) through the comparator's regeneration window (design notes, "Simulation cost"). Every command bench also repeats the model's block simulations (4 to 16 minutes each, most of it the AC table's operating points) for its own corner or sample, because sign-off runs each bench in its own folder. No record was shortened.
+The targets are missed: 2.5 s a cycle at tt for a run alone (3.1 to 3.3 s beside four to seven other runs, 5.6 to 6.2 s with eight side by side), 40 minutes on eight cores (106 minutes) and 220 core-minutes (719). The cause is the transistor modulator transient, 64% of the spec check's core-minutes: eight runs of 502 cycles, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) each need at 400 kept cycles after 100, at 157 time points a cycle (C3, tt) through the comparator's regeneration window (design notes, "Simulation cost"). In run C3 every command bench also repeated the model's block simulations (4 to 16 minutes each, most of it the AC table's operating points) for its own corner or sample. They are now simulated once for each corner and sample of a sign-off run: the first bench to ask simulates them in its own folder and keeps the result in `build/blocks`, under a digest of the corner's header, the cell netlists, the parent netlist and the code that writes the decks, and the others at that corner or sample wait on its lock and read it (`block_parameters` in `bunif/model.py`). `make check` empties the store first, so no sign-off run reads an earlier run's simulations. This takes about 95 of C3's core-minutes out, which the next whole run measures. No record was shortened.
