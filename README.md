@@ -141,7 +141,7 @@ The other seven crossings were not run again on the present core, because CI's o
 | `osc`, `cal_mode`, `cal_bit` | output | oscillation mode, delay line from `cal_bit`, and the kick |
 | `done`, `error` | output | modulator mode reached, and no usable oscillation |
 
-`model/bunif_model.sv` is the real-number model. The resonator is x'' + 2 zeta w0 x' + w0^2 x = u with an output of A w0 (x' + k w0 x), integrated exactly over each interval (16 a clock cycle, and at every clock edge). It takes w0 and zeta at each code from a pole fit of the extracted core's AC response, and A and k from the same response at the reset code. The zero sits at k = 1.14 to 1.24 times w0 on the drawn core rather than at w0, because of the Q-tuning skew and the op-amp. The DAC taps and summing gains come from operating points of the F and Fc DACs and of Rin, the delay from a clock edge to the F DAC current from a transient of the delay line, the comparator offset from a ramp, and the input-referred noise from `.noise` of the clock-stopped modulator (an estimate, because ngspice has no periodic noise analysis). In oscillation mode the damping gains the oscillation cell's small-signal share, read from the AC response with `osc` high, which falls with the square of the envelope above 0.4 V differential, the op-amp's swing budget. The comparator's own noise is left out. The `model` bench measures the model's notch and damping from a free ring at every code, calibrates with the engine, and runs eight tone offsets at -6 dBFS for 16,384 cycles each, with and without 1% rms clock jitter.
+`model/bunif_model.sv` is the real-number model. The resonator is x'' + 2 zeta w0 x' + w0^2 x = u with an output of A w0 (x' + k w0 x), integrated exactly over each interval (16 a clock cycle, and at every clock edge). It takes w0 and zeta at each code from a pole fit of the extracted core's AC response, and A and k from the same response at the reset code. The zero sits at k = 1.14 to 1.24 times w0 on the drawn core rather than at w0, because of the Q-tuning skew and the op-amp. The DAC taps and summing gains come from operating points of the F and Fc DACs and of Rin (on copies of the two DACs beside the modulator, so that in a mismatch sample the taps carry that copy's own mismatch draw, not the modulator's), the delay from a clock edge to the F DAC current from a transient of the delay line, the comparator offset from a ramp, and the input-referred noise from `.noise` of the clock-stopped modulator (an estimate, because ngspice has no periodic noise analysis). In oscillation mode the damping gains the oscillation cell's small-signal share, read from the AC response with `osc` high, which falls with the square of the envelope above 0.4 V differential, the op-amp's swing budget. The comparator's own noise is left out. The `model` bench measures the model's notch and damping from a free ring at every code, calibrates with the engine, and runs eight tone offsets at -6 dBFS for 16,384 cycles each, with and without 1% rms clock jitter.
 
 ## Using the design
 
