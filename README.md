@@ -107,27 +107,23 @@ The spectrum plot is run M's typical-corner bitstream (400 kept cycles), with th
 
 `make crossed` runs `crossed/bunif_crossed.toml`: ss transistors with bcs passives and ff with wcs passives at -10 and 70 C, ff at 1.08 V and 70 C, ss at 1.32 V and -10 C, and sf and fs at both ends for the comparator, delay line and trim. Its rows are the op-amp, start-up, comparator, delay-line and summing-node budgets, and the trim's reach, centring and damping.
 
-The blocks' rows below come from `signoff run crossed/bunif_crossed.toml` on the first drawn core of commit fd33e39, before the skew and trim range were refitted on the extraction. The op-amp, comparator, delay line and DACs have not changed since, apart from the core's passives. Every block row is met at every crossing:
+Run X is `make crossed` on commit db76921, whose circuits, benches and engine are those of this commit. It ended SIGNOFF PASS, with every row met at every crossing (3,405 s of spec check on three workers):
 
 | Row (limit) | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_low_hot | ss_high_cold | sf, fs (four) |
 |---|---|---|---|---|---|---|---|
-| op-amp GBW, MHz (>= 80) | 128.7 | 102.9 | 142.3 | 113.7 | 109.2 | 137.6 | not run |
-| op-amp phase margin, deg (>= 55) | 75.8 | 77.9 | 77.7 | 77.9 | 77.4 | 76.5 | not run |
-| CMFB phase margin, deg (>= 45) | 50.9 | 48.4 | 58.9 | 56.6 | 53.1 | 55.2 | not run |
-| start-up, us (<= 5) | 0.976 | 0.973 | 0.977 | 0.980 | 0.982 | 0.972 | not run |
+| best code's notch error, % (+-1.5) | -0.254 | +0.560 | +0.964 | +0.328 | -0.200 | +0.921 | -0.778 to -0.434 |
+| best code's distance from an end, steps (>= 1) | 3 | 6 | 4 | 3 | 12 | 13 | 12 to 14 |
+| worst damping over the 32 codes (+-0.005) | -0.00176 | -0.00235 | -0.00361 | -0.00303 | -0.00218 | -0.00302 | -0.00307 to -0.00253 |
+| op-amp GBW, MHz (>= 80) | 124.6 | 99.4 | 138.5 | 110.6 | 105.9 | 133.5 | not run |
+| op-amp phase margin, deg (>= 55) | 76.4 | 78.6 | 78.2 | 78.4 | 78.0 | 77.0 | not run |
+| CMFB phase margin, deg (>= 45) | 51.1 | 48.6 | 59.1 | 56.9 | 53.3 | 55.5 | not run |
+| start-up, us (<= 5) | 0.971 | 0.977 | 0.975 | 0.985 | 0.980 | 0.974 | not run |
 | comparator resolves 1 mV, ns (<= 10) | 3.40 | 3.53 | 1.64 | 1.90 | 2.62 | 2.01 | 1.78 to 3.12 |
 | delay-line tap errors (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | summing node within 1%, ns (<= 15.6) | 9.76 | 10.03 | 12.22 | 12.46 | 11.18 | 10.92 | not run |
+| summing node time constant, ns (<= 3.4) | 2.19 | 2.25 | 2.63 | 2.68 | 2.43 | 2.38 | not run |
 
-On that earlier core the calibration bench voided its ss_bcs_cold run over a failed gmin stepping (now mended, see the design notes), and the damping reached +0.018 at every crossing. On the present core `signoff sim crossed/bunif_crossed.toml calibration --corner X` gives:
-
-| Crossing | best code | its notch error (%) | worst damping |
-|---|---|---|---|
-| ss_bcs_cold | 28 | -0.25 | -0.0018 |
-| ss_bcs_hot | 25 | +0.56 | -0.0024 |
-| ff_wcs_cold | 4 | +0.97 | -0.0036 |
-
-The other seven crossings were not run again on the present core, because CI's own run needed the machine. They stay to be run with `make crossed`.
+The same runs calibrated with the engine on the model at each crossing's parameters (figures printed, no row of this configuration). The engine found the best code at nine crossings, in 5,948 to 5,999 cycles. At ss_high_cold it took code 14 (-0.933%) where the best is code 13 (+0.921%): the notch falls almost midway between the two, one step of 1.85% there. That is a step error of 1, within the specification's `calibration_steps`, and the notch error at the code found stays within 1.5%. Nothing failed at the crossings.
 
 ## Calibration engine and model
 
