@@ -87,7 +87,7 @@ Runs:
 - O2: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit c155a9e.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
 - S: `make spectrum` on commit 3dff62d, whose modulator is that of run M.
-- X: `signoff sim crossed/bunif_crossed.toml calibration --corner X` on b7e3f85, and `signoff run crossed/bunif_crossed.toml` on an earlier core for the other benches (see below).
+- X: `make crossed` on commit db76921 (see below).
 
 ![Spectrum](doc/spectrum.png)
 
