@@ -86,14 +86,14 @@ Runs:
 - CI: `.ci/run` from a fresh clone of commit 5b34e16, whose core is the present one.
 - O2: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit c155a9e.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
-- S: `make spectrum` on commit 3dff62d, whose modulator is that of run M.
+- S: `make spectrum` on commit db76921, whose circuits and benches are those of this commit.
 - X: `make crossed` on commit db76921 (see below).
 
 ![Spectrum](doc/spectrum.png)
 
 The spectrum plot is run M's typical-corner bitstream (400 kept cycles), with the -6 dBFS tone at fs/4 + 160 kHz and the noise notch at fs/4. `scripts/plot_spectrum.py` draws it, and `make sim` runs it again.
 
-`make spectrum` (run S) ran the typical-corner modulator over 1,124 cycles and kept the last 1,024, with the same tone and trim code 13. It gives an SNDR of 43.8 dB over fs/4 +- 250 kHz, against 39.9 dB on the 400-cycle record of run M. The datasheet's transistor SNDR comes from this long record.
+`make spectrum` (run S) ran the typical-corner modulator over 1,124 cycles and kept the last 1,024, with the same tone and trim code 13. It gives an SNDR of 46.56 dB over fs/4 +- 250 kHz, against 36.93 dB on the 400-cycle record of the same modulator in run C3 (the same figure in the later whole runs). The datasheet's transistor SNDR comes from this long record, which `make spectrum` also writes to `doc/spectrum_long.txt`.
 
 ![Long spectrum](doc/spectrum_long.png)
 
@@ -188,7 +188,7 @@ The clocked transistor runs set CI's time. Measured on this 8-core machine with 
 |---|---|---|
 | modulator testbench, committed options before this work (`trtol=1`) | 6.8 s and 205 time points a cycle at tt, alone | 40 cycles, as the architecture records |
 | default truncation tolerance with the breakpoint window, tap buffers removed | 3.1 to 3.3 s and 134 to 141 time points a cycle (tt, ss_cold, ss_hot) | 40 and 200 cycles beside other runs, load 4 to 7 |
-| `make spectrum`, 1,124 cycles | 124 minutes beside other runs | S |
+| `make spectrum`, 1,124 cycles | 142 minutes beside the crossed corners and a whole CI run | S |
 
 Each bench's cost in run C3 (`.ci/run` from a fresh clone, eight cores), from the first and last file that each run wrote:
 
