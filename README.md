@@ -74,7 +74,7 @@ Unlocked figures of the same runs:
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
 | oscillation amplitude per side (mV) | 275 | 284 | 280 | 275 | O2 |
 
-The oscillation misses its 0.1% at ss_cold after six recorded attempts (design notes) and stands in `signoff/pending`. The transistor SNDR at tt reads 36.93 dB over the fixed-phase 400-cycle record, against 39.93 dB in run M on the same modulator with an older breakpoint window. The 400-point estimate is that noisy (design review, finding 29), and `make spectrum` gives the long record.
+The oscillation misses its 0.1% at ss_cold after six recorded attempts (design notes) and stands in `signoff/pending`. The transistor SNDR at tt reads 36.93 dB over the fixed-phase 400-cycle record, against 39.93 dB in run M on the same modulator with an older breakpoint window. The 400-point estimate is that noisy (design review, finding 29), and `make spectrum` gives the long record (46.56 dB, run S).
 
 Runs:
 - C3: `.ci/run` from a fresh clone of commit abea391 beside the shared folder, on this 8-core machine. Its `bunif_core` configuration ended SIGNOFF PASS. The figures above are read from the `calibration`, `modulator` and `model` bench records of its `bunif` run, which had not reached its verdict when this README was written.
