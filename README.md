@@ -18,7 +18,7 @@ Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13
 
 ## Results
 
-The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner or sample, and the code it finds is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met stands in `signoff/pending`. `make datasheet` writes `doc/datasheet.md` and its plots from the records of a whole `make check`; the committed datasheet is that of run CF.
+The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner or sample, and the code it finds is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met, stretch rows included, stands in `signoff/pending`. `make datasheet` writes `doc/datasheet.md` and its plots from the records of a whole `make check`; the committed datasheet is that of run CF.
 
 The source says where a figure comes from: extracted (the drawn core's extraction in its bench), schematic, model (the real-number model in Icarus), or RTL.
 
@@ -209,4 +209,4 @@ The landing CI of the same code took 6,803 s (113 minutes).
 
 Run CF, with the block simulations kept once for each corner and sample, took 122 minutes 35 s (744 core-minutes of user time): spec check 6,311 s, faults 861 s. Its figures are those of C3, but it is not a clean measurement of the saving. A `make spectrum` run shared the machine for the first 83 minutes, nine simulations on eight cores, and each modulator transient took 64 to 70 minutes against 47 to 53 in C3, with the same time points (78,855 at tt in both). The block step of the modulator, oscillator and model benches fell from 4 to 16 minutes a run to seconds, and the model bench from 25 to 6 core-minutes. Run CG, `.ci/run` from a fresh clone of f5f622c with nothing else on the machine, gave `bunif_core` SIGNOFF PASS and, in its `bunif` run, the same figures as CF at every modulator, model and calibration run that had finished when this was written. Its eight modulator transients took 50 to 55 minutes each, side by side, as in C3. Its whole time was not recorded here.
 
-The targets are missed: 2.5 s a cycle at tt for a run alone (3.1 to 3.3 s beside four to seven other runs, 5.6 to 6.2 s with eight side by side), 40 minutes on eight cores (106 minutes) and 220 core-minutes (719). The cause is the transistor modulator transient, 64% of the spec check's core-minutes: eight runs of 502 cycles, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) each need at 400 kept cycles after 100, at 157 time points a cycle (C3, tt) through the comparator's regeneration window (design notes, "Simulation cost"). In run C3 every command bench also repeated the model's block simulations (4 to 16 minutes each, most of it the AC table's operating points) for its own corner or sample. They are now simulated once for each corner and sample of a sign-off run: the first bench to ask simulates them in its own folder and keeps the result in `build/blocks`, under a digest of the corner's header, the cell netlists, the parent netlist and the code that writes the decks, and the others at that corner or sample wait on its lock and read it (`block_parameters` in `bunif/model.py`). `make check` empties the store first, so no sign-off run reads an earlier run's simulations. This takes about 95 of C3's core-minutes out, which the next whole run measures. No record was shortened.
+The targets are missed: 2.5 s a cycle at tt for a run alone (3.1 to 3.3 s beside four to seven other runs, 5.6 to 6.2 s with eight side by side), 40 minutes on eight cores (106 minutes) and 220 core-minutes (719). The cause is the transistor modulator transient, 64% of the spec check's core-minutes: eight runs of 502 cycles, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) each need at 400 kept cycles after 100, at 157 time points a cycle (C3, tt) through the comparator's regeneration window (design notes, "Simulation cost"). In run C3 every command bench also repeated the model's block simulations (4 to 16 minutes each, most of it the AC table's operating points) for its own corner or sample. They are now simulated once for each corner and sample of a sign-off run: the first bench to ask simulates them in its own folder and keeps the result in `build/blocks`, under a digest of the corner's header, the cell netlists, the parent netlist and the code that writes the decks, and the others at that corner or sample wait on its lock and read it (`block_parameters` in `bunif/model.py`). `make check` empties the store first, so no sign-off run reads an earlier run's simulations. In C3 those repeated block simulations cost about 95 core-minutes; run CG's spec check took 5,249 s against C3's 5,585 s. No record was shortened.
