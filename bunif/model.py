@@ -341,26 +341,28 @@ def block_parameters(context, folder, store=None):
     record = store / f"{key}.json"
     with open(store / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.exists():
-            try:
-                kept = json.loads(record.read_text())
-                table = {int(code): entry for code, entry in kept["table"].items()}
-                parameters, source = kept["parameters"], kept["folder"]
-            except (ValueError, KeyError, AttributeError, TypeError) as error:
-                raise spice.SimulationError(f"block record {record} is garbled") from error
-            missing = [name for name in names() if name not in parameters]
-            if missing or sorted(table) != list(range(bench.CODES)):
-                raise spice.SimulationError(f"block record {record} is incomplete")
-            print(f"block simulations: those of {source}, on the same corner, sample, netlists and code", flush=True)
-            return table, parameters
-        table, parameters = simulate_block_parameters(context, folder)
-        kept = {"folder": str(folder),
-                "table": {str(code): {name: float(value) for name, value in entry.items()} for code, entry in table.items()},
-                "parameters": {name: float(value) for name, value in parameters.items()}}
-        partial = store / f"{key}.{os.getpid()}.part"
-        partial.write_text(json.dumps(kept, indent=1) + "\n")
-        partial.replace(record)
-    return {int(code): entry for code, entry in kept["table"].items()}, kept["parameters"]
+        if not record.exists():
+            table, parameters = simulate_block_parameters(context, folder)
+            kept = {"folder": str(folder),
+                    "table": {str(code): {name: float(value) for name, value in entry.items()}
+                              for code, entry in table.items()},
+                    "parameters": {name: float(value) for name, value in parameters.items()}}
+            partial = store / f"{key}.{os.getpid()}.part"
+            partial.write_text(json.dumps(kept, indent=1) + "\n")
+            partial.replace(record)
+
+        # Every bench reads the record, the first one too, so all see the same values
+        try:
+            kept = json.loads(record.read_text())
+            table = {int(code): entry for code, entry in kept["table"].items()}
+            parameters, source = kept["parameters"], kept["folder"]
+        except (ValueError, KeyError, AttributeError, TypeError) as error:
+            raise spice.SimulationError(f"block record {record} is garbled") from error
+    missing = [name for name in names() if name not in parameters]
+    if missing or sorted(table) != list(range(bench.CODES)):
+        raise spice.SimulationError(f"block record {record} is incomplete")
+    print(f"block simulations: simulated in {source}", flush=True)
+    return table, parameters
 
 
 def simulate_block_parameters(context, folder):
