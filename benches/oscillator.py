@@ -64,12 +64,28 @@ def main():
     model_frequency, model_amplitude = bench.oscillation(trace[:, 0] * 1e-9, trace[:, 1], settled)
     print(f"model oscillation at code {best}: {model_frequency / 1e6:.4f} MHz, {1e3 * model_amplitude:.1f} mV", flush=True)
 
+    # Calibrate the model with its oscillation moved by the transistors' offset
+    # The offset is measured at the best code alone and applied at every code
+    # as a relative shift, since the search only needs the codes near the best.
+    offset = (frequency - notch) / notch
+    shifted_path = model.write_parameters(dict(parameters, osc_shift=offset), folder / "shifted.params",
+                                          f"block simulations at {context['corner']}, oscillation moved by "
+                                          f"{100 * offset:+.4f}%")
+    code, cycles, error = model.calibrate(image, folder / "calibrate_shifted", shifted_path)
+    print(f"engine on the shifted model: code {code} after {cycles} cycles, error flag {error}", flush=True)
+    if error:
+        raise model.ModelError("the engine found no usable oscillation on the shifted model")
+    calibrated = bench.error_pct(table[code]["notch_hz"])
+
     print(f"best_code = {best}")
     print(f"start_cycles = {start:.1f}")
     print(f"freq_error_pct = {100 * (frequency - notch) / notch:.4f}")
     print(f"amplitude_mv = {1e3 * amplitude / 2:.1f}")
     print(f"model_freq_error_pct = {100 * (model_frequency - notch) / notch:.4f}")
     print(f"dout_edge_error = {edges - expected:.1f}")
+    print(f"calibrated_code = {code}")
+    print(f"calibrated_notch_pct = {abs(calibrated):.3f}")
+    print(f"calibrated_notch_signed_pct = {calibrated:.3f}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ ROOT = spice.ROOT
 SOURCES = ("model/bunif_model.sv", "rtl/bunif_cal.sv", "tb/bunif_model_tb.sv")
 TAPS = 4
 SCALARS = ("res_gain", "res_zero", "k0", "zeta_osc", "osc_limit_v", "comp_offset_v", "comp_noise_v", "input_noise_vrthz",
-           "tap_delay_ns")
+           "tap_delay_ns", "osc_shift")
 # Eight tone offsets inside fs/4 +- 250 kHz, each on a bin of a 16,384-point record
 BIN_HZ = bench.FS / 16384
 OFFSETS_HZ = tuple(sign * count * BIN_HZ for count in (112, 80, 48, 16) for sign in (-1, 1))
@@ -384,6 +384,8 @@ def simulate_block_parameters(context, folder):
     oscillating = bench.ac_table(context, folder / "ac_osc", codes=[bench.RESET_CODE], osc=1)
     parameters["zeta_osc"] = oscillating[bench.RESET_CODE]["zeta"] - entry["zeta"]
     parameters["osc_limit_v"] = OSC_LIMIT_V
+    # The model oscillates at its natural frequency unless a bench moves it
+    parameters["osc_shift"] = 0.0
 
     # Read the DAC taps and the summing network
     log = spice.run(spice.deck("model probes", context, probe_deck(context), bench.MODULATOR_FILES), "probes",

@@ -29,6 +29,7 @@ module bunif_model (
     real tap_delay_ns;             // clock edge to tap current
     real zeta_osc;                 // small-signal damping added in oscillation mode
     real osc_limit_v;              // van der Pol limiting level of the resonator output
+    real osc_shift;                // relative natural-frequency shift in oscillation mode
     real comp_offset_v;
     real comp_noise_v;             // rms at the comparator input
     real input_noise_vrthz;        // input-referred density of the resonator
@@ -64,7 +65,7 @@ module bunif_model (
         bit seen_zeta [CODES];
         bit seen_fdac [TAPS];
         bit seen_fc [TAPS];
-        bit [8:0] seen_scalar;
+        bit [9:0] seen_scalar;
         seen_scalar = '0;
         for (index = 0; index < CODES; index++) begin
             seen_f0[index] = 0;
@@ -100,6 +101,7 @@ module bunif_model (
             else if (name == "input_noise_vrthz") begin input_noise_vrthz = value; seen_scalar[6] = 1; end
             else if (name == "tap_delay_ns") begin tap_delay_ns = value; seen_scalar[7] = 1; end
             else if (name == "res_zero") begin res_zero = value; seen_scalar[8] = 1; end
+            else if (name == "osc_shift") begin osc_shift = value; seen_scalar[9] = 1; end
             else if (stem == "f0" && index >= 0 && index < CODES) begin f0[index] = value; seen_f0[index] = 1; end
             else if (stem == "zeta" && index >= 0 && index < CODES) begin zeta[index] = value; seen_zeta[index] = 1; end
             else if (name.len() == 11 && name.substr(0, 7) == "fdac_tap" && name.substr(9, 10) == "_v") begin
@@ -127,7 +129,7 @@ module bunif_model (
             if (!seen_f0[index] || !seen_zeta[index]) missing++;
         for (index = 0; index < TAPS; index++)
             if (!seen_fdac[index] || !seen_fc[index]) missing++;
-        if (seen_scalar != 9'h1ff) missing++;
+        if (seen_scalar != 10'h3ff) missing++;
         if (missing != 0)
             $fatal(1, "bunif_model: %0d parameters missing in %s", missing, path);
     endtask
@@ -142,6 +144,7 @@ module bunif_model (
             if (!$isunknown(trim)) code = trim;
             w0 = 2.0 * PI * f0[code];
             damping = zeta[code];
+            if (osc === 1'b1) w0 = w0 * (1.0 + osc_shift);
 
             u = u_input + u_dac;
             x1_eq = u / (w0 * w0);
