@@ -216,14 +216,15 @@ def transient(context, folder, name, code, cycles, saves=(), max_step=PERIOD / 3
     vectors = ["v(dout)", "v(clk)"] + [f"i({source})" for source in SUPPLIES] + list(saves)
     control = [".control", "option noinit", "save " + " ".join(vectors),
                f"tran {max_step / 4} {stop} 0 {max_step}", f"write {name}.raw", ".endc"]
-    return run_transient(context, folder, name, testbench(code, **stimulus), control)
+    return run_transient(context, folder, name, testbench(code, **stimulus), control, cycles + 2)
 
 
-def run_transient(context, folder, name, bench_text, control):
+def run_transient(context, folder, name, bench_text, control, cycles):
     for attempt, options in enumerate(TRANSIENT_OPTIONS):
         body = bench_text + f"\n{options}\n" + "\n".join(control)
         try:
-            spice.run(spice.deck(f"modulator {name}", context, body, MODULATOR_FILES), name, folder)
+            spice.run(spice.deck(f"modulator {name}", context, body, MODULATOR_FILES), name, folder,
+                      progress=(PERIOD, cycles))
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(TRANSIENT_OPTIONS) - 1:
                 raise

@@ -67,9 +67,11 @@ def environment():
     return context
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, reference_values=False):
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    if not reference_values:
+        lines.append("set norefvalue")
     lines += [f"osdi {kit / name}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -107,22 +109,70 @@ def deck(title, context, body, includes=()):
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
 
-def run(text, name, folder, accept_transient_op=False):
-    """Run one deck in batch mode and return its log; any ngspice error raises."""
+def run(text, name, folder, accept_transient_op=False, progress=None):
+    """Run one deck and return its log; any ngspice error raises.
+
+    With progress = (period, cycles) the transient's cycles are printed as
+    they pass.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, reference_values=progress is not None)
     path = folder / f"{name}.sp"
     path.write_text(text)
     print(f"running {name} in {folder.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    if progress is None:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        returncode, log = result.returncode, result.stdout + result.stderr
+    else:
+        returncode, log = run_with_progress(path, name, *progress)
     (folder / f"{name}.log").write_text(log)
     bad = fatal_lines(log, accept_transient_op)
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit code {result.returncode}"
+    if returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
     return log
+
+
+REFERENCE = re.compile(r"\s*Reference value\s*:\s*(\S+)\s*")
+
+
+def run_with_progress(path, name, period, cycles, reports=20):
+    """Run a transient deck and print its cycles as they pass.
+
+    ngspice prints its reference value (the transient's time) only outside
+    batch mode, so the deck runs as a script on an empty standard input, and
+    its log is judged as in batch mode.
+    """
+    process = subprocess.Popen(["ngspice", path.name], cwd=path.parent, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    step = max(1, cycles // reports)
+    shown = 0
+    kept = []
+    pending = b""
+    while True:
+        chunk = process.stdout.read1(65536)
+        if not chunk:
+            break
+        pending += chunk
+        *pieces, pending = re.split(rb"[\r\n]", pending)
+        for piece in pieces:
+            line = piece.decode(errors="replace")
+            match = REFERENCE.fullmatch(line)
+            if not match:
+                kept.append(line)
+                continue
+            try:
+                cycle = int(float(match.group(1)) / period)
+            except ValueError:
+                kept.append(line)
+                continue
+            if cycle >= shown + step:
+                shown = cycle - cycle % step
+                print(f"{name}: cycle {shown} of {cycles}", flush=True)
+    kept.append(pending.decode(errors="replace"))
+    returncode = process.wait()
+    return returncode, "\n".join(kept)
 
 
 def read_raw(path):
