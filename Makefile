@@ -29,7 +29,7 @@ layout:
 	test -s build/layout/bunif_res.gds
 
 sim: setup layout
-	signoff sim $(CONFIG) modulator --corner tt
+	$(BIN)/python scripts/sim.py
 	$(BIN)/python scripts/plot_spectrum.py build/signoff/bunif.sim.modulator/spec/modulator/tt doc/spectrum.png
 
 spectrum: setup layout
