@@ -1,6 +1,7 @@
 # Modulator testbench shared by the command benches
 
 import pathlib
+import re
 
 import numpy as np
 
@@ -113,38 +114,209 @@ def breakpoints(edge):
     return lines
 
 
-def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241, osc=0):
+# Levels that the delay line holds on the DAC taps in reset: every Q low, every Q_N high
+TAP_NETS = tuple(f"{name}{tap}" for name in ("t", "c") for tap in range(4))
+TAP_BAR_NETS = tuple(f"{net}b" for net in TAP_NETS)
+STOPPED_OPTIONS = ".options method=gear reltol=1e-4 gminsteps=0"
+
+
+def stopped_modulator(path=MODULATOR_FILES[0]):
+    """The modulator's own netlist without its delay line, whose tap nets become ports.
+
+    Every other instance, the comparator and the wiring loads included, is
+    kept in its place, so that the mismatch draws of the blocks ahead of the
+    delay line stay those of the whole modulator.
+    """
+    text = (spice.ROOT / path).read_text()
+    match = re.search(r"^\.subckt\s+bunif_mod\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    delay = re.findall(r"^xdelay\s.*\bbunif_delay\s*$", text, re.MULTILINE)
+    if not match or len(delay) != 1 or not re.search(r"^\.ends\b", text, re.MULTILINE):
+        raise spice.SimulationError(f"{path}: no bunif_mod subcircuit with one delay line")
+    body = text[match.end():text.index(".ends", match.end())].replace(delay[0], "")
+    nets = set()
+    for line in body.splitlines():
+        line = line.split(";")[0]
+        if line.strip() and not line.lstrip().startswith("*"):
+            nets.update(line.split()[1:])
+    missing = [net for net in TAP_NETS + TAP_BAR_NETS if net not in nets]
+    if missing:
+        raise spice.SimulationError(f"{path}: the DACs do not read the taps " + ", ".join(missing))
+
+    # Drop the ports that only the delay line used
+    ports = [port for port in match.group(1).split() if port in nets]
+    ports += list(TAP_NETS + TAP_BAR_NETS)
+    return "\n".join([f".subckt bunif_stopped {' '.join(ports)}", body.strip(), ".ends bunif_stopped"]), ports
+
+
+def stopped_testbench(code, vdd, osc=0, cal_mode=0, seed=None):
+    """The clock-stopped modulator without latches, from the same sources and loads as the testbench.
+
+    The DAC taps sit at the levels that the delay line holds in reset. The
+    comparator's SR latch is set to a decision with a nodeset, because with
+    both of its inputs high the symmetric solution is metastable. Either
+    decision gives the same response, because q reaches nothing else here.
+    Node voltages in seed become nodesets too.
+    """
+    subcircuit, ports = stopped_modulator()
+    levels = {net: 0.0 for net in TAP_NETS}
+    levels.update({net: vdd for net in TAP_BAR_NETS})
+    lines = [
+        subcircuit,
+        "",
+        f".param {code_params(code)} osc_on={osc} cal_on={cal_mode}",
+        "",
+        "* supplies and references through their source impedance",
+        "vvdd vdd 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        f"vvcm vcm_source 0 {VCM}",
+        "rvcm vcm_source vcm 50",
+        f"vvrefp vrefp_source 0 {VREFP}",
+        "rvrefp vrefp_source vrefp 50",
+        f"vvrefn vrefn_source 0 {VREFN}",
+        "rvrefn vrefn_source vrefn 50",
+        "iibias vdd ibias 10u",
+        "",
+        "* differential input from 50 ohm",
+        f"vinp inp_source 0 dc {VCM} ac 0.5",
+        f"vinn inn_source 0 dc {VCM} ac 0.5 180",
+        "rinp inp_source inp 50",
+        "rinn inn_source inn 50",
+        "",
+        "* stopped clock through two buffers",
+        "vclk clk_source 0 0",
+        "rclk clk_source clk_in 50",
+        "xclkbuf1 clk_mid clk_in vdd_bench 0 sg13g2_buf_1",
+        "xclkbuf2 clk clk_mid vdd_bench 0 sg13g2_buf_1",
+        "",
+        "* control inputs from 50 ohm",
+    ]
+    for bit in range(5):
+        lines += [f"vd{bit} d{bit}_source 0 {{vdd*b{bit}}}", f"rd{bit} d{bit}_source d{bit} 50"]
+    lines += ["vosc osc_source 0 {vdd*osc_on}", "vcal cal_source 0 {vdd*cal_on}",
+              "rosc osc_source osc 50", "rcal cal_source cal_mode 50", "", "* delay line taps in reset"]
+    lines += [f"vtap_{net} {net} 0 {levels[net]}" for net in TAP_NETS + TAP_BAR_NETS]
+    lines += ["", "* device under test", "xdut " + " ".join("0" if port == "vss" else port for port in ports)
+              + " bunif_stopped", "", "* starting point of every operating point",
+              f".nodeset v(xdut.q)=0 v(xdut.qb)={vdd}"]
+    lines += [f".nodeset v({node})={voltage:.10g}" for node, voltage in sorted((seed or {}).items())]
+    return "\n".join(lines)
+
+
+def operating_point_seed(context, folder):
+    """Node voltages of the network at code 0, with the oscillation cell off and on, to start every later operating point.
+
+    From zero, Newton does not converge on this network, because the plates of
+    the off trim units float on their switch junctions, and the operating
+    point takes source stepping, about 480 iterations at tt. Set to the code 0
+    solution, where every unit is off, Newton converges at any code in about
+    20: an on unit's plate follows its switch, and an off unit's plate is
+    already in place. The cell's own bias nodes are far from their cell-off
+    voltages once it is on, so it has a seed of its own.
+    """
+    control = [".control", "option noinit", "op", "print all > seed.txt",
+               f"alter vosc dc={context['vdd']}", "op", "print all > seed_osc.txt", ".endc"]
+    body = stopped_testbench(0, context["vdd"]) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
+    spice.run(spice.deck("network operating point seed", context, body), "seed", folder)
+    return {osc: read_seed(pathlib.Path(folder) / name) for osc, name in ((0, "seed.txt"), (1, "seed_osc.txt"))}
+
+
+def read_seed(path):
+    """Node voltages of a printed operating point, less internal nodes, branch currents and the code inputs."""
+    voltages = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.match(r"^\s*(\S+) = (\S+)\s*$", line)
+        if not match:
+            raise spice.SimulationError(f"{path}:{number}: expected a node and its voltage")
+        name, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError as error:
+            raise spice.SimulationError(f"{path}:{number}: {value} is not a voltage") from error
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"{path}:{number}: {name} is not finite")
+        if "#" in name or "(" in name or name in ("xdut.q", "xdut.qb") or re.fullmatch(r"d\d", name):
+            continue
+        voltages[name] = value
+    missing = [node for node in ("xdut.outp", "xdut.outn", "xdut.xp", "xdut.xn", "xdut.sp", "xdut.sn")
+               if node not in voltages]
+    if missing:
+        raise spice.SimulationError(f"{path}: no voltage at " + ", ".join(missing))
+    return voltages
+
+
+def latch_check(label):
+    """Control lines that print the comparator's SR latch after an operating point."""
+    return [f"echo \"latch {label} $&v(xdut.q) $&v(xdut.qb)\""]
+
+
+STEPPING = re.compile(r"stepping|transient op", re.IGNORECASE)
+
+
+def check_newton(log):
+    """Fail if an operating point of the network needed stepping or a transient.
+
+    From the seed, Newton alone converges, and it leaves the SR latch where
+    its nodeset put it. Source stepping would also find a valid operating
+    point, but one that can leave the latch metastable without a word.
+    """
+    lines = [line.strip() for line in log.splitlines() if STEPPING.search(line)]
+    if lines:
+        raise spice.SimulationError("an operating point of the clock-stopped network did not converge by Newton "
+                                    f"from its seed ({lines[0]})")
+
+
+def check_latches(log, vdd, count):
+    """Fail unless the SR latch was printed count times, each time decided with both outputs within 10% of a rail."""
+    states = re.findall(r"^latch (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE)
+    if len(states) != count:
+        raise spice.SimulationError(f"the comparator's SR latch was printed {len(states)} times, not {count}")
+    for label, q, qb in states:
+        try:
+            q, qb = float(q), float(qb)
+        except ValueError as error:
+            raise spice.SimulationError(f"latch {label} printed {q} {qb}") from error
+        if not (min(q, qb) < 0.1 * vdd and max(q, qb) > 0.9 * vdd):
+            raise spice.SimulationError(f"the comparator's SR latch is undecided at {label} "
+                                        f"(q {q:.3f} V, qb {qb:.3f} V)")
+
+
+def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241, osc=0, seed=None):
     """Resonator response from the input pins with the clock stopped, at every code.
+
+    The network is the modulator without its delay line, whose flip-flops
+    made the operating point need source stepping or a transient one. Every
+    operating point starts from the seed and must leave the SR latch decided,
+    and a transient operating point voids the run.
 
     With osc high the oscillation cell is on and cal_mode stays low, so the
     inputs still reach the resonator and its small-signal damping is read.
-    The resonator is then unstable about its operating point, so a transient
-    operating point would land somewhere on the growing oscillation, where the
-    cell's pairs are switched. The operating point is therefore solved with
-    the cell off first and then with it on, from that solution. Where that
-    still needs a transient operating point, it only seeds the AC analysis's
-    own operating point, which must then finish by source stepping, or the
-    run is void.
+    The resonator is then unstable about its operating point, which Newton
+    finds all the same.
     """
+    vdd = context["vdd"]
+    folder = pathlib.Path(folder)
+    if seed is None:
+        seed = operating_point_seed(context, folder / "seed")[osc]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"]
     if osc:
-        control += ["op", f"alter vosc dc={context['vdd']}", "op"]
+        control.append(f"alter vosc dc={vdd}")
+    control += ["op"] + latch_check("start")
     for code in codes:
         # alter the code sources, because alterparam does not reach source values
-        control += [f"alter vd{bit} dc={context['vdd'] * ((code >> bit) & 1)}" for bit in range(5)]
-        control += [
-                    f"ac lin {points} {start} {stop}",
+        control += [f"alter vd{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(5)]
+        control += [f"ac lin {points} {start} {stop}",
                     "let vd = v(xdut.outp) - v(xdut.outn)",
                     f"wrdata ac_{code}.txt vd", "destroy all"]
     control.append(".endc")
-    # Skip gmin stepping, which on the drawn core can run for tens of minutes at
-    # ss_cold before it fails, and go straight to source stepping.
-    body = testbench(RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
-    spice.run(spice.deck("resonator ac table", context, body, MODULATOR_FILES), "ac_table", folder,
-              accept_transient_op="warm start" if osc else True)
+    body = stopped_testbench(RESET_CODE, vdd, seed=seed) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
+    log = spice.run(spice.deck("resonator ac table", context, body), "ac_table", folder)
+    check_newton(log)
+    check_latches(log, vdd, 1)
     table = {}
     for code in codes:
-        frequency, response = read_ac(pathlib.Path(folder) / f"ac_{code}.txt")
+        frequency, response = read_ac(folder / f"ac_{code}.txt")
         table[code] = resonance(frequency, response)
     return table
 

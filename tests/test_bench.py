@@ -159,3 +159,76 @@ def test_transient_operating_point_left_last_voids_a_warm_start():
     assert spice.fatal_lines(log, accept_transient_op="warm start") != []
     # A finished transient operating point alone would be kept elsewhere
     assert spice.fatal_lines(log, accept_transient_op=True) == []
+
+
+def test_stopped_modulator_drops_only_the_delay_line():
+    print("checking that the latch-free network is the modulator less its delay line, with the taps as ports")
+    text, ports = bench.stopped_modulator()
+    assert "bunif_delay" not in text and "xdelay" not in text
+    for instance in ("xres", "xfdac", "xfcdac", "xcomp", "xrinp9", "xminp", "xcdrefp", "xcw3"):
+        assert f"\n{instance} " in text
+    assert ports[-16:] == list(bench.TAP_NETS + bench.TAP_BAR_NETS)
+    assert not {"rst_n", "cal_bit", "dout"} & set(ports)
+    assert {"clk", "inp", "inn", "cal_mode", "osc", "vdd", "vss"} <= set(ports)
+
+
+@pytest.mark.parametrize("edit", ["no delay line", "no tap", "no subcircuit"])
+def test_stopped_modulator_refuses_a_garbled_parent(tmp_path, edit):
+    text = (spice.ROOT / bench.MODULATOR_FILES[0]).read_text()
+    if edit == "no delay line":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("xdelay"))
+    elif edit == "no tap":
+        text = text.replace("xfdac t0 t1", "xfdac tx t1")
+    else:
+        text = text.replace(".subckt bunif_mod", ".subckt bunif_top")
+    path = tmp_path / "bunif_mod.spice"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        bench.stopped_modulator(path)
+
+
+def test_stopped_testbench_holds_the_reset_taps_and_the_seed():
+    print("checking the tap levels of the reset delay line, the latch nodeset and the seed")
+    deck = bench.stopped_testbench(16, 1.08, seed={"xdut.outp": 0.39, "xdut.xres.xcn1_plate0": 0.23})
+    assert "vtap_t0 t0 0 0.0" in deck and "vtap_c3 c3 0 0.0" in deck
+    assert "vtap_t0b t0b 0 1.08" in deck and "vtap_c3b c3b 0 1.08" in deck
+    assert ".nodeset v(xdut.q)=0 v(xdut.qb)=1.08" in deck
+    assert ".nodeset v(xdut.xres.xcn1_plate0)=0.23" in deck
+    assert "b4=1" in deck and "b0=0" in deck
+    assert "vclk clk_source 0 0" in deck
+    assert "rst" not in deck and "sg13g2_dfrbp_1" not in deck
+
+
+def test_seed_known_answer():
+    seed = bench.read_seed(CASES / "network" / "seed_clean.txt")
+    assert seed["xdut.xp"] == pytest.approx(0.39891088715)
+    assert seed["xdut.xres.xcn1_plate0"] == pytest.approx(0.23025533775)
+    assert seed["c0b"] == pytest.approx(1.2)
+    # the latch, the code inputs, branch currents and device nodes are left out
+    assert not {"xdut.q", "xdut.qb", "d0", "d4", "vvdd#branch"} & set(seed)
+    assert not [name for name in seed if "#" in name]
+
+
+@pytest.mark.parametrize("name", ["seed_garbled.txt", "seed_missing.txt"])
+def test_seed_garbled_or_incomplete_fails(name):
+    with pytest.raises(spice.SimulationError):
+        bench.read_seed(CASES / "network" / name)
+
+
+def test_network_log_by_newton_with_a_decided_latch_is_kept():
+    log = (CASES / "network" / "ac_newton.log").read_text()
+    bench.check_newton(log)
+    bench.check_latches(log, 1.2, 1)
+
+
+def test_network_log_with_source_stepping_voids_the_run():
+    for log in ((CASES / "network" / "ac_metastable.log").read_text(), (CASES / "op_source_stepping.log").read_text()):
+        with pytest.raises(spice.SimulationError):
+            bench.check_newton(log)
+
+
+@pytest.mark.parametrize("name,count", [("ac_undecided.log", 1), ("ac_newton.log", 2), ("op_source_stepping.log", 1)])
+def test_undecided_or_missing_latch_voids_the_run(name, count):
+    path = CASES / "network" / name if name.startswith("ac_") else CASES / name
+    with pytest.raises(spice.SimulationError):
+        bench.check_latches(path.read_text(), 1.2, count)
