@@ -57,7 +57,6 @@ flow:
 
 check: test layout
 	{ git rev-parse --short HEAD 2>/dev/null || echo unknown; git status --porcelain 2>/dev/null | grep -q . && echo dirty; true; } > build/check_commit.txt
-	rm -rf build/blocks
 	signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log
 	signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log
 

@@ -12,7 +12,7 @@ def main():
     folder = context["dir"]
 
     # Sweep the notch over every code and take the model's parameters
-    table, parameters = model.block_parameters(context, folder / "blocks")
+    table, parameters = model.simulate_block_parameters(context, folder / "blocks")
     for code in sorted(table):
         entry = table[code]
         print(f"code {code:2d}: notch {entry['notch_hz'] / 1e6:.4f} MHz, zeta {entry['zeta']:.5f}", flush=True)

@@ -56,7 +56,7 @@ def main():
     folder = context["dir"]
 
     # Take the parameters from block simulations
-    table, parameters = model.block_parameters(context, folder / "blocks")
+    table, parameters = model.simulate_block_parameters(context, folder / "blocks")
     parameters_path = model.write_parameters(parameters, folder / "model.params",
                                              f"block simulations at {context['corner']}")
     image = model.compile_model(folder / "image")

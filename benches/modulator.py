@@ -32,7 +32,7 @@ def main():
     vdd = context["vdd"]
 
     # Find the trim code on the AC table, and take the model's parameters
-    table, parameters = model.block_parameters(context, folder / "blocks")
+    table, parameters = model.simulate_block_parameters(context, folder / "blocks")
     code = bench.best_code(table)
     print(f"trim search: code {code} puts the notch at {table[code]['notch_hz'] / 1e6:.4f} MHz", flush=True)
 

@@ -21,7 +21,7 @@ def main():
     vdd = context["vdd"]
 
     # Find the best code on the AC table, and take the model's parameters
-    table, parameters = model.block_parameters(context, folder / "blocks")
+    table, parameters = model.simulate_block_parameters(context, folder / "blocks")
     best = bench.best_code(table)
     notch = table[best]["notch_hz"]
     print(f"best code {best}: ac notch {notch / 1e6:.4f} MHz", flush=True)

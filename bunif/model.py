@@ -1,14 +1,11 @@
 # Real-number model: parameters from block simulations, and runs in Icarus
 
-import fcntl
-import hashlib
-import json
 import math
-import os
 import pathlib
 import re
 import shutil
 import subprocess
+import time
 
 import numpy as np
 
@@ -94,10 +91,14 @@ def resonator_numerator(frequency, response, notch_hz, zeta):
     return float(gain), float(product / gain)
 
 
-def probe_deck(context):
-    """Operating points of the input resistors, both DACs and the summing network."""
+def probe_deck(context, seed=None):
+    """Operating points of the input resistors, both DACs and the summing network.
+
+    The input current is read through the clock-stopped network, and the taps
+    and k0 on a second pair of DACs driven from their own references.
+    """
     vdd = context["vdd"]
-    lines = [bench.testbench(bench.RESET_CODE, clocked=False), "", "* probe DACs on their own references",
+    lines = [bench.stopped_testbench(bench.RESET_CODE, vdd, seed=seed), "", "* probe DACs on their own references",
              f"vpvrefp pvrefp_source 0 {bench.VREFP}", "rpvrefp pvrefp_source pvrefp 50",
              f"vpvrefn pvrefn_source 0 {bench.VREFN}", "rpvrefn pvrefn_source pvrefn 50",
              f"vfvcm fvcm 0 {bench.VCM}", "vfxp fxp fvcm 0", "vfxn fxn fvcm 0",
@@ -107,7 +108,7 @@ def probe_deck(context):
     taps = " ".join(f"pt{tap}" for tap in range(TAPS)) + " " + " ".join(f"pt{tap}b" for tap in range(TAPS))
     lines += [f"xfprobe {taps} fxp fxn pvrefp pvrefn vdd 0 bunif_fdac",
               f"xcprobe {taps} cop con csp csn pvrefp pvrefn vdd 0 bunif_fcdac",
-              ".options method=gear reltol=1e-4 gminsteps=0", ".control", "option noinit"]
+              bench.STOPPED_OPTIONS, ".control", "option noinit"]
 
     def measure(label):
         return [f"op",
@@ -116,7 +117,7 @@ def probe_deck(context):
                 f"let i_{label} = i(vinp) - i(vinn)",
                 f"echo \"probe {label} $&f_{label} $&c_{label} $&i_{label}\""]
 
-    control = measure("base")
+    control = measure("base") + bench.latch_check("base")
     for tap in range(TAPS):
         control += [f"alter vpt{tap} dc={vdd}", f"alter vpt{tap}b dc=0"] + measure(f"tap{tap}")
         control += [f"alter vpt{tap} dc=0", f"alter vpt{tap}b dc={vdd}"]
@@ -155,19 +156,21 @@ def dac_parameters(probes):
     return parameters
 
 
-def noise_density(context, folder, table_response):
-    """Input-referred noise density of the resonator around fs/4, from .noise on the clock-stopped modulator.
+def noise_density(context, folder, table_response, seed=None):
+    """Input-referred noise density of the resonator around fs/4, from .noise on the clock-stopped network.
 
     ngspice's noise analysis has no periodic noise of a clocked circuit, so this
     is an estimate of the resonator's own noise with the DACs parked.
     """
     band = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
-    control = [".control", "option noinit",
-               f"noise v(xdut.outp, xdut.outn) vinp lin 11 {band[0]} {band[1]}",
-               "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc"]
-    body = bench.testbench(bench.RESET_CODE, clocked=False) + "\n.options method=gear reltol=1e-4 gminsteps=0\n" + "\n".join(control)
-    spice.run(spice.deck("resonator noise", context, body, bench.MODULATOR_FILES), "noise", folder,
-              accept_transient_op=True)
+    control = [".control", "option noinit", "op"] + bench.latch_check("noise")
+    control += [f"noise v(xdut.outp, xdut.outn) vinp lin 11 {band[0]} {band[1]}",
+                "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc"]
+    body = bench.stopped_testbench(bench.RESET_CODE, context["vdd"], seed=seed)
+    body += f"\n{bench.STOPPED_OPTIONS}\n" + "\n".join(control)
+    log = spice.run(spice.deck("resonator noise", context, body), "noise", folder)
+    bench.check_newton(log)
+    bench.check_latches(log, context["vdd"], 1)
     data = np.loadtxt(pathlib.Path(folder) / "noise.txt")
     if data.ndim != 2 or data.shape[0] < 5 or not np.all(np.isfinite(data)):
         raise spice.SimulationError("noise.txt holds no noise spectrum")
@@ -304,74 +307,19 @@ def first_flip_offset(time, clock, q, vdd, cycles, span, first=10e-9):
     return -span / 2 + span * fraction
 
 
-BLOCK_STORE = ROOT / "build" / "blocks"
-
-
-def block_key(context):
-    """Digest of all that the block simulations of a run depend on.
-
-    The corner's header and the cell netlist without their comment lines
-    (the first names the bench), the parent netlist, the code that writes and
-    reads the decks, and the corner's name, supply, temperature and seed.
-    """
-    digest = hashlib.sha256()
-    for path in (context["header"], context["netlist"]):
-        lines = pathlib.Path(path).read_text().splitlines()
-        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
-    for name in bench.MODULATOR_FILES:
-        digest.update((ROOT / name).read_bytes())
-    for module in ("bench.py", "model.py", "spice.py", "measure.py"):
-        digest.update((ROOT / "bunif" / module).read_bytes())
-    digest.update(repr((context["corner"], context["vdd"], context["temp"], context["seed"])).encode())
-    return digest.hexdigest()[:32]
-
-
-def block_parameters(context, folder, store=None):
-    """Every model parameter from simulations of the corner's blocks, simulated once for each run of sign-off.
-
-    Four benches need them at the same corner or sample. The first to ask
-    simulates them in its own folder and keeps the result in the store under
-    the digest of its inputs; the others wait on the same lock and read it.
-    `make check` empties the store first, so a sign-off run never reads an
-    earlier run's simulations.
-    """
-    store = pathlib.Path(store or BLOCK_STORE)
-    store.mkdir(parents=True, exist_ok=True)
-    key = block_key(context)
-    record = store / f"{key}.json"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not record.exists():
-            table, parameters = simulate_block_parameters(context, folder)
-            kept = {"folder": str(folder),
-                    "table": {str(code): {name: float(value) for name, value in entry.items()}
-                              for code, entry in table.items()},
-                    "parameters": {name: float(value) for name, value in parameters.items()}}
-            partial = store / f"{key}.{os.getpid()}.part"
-            partial.write_text(json.dumps(kept, indent=1) + "\n")
-            partial.replace(record)
-
-        # Every bench reads the record, the first one too, so all see the same values
-        try:
-            kept = json.loads(record.read_text())
-            table = {int(code): entry for code, entry in kept["table"].items()}
-            parameters, source = kept["parameters"], kept["folder"]
-        except (ValueError, KeyError, AttributeError, TypeError) as error:
-            raise spice.SimulationError(f"block record {record} is garbled") from error
-    missing = [name for name in names() if name not in parameters]
-    if missing or sorted(table) != list(range(bench.CODES)):
-        raise spice.SimulationError(f"block record {record} is incomplete")
-    print(f"block simulations: simulated in {source}", flush=True)
-    return table, parameters
-
-
 def simulate_block_parameters(context, folder):
-    """Every model parameter from simulations of the corner's blocks."""
+    """Every model parameter from simulations of the corner's blocks, in the bench's own folder."""
     folder = pathlib.Path(folder)
     parameters = {}
+    clock = Stopwatch()
+
+    # Solve the clock-stopped network once from zero, with the oscillation cell off and on
+    seeds = bench.operating_point_seed(context, folder / "seed")
+    seed = seeds[0]
+    clock.lap("operating point seed")
 
     # Pole-fit the resonator at every code
-    table = bench.ac_table(context, folder / "ac")
+    table = bench.ac_table(context, folder / "ac", seed=seed)
     for code, entry in table.items():
         parameters[f"f0_{code:02d}"] = entry["notch_hz"]
         parameters[f"zeta_{code:02d}"] = entry["zeta"]
@@ -379,27 +327,51 @@ def simulate_block_parameters(context, folder):
     entry = table[bench.RESET_CODE]
     parameters["res_gain"], parameters["res_zero"] = resonator_numerator(frequency, response, entry["notch_hz"],
                                                                           entry["zeta"])
+    clock.lap("ac table")
 
     # Add the oscillation cell's damping at the reset code
-    oscillating = bench.ac_table(context, folder / "ac_osc", codes=[bench.RESET_CODE], osc=1)
+    oscillating = bench.ac_table(context, folder / "ac_osc", codes=[bench.RESET_CODE], osc=1,
+                                seed=seeds[1])
     parameters["zeta_osc"] = oscillating[bench.RESET_CODE]["zeta"] - entry["zeta"]
     parameters["osc_limit_v"] = OSC_LIMIT_V
+    clock.lap("ac table with osc high")
 
     # Read the DAC taps and the summing network
-    log = spice.run(spice.deck("model probes", context, probe_deck(context), bench.MODULATOR_FILES), "probes",
-                    folder / "probes", accept_transient_op=True)
+    log = spice.run(spice.deck("model probes", context, probe_deck(context, seed)), "probes", folder / "probes")
+    bench.check_newton(log)
+    bench.check_latches(log, context["vdd"], 1)
     parameters.update(dac_parameters(read_probes(log)))
+    clock.lap("probes")
 
     # Estimate the noise
-    parameters["input_noise_vrthz"] = noise_density(context, folder / "noise", (frequency, response))
+    parameters["input_noise_vrthz"] = noise_density(context, folder / "noise", (frequency, response), seed)
+    clock.lap("noise")
     parameters["tap_delay_ns"] = 1e9 * tap_delay(context, folder / "delay")
+    clock.lap("tap delay")
     # The model adds its offset to the decision, so the input offset enters with its sign turned
     parameters["comp_offset_v"] = -comparator_offset(context, folder / "offset")
+    clock.lap("comparator offset")
     # The comparator's own noise is left out: a clocked latch has no .noise
     # figure in ngspice, and its noise is shaped by the loop like the
     # quantisation error.
     parameters["comp_noise_v"] = 0.0
+    clock.total("block simulations")
     return table, parameters
+
+
+class Stopwatch:
+    """Prints the time of each step and of the whole."""
+
+    def __init__(self):
+        self.start = self.last = time.monotonic()
+
+    def lap(self, step):
+        now = time.monotonic()
+        print(f"block simulations: {step} took {now - self.last:.1f} s", flush=True)
+        self.last = now
+
+    def total(self, label):
+        print(f"{label}: {time.monotonic() - self.start:.1f} s in all", flush=True)
 
 
 def compile_model(folder):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from bunif import bench, model, spice
-from conftest import CASES
+from conftest import CASES, ROOT
 
 PROBES = CASES / "model"
 
@@ -174,54 +174,17 @@ def test_comparator_offset_outside_the_ramp_fails():
         model.first_flip_offset(time, clock, q, 1.2, 100, 0.02)
 
 
-def block_context(tmp_path, corner="tt", seed="", cells="xres a b bunif_res\n"):
-    (tmp_path / "header.spice").write_text(f"* {corner}\n.lib models.lib mos_{corner}\n")
-    (tmp_path / "cells.spice").write_text("* The cells of bench modulator\n" + cells)
-    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "corner": corner,
-            "vdd": 1.2, "temp": 27.0, "seed": seed, "dir": tmp_path}
+def test_probe_deck_runs_on_the_stopped_network():
+    print("checking that the probe deck holds the latch-free network, its seed and both probe DACs")
+    deck = model.probe_deck({"vdd": 1.2}, seed={"xdut.outp": 0.4})
+    assert "bunif_stopped" in deck and "bunif_delay" not in deck
+    assert ".nodeset v(xdut.outp)=0.4" in deck
+    assert deck.count("bunif_fdac") == 2 and deck.count("bunif_fcdac") == 2
+    assert 'echo "latch base' in deck
 
 
-def test_block_key_ignores_the_bench_name_only(tmp_path):
-    print("checking that the block key follows the netlists and corner, not the bench's title line")
-    context = block_context(tmp_path)
-    key = model.block_key(context)
-    (tmp_path / "cells.spice").write_text("* The cells of bench calibration\nxres a b bunif_res\n")
-    assert model.block_key(context) == key
-    assert model.block_key({**context, "seed": "2"}) != key
-    assert model.block_key({**context, "temp": 70.0}) != key
-    (tmp_path / "cells.spice").write_text("* The cells of bench calibration\nxres a c bunif_res\n")
-    assert model.block_key(context) != key
-
-
-def fake_blocks(calls):
-    def simulate(context, folder):
-        calls.append(folder)
-        table = {code: {"notch_hz": np.float64(8e6 + code), "zeta": np.float64(-0.003)} for code in range(bench.CODES)}
-        return table, {name: np.float64(0.25) for name in model.names()}
-    return simulate
-
-
-def test_block_parameters_are_simulated_once(tmp_path, monkeypatch):
-    print("checking that a second bench at the same corner reads the first one's block simulations")
-    calls = []
-    monkeypatch.setattr(model, "simulate_block_parameters", fake_blocks(calls))
-    context = block_context(tmp_path)
-    first = model.block_parameters(context, tmp_path / "calibration", store=tmp_path / "store")
-    second = model.block_parameters(context, tmp_path / "modulator", store=tmp_path / "store")
-    assert calls == [tmp_path / "calibration"]
-    assert first == second
-    assert second[0][31]["notch_hz"] == 8e6 + 31
-    model.block_parameters({**context, "seed": "3"}, tmp_path / "sample", store=tmp_path / "store")
-    assert calls == [tmp_path / "calibration", tmp_path / "sample"]
-
-
-@pytest.mark.parametrize("text", ["", "{", '{"table": {}, "parameters": {}, "folder": "x"}', "[1, 2]"])
-def test_garbled_block_record_fails(tmp_path, monkeypatch, text):
-    calls = []
-    monkeypatch.setattr(model, "simulate_block_parameters", fake_blocks(calls))
-    context = block_context(tmp_path)
-    (tmp_path / "store").mkdir()
-    (tmp_path / "store" / f"{model.block_key(context)}.json").write_text(text)
-    with pytest.raises(spice.SimulationError):
-        model.block_parameters(context, tmp_path / "run", store=tmp_path / "store")
-    assert calls == []
+def test_no_block_store_is_left():
+    print("checking that the block simulations keep nothing for another bench")
+    assert not hasattr(model, "BLOCK_STORE") and not hasattr(model, "block_parameters")
+    makefile = (ROOT / "Makefile").read_text()
+    assert "build/blocks" not in makefile
