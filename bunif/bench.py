@@ -117,6 +117,8 @@ def breakpoints(edge):
 # Levels that the delay line holds on the DAC taps in reset: every Q low, every Q_N high
 TAP_NETS = tuple(f"{name}{tap}" for name in ("t", "c") for tap in range(4))
 TAP_BAR_NETS = tuple(f"{net}b" for net in TAP_NETS)
+# Skip gmin stepping, which on the drawn core can run for tens of minutes at
+# ss_cold before it fails, so that the seed goes straight to source stepping.
 STOPPED_OPTIONS = ".options method=gear reltol=1e-4 gminsteps=0"
 
 

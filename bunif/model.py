@@ -91,14 +91,14 @@ def resonator_numerator(frequency, response, notch_hz, zeta):
     return float(gain), float(product / gain)
 
 
-def probe_deck(context, seed=None):
-    """Operating points of the input resistors, both DACs and the summing network.
+def probe_deck(context):
+    """Operating points of a copy of each DAC on its own references, with each tap set in turn and k0 stepped.
 
-    The input current is read through the clock-stopped network, and the taps
-    and k0 on a second pair of DACs driven from their own references.
+    The copies stand alone, so that in a mismatch sample the taps carry the
+    copies' own draws and their operating points need none of the network's.
     """
     vdd = context["vdd"]
-    lines = [bench.stopped_testbench(bench.RESET_CODE, vdd, seed=seed), "", "* probe DACs on their own references",
+    lines = ["vvdd vdd 0 {vdd}",
              f"vpvrefp pvrefp_source 0 {bench.VREFP}", "rpvrefp pvrefp_source pvrefp 50",
              f"vpvrefn pvrefn_source 0 {bench.VREFN}", "rpvrefn pvrefn_source pvrefn 50",
              f"vfvcm fvcm 0 {bench.VCM}", "vfxp fxp fvcm 0", "vfxn fxn fvcm 0",
@@ -111,29 +111,40 @@ def probe_deck(context, seed=None):
               bench.STOPPED_OPTIONS, ".control", "option noinit"]
 
     def measure(label):
-        return [f"op",
-                f"let f_{label} = i(vfxp) - i(vfxn)",
-                f"let c_{label} = v(csp) - v(csn)",
-                f"let i_{label} = i(vinp) - i(vinn)",
-                f"echo \"probe {label} $&f_{label} $&c_{label} $&i_{label}\""]
+        return ["op", f"let f_{label} = i(vfxp) - i(vfxn)", f"let c_{label} = v(csp) - v(csn)",
+                f"echo \"probe {label} $&f_{label} $&c_{label}\""]
 
-    control = measure("base") + bench.latch_check("base")
+    control = measure("base")
     for tap in range(TAPS):
         control += [f"alter vpt{tap} dc={vdd}", f"alter vpt{tap}b dc=0"] + measure(f"tap{tap}")
         control += [f"alter vpt{tap} dc=0", f"alter vpt{tap}b dc={vdd}"]
     half = PROBE_STEP_V / 2
-    control += [f"alter vinp dc={bench.VCM + half}", f"alter vinn dc={bench.VCM - half}",
-                f"alter vcop dc={bench.VCM + half}", f"alter vcon dc={bench.VCM - half}"] + measure("step")
+    control += [f"alter vcop dc={bench.VCM + half}", f"alter vcon dc={bench.VCM - half}"] + measure("step")
     return "\n".join(lines + control + [".endc"])
 
 
+def input_deck(context, seed=None):
+    """Operating points of the clock-stopped network with the inputs at vcm and stepped, for the current through Rin."""
+    vdd = context["vdd"]
+    half = PROBE_STEP_V / 2
+    control = [".control", "option noinit", "op", "echo \"input base $&i(vinp) $&i(vinn)\""]
+    control += bench.latch_check("base")
+    control += [f"alter vinp dc={bench.VCM + half}", f"alter vinn dc={bench.VCM - half}", "op",
+                "echo \"input step $&i(vinp) $&i(vinn)\"", ".endc"]
+    body = bench.stopped_testbench(bench.RESET_CODE, vdd, seed=seed)
+    return body + f"\n{bench.STOPPED_OPTIONS}\n" + "\n".join(control)
+
+
 def read_probes(log):
+    """F DAC current and Fc DAC output of each probe operating point."""
     probes = {}
-    for label, *values in re.findall(r"^probe (\S+) (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+    for label, *values in re.findall(r"^probe (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
         try:
             probes[label] = tuple(float(value) for value in values)
         except ValueError as error:
             raise spice.SimulationError(f"probe {label} printed {values}") from error
+        if not all(math.isfinite(value) for value in probes[label]):
+            raise spice.SimulationError(f"probe {label} printed {values}")
     expected = ["base", "step"] + [f"tap{tap}" for tap in range(TAPS)]
     missing = [label for label in expected if label not in probes]
     if missing:
@@ -141,16 +152,32 @@ def read_probes(log):
     return probes
 
 
-def dac_parameters(probes):
-    """Tap weights in the model's units from the probe operating points."""
-    base_f, base_c, base_i = probes["base"]
-    step_f, step_c, step_i = probes["step"]
-    input_per_volt = (step_i - base_i) / PROBE_STEP_V
+def read_inputs(log):
+    """Differential input current of the network with the inputs at vcm and stepped."""
+    inputs = {}
+    for label, positive, negative in re.findall(r"^input (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+        try:
+            inputs[label] = float(positive) - float(negative)
+        except ValueError as error:
+            raise spice.SimulationError(f"input {label} printed {positive} {negative}") from error
+        if not math.isfinite(inputs[label]):
+            raise spice.SimulationError(f"input {label} printed {positive} {negative}")
+    missing = [label for label in ("base", "step") if label not in inputs]
+    if missing:
+        raise spice.SimulationError("input runs missing: " + ", ".join(missing))
+    return inputs
+
+
+def dac_parameters(probes, inputs):
+    """Tap weights in the model's units from the probe and input operating points."""
+    base_f, base_c = probes["base"]
+    _, step_c = probes["step"]
+    input_per_volt = (inputs["step"] - inputs["base"]) / PROBE_STEP_V
     if not input_per_volt:
         raise spice.SimulationError("no input current through Rin")
     parameters = {"k0": (step_c - base_c) / PROBE_STEP_V}
     for tap in range(TAPS):
-        tap_f, tap_c, _ = probes[f"tap{tap}"]
+        tap_f, tap_c = probes[f"tap{tap}"]
         parameters[f"fdac_tap{tap}_v"] = (tap_f - base_f) / 2 / input_per_volt
         parameters[f"fc_tap{tap}_v"] = (tap_c - base_c) / 2
     return parameters
@@ -273,7 +300,9 @@ def offset_deck(context, cycles, span):
         "xload qload qloadb clk q vdd vdd 0 sg13g2_dfrbp_1",
         ".options method=gear reltol=1e-4",
         ".control", "option noinit", "save v(clk) v(q)",
-        f"tran 100p {first + (cycles + 1) * period}", "write offset.raw", ".endc",
+        # Let the step grow to 1 ns between decisions. The offset is read from
+        # the cycle of the first flip, and a 100 ps cap cost 60% more points.
+        f"tran 100p {first + (cycles + 1) * period} 0 1n", "write offset.raw", ".endc",
     ])
 
 
@@ -336,11 +365,13 @@ def simulate_block_parameters(context, folder):
     parameters["osc_limit_v"] = OSC_LIMIT_V
     clock.lap("ac table with osc high")
 
-    # Read the DAC taps and the summing network
-    log = spice.run(spice.deck("model probes", context, probe_deck(context, seed)), "probes", folder / "probes")
+    # Read the DAC taps, the summing network and the input resistors
+    probes = read_probes(spice.run(spice.deck("model probes", context, probe_deck(context)), "probes",
+                                   folder / "probes"))
+    log = spice.run(spice.deck("model inputs", context, input_deck(context, seed)), "inputs", folder / "inputs")
     bench.check_newton(log)
     bench.check_latches(log, context["vdd"], 1)
-    parameters.update(dac_parameters(read_probes(log)))
+    parameters.update(dac_parameters(probes, read_inputs(log)))
     clock.lap("probes")
 
     # Estimate the noise

@@ -71,7 +71,8 @@ def test_resonator_numerator_garbled_fails():
 
 def test_probe_log_known_answer():
     probes = model.read_probes((PROBES / "probes_clean.log").read_text())
-    parameters = model.dac_parameters(probes)
+    inputs = model.read_inputs((PROBES / "inputs_clean.log").read_text())
+    parameters = model.dac_parameters(probes, inputs)
     # 2 uA per 0.1 V of input, F taps of +-2 uA and +-4 uA, Fc taps of +4 and -2 mV, k0 of -0.3
     assert parameters["k0"] == pytest.approx(-0.3)
     assert parameters["fdac_tap0_v"] == pytest.approx(-0.1)
@@ -86,7 +87,24 @@ def test_probe_log_known_answer():
 @pytest.mark.parametrize("name", ["probes_missing.log", "probes_garbled.log"])
 def test_probe_log_incomplete_fails(name):
     with pytest.raises(spice.SimulationError):
-        model.dac_parameters(model.read_probes((PROBES / name).read_text()))
+        model.read_probes((PROBES / name).read_text())
+
+
+@pytest.mark.parametrize("name", ["inputs_missing.log", "inputs_garbled.log"])
+def test_input_log_incomplete_fails(name):
+    with pytest.raises(spice.SimulationError):
+        model.read_inputs((PROBES / name).read_text())
+
+
+def test_probe_and_input_decks_split_the_dacs_from_the_network():
+    print("checking that the DAC copies stand alone and the input current runs on the seeded network")
+    probes = model.probe_deck({"vdd": 1.2})
+    assert probes.count("bunif_fdac") == 1 and probes.count("bunif_fcdac") == 1
+    assert "bunif_stopped" not in probes and "vinp" not in probes
+    inputs = model.input_deck({"vdd": 1.2}, seed={"xdut.outp": 0.4})
+    assert "bunif_stopped" in inputs and "bunif_delay" not in inputs
+    assert ".nodeset v(xdut.outp)=0.4" in inputs and 'echo "latch base' in inputs
+    assert "alter vinp dc=0.45" in inputs and "alter vinn dc=0.35" in inputs
 
 
 def complete_parameters():
@@ -172,15 +190,6 @@ def test_comparator_offset_outside_the_ramp_fails():
     time, clock, q = ramp_decisions(0.05)
     with pytest.raises(spice.SimulationError):
         model.first_flip_offset(time, clock, q, 1.2, 100, 0.02)
-
-
-def test_probe_deck_runs_on_the_stopped_network():
-    print("checking that the probe deck holds the latch-free network, its seed and both probe DACs")
-    deck = model.probe_deck({"vdd": 1.2}, seed={"xdut.outp": 0.4})
-    assert "bunif_stopped" in deck and "bunif_delay" not in deck
-    assert ".nodeset v(xdut.outp)=0.4" in deck
-    assert deck.count("bunif_fdac") == 2 and deck.count("bunif_fcdac") == 2
-    assert 'echo "latch base' in deck
 
 
 def test_no_block_store_is_left():
