@@ -301,7 +301,7 @@ def offset_deck(context, cycles, span):
         ".options method=gear reltol=1e-4",
         ".control", "option noinit", "save v(clk) v(q)",
         # Let the step grow to 1 ns between decisions. The offset is read from
-        # the cycle of the first flip, and a 100 ps cap cost 60% more points.
+        # the cycle of the first flip, and a 100 ps cap took 2.6 times the points.
         f"tran 100p {first + (cycles + 1) * period} 0 1n", "write offset.raw", ".endc",
     ])
 
