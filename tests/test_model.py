@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from bunif import bench, model, spice
-from conftest import CASES
+from conftest import CASES, ROOT
 
 PROBES = CASES / "model"
 
@@ -71,7 +71,8 @@ def test_resonator_numerator_garbled_fails():
 
 def test_probe_log_known_answer():
     probes = model.read_probes((PROBES / "probes_clean.log").read_text())
-    parameters = model.dac_parameters(probes)
+    inputs = model.read_inputs((PROBES / "inputs_clean.log").read_text())
+    parameters = model.dac_parameters(probes, inputs)
     # 2 uA per 0.1 V of input, F taps of +-2 uA and +-4 uA, Fc taps of +4 and -2 mV, k0 of -0.3
     assert parameters["k0"] == pytest.approx(-0.3)
     assert parameters["fdac_tap0_v"] == pytest.approx(-0.1)
@@ -86,7 +87,24 @@ def test_probe_log_known_answer():
 @pytest.mark.parametrize("name", ["probes_missing.log", "probes_garbled.log"])
 def test_probe_log_incomplete_fails(name):
     with pytest.raises(spice.SimulationError):
-        model.dac_parameters(model.read_probes((PROBES / name).read_text()))
+        model.read_probes((PROBES / name).read_text())
+
+
+@pytest.mark.parametrize("name", ["inputs_missing.log", "inputs_garbled.log"])
+def test_input_log_incomplete_fails(name):
+    with pytest.raises(spice.SimulationError):
+        model.read_inputs((PROBES / name).read_text())
+
+
+def test_probe_and_input_decks_split_the_dacs_from_the_network():
+    print("checking that the DAC copies stand alone and the input current runs on the seeded network")
+    probes = model.probe_deck({"vdd": 1.2})
+    assert probes.count("bunif_fdac") == 1 and probes.count("bunif_fcdac") == 1
+    assert "bunif_stopped" not in probes and "vinp" not in probes
+    inputs = model.input_deck({"vdd": 1.2}, seed={"xdut.outp": 0.4})
+    assert "bunif_stopped" in inputs and "bunif_delay" not in inputs
+    assert ".nodeset v(xdut.outp)=0.4" in inputs and 'echo "latch base' in inputs
+    assert "alter vinp dc=0.45" in inputs and "alter vinn dc=0.35" in inputs
 
 
 def complete_parameters():
@@ -174,54 +192,8 @@ def test_comparator_offset_outside_the_ramp_fails():
         model.first_flip_offset(time, clock, q, 1.2, 100, 0.02)
 
 
-def block_context(tmp_path, corner="tt", seed="", cells="xres a b bunif_res\n"):
-    (tmp_path / "header.spice").write_text(f"* {corner}\n.lib models.lib mos_{corner}\n")
-    (tmp_path / "cells.spice").write_text("* The cells of bench modulator\n" + cells)
-    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "corner": corner,
-            "vdd": 1.2, "temp": 27.0, "seed": seed, "dir": tmp_path}
-
-
-def test_block_key_ignores_the_bench_name_only(tmp_path):
-    print("checking that the block key follows the netlists and corner, not the bench's title line")
-    context = block_context(tmp_path)
-    key = model.block_key(context)
-    (tmp_path / "cells.spice").write_text("* The cells of bench calibration\nxres a b bunif_res\n")
-    assert model.block_key(context) == key
-    assert model.block_key({**context, "seed": "2"}) != key
-    assert model.block_key({**context, "temp": 70.0}) != key
-    (tmp_path / "cells.spice").write_text("* The cells of bench calibration\nxres a c bunif_res\n")
-    assert model.block_key(context) != key
-
-
-def fake_blocks(calls):
-    def simulate(context, folder):
-        calls.append(folder)
-        table = {code: {"notch_hz": np.float64(8e6 + code), "zeta": np.float64(-0.003)} for code in range(bench.CODES)}
-        return table, {name: np.float64(0.25) for name in model.names()}
-    return simulate
-
-
-def test_block_parameters_are_simulated_once(tmp_path, monkeypatch):
-    print("checking that a second bench at the same corner reads the first one's block simulations")
-    calls = []
-    monkeypatch.setattr(model, "simulate_block_parameters", fake_blocks(calls))
-    context = block_context(tmp_path)
-    first = model.block_parameters(context, tmp_path / "calibration", store=tmp_path / "store")
-    second = model.block_parameters(context, tmp_path / "modulator", store=tmp_path / "store")
-    assert calls == [tmp_path / "calibration"]
-    assert first == second
-    assert second[0][31]["notch_hz"] == 8e6 + 31
-    model.block_parameters({**context, "seed": "3"}, tmp_path / "sample", store=tmp_path / "store")
-    assert calls == [tmp_path / "calibration", tmp_path / "sample"]
-
-
-@pytest.mark.parametrize("text", ["", "{", '{"table": {}, "parameters": {}, "folder": "x"}', "[1, 2]"])
-def test_garbled_block_record_fails(tmp_path, monkeypatch, text):
-    calls = []
-    monkeypatch.setattr(model, "simulate_block_parameters", fake_blocks(calls))
-    context = block_context(tmp_path)
-    (tmp_path / "store").mkdir()
-    (tmp_path / "store" / f"{model.block_key(context)}.json").write_text(text)
-    with pytest.raises(spice.SimulationError):
-        model.block_parameters(context, tmp_path / "run", store=tmp_path / "store")
-    assert calls == []
+def test_no_block_store_is_left():
+    print("checking that the block simulations keep nothing for another bench")
+    assert not hasattr(model, "BLOCK_STORE") and not hasattr(model, "block_parameters")
+    makefile = (ROOT / "Makefile").read_text()
+    assert "build/blocks" not in makefile
