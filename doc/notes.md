@@ -94,4 +94,14 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 
 **SNDR at small inputs.** The datasheet's level sweep of the model at the typical corner (parameters of run C3) read 24.9 dB at -40 dBFS but 2.6 dB at -30 dBFS, with the bitstream's mean at -0.64 over the whole record. The model is not at fault: one resonator makes a loop that is first-order in its equivalent low-pass form, the even and the odd samples each running a first-order modulator, whose idle pattern appears at DC and fs/2 of the bandpass bitstream, and whose quantisation error at small inputs is pattern noise that moves with the input. The noiseless ideal loop of the specified NTF with a one-bit quantizer reads 0.4 dB from -60 to -40 dBFS and 6.6 dB at -30 dBFS on the same tone and record. The circuit is not changed, since the NTF is the specification's; the datasheet plots both curves and says where the modulator is meant to work.
 
-**Block simulations repeated by every bench.** In run C3 the calibration, modulator, oscillator and model benches each simulated the model's block parameters at their corner or sample, 32 sets for 16 corners and samples, at 4 to 16 minutes each. They are now simulated by the first bench that asks and kept under a digest of their inputs for the others (README, "Run times").
+**Block simulations repeated by every bench.** In run C3 the calibration, modulator, oscillator and model benches each simulated the model's block parameters at their corner or sample, 32 sets for 16 corners and samples, at 4 to 16 minutes each. They were then kept by the first bench that asked, under a digest of their inputs, for the others to read. That store broke the rule that benches share no results, and it is gone. Every bench now simulates its own block parameters in its own folder, on the latch-free network below.
+
+**AC table read with the SR latch metastable.** The clock-stopped modulator held the delay line's flip-flops and the comparator's SR latch, so its operating point needed source stepping, which brought the NAND latch up symmetrically (q and qb at 0.609 V at tt). The half-way latch loaded the summing node with its gain and moved the notch by up to 34 ppm and the damping by up to 8e-5. The small-signal network is now the modulator without its delay line, with the DAC tap inputs held at the levels of the reset delay line and the SR latch set by a nodeset. A run is void unless every operating point converges without stepping and the latch comes out decided. This network replaces the transient operating points that the AC table used to keep.
+
+**Source stepping at every code of the latch-free network.** Newton from zero did not converge, because the plates of the trim units that are off float on their switch junctions, and every operating point took about 480 iterations of source stepping. Nodesets taken from code 16 still stepped at 18 of 33 operating points. A seed solved at code 0, where every unit is off, lets Newton converge at any code in about 20 iterations. The oscillation cell needs a second seed with the cell on, solved in the same run.
+
+**Probe operating points on the whole network.** Six operating points of the network with the two probe DACs beside it took 29 s. The probe DACs now stand alone in their own deck, and the input current takes two operating points of the network. At a mismatch sample the probe copies then draw other mismatch values than before, which moved the sample's taps by up to 0.18%.
+
+**Probe reader took nan for a number.** Python reads "nan" as a float, so a failed probe would have passed into the model. The probe and input readers refuse any value that is not finite.
+
+**KLU on the block simulations.** The seed's source stepping failed on a singular matrix at a trim plate, and the tap-delay transient under KLU had not finished after 10 minutes, against 90 s with the default solver. KLU is not used.
