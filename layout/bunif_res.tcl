@@ -671,6 +671,7 @@ dict for {c list} $stubs_in {
 }
 
 # Draw the tracks on metal4, from the trunk or the first stub to the last
+set track_start {}
 dict for {key xs} $track_extent {
     lassign $key c net
     set ty [dict get $track_y $c $net]
@@ -683,6 +684,9 @@ dict for {key xs} $track_extent {
         dict lappend trunk_span $net $ty
     }
     rect metal4 [expr {$low - 0.15}] [expr {$ty - 0.15}] [expr {$high + 0.15}] [expr {$ty + 0.15}]
+    if {![dict exists $track_start $net]} {
+        dict set track_start $net [list $low $ty]
+    }
 }
 
 # Draw the trunks and label the ports on them
@@ -698,6 +702,33 @@ dict for {net index} $trunks {
         label $net c metal3
         port make [expr {$port + 1}]
     }
+}
+
+# Label each inner net once, at the start of its first track, with its flat name in the schematic
+# The project's own extraction takes its net names from these labels, and the benches probe some of
+# them (xamp_ncmfb). One label a net, because Magic would join two like-named pieces across an open.
+set amp_nets {}
+foreach {name type width length fingers drain gate source body} $amp_devices {
+    lappend amp_nets $drain $gate $source $body
+}
+foreach {name width length segments from to} $amp_resistors {
+    lappend amp_nets $from $to
+}
+foreach {name size top bottom} $amp_plates {
+    lappend amp_nets $top $bottom
+}
+dict for {net start} $track_start {
+    if {$net in $ports} continue
+    lassign $start x y
+    if {[regexp {^(\w+)\.(\w+)$} $net -> bank plate]} {
+        set name ${bank}_$plate
+    } elseif {$net in $amp_nets} {
+        set name xamp_$net
+    } else {
+        set name $net
+    }
+    box [snap [expr {$x - 0.15}]]um [snap [expr {$y - 0.15}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$y + 0.15}]]um
+    label $name c metal4
 }
 
 if {$failures} {
