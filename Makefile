@@ -27,6 +27,8 @@ test: setup
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunif_res.tcl
 	test -s build/layout/bunif_res.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunif_res_extract.tcl
+	grep -q '^.subckt bunif_res ' build/layout/bunif_res.spice
 
 sim: setup layout
 	signoff sim $(CONFIG) modulator --corner tt

@@ -1,0 +1,48 @@
+# Bunif resonator core extraction
+
+# Remove the last netlist first, because Magic exits with status 0 even after an error in this script
+file delete -force build/layout/bunif_res.spice
+crashbackups stop
+drc off
+
+# Read the written GDS, which holds the EXTBlock that rppd needs
+gds read build/layout/bunif_res.gds
+cellname rename bunif_res bunif_res_drawn
+load bunif_res_drawn
+select top cell
+
+# Keep the schematic's ports and make the other labels plain net names
+# Magic reads every label of the GDS as a port, the inner nets' labels too.
+set schematic [open spice/bunif_res.spice]
+regexp -line {^\.subckt bunif_res (.*)$} [read $schematic] -> ports
+close $schematic
+set inner {}
+for {set index [port first]} {$index > 0} {set index [port $index next]} {
+    set name [port $index name]
+    if {$name ni $ports} { lappend inner $name }
+}
+foreach name $inner {
+    port $name remove
+}
+puts "[llength $inner] inner nets keep their labels"
+
+# Flatten before extracting
+# Extracted through the hierarchy, a merged device takes the junction area of its whole net
+# (xm8 came out with ad = 294 um2 and pd = 1.47 mm at M=34), so the cell is flattened first.
+expand
+flatten bunif_res
+load bunif_res
+
+# Extract capacitance only and merge parallel devices
+extract path build/layout
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice merge aggressive
+ext2spice -p build/layout -o build/layout/bunif_res.spice
+puts "wrote build/layout/bunif_res.spice"
+quit -noprompt
