@@ -43,6 +43,18 @@ ext2spice cthresh 0
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice merge aggressive
-ext2spice -p build/layout -o build/layout/bunif_res.spice
-puts "wrote build/layout/bunif_res.spice"
+ext2spice -p build/layout -o build/layout/bunif_res_magic.spice
+
+# Mark every MOS as extracted
+# The kit's MOS models add estimated overlap and fringe capacitance unless pre_layout=0 is given,
+# which would count the extracted wiring twice (the op-amp's GBW fell by 6.5% without it).
+set file [open build/layout/bunif_res_magic.spice]
+set text [read $file]
+close $file
+set count [regsub -all -line {^(X\S+ .* sg13_lv_[np]mos .*)$} $text {\1 pre_layout=0} text]
+if {$count == 0} { error "no MOS found in build/layout/bunif_res_magic.spice" }
+set file [open build/layout/bunif_res.spice w]
+puts -nonewline $file $text
+close $file
+puts "wrote build/layout/bunif_res.spice with $count MOS"
 quit -noprompt
