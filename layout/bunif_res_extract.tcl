@@ -53,8 +53,32 @@ set text [read $file]
 close $file
 set count [regsub -all -line {^(X\S+ .* sg13_lv_[np]mos .*)$} $text {\1 pre_layout=0} text]
 if {$count == 0} { error "no MOS found in build/layout/bunif_res_magic.spice" }
+
+# Tie nets that only capacitors touch to vss through 1 Pohm
+# Magic leaves one such net at every rppd segment, and with no DC path the operating point is singular.
+set joined [string map [list "\n+" " "] $text]
+set wired {}
+set coupled {}
+foreach line [split $joined \n] {
+    switch -regexp -- $line {
+        {^\.subckt } { foreach net [lrange $line 2 end] { dict set wired $net 1 } }
+        {^X} {
+            set nets [lsearch -all -inline -not [lrange $line 1 end] *=*]
+            foreach net [lrange $nets 0 end-1] { dict set wired $net 1 }
+        }
+        {^C} { foreach net [lrange $line 1 2] { dict set coupled $net 1 } }
+    }
+}
+set ties {}
+foreach net [lsort [dict keys $coupled]] {
+    if {![dict exists $wired $net]} {
+        lappend ties "Rfloat[llength $ties] $net vss 1e15"
+    }
+}
+regsub -line {^\.ends.*$} $text "[join $ties \n]\n&" text
+
 set file [open build/layout/bunif_res.spice w]
 puts -nonewline $file $text
 close $file
-puts "wrote build/layout/bunif_res.spice with $count MOS"
+puts "wrote build/layout/bunif_res.spice with $count MOS and [llength $ties] floating nets tied"
 quit -noprompt
