@@ -705,8 +705,8 @@ dict for {net index} $trunks {
 }
 
 # Label each inner net once, at the start of its first track, with its flat name in the schematic
-# The project's own extraction takes its net names from these labels, and the benches probe some of
-# them (xamp_ncmfb). One label a net, because Magic would join two like-named pieces across an open.
+# The merged extraction of make layout takes its net names from these labels, and the benches probe
+# some of them (xamp_ncmfb). One label a net, because Magic would join two like-named pieces across an open.
 set amp_nets {}
 foreach {name type width length fingers drain gate source body} $amp_devices {
     lappend amp_nets $drain $gate $source $body
