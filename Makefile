@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all setup test layout sim spectrum crossed fit logic flow datasheet check clean
+.PHONY: all setup test layout sim spectrum cost crossed fit logic flow datasheet check clean
 
 all: check
 
@@ -39,6 +39,9 @@ spectrum: setup layout
 	  grep -E '^(trim_code|sndr_db) = ' build/signoff/bunif_long.sim.spectrum/spec/spectrum/tt/command.log; } > build/spectrum_long.txt
 	test "$$(grep -c ' = ' build/spectrum_long.txt)" -eq 2
 	cp build/spectrum_long.txt doc/spectrum_long.txt
+
+cost: setup layout
+	signoff sim long/bunif_long.toml cost --corner tt --samples 0 | tee build/cost.log
 
 crossed: setup layout
 	signoff run crossed/bunif_crossed.toml -j $(JOBS) | tee build/bunif_crossed.log

@@ -1,0 +1,92 @@
+# Cost of a clocked modulator cycle
+
+import os
+import re
+import sys
+import time
+
+from bunif import bench, spice
+
+# Code 13 is the best code of the long typical record. A fixed code keeps the
+# AC table out of the run, and any code near the notch costs the same.
+CODE = 13
+CYCLES = 24
+TONE = bench.NOTCH + 160e3
+
+# rusage lines and the names they are printed under
+USAGE = {
+    "transient analysis time": "tran_s",
+    "accepted timepoints": "accepted",
+    "rejected timepoints": "rejected",
+    "transient iterations": "iterations",
+    "circuit equations": "equations",
+    "transient load time": "load_s",
+    "transient factor time": "factor_s",
+    "transient solve time": "solve_s",
+    "transient trunc time": "trunc_s",
+}
+
+
+def read_usage(log):
+    """rusage figures of the transient, by their short names."""
+    usage = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*([A-Za-z -]+?)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and match.group(1).strip().lower() in USAGE:
+            usage[USAGE[match.group(1).strip().lower()]] = float(match.group(2))
+    missing = sorted(set(USAGE.values()) - set(usage))
+    if missing:
+        raise spice.SimulationError("rusage figures missing from the log: " + ", ".join(missing))
+    return usage
+
+
+def main():
+    context = spice.environment()
+    folder = context["dir"] / "tran"
+    periods = CYCLES + 2
+    start = time.monotonic()
+
+    # Run the modulator with the -6 dBFS tone and print the solver's usage
+    print(f"cost: {CYCLES} cycles after reset at code {CODE}, corner {context['corner']}, "
+          f"load average {os.getloadavg()[0]:.1f}", flush=True)
+    stop = periods * bench.PERIOD
+    step = bench.PERIOD / 32
+    control = [".control", "option noinit", "save v(dout) v(clk)",
+               f"tran {step / 4} {stop} 0 {step}", "rusage all", "write cost.raw", ".endc"]
+    text = bench.testbench(CODE, amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
+    vectors = bench.run_transient(context, folder, "cost", text, control)
+    log = (folder / "cost.log").read_text()
+    usage = read_usage(log)
+    print(f"cost: transient done, load average {os.getloadavg()[0]:.1f}", flush=True)
+
+    # Name the options that the run ended on, since a fallback costs more
+    deck = (folder / "cost.sp").read_text()
+    options = [line for line in deck.splitlines() if line.startswith(".options")][-1]
+    attempt = bench.TRANSIENT_OPTIONS.index(options)
+    print(f"cost: finished on attempt {attempt + 1} ({options})", flush=True)
+
+    # Check that the loop ran through every cycle
+    bits = bench.bits(vectors, context["vdd"], CYCLES)
+    print(f"cost: {len(bits)} bits, {int((bits > 0).sum())} ones", flush=True)
+
+    # Report per simulated clock period, the reset periods included
+    total = usage["tran_s"]
+    print(f"cost_attempt = {attempt + 1}")
+    print(f"seconds_per_cycle = {usage['tran_s'] / periods:.3f}")
+    print(f"points_per_cycle = {usage['accepted'] / periods:.1f}")
+    print(f"rejected_per_cycle = {usage['rejected'] / periods:.1f}")
+    print(f"iterations_per_point = {usage['iterations'] / usage['accepted']:.2f}")
+    print(f"equations = {usage['equations']:.0f}")
+    print(f"wall_seconds_per_cycle = {(time.monotonic() - start) / periods:.3f}")
+    print(f"load_share = {usage['load_s'] / total:.3f}")
+    print(f"factor_share = {usage['factor_s'] / total:.3f}")
+    print(f"solve_share = {usage['solve_s'] / total:.3f}")
+    print(f"trunc_share = {usage['trunc_s'] / total:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"cost bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
