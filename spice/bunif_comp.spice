@@ -2,30 +2,31 @@
 .subckt bunif_comp clk inp inn q qb vdd vss
 
 * clock driver
-xinvclk clkb clk vdd vss sg13g2_inv_2 ; drives the tail and four reset gates
+xinvclk clkb clk vdd vss sg13g2_inv_2 ; drives the tail and two reset gates
 
 * tail switch
-* Keep the tail switch weak. It holds the input pair near weak inversion, which
-* raises the gain ahead of the latch and cuts the latch's share of the offset.
-xm0 tail clkb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; long and narrow to limit the tail current
+* The tail is a hard switch, so the tail node reaches the supply about 0.1 ns
+* after the edge and the input pair alone sets the current.
+xm0 tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; on-resistance well under the pair's
 
 * input pair
 * The pair and the latch PMOS sit in their own well on the tail, so the body
 * effect does not eat the headroom at 1.08 V with 0.40 V inputs.
-xm1 dn inp tail tail sg13_lv_pmos w=16u l=0.5u ng=4 ; area for 0.8 mV sigma Vt, long L for a low |VTP|
-xm2 dp inn tail tail sg13_lv_pmos w=16u l=0.5u ng=4 ; same as xm1
+xm1 dn inp tail tail sg13_lv_pmos w=16u l=0.3u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; 4.8 um2 for offset, short L for little gate charge on the tail
+xm2 dp inn tail tail sg13_lv_pmos w=16u l=0.3u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; same as xm1
 
 * regenerative latch
-xm3 outp outn dp tail sg13_lv_pmos w=4u l=0.3u ng=2 ; area for 2 mV sigma Vt, a fifth of it reaches the input
-xm4 outn outp dn tail sg13_lv_pmos w=4u l=0.3u ng=2 ; same as xm3
-xm5 outp outn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; long L for matching, an eighth of its offset reaches the input
-xm6 outn outp vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; same as xm5
+xm3 outp outn dp tail sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; minimum L for gm, its offset is divided by the pair's gain
+xm4 outn outp dn tail sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; same as xm3
+xm5 outp outn vss vss sg13_lv_nmos w=2u l=0.15u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; regenerates near 0.5 V at ss_cold, where both pairs are barely on
+xm6 outn outp vss vss sg13_lv_nmos w=2u l=0.15u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm5
 
-* reset switches
-xm7 dp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, the reset has half a cycle
-xm8 dn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, the reset has half a cycle
-xm9 outp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, the reset has half a cycle
-xm10 outn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, the reset has half a cycle
+* output reset
+* Only the outputs are reset. The pair's drains then discharge through the
+* latch PMOS to about one PMOS threshold and start the next decision there,
+* which removes the slow first phase and most of the kick on the inputs.
+xm7 outp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum, the reset has half a cycle
+xm8 outn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum, the reset has half a cycle
 
 * set and reset drivers
 * Both StrongARM outputs are low in reset, so the inverters hold the NAND
