@@ -54,7 +54,6 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
     if clocked:
         half = PERIOD / 2
         lines.append(f"vclk clk_source 0 pulse(0 {{vdd}} {half} 100p 100p {half - 100e-12} {PERIOD})")
-        lines += breakpoints(half)
     else:
         lines.append("vclk clk_source 0 0")
     lines += [
@@ -95,22 +94,6 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
         "xload dout_q dout_qn clk dout rst_n vdd_bench 0 sg13g2_dfrbp_1",
     ]
     return "\n".join(lines)
-
-
-def breakpoints(edge):
-    """Solver breakpoints every 0.25 ns from 0.8 to 4.55 ns after each rising clock edge.
-
-    While the StrongARM outputs rise together after a rising edge the step
-    grows to 0.2 to 0.4 ns, and a step that lands on the regeneration fails
-    Newton at every shorter step down to the minimum. Breakpoints over that
-    window keep the steps short there alone. The sources drive only their own
-    resistors.
-    """
-    lines = ["", "* solver breakpoints over the comparator decision"]
-    for index, delay in enumerate((0.8e-9, 1.8e-9, 2.8e-9, 3.8e-9)):
-        lines += [f"vbreak{index} break{index} 0 pulse(0 1 {edge + delay} 0.25n 0.25n 0.25n {PERIOD})",
-                  f"rbreak{index} break{index} 0 1k"]
-    return lines
 
 
 def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241, osc=0):
@@ -199,9 +182,9 @@ def error_pct(notch_hz):
 
 
 # A relative tolerance of 1e-3 halves the run time of the clocked transistor
-# runs, whose figures need far less accuracy than that. The default
-# truncation-error tolerance mostly holds with the breakpoints of the
-# testbench, but one ss_cold run still stopped at 5.39 us, so a run that stops
+# runs, whose figures need far less accuracy than that. The comparator decides
+# within about 0.9 ns of the rising edge, so the default truncation-error
+# tolerance steps through the decision without help. A run that still stops
 # is repeated with trtol=1 and then at reltol=1e-4. The 1 Tohm shunts give the
 # trim banks' floating plates a DC path.
 TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12",
