@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it with loop models and pole solutions, and reported faults that they could show. A second reading of the plan added cases 13 to 16. The table keeps each finding with the fix as built and the test or run that covers it. A row that is not met stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it with loop models and pole solutions, and reported faults that they could show. A second reading of the plan added cases 13 to 16, and a reading of the landed project with its model and engine added cases 33 to 37. The table keeps each finding with the fix as built and the test or run that covers it. A row that is not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,28 @@ The plan was reviewed before design work by readers who had only the requirement
      - minor
      - Four mismatch samples at ss_hot carry the notch, the step error and the damping.
      - ``notch_mismatch_ss_hot``, ``calibration_mismatch_ss_hot`` and ``damping_mismatch_ss_hot`` rows
+   * - 33
+     - CI had no room left. The landing run took 113 of 120 minutes on eight cores, at 157 time points a cycle and 4.0 Newton iterations a point, and 391 of the 920 MOS that every iteration evaluates were the drawn core's fingers, units and dummies.
+     - serious
+     - The core is simulated from the project's own extraction with parallel devices merged (79 MOS, the same 2,791 fF of wiring), which ``make layout`` writes from the layout. The comparator decides within 0.25 to 0.86 ns of the edge, so the solver's own step control passes the decision and the breakpoint window is gone (92 points a cycle). The block simulations run on a network without latches. The two-core target is missed on this machine, and the pending list says by how much.
+     - ``make cost``; README run times; whole ``.ci/run``
+   * - 34
+     - The first bench at a corner kept its block simulations in ``build/blocks`` for the others to read, so benches shared results.
+     - serious
+     - The store is gone. Every command bench simulates its own block parameters in its own folder, and those simulations are made cheap instead.
+     - every command bench; ``tests/test_model.py``
+   * - 35
+     - The engine runs on the model, whose oscillation sits within 0.003% of the AC notch, while the transistor oscillation sits +0.40% above it at ss_cold, so the calibrated code was that of an ideal oscillator.
+     - serious
+     - The model has an oscillation-mode frequency shift (``osc_shift``). The ``oscillator`` bench sets it to the offset that it measures on the transistors, runs the engine on the shifted model and judges the extracted core's AC notch at the code found. ``oscillation_frequency`` is out of reach after six recorded attempts and stays printed.
+     - ``calibrated_notch_pct`` row; ``tests/test_model_oscillation.py``
+   * - 36
+     - ``make sim`` ran the typical corner and its four mismatch samples for one plot and printed nothing for most of an hour.
+     - minor
+     - It runs the typical corner alone and shows the bench's log as it grows: each block simulation with its time, then the transient's cycles as they pass.
+     - ``make sim``; ``tests/test_progress.py``
+   * - 37
+     - The stretch SNDR of 40 dB is beyond the specified NTF. A one-bit loop of that NTF gives 37.5 dB at the worst of the model's eight offsets.
+     - minor
+     - None in Bunif, because the NTF is the specification's. ``model_sndr_40`` stays a missed stretch row, and the fourth-order variant is the design that reaches further.
+     - ``model_sndr_40`` row; ``signoff/pending``

@@ -27,6 +27,22 @@ Each entry is a failure met while designing, with its cause and its fix.
 **Damping that tracked the code.** The fixed 121 fF skew cap above 2Cn cancelled the op-amp's damping near code 16, but it is a larger share of Cp at the low codes, so at ss_hot the damping ran from -0.0044 at code 0 to +0.0002 at code 28, and one mismatch sample reached -0.0073. Without any skew the schematic's damping is +0.013 to +0.016 and almost flat over the codes, and the trim switches add a negative share that grows with the code. The Rn and Rp units were made four times larger (2 um by 38 um), to cut the mismatch spread of the damping.
 
 **Damping of the drawn core.** On the first extraction the damping rose to +0.017 (ss_hot) and +0.0195 (ff_cold) at code 0 and +0.005 to +0.007 at code 30, and the best codes fell by two steps, because the core's wiring adds about 190 fF on each of outp, outn, xp, xn, midp and midn and up to 83 fF on the trim plates. Removing groups of extracted capacitors one at a time showed no single cause (the midpoints, the virtual grounds, the outputs and the trim plates each move it, and not additively). A larger skew cap (280 fF) flattens the damping over the codes and Rn 2.4% below 2Rp centres it. Both were fitted on the extracted netlist at ss_hot and ff_cold, and the fixed trim cap was cut to 1.28 pF to centre the codes again. The worst damping over 32 codes is now -0.0034 (calibration bench at each corner, extracted core).
+**Merged extraction.** signoff's extraction keeps every finger, unit and dummy of the drawn core as a device, 391 MOS in all. `make layout` now writes the project's own extraction with parallel devices merged (79 MOS with `m`, and the same 2,791 fF of wiring), and every configuration simulates it. Four failures came up on the way:
+- Extracting through the GDS hierarchy before merging gave one device the diffusion of a whole net (`ad` of 294 um2 on one switch against 0.76 um2 on its twin). The cell is flattened before extraction.
+- Magic took every label as a port, so the subcircuit had 74 ports. Only the schematic's 16 are kept, and the 58 inner nets that the benches probe keep their labels as net names.
+- The op-amp's GBW read 6.5% low, because the kit's MOS model adds its own overlap and fringe estimate unless `pre_layout=0` is given, on top of the extracted wiring. Every MOS of the extraction carries `pre_layout=0`.
+- Magic leaves one net at every rppd segment that only capacitors touch, so the operating point was singular. Each such net is tied to vss through 1e15 ohm.
+The op-amp's GBW and phase margin agree with signoff's extraction within 0.01 MHz and 0.01 deg at every corner, and the 32-code notch table at tt within 0.001%. The kit's mismatch reads the instance's `m` into its 1/sqrt(m w l) scaling, so a merged device draws the spread of one device of the same total size.
+
+## Comparator
+
+**Slow common rise after the clock edge.** Both StrongARM outputs rose together for 1.5 ns (tt) to 2.2 ns (slow corners) before they regenerated, because the weak tail held the input pair near weak inversion. The solver's step grew over that rise and failed on the regeneration, so the testbench needed a window of breakpoints. The comparator now decides within 0.41 ns (tt), 0.86 ns (ss_cold), 0.75 ns (ss_hot) and 0.25 ns (ff_cold) at 1 mV, and the window is gone. These steps led there:
+- A stronger tail alone was not enough. At 4 um it cut the decision from 2.12 to 1.06 ns at tt and from 3.09 to 1.66 ns at ss_cold, and 8 um gained little more, because the pair's drains, charged from ground through a pair with about 0.67 V of gate drive, stalled the outputs near 0.5 V where both latch pairs are barely on.
+- The 0.5 um input pair's gate charge loaded the tail. At L = 0.3 um the decision at ss_cold fell to 0.86 ns with the pair kept 16 um wide, and a wider pair was faster, not slower.
+- Resetting the pair's drains to ground added a whole phase. Only the outputs are reset now, so the drains discharge through the latch PMOS to about one threshold and start the next decision there. After any decision both drains sit at the supply, so no memory of the last decision is left.
+- Short latch devices took ss_cold from 1.66 to 1.34 ns. An NMOS latch at L = 0.13 um, a wider NMOS latch and a narrower latch PMOS gained nothing.
+The price is offset. The sigma of eight samples at tt rose from 1.69 to 3.40 mV, against 5 mV, because the pair's area is smaller and the latch's short devices act sooner. The common-mode kick at the inputs fell from 322 to 190 mV at tt.
+
 ## Measurements and benches
 
 **Short-record SNDR read low.** An unweighted least-squares sine fit on a 1,024-point record read 0.7 to 2.2 dB below a long record, because strong out-of-band noise leaks into the fitted sine through the rectangular window. The fit now weights its squared error by the Hann window.
@@ -74,7 +90,7 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 
 **Summing-node time constant.** The summing node settles to 1% of an Fc tap step with 1.7 ns or more to spare before the next sample, but its edge-to-63% time on a falling step is 3.56 ns (ss_cold) and 3.61 ns (ss_hot) against the 3.4 ns budget, because the comparator's reset kick lands with the tap edge.
 
-**Simulation cost.** The clocked runs at the default truncation tolerance cost about 135 time points a cycle, against the 2.5 s a cycle that CI's budget asks for. The comparator's slow common rise after each edge is the cause. A decision within about 0.8 ns would let the step control pass it without breakpoints.
+**Simulation cost.** The clocked runs at the default truncation tolerance cost about 135 time points a cycle through the breakpoint window, and the drawn core's 391 MOS made up most of the device load. Both are mended below (Resonator core, "Merged extraction", and Comparator).
 
 ## Model and calibration engine
 
