@@ -210,16 +210,35 @@ def operating_point_seed(context, folder):
     From zero, Newton does not converge on this network, because the plates of
     the off trim units float on their switch junctions, and the operating
     point takes source stepping, about 480 iterations at tt. Set to the code 0
-    solution, where every unit is off, Newton converges at any code in about
-    20: an on unit's plate follows its switch, and an off unit's plate is
-    already in place. The cell's own bias nodes are far from their cell-off
+    solution, where every unit is off, Newton converges at any code: an on
+    unit's plate follows its switch, and an off unit's plate is already in
+    place. The cell's own bias nodes are far from their cell-off
     voltages once it is on, so it has a seed of its own.
+
+    Source stepping scales the latch's nodesets with the supply and ends with
+    the SR latch metastable (q and qb both near vdd/2). The inner nodes of its
+    NAND stacks then start every later operating point far from a decided
+    latch, which cost 13 of Newton's 20 iterations at every code. The cell-off
+    seed is therefore settled once more by Newton with the latch decided,
+    after which an operating point takes about 7 iterations.
     """
+    vdd = context["vdd"]
+    folder = pathlib.Path(folder)
     control = [".control", "option noinit", "op", "print all > seed.txt",
-               f"alter vosc dc={context['vdd']}", "op", "print all > seed_osc.txt", ".endc"]
-    body = stopped_testbench(0, context["vdd"]) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
+               f"alter vosc dc={vdd}", "op", "print all > seed_osc.txt", ".endc"]
+    body = stopped_testbench(0, vdd) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
     spice.run(spice.deck("network operating point seed", context, body), "seed", folder)
-    return {osc: read_seed(pathlib.Path(folder) / name) for osc, name in ((0, "seed.txt"), (1, "seed_osc.txt"))}
+    seeds = {osc: read_seed(folder / name) for osc, name in ((0, "seed.txt"), (1, "seed_osc.txt"))}
+
+    # Settle the cell-off seed with the latch decided
+    control = [".control", "option noinit", "op"] + latch_check("settled")
+    control += ["print all > seed_settled.txt", ".endc"]
+    body = stopped_testbench(0, vdd, seed=seeds[0]) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
+    log = spice.run(spice.deck("network operating point seed, settled", context, body), "settled", folder)
+    check_newton(log)
+    check_latches(log, vdd, 1)
+    seeds[0] = read_seed(folder / "seed_settled.txt")
+    return seeds
 
 
 def read_seed(path):

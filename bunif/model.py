@@ -239,8 +239,12 @@ def tap_delay_deck(context, cycles):
     return "\n".join(lines)
 
 
-def tap_delay(context, folder, cycles=9):
-    """Median delay from a rising clock edge to the midpoint of each F tap's current step."""
+def tap_delay(context, folder, cycles=7):
+    """Median delay from a rising clock edge to the midpoint of each F tap's current step.
+
+    The F current steps on every second edge from the third, so seven cycles
+    hold the three steps that the median needs.
+    """
     spice.run(spice.deck("model tap delay", context, tap_delay_deck(context, cycles)), "delay", folder)
     vectors = spice.read_raw(pathlib.Path(folder) / "delay.raw")
     return edge_to_step_delay(vectors["time"], vectors["v(clk)"], vectors["i(vfxp)"], context["vdd"] / 2)

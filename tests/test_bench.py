@@ -232,3 +232,51 @@ def test_undecided_or_missing_latch_voids_the_run(name, count):
     path = CASES / "network" / name if name.startswith("ac_") else CASES / name
     with pytest.raises(spice.SimulationError):
         bench.check_latches(path.read_text(), 1.2, count)
+
+
+def fake_seed_runs(monkeypatch, settled_log, settled_file="seed_settled.txt"):
+    """Stand-ins for ngspice that write the case files where the seed decks print them."""
+    network = CASES / "network"
+    decks = {}
+
+    def run(text, name, folder, **options):
+        folder.mkdir(parents=True, exist_ok=True)
+        decks[name] = text
+        if name == "seed":
+            for printed in ("seed.txt", "seed_osc.txt"):
+                (folder / printed).write_text((network / "seed_clean.txt").read_text())
+            return (CASES / "op_source_stepping.log").read_text()
+        if settled_file:
+            (folder / "seed_settled.txt").write_text((network / settled_file).read_text())
+        return settled_log
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "deck", lambda title, context, body, includes=(): body)
+    return decks
+
+
+def test_seed_is_settled_with_the_latch_decided(tmp_path, monkeypatch):
+    print("settling the stepped seed by Newton and checking which seed each mode gets")
+    decks = fake_seed_runs(monkeypatch, (CASES / "network" / "settled_newton.log").read_text())
+    seeds = bench.operating_point_seed({"vdd": 1.2}, tmp_path)
+    assert seeds[0]["xdut.xp"] == pytest.approx(0.39891091208)
+    assert seeds[0]["xdut.xcomp.xnandq.net1"] == pytest.approx(1.4598810147e-7)
+    assert seeds[1]["xdut.xp"] == pytest.approx(0.39891088715)
+    # the settling deck starts from the stepped seed, at code 0 with the cell off
+    assert ".nodeset v(xdut.xcomp.xnandq.net1)=0.4887281485" in decks["settled"]
+    assert "b0=0" in decks["settled"] and "b4=0" in decks["settled"] and "osc_on=0" in decks["settled"]
+    assert "latch settled" in decks["settled"] and "alter vosc" not in decks["settled"]
+
+
+@pytest.mark.parametrize("log", ["op_source_stepping.log", "network/settled_undecided.log", None])
+def test_seed_settled_by_stepping_or_undecided_fails(tmp_path, monkeypatch, log):
+    fake_seed_runs(monkeypatch, (CASES / log).read_text() if log else "No. of Data Rows : 1\n")
+    with pytest.raises(spice.SimulationError):
+        bench.operating_point_seed({"vdd": 1.2}, tmp_path)
+
+
+@pytest.mark.parametrize("settled_file", [None, "seed_garbled.txt", "seed_missing.txt"])
+def test_seed_settled_without_a_full_print_fails(tmp_path, monkeypatch, settled_file):
+    fake_seed_runs(monkeypatch, (CASES / "network" / "settled_newton.log").read_text(), settled_file)
+    with pytest.raises((spice.SimulationError, FileNotFoundError)):
+        bench.operating_point_seed({"vdd": 1.2}, tmp_path)
