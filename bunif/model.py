@@ -232,10 +232,17 @@ def tap_delay_deck(context, cycles):
         f"vcop cop 0 {bench.VCM}", f"vcon con 0 {bench.VCM}",
         "xfprobe t0 t1 t2 t3 t0b t1b t2b t3b fxp fxn pvrefp pvrefn vdd 0 bunif_fdac",
         "xcprobe c0 c1 c2 c3 c0b c1b c2b c3b cop con csp csn pvrefp pvrefn vdd 0 bunif_fcdac",
-        ".options method=gear reltol=1e-4",
-        ".control", "option noinit", "save v(clk) i(vfxp)",
-        f"tran 50p {cycles * period} 0 250p", "write delay.raw", ".endc",
     ]
+    # Hold the step to 0.25 ns from just before each rising edge until the
+    # DAC current has settled. The current's RC rise is where the delay is
+    # read, and there the solver's own control at reltol=1e-3 put the midpoint
+    # about 0.1 ns late. The sources drive only their own resistors.
+    for index in range(4):
+        lines += [f"vbreak{index} break{index} 0 pulse(0 1 {period / 2 + (index - 0.25) * 1e-9} 0.25n 0.25n 0.25n {period})",
+                  f"rbreak{index} break{index} 0 1k"]
+    lines += [".options method=gear reltol=1e-3",
+              ".control", "option noinit", "save v(clk) i(vfxp)",
+              f"tran 100p {cycles * period} 0 1n", "write delay.raw", ".endc"]
     return "\n".join(lines)
 
 

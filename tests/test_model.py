@@ -1,6 +1,7 @@
 # Tests of the model's parameter transfer and of its ring measurement
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -105,6 +106,23 @@ def test_probe_and_input_decks_split_the_dacs_from_the_network():
     assert "bunif_stopped" in inputs and "bunif_delay" not in inputs
     assert ".nodeset v(xdut.outp)=0.4" in inputs and 'echo "latch base' in inputs
     assert "alter vinp dc=0.45" in inputs and "alter vinn dc=0.35" in inputs
+
+
+def test_tap_delay_deck_holds_the_step_over_each_current_rise():
+    print("checking the solver breakpoints, tolerance and length of the tap delay run")
+    deck = model.tap_delay_deck({"vdd": 1.2}, 7)
+    corners = set()
+    for delay, rise, fall, width, period in re.findall(
+            r"^vbreak\d break\d 0 pulse\(0 1 (\S+) (\S+)n (\S+)n (\S+)n (\S+)\)$", deck, re.MULTILINE):
+        assert float(period) == pytest.approx(bench.PERIOD)
+        start = float(delay)
+        for step in (0, float(rise), float(rise) + float(width), float(rise) + float(width) + float(fall)):
+            corners.add(round((start + step * 1e-9 - bench.PERIOD / 2) * 1e12))
+    # one breakpoint every 0.25 ns from 0.25 ns before the clock source's edge to 3.5 ns after it
+    assert corners == set(range(-250, 3501, 250))
+    assert re.search(r"^rbreak3 break3 0 1k$", deck, re.MULTILINE)
+    assert ".options method=gear reltol=1e-3" in deck
+    assert f"tran 100p {7 * bench.PERIOD} 0 1n" in deck
 
 
 def complete_parameters():
