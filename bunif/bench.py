@@ -241,8 +241,16 @@ def operating_point_seed(context, folder):
     return seeds
 
 
+# Seed nodes left out: every nodeset costs a search of the whole matrix at each
+# pinned Newton iteration, and these converge in step with their neighbours.
+# The resistors' thermal nodes sit at 0 V, where every node starts, and the
+# DAC strings' inner nodes are resistor joints. Leaving out their 680 of the
+# 1,110 nodesets halved an operating point at tt with the same iterations.
+UNSEEDED = re.compile(r".*\.dt|xdut\.xfc?dac\.rk?\d[pn]_\d+")
+
+
 def read_seed(path):
-    """Node voltages of a printed operating point, less internal nodes, branch currents and the code inputs."""
+    """Node voltages of a printed operating point, less internal nodes, branch currents, the code inputs and UNSEEDED."""
     voltages = {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
         if not line.strip():
@@ -257,7 +265,8 @@ def read_seed(path):
             raise spice.SimulationError(f"{path}:{number}: {value} is not a voltage") from error
         if not np.isfinite(value):
             raise spice.SimulationError(f"{path}:{number}: {name} is not finite")
-        if "#" in name or "(" in name or name in ("xdut.q", "xdut.qb") or re.fullmatch(r"d\d", name):
+        if ("#" in name or "(" in name or name in ("xdut.q", "xdut.qb") or re.fullmatch(r"d\d", name)
+                or UNSEEDED.fullmatch(name)):
             continue
         voltages[name] = value
     missing = [node for node in ("xdut.outp", "xdut.outn", "xdut.xp", "xdut.xn", "xdut.sp", "xdut.sn")

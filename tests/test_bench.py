@@ -209,6 +209,15 @@ def test_seed_known_answer():
     assert not [name for name in seed if "#" in name]
 
 
+def test_seed_leaves_out_thermal_nodes_and_dac_string_joints():
+    print("checking which nodes of the DACs and resistors the seed keeps")
+    seed = bench.read_seed(CASES / "network" / "seed_dac_and_thermal.txt")
+    assert seed["xdut.xfdac.d0h"] == pytest.approx(0.051637750013)
+    assert seed["xdut.xres.net_72_5_371_245"] == 0.0
+    assert seed["xdut.xp"] == pytest.approx(0.39891088715)
+    assert not {"xdut.xfdac.r0p_1", "xdut.xfcdac.rk0n_2", "xdut.xfdac.xr0p_1.dt", "xdut.xres.xrn1_3.dt"} & set(seed)
+
+
 @pytest.mark.parametrize("name", ["seed_garbled.txt", "seed_missing.txt"])
 def test_seed_garbled_or_incomplete_fails(name):
     with pytest.raises(spice.SimulationError):
