@@ -116,6 +116,14 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 
 **Source stepping at every code of the latch-free network.** Newton from zero did not converge, because the plates of the trim units that are off float on their switch junctions, and every operating point took about 480 iterations of source stepping. Nodesets taken from code 16 still stepped at 18 of 33 operating points. A seed solved at code 0, where every unit is off, lets Newton converge at any code in about 20 iterations. The oscillation cell needs a second seed with the cell on, solved in the same run.
 
+**Metastable latch in the stepped seed.** Source stepping scales the nodesets with the supply, so the seed came out with the SR latch half-way (q and qb at 0.609 V at tt) and Newton spent 13 of its 20 iterations at every code walking the NAND stacks back. One more Newton operating point from the stepped seed, with the latch decided, brings every later code to 7 iterations.
+
+**Nodesets searched at every iteration.** An operating point's time went mostly into ngspice looking up each of 1,110 nodesets at every Newton iteration that still pins them, and only 3% into device evaluation. The resistors' thermal nodes, which sit at 0 V where every node starts, and the DAC strings' joints are left out of the seed (422 nodesets), which halves the time of an operating point.
+
+**Coarse and fine AC sweeps.** A coarse sweep to find the peak and a fine one around it gave the same fit, but every `ac` solves its operating point again, so two analyses a code cost more than the points saved. The table keeps one 241-point sweep a code.
+
+**Tap delay at a looser tolerance.** At `reltol=1e-3` without help the step control read the F DAC current's midpoint 97 ps late with a 1 ns cap. The delay run now keeps `reltol=1e-3` with breakpoints over the current's rise after each clock edge, which reads within 2 ps of the tight run. The comparator offset ramp stays at `reltol=1e-4`, because at `1e-3` the first flip moved by two ramp steps.
+
 **Probe operating points on the whole network.** Six operating points of the network with the two probe DACs beside it took 29 s. The probe DACs now stand alone in their own deck, and the input current takes two operating points of the network. At a mismatch sample the probe copies then draw other mismatch values than before, which moved the sample's taps by up to 0.18%.
 
 **Probe reader took nan for a number.** Python reads "nan" as a float, so a failed probe would have passed into the model. The probe and input readers refuse any value that is not finite.
