@@ -18,7 +18,7 @@ Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13
 
 ## Results
 
-The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner or sample, and the code it finds is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met, stretch rows included, stands in `signoff/pending`. `make datasheet` writes `doc/datasheet.md` and its plots from the records of a whole `make check`; the committed datasheet is that of run CF.
+The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only, with parallel devices merged), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner or sample, and the code it finds is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met, stretch rows included, stands in `signoff/pending`. `make datasheet` writes `doc/datasheet.md` and its plots from the records of a whole `make check`; the committed datasheet is that of run CF.
 
 The source says where a figure comes from: extracted (the drawn core's extraction in its bench), schematic, model (the real-number model in Icarus), or RTL.
 
@@ -104,6 +104,8 @@ The spectrum plot is run M's typical-corner bitstream (400 kept cycles), with th
 
 `layout/bunif_res.tcl` draws the core with the kit's Magic device generators: the op-amp with its CMFB and start-up devices, Rn and Rp, the six trim banks, the Q-tuning caps and the oscillation cell. The input pair is placed ABBA ABBA with dummies, every matched pair of the op-amp sits in ABBA order, Rn and Rp units are interleaved with dummies, and each side's Cp, Cn and Cp banks form one array with its Q-tuning cap. Every unit of a trim bit is placed symmetrically about the bank's centre. The cell measures 312 um by 444 um. The op-amp inputs (`ap`, `an`) have pins of their own, joined to the virtual grounds (`xp`, `xn`) in `bunif_mod`, so the `opamp` bench breaks the loop inside the drawn cell.
 
+`layout/bunif_res_extract.tcl` extracts the flattened cell with Magic, capacitance only, and merges parallel devices, so that the core simulates as 79 MOS with `m` instead of signoff's 391 single fingers, units and dummies, with the same 2,791 fF of wiring. The inner nets that the benches probe carry labels with their schematic names. Every MOS gets `pre_layout=0`, because the kit's model otherwise adds its own overlap estimate on top of the extracted wiring, and the nets that only capacitors touch (one at each rppd segment) are tied to vss through 1e15 ohm. The kit scales each MOS's mismatch with 1/sqrt(m w l), so a merged device draws the spread of one device of its total size. The configurations name this netlist with `extracted`, and signoff's LVS still compares the layout itself.
+
 ### Crossed corners
 
 `make crossed` runs `crossed/bunif_crossed.toml`: ss transistors with bcs passives and ff with wcs passives at -10 and 70 C, ff at 1.08 V and 70 C, ss at 1.32 V and -10 C, and sf and fs at both ends for the comparator, delay line and trim. Its rows are the op-amp, start-up, comparator, delay-line and summing-node budgets, and the trim's reach, centring and damping.
@@ -138,19 +140,20 @@ The same runs calibrated with the engine on the model at each crossing's paramet
 | `osc`, `cal_mode`, `cal_bit` | output | oscillation mode, delay line from `cal_bit`, and the kick |
 | `done`, `error` | output | modulator mode reached, and no usable oscillation |
 
-`model/bunif_model.sv` is the real-number model. The resonator is x'' + 2 zeta w0 x' + w0^2 x = u with an output of A w0 (x' + k w0 x), integrated exactly over each interval (16 a clock cycle, and at every clock edge). It takes w0 and zeta at each code from a pole fit of the extracted core's AC response, and A and k from the same response at the reset code. The zero sits at k = 1.14 to 1.24 times w0 on the drawn core rather than at w0, because of the Q-tuning skew and the op-amp. The DAC taps and summing gains come from operating points of the F and Fc DACs and of Rin (on copies of the two DACs beside the modulator, so that in a mismatch sample the taps carry that copy's own mismatch draw, not the modulator's), the delay from a clock edge to the F DAC current from a transient of the delay line, the comparator offset from a ramp, and the input-referred noise from `.noise` of the clock-stopped modulator (an estimate, because ngspice has no periodic noise analysis). In oscillation mode the damping gains the oscillation cell's small-signal share, read from the AC response with `osc` high, which falls with the square of the envelope above 0.4 V differential, the op-amp's swing budget. The comparator's own noise is left out. The `model` bench measures the model's notch and damping from a free ring at every code, calibrates with the engine, and runs eight tone offsets at -6 dBFS for 16,384 cycles each, with and without 1% rms clock jitter.
+`model/bunif_model.sv` is the real-number model. The resonator is x'' + 2 zeta w0 x' + w0^2 x = u with an output of A w0 (x' + k w0 x), integrated exactly over each interval (16 a clock cycle, and at every clock edge). It takes w0 and zeta at each code from a pole fit of the extracted core's AC response, and A and k from the same response at the reset code. The zero sits at k = 1.14 to 1.24 times w0 on the drawn core rather than at w0, because of the Q-tuning skew and the op-amp. The DAC taps come from operating points of copies of the F and Fc DACs in a deck of their own (so that in a mismatch sample the taps carry that copy's own mismatch draw, not the modulator's), the input gain from operating points of Rin in the modulator, the delay from a clock edge to the F DAC current from a transient of the delay line, the comparator offset from a ramp, and the input-referred noise from `.noise` (an estimate, because ngspice has no periodic noise analysis). The AC responses, the input gain and the noise are simulated on the modulator with its clock stopped and its delay line taken out, the DAC tap inputs held at the levels of the reset delay line and the SR latch set, so that every operating point converges by plain Newton from a seed solved once. In oscillation mode the damping gains the oscillation cell's small-signal share, read from the AC response with `osc` high, which falls with the square of the envelope above 0.4 V differential, the op-amp's swing budget. An oscillation-mode shift of the natural frequency (`osc_shift`) is zero from the block simulations, and the `oscillator` bench sets it to the offset that it measures on the transistors. The comparator's own noise is left out. The `model` bench measures the model's notch and damping from a free ring at every code, calibrates with the engine, and runs eight tone offsets at -6 dBFS for 16,384 cycles each, with and without 1% rms clock jitter.
 
 ## Using the design
 
 You need the tools of a chip design machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Magic, Netgen and KLayout, Icarus Verilog 12 or later, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The Makefile builds a virtual environment in `build/venv` with the Python packages of `requirements.txt`, and the core's GDS in `build/layout/` from the layout script.
+The Makefile builds a virtual environment in `build/venv` with the Python packages of `requirements.txt`, and the core's GDS and its extraction in `build/layout/` from the layout script.
 
 | Command | What it does |
 |---|---|
 | `make check` | runs the Python tests, builds the layout and runs `signoff run` on `signoff/bunif_core.toml` and `signoff/bunif.toml`, the whole sign-off |
-| `make layout` | draws the resonator core into `build/layout/bunif_res.gds` |
-| `make sim` | runs the typical-corner modulator bench (500 cycles, the last 400 kept) and writes `doc/spectrum.png` |
+| `make layout` | draws the resonator core into `build/layout/bunif_res.gds` and extracts it with parallel devices merged into `build/layout/bunif_res.spice` |
+| `make sim` | runs the typical-corner modulator bench alone (500 cycles, the last 400 kept), showing each block simulation and the transient's cycles as they pass, and writes `doc/spectrum.png` |
+| `make cost` | runs 24 clocked cycles of the typical modulator with ngspice's `rusage` and prints the cost of a cycle (outside CI) |
 | `make spectrum` | runs the typical-corner modulator over 1,124 cycles with the last 1,024 kept (outside CI) and writes `doc/spectrum_long.png` |
 | `make crossed` | runs the crossed corners (outside CI) |
 | `make fit` | simulates the loop's impulse response on the schematic at typical, fits the compensation taps by closed-loop fitting and rewrites the unit counts in `spice/bunif_fcdac.spice` |
