@@ -20,6 +20,20 @@ MODULATOR_FILES = ("spice/bunif_mod.spice",)
 FDAC_TAP_OHMS = 250e3           # nominal; cancels in the DAC current ratio
 
 
+SUPPLIES_TEXT = (
+    "* supplies and references through their source impedance",
+    "vvdd vdd 0 {vdd}",
+    "vbench vdd_bench 0 {vdd}",
+    f"vvcm vcm_source 0 {VCM}",
+    "rvcm vcm_source vcm 50",
+    f"vvrefp vrefp_source 0 {VREFP}",
+    "rvrefp vrefp_source vrefp 50",
+    f"vvrefn vrefn_source 0 {VREFN}",
+    "rvrefn vrefn_source vrefn 50",
+    "iibias vdd ibias 10u",
+)
+
+
 def code_params(code):
     return " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(5))
 
@@ -31,16 +45,7 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
     lines = [
         f".param {code_params(code)} osc_on={osc} cal_on={cal_mode}",
         "",
-        "* supplies and references through their source impedance",
-        "vvdd vdd 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        f"vvcm vcm_source 0 {VCM}",
-        "rvcm vcm_source vcm 50",
-        f"vvrefp vrefp_source 0 {VREFP}",
-        "rvrefp vrefp_source vrefp 50",
-        f"vvrefn vrefn_source 0 {VREFN}",
-        "rvrefn vrefn_source vrefn 50",
-        "iibias vdd ibias 10u",
+        *SUPPLIES_TEXT,
         "",
         "* differential input from 50 ohm",
     ]
@@ -150,16 +155,7 @@ def stopped_testbench(code, vdd, osc=0, cal_mode=0, seed=None):
         "",
         f".param {code_params(code)} osc_on={osc} cal_on={cal_mode}",
         "",
-        "* supplies and references through their source impedance",
-        "vvdd vdd 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        f"vvcm vcm_source 0 {VCM}",
-        "rvcm vcm_source vcm 50",
-        f"vvrefp vrefp_source 0 {VREFP}",
-        "rvrefp vrefp_source vrefp 50",
-        f"vvrefn vrefn_source 0 {VREFN}",
-        "rvrefn vrefn_source vrefn 50",
-        "iibias vdd ibias 10u",
+        *SUPPLIES_TEXT,
         "",
         "* differential input from 50 ohm",
         f"vinp inp_source 0 dc {VCM} ac 0.5",
