@@ -105,3 +105,13 @@ def test_case_file(tmp_path):
         path.write_text("\n".join(broken) + "\n")
         with pytest.raises(LogicError):
             logic.read_case(path)
+
+
+def test_every_case_gives_every_model_parameter():
+    from bunif import model
+    from conftest import CASES
+    for path in sorted((CASES / "logic").glob("*.txt")):
+        parameters, _, _ = logic.read_case(path)
+        given = {line.split()[0] for line in parameters}
+        missing = set(model.names()) - given
+        assert not missing, f"{path.name} lacks {sorted(missing)}"
