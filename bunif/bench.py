@@ -206,7 +206,9 @@ def operating_point_seed(context, folder):
     control = [".control", "option noinit", "op", "print all > seed.txt",
                f"alter vosc dc={vdd}", "op", "print all > seed_osc.txt", ".endc"]
     body = stopped_testbench(0, vdd) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
-    spice.run(spice.deck("network operating point seed", context, body), "seed", folder)
+    # Keep a seed that ngspice finished by its transient method, because every
+    # later operating point starts from it and must converge by Newton alone
+    spice.run(spice.deck("network operating point seed", context, body), "seed", folder, accept_transient_op=True)
     seeds = {osc: read_seed(folder / name) for osc, name in ((0, "seed.txt"), (1, "seed_osc.txt"))}
 
     # Settle the cell-off seed with the latch decided
