@@ -24,77 +24,75 @@ The source says where a figure comes from: extracted (the drawn core's extractio
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
-| `notch` (%), at the calibrated code | <= 1.5 | 0.328 | 0.002 | 0.696 | 0.556 | extracted core AC, code from the model | C3 |
-| `notch_untrimmed` (%, stretch), code 16 | none | -4.71 | -19.6 | -21.6 | +17.6 | extracted core AC | C3 |
-| `notch_mismatch` (%), 8 samples at tt | <= 1.5 | 0.190 to 0.582 | | | | extracted core AC, code from the model | C3 |
-| `notch_mismatch_ss_hot` (%), samples at ss_hot | <= 1.5 | | | 0.537 to 0.897 (8 samples) | | extracted core AC, code from the model | V2 |
-| `calibration_steps` (steps) | <= 1 | 0 | 0 | 0 | 0 | model with the engine | C3 |
-| `calibration_mismatch` (steps), 8 samples at tt | <= 1 | 0 | | | | model with the engine | C3 |
-| `calibration_mismatch_ss_hot` (steps) | <= 1 | | | 0 (8 samples) | | model with the engine | V2 |
-| `calibration_cycles` | <= 8192 | 5,972 | 5,997 | 6,001 | 5,947 | model with the engine | C3 |
-| `model_sndr` (dB), worst of 8 offsets | >= 36 | 37.94 | 37.85 | 36.80 | 36.98 | model | R |
-| `model_sndr_40` (dB, stretch) | >= 40 | the same figures, missed at every corner | | | | model | R |
-| `jitter` (dB, stretch), loss with 1% rms jitter | <= 3 | 0.82 | 0.80 | 0.50 | -1.48 | model | R |
-| `model_notch` (%), model ring against the extracted pole fit | <= 1 | 0.0023 | 0.0027 | 0.0021 | 0.0027 | model against extracted | R |
-| `model_notch_goal` (%) and `model_damping_goal` | <= 0.05 and <= 0.002 | 0.0023, 0.00004 | 0.0027, 0.00003 | 0.0021, 0.00005 | 0.0027, 0.00003 | model against extracted | R |
-| `model_oscillation_frequency` (%) | -0.1 to +0.1 | +0.0033 | | | | model | V |
-| `logic_bench` (failures), 13 cases | 0 | 0 | | | | RTL with the model | L |
-| `logic_reset` (unknown outputs) | 0 | 0 | | | | RTL | L |
-| `flow_violations` | 0 | 0 | | | | routed engine | F |
-| `flow_setup` (ns), worst of slow and fast, 5% derate | >= 0 | 13.834 | | | | routed engine | F |
-| `flow_hold` (ns), worst of slow and fast, 5% derate | >= 0 | 0.106 | | | | routed engine | F |
-| `opamp_gbw` (MHz), worst of codes 0, 16, 31 | >= 80 | 119.0 | 120.3 | 97.1 | 143.9 | extracted | CI |
-| `opamp_pm` (deg), worst of codes 0, 16, 31 | >= 55 | 77.5 | 77.9 | 78.8 | 75.9 | extracted | CI |
-| `cmfb_pm` (deg) | >= 45 | 54.4 | 57.7 | 55.4 | 52.9 | extracted | CI |
-| `opamp_headroom` (mV), smallest VDS - VDSAT | >= 50 | 161 | 61.6 | 76.0 | 153 | schematic op-amp | CI |
-| `tone` (dB) | -1 to +1 | +0.104 | -0.113 | +0.199 | +0.059 | extracted core | C3 |
-| `tone_mismatch` (dB), 4 samples at tt | -1 to +1 | +0.088 to +0.221 | | | | extracted core | C3 |
-| `model_agreement` (dB), model tone minus transistor tone | -0.5 to +0.5 | -0.048 | +0.009 | -0.124 | -0.173 | model against extracted core | C3 |
-| `sndr_transistors` (dB), 400 kept cycles | >= 36 at tt | 36.93 | 44.69 (no limit) | 39.36 (no limit) | | extracted core | C3 |
-| `dac_current` (ratio) | <= 0.5 at tt | 0.402 | 0.396 | 0.403 | | extracted core | C3 |
-| `power` (mW) | <= 4 at tt | 1.313 | 1.086 | 1.101 | | extracted core | C3 |
-| `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | C3 |
-| `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0027 | -0.0036 | -0.0035 | -0.0027 | extracted | C3 |
-| `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0014 to -0.0041 | | | | extracted | C3 |
-| `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | -0.047 | +0.40 (missed, pending) | +0.064 | -0.009 | extracted | O2 |
-| `oscillator_start` (cycles) | <= 1024 | 20.3 | 23.7 | 26.6 | 23.8 | extracted | O2 |
+| `notch` (%), at the calibrated code | <= 1.5 | 0.327 | 0.004 | 0.693 | 0.556 | extracted core AC, code from the model | D2 |
+| `notch_untrimmed` (%, stretch), code 16 | none | -4.71 | -19.6 | -21.6 | +17.6 | extracted core AC | D2 |
+| `notch_mismatch` (%), 8 samples at tt | <= 1.5 | 0.252 to 0.555 | | | | extracted core AC, code from the model | D2 |
+| `notch_mismatch_ss_hot` (%), 4 samples at ss_hot | <= 1.5 | | | NOTCH_SS_HOT | | extracted core AC, code from the model | D2 |
+| `calibrated_notch_pct` (%), code from the model with the transistors' oscillation offset | <= 1.5 | 0.327 | 0.004 | 0.693 | 0.556 | extracted core AC, code from the shifted model | D2 |
+| `calibration_steps` (steps) | <= 1 | 0 | 0 | 0 | 0 | model with the engine | D2 |
+| `calibration_mismatch` (steps), 8 samples at tt | <= 1 | 0 | | | | model with the engine | D2 |
+| `calibration_mismatch_ss_hot` (steps), 4 samples | <= 1 | | | STEP_SS_HOT | | model with the engine | D2 |
+| `calibration_cycles` | <= 8192 | 5,972 | 5,997 | 6,001 | 5,947 | model with the engine | D2 |
+| `model_sndr` (dB), worst of 8 offsets | >= 36 | 37.46 | 37.33 | 36.59 | 36.84 | model | D2 |
+| `model_sndr_40` (dB, stretch) | >= 40 | the same figures, missed at every corner | | | | model | D2 |
+| `jitter` (dB, stretch), loss with 1% rms jitter | <= 3 | 0.67 | -0.24 | -0.57 | 1.02 | model | D2 |
+| `model_notch` (%), model ring against the extracted pole fit | <= 1 | 0.0023 | 0.0027 | 0.0021 | 0.0027 | model against extracted | D2 |
+| `model_notch_goal` (%) and `model_damping_goal` | <= 0.05 and <= 0.002 | 0.0023, 0.00004 | 0.0027, 0.00003 | 0.0021, 0.00004 | 0.0027, 0.00003 | model against extracted | D2 |
+| `model_oscillation_frequency` (%) | -0.1 to +0.1 | +0.0033 | +0.0001 | +0.0061 | -0.0021 | model | D2 |
+| `logic_bench` (failures), 13 cases | 0 | 0 | | | | RTL with the model | D2 |
+| `logic_reset` (unknown outputs) | 0 | 0 | | | | RTL | D2 |
+| `flow_violations` | 0 | 0 | | | | routed engine | D2 |
+| `flow_setup` (ns), worst of slow and fast, 5% derate | >= 0 | 13.834 | | | | routed engine | D2 |
+| `flow_hold` (ns), worst of slow and fast, 5% derate | >= 0 | 0.106 | | | | routed engine | D2 |
+| `opamp_gbw` (MHz), worst of codes 0, 16, 31 | >= 80 | 119.0 | 120.3 | 97.1 | 143.9 | extracted | D2 |
+| `opamp_pm` (deg), worst of codes 0, 16, 31 | >= 55 | 77.5 | 77.9 | 78.8 | 75.9 | extracted | D2 |
+| `cmfb_pm` (deg) | >= 45 | 54.4 | 57.7 | 55.5 | 52.9 | extracted | D2 |
+| `opamp_headroom` (mV), smallest VDS - VDSAT | >= 50 | 161 | 61.6 | 76.0 | 153 | schematic op-amp | D2 |
+| `startup` (us) | <= 5 | 0.976 | 0.970 | 0.974 | 0.976 | extracted | D2 |
+| `comparator_offset` (mV), sigma of 8 samples at tt | <= 5 | 3.40 | | | | schematic | D2 |
+| `summing_settle` (ns) | <= 15.625 | 11.79 | 13.05 | 13.25 | 10.44 | schematic | D2 |
+| `tone` (dB) | -1 to +1 | +0.414 | +0.007 | +0.491 | +0.111 | extracted core | D2 |
+| `tone_mismatch` (dB), 4 samples at tt | -1 to +1 | +0.139 to +0.264 | | | | extracted core | D2 |
+| `model_agreement` (dB), model tone minus transistor tone | -0.5 to +0.5 | -0.359 | -0.135 | -0.390 | -0.236 | model against extracted core | D2 |
+| `sndr_transistors` (dB), 400 kept cycles | >= 36 at tt | 37.71 | 39.10 (no limit) | 38.63 (no limit) | 38.60 (no limit) | extracted core | D2 |
+| `dac_current` (ratio) | <= 0.5 at tt | 0.402 | 0.395 | 0.405 | 0.401 | extracted core | D2 |
+| `power` (mW) | <= 4 at tt | 1.312 | 1.084 | 1.101 | 1.556 | extracted core | D2 |
+| `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | D2 |
+| `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0028 | -0.0036 | -0.0036 | -0.0027 | extracted | D2 |
+| `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0013 to -0.0035 | | | | extracted | D2 |
+| `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | -0.057 | +0.387 (missed, out of reach) | +0.053 | -0.020 | extracted | D2 |
+| `oscillator_start` (cycles) | <= 1024 | 20.3 | 23.7 | 26.7 | 23.9 | extracted | D2 |
 
-Unlocked figures of the same runs:
+Unlocked figures of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| calibrated code (best code of the AC table) | 13 (13) | 4 (4) | 3 (3) | 28 (28) | C3 |
-| notch at the calibrated code, signed (%) | -0.328 | -0.002 | -0.696 | +0.556 | C3 |
+| calibrated code (best code of the AC table) | 13 (13) | 4 (4) | 3 (3) | 28 (28) | D2 |
+| notch at the calibrated code, signed (%) | -0.327 | +0.004 | -0.693 | +0.556 | D2 |
+| code from the shifted model | 13 | 4 | 3 | 28 | D2 |
+| model SNDR, median of 8 offsets (dB) | 39.88 | 39.77 | 37.89 | 39.79 | D2 |
 | notch at codes 0 and 31 (MHz) | 10.34, 6.28 | 8.74, 5.28 | 8.49, 5.16 | 12.78, 7.76 | CI |
-| model SNDR, median of 8 offsets (dB) | 40.01 | 40.50 | 37.75 | 39.59 | R |
-| model tone at fs/4 + 160 kHz, 400 cycles (dB) | +0.056 | -0.104 | +0.074 | -0.114 | R |
 | resonator zero over w0, fitted at code 16 | 1.178 | 1.178 | 1.234 | 1.138 | C3 |
-| model tap delay, clock edge to F DAC current (ns) | 2.10 | 2.52 | 2.53 | 1.80 | C3 |
-| oscillation cell's damping at code 16 | -0.0284 | -0.0387 | -0.0231 | -0.0336 | C3 |
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
-| oscillation amplitude per side (mV) | 275 | 284 | 280 | 275 | O2 |
+| oscillation amplitude per side (mV) | 275 | 284 | 280 | 275 | D2 |
 
-The oscillation misses its 0.1% at ss_cold after six recorded attempts (design notes) and stands in `signoff/pending`. The transistor SNDR at tt reads 36.93 dB over the fixed-phase 400-cycle record, against 39.93 dB in run M on the same modulator with an older breakpoint window. The 400-point estimate is that noisy (design review, finding 29), and `make spectrum` gives the long record (46.56 dB, run S).
+The oscillation misses its 0.1% at ss_cold after six recorded attempts (`doc/attempts/`, design notes), and the row carries them as out of reach, printed with its best figure and listed in `signoff/pending`. The code that the chip's engine would find is held instead by `calibrated_notch_pct`: the `oscillator` bench moves the model's oscillation by the offset that it measures on the transistors, runs the engine on that model and judges the extracted core's AC notch at the code found. At every corner that code is the best code of the AC table. The transistor SNDR at tt reads 37.71 dB over the fixed-phase 400-cycle record. The 400-point estimate is noisy (design review, finding 29), and `make spectrum` gives the long record.
+
+The fast comparator moved the recovered tone up by 0.1 to 0.3 dB against run C3 (+0.414 dB at tt against +0.104 dB), while the model's tone is unchanged, so `model_agreement` reads -0.36 and -0.39 dB at tt and ss_hot against its 0.5 dB. Both rows are met.
 
 Runs:
-- C3: `.ci/run` from a fresh clone of commit abea391 beside the shared folder, on this 8-core machine. Its `bunif_core` configuration ended SIGNOFF PASS, and its `bunif` configuration SIGNOFF OPEN with only `oscillation_frequency` open (36 of 37 rows, three faults of three).
-- CF: `.ci/run` from a fresh clone of commit 91e90b5, with the block simulations kept once for each corner and sample. It ended the same way, and every figure of both configurations' `values.csv` is identical to run C3's. `doc/datasheet.md` and its plots come from this run (`make datasheet` in its tree).
-- R: the model bench's Icarus part (`benches/model.py`: the ring at every code, calibration, 8 offsets clean and with jitter) replayed on the block parameters and AC tables that run C3's `calibration` bench wrote at each corner. Run C3's own `model` bench then printed the same SNDR, jitter and notch figures at all four corners.
-- V: `signoff sim signoff/bunif.toml oscillator --corner tt --samples 0` on commit c21bdff.
-- V2: `signoff sim signoff/bunif.toml calibration --corner ss_hot` on commit f434650, which ran all eight mismatch samples at ss_hot. Its model had no resonator zero, and it gave the same codes at the corners as run C3.
-- L: `PYTHONPATH=. python3 benches/logic.py` on commit 4466129, and after the model gained its zero, on f8c01aa.
-- F: `bash flow/run.sh` on commit 4466129's engine, unchanged since.
+- D2: `.ci/run` from a fresh clone of commit 8f59156 beside the shared folder, with an empty HOME, on this 8-core machine (see "Run times"). Later commits change only the README, `doc/` and `signoff/pending`, apart from one list of the testbench's supply sources that writes the same decks.
+- C3: `.ci/run` from a fresh clone of commit abea391, on an earlier host, with signoff's extraction of the core and the comparator with a weak tail.
 - CI: `.ci/run` from a fresh clone of commit 5b34e16, whose core is the present one.
-- O2: `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit c155a9e.
-- M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b. Its modulator is that of b7e3f85, apart from a resistor that is switched off in modulator mode, and its testbench had the narrower breakpoint window.
-- S: `make spectrum` on commit db76921, whose circuits and benches are those of this commit.
-- X: `make crossed` on commit db76921 (see below).
+- M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b, with the old comparator and a breakpoint window.
+- S: `make spectrum` on commit db76921, with signoff's extraction and the old comparator.
+- X: `make crossed` on commit db76921 (see below), with the same.
 
 ![Spectrum](doc/spectrum.png)
 
-The spectrum plot is run M's typical-corner bitstream (400 kept cycles), with the -6 dBFS tone at fs/4 + 160 kHz and the noise notch at fs/4. `scripts/plot_spectrum.py` draws it, and `make sim` runs it again.
+The spectrum plot is run M's typical-corner bitstream (400 kept cycles), with the -6 dBFS tone at fs/4 + 160 kHz and the noise notch at fs/4, on the design before the merged extraction and the fast comparator. `scripts/plot_spectrum.py` draws it, and `make sim` runs it again on the present design.
 
-`make spectrum` (run S) ran the typical-corner modulator over 1,124 cycles and kept the last 1,024, with the same tone and trim code 13. It gives an SNDR of 46.56 dB over fs/4 +- 250 kHz, against 36.93 dB on the 400-cycle record of the same modulator in run C3 (the same figure in the later whole runs). The datasheet's transistor SNDR comes from this long record, which `make spectrum` also writes to `doc/spectrum_long.txt`.
+`make spectrum` (run S) ran the typical-corner modulator of that design over 1,124 cycles and kept the last 1,024, with the same tone and trim code 13. It gave an SNDR of 46.56 dB over fs/4 +- 250 kHz, against 36.93 dB on the 400-cycle record of the same modulator in run C3. The long record of the present design has not been run, and it stands in `signoff/pending`. The datasheet's transistor SNDR comes from this long record, which `make spectrum` also writes to `doc/spectrum_long.txt`.
 
 ![Long spectrum](doc/spectrum_long.png)
 
@@ -186,30 +184,34 @@ The modulator's ports, conditions and budgets are those of the architecture. Ben
 
 ## Run times
 
-The clocked transistor runs set CI's time. Measured on this 8-core machine with one ngspice thread a run:
+The clocked transistor runs set CI's time. `make cost` runs 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and prints the solver's work a cycle. Both rows below were measured on this machine within the same hour, with one or two other simulations running (runs K0 and K1):
 
-| Run | Cost | Run that measured it |
-|---|---|---|
-| modulator testbench, committed options before this work (`trtol=1`) | 6.8 s and 205 time points a cycle at tt, alone | 40 cycles, as the architecture records |
-| default truncation tolerance with the breakpoint window, tap buffers removed | 3.1 to 3.3 s and 134 to 141 time points a cycle (tt, ss_cold, ss_hot) | 40 and 200 cycles beside other runs, load 4 to 7 |
-| `make spectrum`, 1,124 cycles | 142 minutes beside the crossed corners and a whole CI run | S |
+| Design | Points a cycle | Newton iterations a point | Equations | Seconds a cycle |
+|---|---|---|---|---|
+| signoff's extraction of the core (391 MOS), comparator with a weak tail, breakpoint window (commit 26ab4d7) | 156.8 | 4.00 | 5,668 | 10.73 |
+| merged extraction (79 MOS), fast comparator, no breakpoints | 91.8 | 4.66 | 4,718 | 4.79 |
 
-Each bench's cost in run C3 (`.ci/run` from a fresh clone, eight cores), from the first and last file that each run wrote:
+The cost of a cycle fell to 0.45 of its former value. The merged extraction removes a third of the device load and a sixth of the equations, and the comparator, which now decides within 0.25 to 0.86 ns of the edge, lets the solver's own step control through the decision without breakpoints. The architecture's target of 1.5 s a cycle halves the 3.1 to 3.3 s that an earlier host gave for the old deck. This machine runs the same deck about 3.3 times slower per Newton iteration (10.73 s), so the absolute target is missed here, and it stands in `signoff/pending`.
 
-| Bench | Runs | Minutes a run | Core-minutes |
-|---|---|---|---|
-| `modulator` (block simulations, then 502 clocked cycles) | 8 | 51 to 64, of which the transient 47 to 53 (5.6 to 6.2 s a cycle, eight side by side) | 449 |
-| `calibration` (block simulations, engine on the model) | 16 | 4.2 to 17.8 (typical sample 2's AC table took 16) | 114 |
-| `oscillator` (block simulations, transistor oscillation, model) | 4 | 18 to 21 | 79 |
-| `model` (block simulations, 32 rings, calibration, 16 records of 16,896 cycles) | 4 | 5.3 to 8.0 | 25 |
-| `comparator` | 8 | 2.2 to 2.6 | 19 |
-| `summing`, `opamp`, `startup`, `flow`, `logic`, `fit` | 18 | 0 to 3.1 | 19 |
-| the `bunif` configuration's spec check | | 93 minutes on eight cores | 704 |
-| its three faults | | 10.6 minutes | |
-| the whole `.ci/run` (tests, layout, `bunif_core`, `bunif`) | | 106 minutes 20 s | 719 (user time) |
+The block simulations behind the model (AC tables at 32 codes, the AC table with `osc` high, DAC probes, noise, tap delay and comparator offset) now take 91 to 99 s a run with eight runs side by side (run D1), against 4 to 18 minutes in run C3. Every command bench simulates its own.
 
-The landing CI of the same code took 6,803 s (113 minutes).
+Each bench's cost in run D1 (`.ci/run` from a fresh clone, eight cores, this machine), from the first and last file that each run wrote, beside run C3 (an earlier host, 3.3 times faster per iteration):
 
-Run CF, with the block simulations kept once for each corner and sample, took 122 minutes 35 s (744 core-minutes of user time): spec check 6,311 s, faults 861 s. Its figures are those of C3, but it is not a clean measurement of the saving. A `make spectrum` run shared the machine for the first 83 minutes, nine simulations on eight cores, and each modulator transient took 64 to 70 minutes against 47 to 53 in C3, with the same time points (78,855 at tt in both). The block step of the modulator, oscillator and model benches fell from 4 to 16 minutes a run to seconds, and the model bench from 25 to 6 core-minutes. Run CG, `.ci/run` from a fresh clone of f5f622c with nothing else on the machine, gave `bunif_core` SIGNOFF PASS and, in its `bunif` run, the same figures as CF at every modulator, model and calibration run that had finished when this was written. Its eight modulator transients took 50 to 55 minutes each, side by side, as in C3. Its whole time was not recorded here.
+| Bench | Runs | D1: minutes a run | D1: core-minutes | C3: minutes a run | C3: core-minutes |
+|---|---|---|---|---|---|
+| `modulator` (block simulations, then 502 clocked cycles) | 8 | 36.8 to 38.9 | 301 | 51 to 64 | 449 |
+| `oscillator` (block simulations, 170 cycles in oscillation mode, the engine on the shifted model) | 4 | 12.1 to 12.8 | 50 | 18 to 21 | 79 |
+| `comparator` | 8 | 3.2 to 3.9 | 28 | 2.2 to 2.6 | 19 |
+| `calibration` (block simulations, the engine on the model) | 16 | 0.5 to 1.7 | 25 | 4.2 to 17.8 | 114 |
+| `model` (block simulations, 32 rings, calibration, 16 records of 16,896 cycles) | 4 | 3.8 to 4.1 | 16 | 5.3 to 8.0 | 25 |
+| `summing`, `opamp`, `startup`, `flow`, `logic`, `fit` | 15 (C3: 18) | 0 to 5.2 | 20 | 0 to 3.1 | 19 |
+| the `bunif` configuration's spec check | | 56 minutes on eight cores | 438 | 93 minutes | 704 |
+| the whole `.ci/run` | | 61 minutes 12 s | 446 (user time) | 106 minutes 20 s | 719 |
 
-The targets are missed: 2.5 s a cycle at tt for a run alone (3.1 to 3.3 s beside four to seven other runs, 5.6 to 6.2 s with eight side by side), 40 minutes on eight cores (106 minutes) and 220 core-minutes (719). The cause is the transistor modulator transient, 64% of the spec check's core-minutes: eight runs of 502 cycles, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) each need at 400 kept cycles after 100, at 157 time points a cycle (C3, tt) through the comparator's regeneration window (design notes, "Simulation cost"). In run C3 every command bench also repeated the model's block simulations (4 to 16 minutes each, most of it the AC table's operating points) for its own corner or sample. They are now simulated once for each corner and sample of a sign-off run: the first bench to ask simulates them in its own folder and keeps the result in `build/blocks`, under a digest of the corner's header, the cell netlists, the parent netlist and the code that writes the decks, and the others at that corner or sample wait on its lock and read it (`block_parameters` in `bunif/model.py`). `make check` empties the store first, so no sign-off run reads an earlier run's simulations. In C3 those repeated block simulations cost about 95 core-minutes; run CG's spec check took 5,249 s against C3's 5,585 s. No record was shortened.
+The targets of the architecture for CI are missed on this machine: 40 minutes on eight cores (61 minutes) and 100 minutes on two cores. A two-core run was not made, because its 446 core-minutes need at least 223 minutes on two cores, more than a working session. The eight 502-cycle modulator transients, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) need at 400 kept cycles after 100, are 68% of the work. No record was shortened and no sample dropped.
+
+Runs:
+- K0: `make cost` in a copy of commit 26ab4d7 with the cost bench added.
+- K1: `make cost` on commit c5df0d6, whose transient is that of this commit.
+- D1: `.ci/run` from a fresh clone of commit d88e03c beside the shared folder, with an empty HOME, on this 8-core machine. Every figure of the tables above comes from it. It ended SIGNOFF FAIL on three items that were then mended: the logic cases lacked the model's new oscillation shift, the block network's seed at ss_hot sample 4 needed ngspice's transient operating point, and the out-of-reach attempts were not named as files.
+- D2: `.ci/run` from a fresh clone of commit 8f59156, the mended code.
