@@ -124,6 +124,10 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 
 **Tap delay at a looser tolerance.** At `reltol=1e-3` without help the step control read the F DAC current's midpoint 97 ps late with a 1 ns cap. The delay run now keeps `reltol=1e-3` with breakpoints over the current's rise after each clock edge, which reads within 2 ps of the tight run. The comparator offset ramp stays at `reltol=1e-4`, because at `1e-3` the first flip moved by two ramp steps.
 
+**Seed of the network at ss_hot sample 4.** In the first whole run on the network, the seed's operating point at ss_hot sample 4 failed source stepping and ngspice finished it by its transient method, which voided the run. A seed is only a starting point, because every later operating point must converge by Newton alone with the latch decided, so the seed run now keeps a finished transient operating point. The same sample then ran through.
+
+**Logic cases without the oscillation shift.** The model's new `osc_shift` parameter was missing from the logic bench's hand-written parameter files, so the model refused them and the logic rows had no value in the first whole run. Every case now gives it, and a unit test holds each case to the model's full parameter list.
+
 **Probe operating points on the whole network.** Six operating points of the network with the two probe DACs beside it took 29 s. The probe DACs now stand alone in their own deck, and the input current takes two operating points of the network. At a mismatch sample the probe copies then draw other mismatch values than before, which moved the sample's taps by up to 0.18%.
 
 **Probe reader took nan for a number.** Python reads "nan" as a float, so a failed probe would have passed into the model. The probe and input readers refuse any value that is not finite.
