@@ -27,11 +27,11 @@ The source says where a figure comes from: extracted (the drawn core's extractio
 | `notch` (%), at the calibrated code | <= 1.5 | 0.327 | 0.004 | 0.693 | 0.556 | extracted core AC, code from the model | D2 |
 | `notch_untrimmed` (%, stretch), code 16 | none | -4.71 | -19.6 | -21.6 | +17.6 | extracted core AC | D2 |
 | `notch_mismatch` (%), 8 samples at tt | <= 1.5 | 0.252 to 0.555 | | | | extracted core AC, code from the model | D2 |
-| `notch_mismatch_ss_hot` (%), 4 samples at ss_hot | <= 1.5 | | | NOTCH_SS_HOT | | extracted core AC, code from the model | D2 |
+| `notch_mismatch_ss_hot` (%), 4 samples at ss_hot | <= 1.5 | | | 0.596 to 0.934 | | extracted core AC, code from the model | D2 |
 | `calibrated_notch_pct` (%), code from the model with the transistors' oscillation offset | <= 1.5 | 0.327 | 0.004 | 0.693 | 0.556 | extracted core AC, code from the shifted model | D2 |
 | `calibration_steps` (steps) | <= 1 | 0 | 0 | 0 | 0 | model with the engine | D2 |
 | `calibration_mismatch` (steps), 8 samples at tt | <= 1 | 0 | | | | model with the engine | D2 |
-| `calibration_mismatch_ss_hot` (steps), 4 samples | <= 1 | | | STEP_SS_HOT | | model with the engine | D2 |
+| `calibration_mismatch_ss_hot` (steps), 4 samples | <= 1 | | | 0 | | model with the engine | D2 |
 | `calibration_cycles` | <= 8192 | 5,972 | 5,997 | 6,001 | 5,947 | model with the engine | D2 |
 | `model_sndr` (dB), worst of 8 offsets | >= 36 | 37.46 | 37.33 | 36.59 | 36.84 | model | D2 |
 | `model_sndr_40` (dB, stretch) | >= 40 | the same figures, missed at every corner | | | | model | D2 |
