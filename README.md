@@ -81,7 +81,7 @@ The oscillation misses its 0.1% at ss_cold after six recorded attempts (`doc/att
 The fast comparator moved the recovered tone up by 0.1 to 0.3 dB against run C3 (+0.414 dB at tt against +0.104 dB), while the model's tone is unchanged, so `model_agreement` reads -0.36 and -0.39 dB at tt and ss_hot against its 0.5 dB. Both rows are met.
 
 Runs:
-- D2: `.ci/run` from a fresh clone of commit 8f59156 beside the shared folder, with an empty HOME, on this 8-core machine (see "Run times"). Later commits change only the README, `doc/` and `signoff/pending`.
+- D2: `.ci/run` from a fresh clone of commit 8f59156 beside the shared folder, with an empty HOME, on this 8-core machine, in 58 minutes 43 s. `bunif_core` ended SIGNOFF PASS and `bunif` SIGNOFF OPEN with only `oscillation_frequency` open (37 of 38 rows, three faults of three). Later commits change only the README, `doc/` and `signoff/pending`.
 - C3: `.ci/run` from a fresh clone of commit abea391, on an earlier host, with signoff's extraction of the core and the comparator with a weak tail.
 - CI: `.ci/run` from a fresh clone of commit 5b34e16, whose core is the present one.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b, with the old comparator and a breakpoint window.
@@ -193,25 +193,25 @@ The clocked transistor runs set CI's time. `make cost` runs 24 clocked cycles of
 
 The cost of a cycle fell to 0.45 of its former value. The merged extraction removes a third of the device load and a sixth of the equations, and the comparator, which now decides within 0.25 to 0.86 ns of the edge, lets the solver's own step control through the decision without breakpoints. The architecture's target of 1.5 s a cycle halves the 3.1 to 3.3 s that an earlier host gave for the old deck. This machine runs the same deck about 3.3 times slower per Newton iteration (10.73 s), so the absolute target is missed here, and it stands in `signoff/pending`.
 
-The block simulations behind the model (AC tables at 32 codes, the AC table with `osc` high, DAC probes, noise, tap delay and comparator offset) now take 91 to 99 s a run with eight runs side by side (run D1), against 4 to 18 minutes in run C3. Every command bench simulates its own.
+The block simulations behind the model (AC tables at 32 codes, the AC table with `osc` high, DAC probes, noise, tap delay and comparator offset) now take 91 to 99 s a run with eight runs side by side (run D1, the same in D2), against 4 to 18 minutes in run C3. Every command bench simulates its own.
 
-Each bench's cost in run D1 (`.ci/run` from a fresh clone, eight cores, this machine), from the first and last file that each run wrote, beside run C3 (an earlier host, 3.3 times faster per iteration):
+Each bench's cost in run D2 (`.ci/run` from a fresh clone, eight cores, this machine), from the first and last file that each run wrote, beside run C3 (an earlier host, 3.3 times faster per iteration):
 
-| Bench | Runs | D1: minutes a run | D1: core-minutes | C3: minutes a run | C3: core-minutes |
+| Bench | Runs | D2: minutes a run | D2: core-minutes | C3: minutes a run | C3: core-minutes |
 |---|---|---|---|---|---|
-| `modulator` (block simulations, then 502 clocked cycles) | 8 | 36.8 to 38.9 | 301 | 51 to 64 | 449 |
-| `oscillator` (block simulations, 170 cycles in oscillation mode, the engine on the shifted model) | 4 | 12.1 to 12.8 | 50 | 18 to 21 | 79 |
-| `comparator` | 8 | 3.2 to 3.9 | 28 | 2.2 to 2.6 | 19 |
-| `calibration` (block simulations, the engine on the model) | 16 | 0.5 to 1.7 | 25 | 4.2 to 17.8 | 114 |
-| `model` (block simulations, 32 rings, calibration, 16 records of 16,896 cycles) | 4 | 3.8 to 4.1 | 16 | 5.3 to 8.0 | 25 |
-| `summing`, `opamp`, `startup`, `flow`, `logic`, `fit` | 15 (C3: 18) | 0 to 5.2 | 20 | 0 to 3.1 | 19 |
-| the `bunif` configuration's spec check | | 56 minutes on eight cores | 438 | 93 minutes | 704 |
-| the whole `.ci/run` | | 61 minutes 12 s | 446 (user time) | 106 minutes 20 s | 719 |
+| `modulator` (block simulations, then 502 clocked cycles) | 8 | 32.2 to 33.9 | 262 | 51 to 64 | 449 |
+| `oscillator` (block simulations, 170 cycles in oscillation mode, the engine on the shifted model) | 4 | 12.5 to 13.4 | 51 | 18 to 21 | 79 |
+| `comparator` | 8 | 4.1 to 4.8 | 36 | 2.2 to 2.6 | 19 |
+| `calibration` (block simulations, the engine on the model) | 16 | 1.2 to 2.4 | 21 | 4.2 to 17.8 | 114 |
+| `model` (block simulations, 32 rings, calibration, 16 records of 16,896 cycles) | 4 | 2.9 to 3.0 | 12 | 5.3 to 8.0 | 25 |
+| `summing`, `opamp`, `startup`, `flow`, `logic`, `fit` | 15 (C3: 18) | 0.2 to 6.2 | 27 | 0 to 3.1 | 19 |
+| the `bunif` configuration's spec check | | 53 minutes on eight cores | 409 | 93 minutes | 704 |
+| the whole `.ci/run` | | 58 minutes 43 s | 418 (user time) | 106 minutes 20 s | 719 |
 
-The targets of the architecture for CI are missed on this machine: 40 minutes on eight cores (61 minutes) and 100 minutes on two cores. A two-core run was not made, because its 446 core-minutes need at least 223 minutes on two cores, more than a working session. The eight 502-cycle modulator transients, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) need at 400 kept cycles after 100, are 68% of the work. No record was shortened and no sample dropped.
+The targets of the architecture for CI are missed on this machine: 40 minutes on eight cores (59 minutes) and 100 minutes on two cores. A two-core run was not made, because its 418 core-minutes need at least 209 minutes on two cores, more than a working session. The eight 502-cycle modulator transients, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) need at 400 kept cycles after 100, are 64% of the work. No record was shortened and no sample dropped.
 
 Runs:
 - K0: `make cost` in a copy of commit 26ab4d7 with the cost bench added.
 - K1: `make cost` on commit c5df0d6, whose transient is that of this commit.
-- D1: `.ci/run` from a fresh clone of commit d88e03c beside the shared folder, with an empty HOME, on this 8-core machine. Every figure of the tables above comes from it. It ended SIGNOFF FAIL on three items that were then mended: the logic cases lacked the model's new oscillation shift, the block network's seed at ss_hot sample 4 needed ngspice's transient operating point, and the out-of-reach attempts were not named as files.
-- D2: `.ci/run` from a fresh clone of commit 8f59156, the mended code.
+- D1: `.ci/run` from a fresh clone of commit d88e03c beside the shared folder, with an empty HOME, on this 8-core machine. It ended SIGNOFF FAIL on three items that were then mended: the logic cases lacked the model's new oscillation shift, the block network's seed at ss_hot sample 4 needed ngspice's transient operating point, and the out-of-reach attempts were not named as files.
+- D2: `.ci/run` from a fresh clone of commit 8f59156, the mended code, with an empty HOME, on this 8-core machine. It passed its 216 tests, ended SIGNOFF PASS on `bunif_core` and SIGNOFF OPEN on `bunif` with only `oscillation_frequency` open (37 of 38 rows, three faults of three), and exited 0. Its figures are those of D1 wherever D1 gave one.
