@@ -18,7 +18,7 @@ Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13
 
 ## Results
 
-The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only, with parallel devices merged), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner or sample, and the code it finds is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met, stretch rows included, stands in `signoff/pending`. `make datasheet` writes `doc/datasheet.md` and its plots from the records of a whole `make check`; the committed datasheet is that of run CF.
+The modulator's transistor rows are simulated with the resonator core drawn and extracted (capacitance only, with parallel devices merged), and the comparator, DACs and delay line as schematics with estimated wire loads. The calibration engine runs in Icarus on the real-number model, whose parameters come from block simulations of the same corner or sample, and the code it finds is judged on the extracted core's AC response. The specification's limits are in `signoff/bunif.limits.toml` and `signoff/bunif_core.limits.toml`, the project's own rows are at the end of `signoff/bunif.toml`, and every row that is not met, stretch rows included, stands in `signoff/pending`. `make datasheet` writes `doc/datasheet.md` and its plots from the records of a whole `make check`; the committed datasheet is that of run D2.
 
 The source says where a figure comes from: extracted (the drawn core's extraction in its bench), schematic, model (the real-number model in Icarus), or RTL.
 
