@@ -21,30 +21,18 @@ FATAL = re.compile(
 )
 
 
-# A transient operating point is kept where the clock is stopped, because no
-# latch then acts on the small-signal response.
+# A finished transient operating point is kept where it only seeds later
+# operating points, which must then converge by Newton alone.
 TRANSIENT_OP = re.compile(r"source stepping failed|transient op started", re.IGNORECASE)
-
-
-# Where an operating point is only a warm start, a later one must finish by
-# source stepping, so the last of these notes in the log must be a completion.
-STEPPING = re.compile(r"source stepping completed|source stepping failed|transient op started|transient op finished",
-                      re.IGNORECASE)
 
 
 def fatal_lines(log, accept_transient_op=False):
     """Log lines that void a run.
 
-    accept_transient_op is False, True (a finished transient operating point
-    is kept), or "warm start" (a transient operating point may only seed a
-    later one, which must end in a completed source stepping).
+    With accept_transient_op a finished transient operating point is kept.
     """
     lines = [line for line in log.splitlines() if FATAL.search(line)]
-    if accept_transient_op == "warm start":
-        notes = [line.lower() for line in log.splitlines() if STEPPING.search(line)]
-        if notes and "source stepping completed" in notes[-1]:
-            lines = [line for line in lines if not TRANSIENT_OP.search(line)]
-    elif accept_transient_op and any("transient op finished successfully" in line.lower() for line in log.splitlines()):
+    if accept_transient_op and any("transient op finished successfully" in line.lower() for line in log.splitlines()):
         lines = [line for line in lines if not TRANSIENT_OP.search(line)]
     return lines
 

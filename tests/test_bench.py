@@ -148,17 +148,10 @@ def test_failed_transient_operating_point_voids_the_run():
     assert spice.fatal_lines(log, accept_transient_op=True) != []
 
 
-def test_transient_operating_point_as_a_warm_start_is_kept():
-    log = (CASES / "op_warm_start.log").read_text()
-    assert spice.fatal_lines(log, accept_transient_op="warm start") == []
-    assert spice.fatal_lines(log) != []
-
-
-def test_transient_operating_point_left_last_voids_a_warm_start():
-    log = (CASES / "op_warm_start_unfinished.log").read_text()
-    assert spice.fatal_lines(log, accept_transient_op="warm start") != []
-    # A finished transient operating point alone would be kept elsewhere
+def test_finished_transient_operating_point_after_stepping_is_kept():
+    log = (CASES / "op_transient_seed.log").read_text()
     assert spice.fatal_lines(log, accept_transient_op=True) == []
+    assert spice.fatal_lines(log) != []
 
 
 def test_stopped_modulator_drops_only_the_delay_line():

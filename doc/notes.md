@@ -106,7 +106,7 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 
 **The model's tone read 0.3 dB under the transistors' at ss_hot.** The first model placed the resonator's zero at -w0, as in the ideal design, and fitted only the gain. On the drawn core the zero sits at 1.14 (ff_cold) to 1.24 (ss_hot) times w0, because the Q-tuning skew cap and the op-amp turn the residue, and the loop's signal transfer 160 kHz from the notch follows it. The model now fits the gain and the zero at the reset code with the pole pair held at the pole fit's, and its tone at ss_hot moved from -0.06 to +0.07 dB (400 cycles, block parameters of the calibration run at ss_hot on c21bdff).
 
-**The oscillation cell's damping read positive in one mismatch sample.** In typical sample 8 the clock-stopped operating point with `osc` high needed a transient operating point, because source stepping failed. The resonator is unstable about that point, so the transient one ended on the growing oscillation with the cell's pairs switched, and the small-signal damping read +0.041 instead of -0.029. The model then did not oscillate and the engine set `error`. The AC table with `osc` high now solves the operating point with the cell off, turns it on and solves again from there, where source stepping finishes (sample 8: -0.0287). In typical sample 4 that second solution still needed a transient operating point, and the AC analysis's own operating point, seeded by it, then finished by source stepping (-0.031). A transient operating point may therefore seed the AC analysis, but the run is void unless the last operating point finishes by source stepping (`tests/cases/op_warm_start.log` and its unfinished copy hold both cases).
+**The oscillation cell's damping read positive in one mismatch sample.** In typical sample 8 the clock-stopped operating point with `osc` high needed a transient operating point, because source stepping failed. The resonator is unstable about that point, so the transient one ended on the growing oscillation with the cell's pairs switched, and the small-signal damping read +0.041 instead of -0.029. The model then did not oscillate and the engine set `error`. The AC table with `osc` high now solves the operating point with the cell off, turns it on and solves again from there, where source stepping finishes (sample 8: -0.0287). In typical sample 4 that second solution still needed a transient operating point, and the AC analysis's own operating point, seeded by it, then finished by source stepping (-0.031). A transient operating point could therefore seed the AC analysis, but the run was void unless the last operating point finished by source stepping. That rule went with the move of the AC tables to the latch-free network, whose operating points must converge by Newton alone.
 
 **SNDR at small inputs.** The datasheet's level sweep of the model at the typical corner (parameters of run C3) read 24.9 dB at -40 dBFS but 2.6 dB at -30 dBFS, with the bitstream's mean at -0.64 over the whole record. The model is not at fault: one resonator makes a loop that is first-order in its equivalent low-pass form, the even and the odd samples each running a first-order modulator, whose idle pattern appears at DC and fs/2 of the bandpass bitstream, and whose quantisation error at small inputs is pattern noise that moves with the input. The noiseless ideal loop of the specified NTF with a one-bit quantizer reads 0.4 dB from -60 to -40 dBFS and 6.6 dB at -30 dBFS on the same tone and record. The circuit is not changed, since the NTF is the specification's; the datasheet plots both curves and says where the modulator is meant to work.
 
