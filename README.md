@@ -81,7 +81,7 @@ The oscillation misses its 0.1% at ss_cold after six recorded attempts (`doc/att
 The fast comparator moved the recovered tone up by 0.1 to 0.3 dB against run C3 (+0.414 dB at tt against +0.104 dB), while the model's tone is unchanged, so `model_agreement` reads -0.36 and -0.39 dB at tt and ss_hot against its 0.5 dB. Both rows are met.
 
 Runs:
-- D2: `.ci/run` from a fresh clone of commit 8f59156 beside the shared folder, with an empty HOME, on this 8-core machine, in 58 minutes 43 s. `bunif_core` ended SIGNOFF PASS and `bunif` SIGNOFF OPEN with only `oscillation_frequency` open (37 of 38 rows, three faults of three). Later commits change only the README, `doc/` and `signoff/pending`.
+- D2: `.ci/run` from a fresh clone of commit 8f59156 beside the shared folder, with an empty HOME, on this 8-core machine, in 58 minutes 43 s. `bunif_core` ended SIGNOFF PASS and `bunif` SIGNOFF OPEN with only `oscillation_frequency` open (37 of 38 rows, three faults of three). Later commits change only the README, `doc/` and `signoff/pending`, apart from the removal of an operating-point check mode that no bench used any more, with its test case.
 - C3: `.ci/run` from a fresh clone of commit abea391, on an earlier host, with signoff's extraction of the core and the comparator with a weak tail.
 - CI: `.ci/run` from a fresh clone of commit 5b34e16, whose core is the present one.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b, with the old comparator and a breakpoint window.
