@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it with loop models and pole solutions, and reported faults that they could show. A second reading of the plan added cases 13 to 16, and a reading of the landed project with its model and engine added cases 33 to 37. The table keeps each finding with the fix as built and the test or run that covers it. A row that is not met stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it with loop models and pole solutions, and reported faults that they could show. A second reading of the plan added cases 13 to 16, and a reading of the landed project with its model and engine added cases 33 to 37. Cases 38 to 47 come from a review of the fourth-order plan, Bunif4, whose readers rebuilt each pulse shape and both resonators in exact discrete time. The table keeps each finding with the fix as built and the test or run that covers it. A row that is not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,53 @@ The plan was reviewed before design work by readers who had only the requirement
      - minor
      - None in Bunif, because the NTF is the specification's. ``model_sndr_40`` stays a missed stretch row, and the fourth-order variant is the design that reaches further.
      - ``model_sndr_40`` row; ``signoff/pending``
+   * - 38
+     - With F1 and F2 both pulsed from n+1+2k to n+2+2k, the path through both resonators has odd-sample values that no even tap cancels. The best fit misses the NTF by 5.1% of its peak, and the k0 and k1·k2 columns are equal, so the system has rank 9 of 10.
+     - serious
+     - F1 comes from falling-edge copies of the even rising stages, with pulses from n+2.5+2k to n+3.5+2k, and F2 stays on rising edges. The fit has full rank and the fitter refuses a rank-deficient system.
+     - ``fit4_ideal`` row; ``tests/test_fit4.py`` (Bunif's F1 timing must fail)
+   * - 39
+     - With k0 near 0.011, resonator 1's oscillation reaches the comparator at about a fifth of the frozen Fc offset, so ``dout`` has no edges and the engine sets ``error``.
+     - serious
+     - The engine counts resonator 2, whose k1 path is the strongest from a resonator. Its oscillation cell is on in calibration mode and the kick reaches it through F2.
+     - ``model4`` bench (``calibration_steps``, ``calibration_cycles``)
+   * - 40
+     - An uncounted resonator kicked through the shared taps rings to about half its -6 dBFS peak, and at zeta = -0.005 it grows about 3,000 times in one counting window.
+     - serious
+     - In calibration mode resonator 1 is held by switches across its Cn, and Rin and R12 are parked on ``vcm``.
+     - ``tests/test_model4.py`` (rest at zeta = -0.005); both cores' notch rows
+   * - 41
+     - With both cores on one code the worst-offset SNDR falls from 50.0 dB at the exact notch to 44.7 dB at a common error of 1.45%, so 48 dB cannot hold where the code lands half a step away.
+     - serious
+     - The model row is 46 dB at the calibrated code at every corner, and 48 dB is a stretch row.
+     - ``model_sndr``, ``model_sndr_48`` and ``model_sndr_30`` rows
+   * - 42
+     - A Bunif4 cycle costs about twice Bunif's, and Bunif alone already fills the two-core budget.
+     - serious
+     - One transistor tone run of Bunif4 is in CI, at tt. Its cost a cycle is measured (``make cost4``), and the slow corners' tone is a make target until the cost allows it.
+     - ``make cost4``; README run times; ``ci_time`` in ``signoff/pending``
+   * - 43
+     - The overload row was decided by where a 4,096-point record falls, which moves the SNDR by 4.6 dB on a healthy loop.
+     - minor
+     - Recovery is to be judged on the resonator envelopes within 256 cycles and on a 16,384-cycle model record. The overload row is not built yet.
+     - ``signoff/pending`` (``bunif4_overload``)
+   * - 44
+     - At 0 dBFS resonator 2 reaches 3.1 times its -6 dBFS peak, so its op-amp clips.
+     - minor
+     - The model clips each resonator at the output level that a block simulation of the core gives.
+     - ``model4`` block simulations
+   * - 45
+     - Quantisation noise at the worst offset is -56.2 dBFS, so -60 dBFS of circuit noise costs 1.5 dB.
+     - minor
+     - The noise budget is -62 dBFS over the band. The model carries the resonator's .noise estimate, and no noise row is built yet.
+     - ``signoff/pending`` (``bunif4_noise``)
+   * - 46
+     - The power budget left out the second op-amp's share and the longer delay line.
+     - minor
+     - 3.5 mW designed and a 4 mW limit at typical.
+     - ``power`` row of ``bunif4``
+   * - 47
+     - The F1 DAC ratio was estimated at about 0.3. The retimed loop gives 0.35 to 0.36.
+     - minor
+     - The row stays at 0.5, and the expected figure is 0.35.
+     - ``dac_current`` row of ``bunif4``
