@@ -38,10 +38,10 @@ class Rounding(NamedTuple):
     error_pct: float
 
 
-def target_response(samples):
+def target_response(samples, numerator=NTF_NUMERATOR, denominator=NTF_DENOMINATOR):
     impulse = np.zeros(samples)
     impulse[0] = 1.0
-    return signal.lfilter(NTF_NUMERATOR, NTF_DENOMINATOR, impulse)
+    return signal.lfilter(numerator, denominator, impulse)
 
 
 def resonator_pulse(t, start, stop, omega=OMEGA, rn=1.0):
@@ -116,15 +116,17 @@ def ntf_error_pct(weights, basis, h_target):
     return h_fit, float(np.max(np.abs(h_fit - h_target)) / np.max(np.abs(h_target)) * 100)
 
 
-def fit(basis_responses, samples=64):
+def fit(basis_responses, samples=64, numerator=NTF_NUMERATOR, denominator=NTF_DENOMINATOR, rank_tolerance=None):
     """Closed-loop fit of the weights of the basis responses to the target NTF.
 
     With h the target NTF's impulse response and b_i the basis responses,
     sum_i w_i (b_i * h)[n] = delta[n] - h[n] is solved by least squares over
-    n = 1 .. samples - 1 (row n = 0 holds only a delay-free path).
+    n = 1 .. samples - 1 (row n = 0 holds only a delay-free path). A
+    rank_tolerance, relative to the largest singular value, counts smaller
+    ones as zero (None keeps numpy's rounding-level default).
     """
     basis = check_basis(basis_responses, samples)
-    h_target = target_response(samples)
+    h_target = target_response(samples, numerator, denominator)
 
     # Convolve each basis response with the target
     columns = np.column_stack([np.convolve(row, h_target)[:samples] for row in basis])
@@ -133,7 +135,10 @@ def fit(basis_responses, samples=64):
 
     # Solve the least-squares system
     matrix, rhs = columns[1:], rhs[1:]
-    if np.linalg.matrix_rank(matrix) < basis.shape[0]:
+    tolerance = None
+    if rank_tolerance is not None:
+        tolerance = rank_tolerance * np.linalg.norm(matrix, 2)
+    if np.linalg.matrix_rank(matrix, tol=tolerance) < basis.shape[0]:
         raise FitError("basis responses are linearly dependent or empty")
     weights, _, _, _ = linalg.lstsq(matrix, rhs)
 
@@ -146,16 +151,23 @@ def round_to_units(weights, conversion, k0_count, max_count=64, basis_responses=
 
     Each path is a series string of unit resistors, so its conductance goes
     as 1/count. A tap's conductance over the k0 path's is conversion *
-    |Fc / k0|, and the k0 path has k0_count units. A tap that would need more
-    than max_count units is left out (count 0). The returned weights are
-    the ones that the counts build. weight_error is the largest weight
-    change over the largest weight. With the basis responses, error_pct is
-    the NTF error that the rounded weights leave, else NaN.
+    |Fc / k0|, and the k0 path has k0_count units. The conversion may be one
+    number or one per tap. A tap that would need more than max_count units
+    is left out (count 0). The returned weights are the ones that the counts
+    build. weight_error is the largest weight change over the largest
+    weight. With the basis responses, error_pct is the NTF error that the
+    rounded weights leave, else NaN.
     """
     weights = np.asarray(weights, dtype=float)
     if weights.ndim != 1 or weights.size < 2 or not np.all(np.isfinite(weights)):
         raise FitError("weights must be k0 followed by finite Fc weights")
-    if not math.isfinite(conversion) or conversion <= 0:
+    try:
+        conversion = np.asarray(conversion, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise FitError("conversion is not numeric") from error
+    if conversion.ndim > 1 or (conversion.ndim == 1 and conversion.size != weights.size - 1):
+        raise FitError(f"conversion must be one number or {weights.size - 1}, one per tap")
+    if not np.all(np.isfinite(conversion)) or np.any(conversion <= 0):
         raise FitError("conversion must be positive and finite")
     if not isinstance(k0_count, (int, np.integer)) or not 0 < k0_count <= max_count:
         raise FitError(f"k0 count must be a whole number from 1 to {max_count}")
@@ -186,7 +198,7 @@ def round_to_units(weights, conversion, k0_count, max_count=64, basis_responses=
     return Rounding(np.concatenate([[k0_count], counts]), rounded, weight_error, error_pct)
 
 
-def ideal_loop_bits(stimulus):
+def ideal_loop_bits(stimulus, numerator=NTF_NUMERATOR, denominator=NTF_DENOMINATOR):
     """Bitstream of the target NTF's own loop with a one-bit quantizer and no noise.
 
     The comparator sees y = -L (v - u), with L = D/N - 1 from the target
@@ -202,8 +214,8 @@ def ideal_loop_bits(stimulus):
         raise FitError("stimulus is not numeric") from error
     if u.ndim != 1 or u.size < 8 or not np.all(np.isfinite(u)):
         raise FitError("stimulus must be a finite record of at least 8 samples")
-    numerator = np.asarray(NTF_NUMERATOR, dtype=float)
-    b = numerator - np.asarray(NTF_DENOMINATOR, dtype=float)
+    numerator = np.asarray(numerator, dtype=float)
+    b = numerator - np.asarray(denominator, dtype=float)
     order = numerator.size - 1
     y = np.zeros(u.size)
     v = np.zeros(u.size)
