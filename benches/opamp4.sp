@@ -1,28 +1,22 @@
 Bunif4 resonator 2 op-amp loop gain in its own network
 
-* network values, per side, as equivalent rppd strings
-* Each string is one device of its whole length, as in Bunif's deck, so half
-* of its substrate capacitance sits on each end. An F tap of n unit
-* conductances is one string of length f1l/n or f2l/n.
-.param unitw=0.5u
-.param rinl=139.2u r12l=556.8u
-.param f1l=4320u f2l=2160u
-.param rk0l=240u rk1l=53.8u
-.param fc0l=22.7u fc1l=22.6u fc2l=26.6u fc3l=39u fc4l=74u fc5l=264u
-.param vgwire=20f outwire=50f sumwire=15f
+* network scale
+* The F DAC strings follow the 7-tap F DAC's unit values, scaled as the top
+* level instantiates them. F2's scale is the fitted k1*k2 over k1 through R12.
+.param f1scale=1 f2scale=2.97
 
-* supplies and references
+* supplies, references and bias
 vsup vdd 0 {vdd}
 vcmref vcmsrc 0 0.40
 rcm vcmsrc vcm 50
 vin insrc 0 0.40
-rin_src insrc in 50
+rinsrc insrc inp 50
+rinnsrc insrc inn 50
 vref refsrc 0 0.40
-rref_src refsrc dacref 50
-ibias1 vdd ibias1 10u
-ibias2 vdd ibias2 10u
+rrefsrc refsrc dacref 50
+ibias vdd ibias 10u
 
-* modulator mode, oscillation cell off
+* modulator mode, oscillation cell off, comparator in reset
 vcal calsrc 0 0
 rcal calsrc cal_mode 50
 vcalb calbsrc 0 {vdd}
@@ -43,6 +37,13 @@ rd2 d2s d2 50
 rd3 d3s d3 50
 rd4 d4s d4 50
 
+* bias split, as the top level
+xmbd ibias ibias 0 0 sg13_lv_nmos w=5u l=2u ng=1
+xmbc pmirror ibias 0 0 sg13_lv_nmos w=10u l=2u ng=2
+xmbp pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+xmb1 ibias1 pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+xmb2 ibias2 pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+
 * resonator 1, closed, with its oscillation cell tied off
 xres1 v1p v1n v1p v1n x1p x1n vcm ibias1 d0 d1 d2 d3 d4 0 vdd 0 bunif_res
 
@@ -53,86 +54,199 @@ vtn a2n v2n dc 0 ac 0
 itp 0 a2p dc 0 ac 0
 itn a2n 0 dc 0 ac 0
 
-* resonator 1 network: Rin, F1 taps, reset switches open
-xrinp v1n in 0 rppd w={unitw} l={rinl} b=0
-xrinn v1p in 0 rppd w={unitw} l={rinl} b=0
-xf1t0p v1p dacref 0 rppd w={unitw} l={f1l/2} b=0
-xf1t1p v1p dacref 0 rppd w={unitw} l={f1l/5} b=0
-xf1t2p v1p dacref 0 rppd w={unitw} l={f1l/7} b=0
-xf1t3p v1p dacref 0 rppd w={unitw} l={f1l/8} b=0
-xf1t4p v1p dacref 0 rppd w={unitw} l={f1l/7} b=0
-xf1t5p v1p dacref 0 rppd w={unitw} l={f1l/5} b=0
-xf1t6p v1p dacref 0 rppd w={unitw} l={f1l/2} b=0
-xf1t0n v1n dacref 0 rppd w={unitw} l={f1l/2} b=0
-xf1t1n v1n dacref 0 rppd w={unitw} l={f1l/5} b=0
-xf1t2n v1n dacref 0 rppd w={unitw} l={f1l/7} b=0
-xf1t3n v1n dacref 0 rppd w={unitw} l={f1l/8} b=0
-xf1t4n v1n dacref 0 rppd w={unitw} l={f1l/7} b=0
-xf1t5n v1n dacref 0 rppd w={unitw} l={f1l/5} b=0
-xf1t6n v1n dacref 0 rppd w={unitw} l={f1l/2} b=0
-xrstp x1n cal_mode v1p 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xrstn x1p cal_mode v1n 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xcw1p v1p 0 cparasitic c={vgwire}
-xcw1n v1n 0 cparasitic c={vgwire}
+* input and R12 pass gates, park switches open
+xmiinpn inp cal_mode_b rinp0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmiinpp inp cal_mode rinp0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmcinpn vcm cal_mode rinp0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmcinpp vcm cal_mode_b rinp0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmiinnn inn cal_mode_b rinn0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmiinnp inn cal_mode rinn0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmcinnn vcm cal_mode rinn0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmcinnp vcm cal_mode_b rinn0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmir12pn x1n cal_mode_b r12p0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmir12pp x1n cal_mode r12p0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmcr12pn vcm cal_mode r12p0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmcr12pp vcm cal_mode_b r12p0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmir12nn x1p cal_mode_b r12n0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmir12np x1p cal_mode r12n0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmcr12nn vcm cal_mode r12n0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmcr12np vcm cal_mode_b r12n0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
 
-* R12 through its pass gates, park switches open
-xr12np x1p cal_mode_b r12p0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xr12pp x1p cal_mode r12p0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xr12cnp vcm cal_mode r12p0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xr12cpp vcm cal_mode_b r12p0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xr12nn x1n cal_mode_b r12n0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xr12pn x1n cal_mode r12n0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xr12cnn vcm cal_mode r12n0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xr12cpn vcm cal_mode_b r12n0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xr12p r12p0 v2n 0 rppd w={unitw} l={r12l} b=0
-xr12n r12n0 v2p 0 rppd w={unitw} l={r12l} b=0
+* input resistors into resonator 1
+xrinp_1 rinp0 rinp_1 0 rppd w=0.5u l=27u b=0
+xrinp_2 rinp_1 rinp_2 0 rppd w=0.5u l=27u b=0
+xrinp_3 rinp_2 rinp_3 0 rppd w=0.5u l=27u b=0
+xrinp_4 rinp_3 rinp_4 0 rppd w=0.5u l=27u b=0
+xrinp_5 rinp_4 rinp_5 0 rppd w=0.5u l=27u b=0
+xrinp_6 rinp_5 rinp_6 0 rppd w=0.5u l=27u b=0
+xrinp_7 rinp_6 rinp_7 0 rppd w=0.5u l=27u b=0
+xrinp_8 rinp_7 rinp_8 0 rppd w=0.5u l=27u b=0
+xrinp_9 rinp_8 rinp_9 0 rppd w=0.5u l=27u b=0
+xrinp_10 rinp_9 v1n 0 rppd w=0.5u l=27u b=0
+xrinn_1 rinn0 rinn_1 0 rppd w=0.5u l=27u b=0
+xrinn_2 rinn_1 rinn_2 0 rppd w=0.5u l=27u b=0
+xrinn_3 rinn_2 rinn_3 0 rppd w=0.5u l=27u b=0
+xrinn_4 rinn_3 rinn_4 0 rppd w=0.5u l=27u b=0
+xrinn_5 rinn_4 rinn_5 0 rppd w=0.5u l=27u b=0
+xrinn_6 rinn_5 rinn_6 0 rppd w=0.5u l=27u b=0
+xrinn_7 rinn_6 rinn_7 0 rppd w=0.5u l=27u b=0
+xrinn_8 rinn_7 rinn_8 0 rppd w=0.5u l=27u b=0
+xrinn_9 rinn_8 rinn_9 0 rppd w=0.5u l=27u b=0
+xrinn_10 rinn_9 v1p 0 rppd w=0.5u l=27u b=0
 
-* F2 taps and wiring on resonator 2's virtual grounds
-xf2t0p v2p dacref 0 rppd w={unitw} l={f2l/2} b=0
-xf2t1p v2p dacref 0 rppd w={unitw} l={f2l/5} b=0
-xf2t2p v2p dacref 0 rppd w={unitw} l={f2l/7} b=0
-xf2t3p v2p dacref 0 rppd w={unitw} l={f2l/8} b=0
-xf2t4p v2p dacref 0 rppd w={unitw} l={f2l/7} b=0
-xf2t5p v2p dacref 0 rppd w={unitw} l={f2l/5} b=0
-xf2t6p v2p dacref 0 rppd w={unitw} l={f2l/2} b=0
-xf2t0n v2n dacref 0 rppd w={unitw} l={f2l/2} b=0
-xf2t1n v2n dacref 0 rppd w={unitw} l={f2l/5} b=0
-xf2t2n v2n dacref 0 rppd w={unitw} l={f2l/7} b=0
-xf2t3n v2n dacref 0 rppd w={unitw} l={f2l/8} b=0
-xf2t4n v2n dacref 0 rppd w={unitw} l={f2l/7} b=0
-xf2t5n v2n dacref 0 rppd w={unitw} l={f2l/5} b=0
-xf2t6n v2n dacref 0 rppd w={unitw} l={f2l/2} b=0
-xcw2p v2p 0 cparasitic c={vgwire}
-xcw2n v2n 0 cparasitic c={vgwire}
+* R12 from resonator 1, crossed
+xr12p_1 r12p0 r12p_1 0 rppd w=2u l=94.75u b=0
+xr12p_2 r12p_1 r12p_2 0 rppd w=2u l=94.75u b=0
+xr12p_3 r12p_2 r12p_3 0 rppd w=2u l=94.75u b=0
+xr12p_4 r12p_3 v2p 0 rppd w=2u l=94.75u b=0
+xr12n_1 r12n0 r12n_1 0 rppd w=2u l=94.75u b=0
+xr12n_2 r12n_1 r12n_2 0 rppd w=2u l=94.75u b=0
+xr12n_3 r12n_2 r12n_3 0 rppd w=2u l=94.75u b=0
+xr12n_4 r12n_3 v2n 0 rppd w=2u l=94.75u b=0
 
-* summing strings from both resonators and wiring on their outputs
-xrk0p x1p sp 0 rppd w={unitw} l={rk0l} b=0
-xrk0n x1n sn 0 rppd w={unitw} l={rk0l} b=0
-xrk1p x2p sp 0 rppd w={unitw} l={rk1l} b=0
-xrk1n x2n sn 0 rppd w={unitw} l={rk1l} b=0
-xcwx1p x1p 0 cparasitic c={outwire}
-xcwx1n x1n 0 cparasitic c={outwire}
-xcwx2p x2p 0 cparasitic c={outwire}
-xcwx2n x2n 0 cparasitic c={outwire}
+* resonator 1 reset switches, open
+xmrst1 x1n cal_mode v1p 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmrst2 x1p cal_mode v1n 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
-* Fc taps, kickback caps and the comparator on the summing node
-xfc0p sp dacref 0 rppd w={unitw} l={fc0l} b=0
-xfc1p sp dacref 0 rppd w={unitw} l={fc1l} b=0
-xfc2p sp dacref 0 rppd w={unitw} l={fc2l} b=0
-xfc3p sp dacref 0 rppd w={unitw} l={fc3l} b=0
-xfc4p sp dacref 0 rppd w={unitw} l={fc4l} b=0
-xfc5p sp dacref 0 rppd w={unitw} l={fc5l} b=0
-xfc0n sn dacref 0 rppd w={unitw} l={fc0l} b=0
-xfc1n sn dacref 0 rppd w={unitw} l={fc1l} b=0
-xfc2n sn dacref 0 rppd w={unitw} l={fc2l} b=0
-xfc3n sn dacref 0 rppd w={unitw} l={fc3l} b=0
-xfc4n sn dacref 0 rppd w={unitw} l={fc4l} b=0
-xfc5n sn dacref 0 rppd w={unitw} l={fc5l} b=0
+* F1 and F2 tap strings
+* Every string ends on one 0.40 V source, because the tap switches' on-resistance
+* is under 1% of each string and the DAC's drive levels are decoupled.
+xf1t0p_1 dacref f1t0p_1 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t0p_2 f1t0p_1 f1t0p_2 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t0p_3 f1t0p_2 f1t0p_3 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t0p_4 f1t0p_3 v1p 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t0n_1 dacref f1t0n_1 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t0n_2 f1t0n_1 f1t0n_2 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t0n_3 f1t0n_2 f1t0n_3 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t0n_4 f1t0n_3 v1n 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t1p_1 dacref f1t1p_1 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
+xf1t1p_2 f1t1p_1 v1p 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
+xf1t1n_1 dacref f1t1n_1 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
+xf1t1n_2 f1t1n_1 v1n 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
+xf1t2p_1 dacref v1p 0 rppd w=0.5u l={(102857/f1scale-140)/507.8*1u} b=0
+xf1t2n_1 dacref v1n 0 rppd w=0.5u l={(102857/f1scale-140)/507.8*1u} b=0
+xf1t3p_1 dacref v1p 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t3n_1 dacref v1n 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t4p_1 dacref v1p 0 rppd w=0.5u l={(102857/f1scale-140)/507.8*1u} b=0
+xf1t4n_1 dacref v1n 0 rppd w=0.5u l={(102857/f1scale-140)/507.8*1u} b=0
+xf1t5p_1 dacref f1t5p_1 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
+xf1t5p_2 f1t5p_1 v1p 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
+xf1t5n_1 dacref f1t5n_1 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
+xf1t5n_2 f1t5n_1 v1n 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
+xf1t6p_1 dacref f1t6p_1 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t6p_2 f1t6p_1 f1t6p_2 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t6p_3 f1t6p_2 f1t6p_3 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t6p_4 f1t6p_3 v1p 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t6n_1 dacref f1t6n_1 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t6n_2 f1t6n_1 f1t6n_2 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t6n_3 f1t6n_2 f1t6n_3 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf1t6n_4 f1t6n_3 v1n 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
+xf2t0p_1 dacref f2t0p_1 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t0p_2 f2t0p_1 f2t0p_2 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t0p_3 f2t0p_2 f2t0p_3 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t0p_4 f2t0p_3 v2p 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t0n_1 dacref f2t0n_1 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t0n_2 f2t0n_1 f2t0n_2 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t0n_3 f2t0n_2 f2t0n_3 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t0n_4 f2t0n_3 v2n 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t1p_1 dacref f2t1p_1 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
+xf2t1p_2 f2t1p_1 v2p 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
+xf2t1n_1 dacref f2t1n_1 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
+xf2t1n_2 f2t1n_1 v2n 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
+xf2t2p_1 dacref v2p 0 rppd w=0.5u l={(102857/f2scale-140)/507.8*1u} b=0
+xf2t2n_1 dacref v2n 0 rppd w=0.5u l={(102857/f2scale-140)/507.8*1u} b=0
+xf2t3p_1 dacref v2p 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t3n_1 dacref v2n 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t4p_1 dacref v2p 0 rppd w=0.5u l={(102857/f2scale-140)/507.8*1u} b=0
+xf2t4n_1 dacref v2n 0 rppd w=0.5u l={(102857/f2scale-140)/507.8*1u} b=0
+xf2t5p_1 dacref f2t5p_1 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
+xf2t5p_2 f2t5p_1 v2p 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
+xf2t5n_1 dacref f2t5n_1 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
+xf2t5n_2 f2t5n_1 v2n 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
+xf2t6p_1 dacref f2t6p_1 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t6p_2 f2t6p_1 f2t6p_2 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t6p_3 f2t6p_2 f2t6p_3 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t6p_4 f2t6p_3 v2p 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t6n_1 dacref f2t6n_1 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t6n_2 f2t6n_1 f2t6n_2 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t6n_3 f2t6n_2 f2t6n_3 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+xf2t6n_4 f2t6n_3 v2n 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+
+* k0 and k1 strings into the summing node
+xrk0p_1 x1p rk0p_1 0 rppd w=0.5u l=125u b=0
+xrk0p_2 rk0p_1 rk0p_2 0 rppd w=0.5u l=125u b=0
+xrk0p_3 rk0p_2 rk0p_3 0 rppd w=0.5u l=125u b=0
+xrk0p_4 rk0p_3 rk0p_4 0 rppd w=0.5u l=125u b=0
+xrk0p_5 rk0p_4 sp 0 rppd w=0.5u l=125u b=0
+xrk0n_1 x1n rk0n_1 0 rppd w=0.5u l=125u b=0
+xrk0n_2 rk0n_1 rk0n_2 0 rppd w=0.5u l=125u b=0
+xrk0n_3 rk0n_2 rk0n_3 0 rppd w=0.5u l=125u b=0
+xrk0n_4 rk0n_3 rk0n_4 0 rppd w=0.5u l=125u b=0
+xrk0n_5 rk0n_4 sn 0 rppd w=0.5u l=125u b=0
+xrk1p_1 x2p sp 0 rppd w=0.5u l=27.5u b=0
+xrk1n_1 x2n sn 0 rppd w=0.5u l=27.5u b=0
+
+* Fc tap strings of the first cut
+xrfc0p_1 dacref sp 0 rppd w=0.5u l=128.5u b=0
+xrfc0n_1 dacref sn 0 rppd w=0.5u l=128.5u b=0
+xrfc1p_1 dacref sp 0 rppd w=0.5u l=128u b=0
+xrfc1n_1 dacref sn 0 rppd w=0.5u l=128u b=0
+xrfc2p_1 dacref rfc2p_1 0 rppd w=0.5u l=75.5u b=0
+xrfc2p_2 rfc2p_1 sp 0 rppd w=0.5u l=75.5u b=0
+xrfc2n_1 dacref rfc2n_1 0 rppd w=0.5u l=75.5u b=0
+xrfc2n_2 rfc2n_1 sn 0 rppd w=0.5u l=75.5u b=0
+xrfc3p_1 dacref rfc3p_1 0 rppd w=0.5u l=110.5u b=0
+xrfc3p_2 rfc3p_1 sp 0 rppd w=0.5u l=110.5u b=0
+xrfc3n_1 dacref rfc3n_1 0 rppd w=0.5u l=110.5u b=0
+xrfc3n_2 rfc3n_1 sn 0 rppd w=0.5u l=110.5u b=0
+xrfc4p_1 dacref rfc4p_1 0 rppd w=0.5u l=105.5u b=0
+xrfc4p_2 rfc4p_1 rfc4p_2 0 rppd w=0.5u l=105.5u b=0
+xrfc4p_3 rfc4p_2 rfc4p_3 0 rppd w=0.5u l=105.5u b=0
+xrfc4p_4 rfc4p_3 sp 0 rppd w=0.5u l=105.5u b=0
+xrfc4n_1 dacref rfc4n_1 0 rppd w=0.5u l=105.5u b=0
+xrfc4n_2 rfc4n_1 rfc4n_2 0 rppd w=0.5u l=105.5u b=0
+xrfc4n_3 rfc4n_2 rfc4n_3 0 rppd w=0.5u l=105.5u b=0
+xrfc4n_4 rfc4n_3 sn 0 rppd w=0.5u l=105.5u b=0
+xrfc5p_1 dacref rfc5p_1 0 rppd w=0.5u l=137u b=0
+xrfc5p_2 rfc5p_1 rfc5p_2 0 rppd w=0.5u l=137u b=0
+xrfc5p_3 rfc5p_2 rfc5p_3 0 rppd w=0.5u l=137u b=0
+xrfc5p_4 rfc5p_3 rfc5p_4 0 rppd w=0.5u l=137u b=0
+xrfc5p_5 rfc5p_4 rfc5p_5 0 rppd w=0.5u l=137u b=0
+xrfc5p_6 rfc5p_5 rfc5p_6 0 rppd w=0.5u l=137u b=0
+xrfc5p_7 rfc5p_6 rfc5p_7 0 rppd w=0.5u l=137u b=0
+xrfc5p_8 rfc5p_7 rfc5p_8 0 rppd w=0.5u l=137u b=0
+xrfc5p_9 rfc5p_8 rfc5p_9 0 rppd w=0.5u l=137u b=0
+xrfc5p_10 rfc5p_9 rfc5p_10 0 rppd w=0.5u l=137u b=0
+xrfc5p_11 rfc5p_10 sp 0 rppd w=0.5u l=137u b=0
+xrfc5n_1 dacref rfc5n_1 0 rppd w=0.5u l=137u b=0
+xrfc5n_2 rfc5n_1 rfc5n_2 0 rppd w=0.5u l=137u b=0
+xrfc5n_3 rfc5n_2 rfc5n_3 0 rppd w=0.5u l=137u b=0
+xrfc5n_4 rfc5n_3 rfc5n_4 0 rppd w=0.5u l=137u b=0
+xrfc5n_5 rfc5n_4 rfc5n_5 0 rppd w=0.5u l=137u b=0
+xrfc5n_6 rfc5n_5 rfc5n_6 0 rppd w=0.5u l=137u b=0
+xrfc5n_7 rfc5n_6 rfc5n_7 0 rppd w=0.5u l=137u b=0
+xrfc5n_8 rfc5n_7 rfc5n_8 0 rppd w=0.5u l=137u b=0
+xrfc5n_9 rfc5n_8 rfc5n_9 0 rppd w=0.5u l=137u b=0
+xrfc5n_10 rfc5n_9 rfc5n_10 0 rppd w=0.5u l=137u b=0
+xrfc5n_11 rfc5n_10 sn 0 rppd w=0.5u l=137u b=0
+
+* kickback caps and comparator
 xckp sp 0 cap_cmim w=4.1u l=4.1u
 xckn sn 0 cap_cmim w=4.1u l=4.1u
-xcwsp sp 0 cparasitic c={sumwire}
-xcwsn sn 0 cparasitic c={sumwire}
 xcomp clk sp sn q qb vdd 0 bunif_comp
+
+* wiring
+* The resonator outputs carry 50 fF, as in Bunif's deck, above the top level's 10 fF.
+xcw1 v1p 0 cparasitic c=20f
+xcw2 v1n 0 cparasitic c=20f
+xcw3 v2p 0 cparasitic c=20f
+xcw4 v2n 0 cparasitic c=20f
+xcw5 x1p 0 cparasitic c=50f
+xcw6 x1n 0 cparasitic c=50f
+xcw7 x2p 0 cparasitic c=50f
+xcw8 x2n 0 cparasitic c=50f
+xcw9 sp 0 cparasitic c=15f
+xcw10 sn 0 cparasitic c=15f
 
 .control
 save vdd a2p a2n x2p x2n x1p x1n sp sn vtp#branch vtn#branch
