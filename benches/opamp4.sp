@@ -1,10 +1,5 @@
 Bunif4 resonator 2 op-amp loop gain in its own network
 
-* network scale
-* The F DAC strings follow the 7-tap F DAC's unit values, scaled as the top
-* level instantiates them. F2's scale is the fitted k1*k2 over k1 through R12.
-.param f1scale=1 f2scale=2.97
-
 * supplies, references and bias
 vsup vdd 0 {vdd}
 vcmref vcmsrc 0 0.40
@@ -109,68 +104,69 @@ xmrst1 x1n cal_mode v1p 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xmrst2 x1p cal_mode v1n 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 * F1 and F2 tap strings
+* F2 takes its larger current from a larger swing on the same strings as F1.
 * Every string ends on one 0.40 V source, because the tap switches' on-resistance
-* is under 1% of each string and the DAC's drive levels are decoupled.
-xf1t0p_1 dacref f1t0p_1 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t0p_2 f1t0p_1 f1t0p_2 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t0p_3 f1t0p_2 f1t0p_3 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t0p_4 f1t0p_3 v1p 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t0n_1 dacref f1t0n_1 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t0n_2 f1t0n_1 f1t0n_2 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t0n_3 f1t0n_2 f1t0n_3 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t0n_4 f1t0n_3 v1n 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t1p_1 dacref f1t1p_1 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
-xf1t1p_2 f1t1p_1 v1p 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
-xf1t1n_1 dacref f1t1n_1 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
-xf1t1n_2 f1t1n_1 v1n 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
-xf1t2p_1 dacref v1p 0 rppd w=0.5u l={(102857/f1scale-140)/507.8*1u} b=0
-xf1t2n_1 dacref v1n 0 rppd w=0.5u l={(102857/f1scale-140)/507.8*1u} b=0
-xf1t3p_1 dacref v1p 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t3n_1 dacref v1n 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t4p_1 dacref v1p 0 rppd w=0.5u l={(102857/f1scale-140)/507.8*1u} b=0
-xf1t4n_1 dacref v1n 0 rppd w=0.5u l={(102857/f1scale-140)/507.8*1u} b=0
-xf1t5p_1 dacref f1t5p_1 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
-xf1t5p_2 f1t5p_1 v1p 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
-xf1t5n_1 dacref f1t5n_1 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
-xf1t5n_2 f1t5n_1 v1n 0 rppd w=0.5u l={(72000/f1scale-140)/507.8*1u} b=0
-xf1t6p_1 dacref f1t6p_1 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t6p_2 f1t6p_1 f1t6p_2 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t6p_3 f1t6p_2 f1t6p_3 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t6p_4 f1t6p_3 v1p 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t6n_1 dacref f1t6n_1 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t6n_2 f1t6n_1 f1t6n_2 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t6n_3 f1t6n_2 f1t6n_3 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf1t6n_4 f1t6n_3 v1n 0 rppd w=0.5u l={(90000/f1scale-140)/507.8*1u} b=0
-xf2t0p_1 dacref f2t0p_1 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t0p_2 f2t0p_1 f2t0p_2 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t0p_3 f2t0p_2 f2t0p_3 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t0p_4 f2t0p_3 v2p 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t0n_1 dacref f2t0n_1 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t0n_2 f2t0n_1 f2t0n_2 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t0n_3 f2t0n_2 f2t0n_3 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t0n_4 f2t0n_3 v2n 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t1p_1 dacref f2t1p_1 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
-xf2t1p_2 f2t1p_1 v2p 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
-xf2t1n_1 dacref f2t1n_1 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
-xf2t1n_2 f2t1n_1 v2n 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
-xf2t2p_1 dacref v2p 0 rppd w=0.5u l={(102857/f2scale-140)/507.8*1u} b=0
-xf2t2n_1 dacref v2n 0 rppd w=0.5u l={(102857/f2scale-140)/507.8*1u} b=0
-xf2t3p_1 dacref v2p 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t3n_1 dacref v2n 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t4p_1 dacref v2p 0 rppd w=0.5u l={(102857/f2scale-140)/507.8*1u} b=0
-xf2t4n_1 dacref v2n 0 rppd w=0.5u l={(102857/f2scale-140)/507.8*1u} b=0
-xf2t5p_1 dacref f2t5p_1 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
-xf2t5p_2 f2t5p_1 v2p 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
-xf2t5n_1 dacref f2t5n_1 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
-xf2t5n_2 f2t5n_1 v2n 0 rppd w=0.5u l={(72000/f2scale-140)/507.8*1u} b=0
-xf2t6p_1 dacref f2t6p_1 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t6p_2 f2t6p_1 f2t6p_2 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t6p_3 f2t6p_2 f2t6p_3 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t6p_4 f2t6p_3 v2p 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t6n_1 dacref f2t6n_1 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t6n_2 f2t6n_1 f2t6n_2 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t6n_3 f2t6n_2 f2t6n_3 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
-xf2t6n_4 f2t6n_3 v2n 0 rppd w=0.5u l={(90000/f2scale-140)/507.8*1u} b=0
+* is near 1% of each string and the DAC's drive levels are decoupled.
+xf1t0p_1 dacref f1t0p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0p_2 f1t0p_1 f1t0p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0p_3 f1t0p_2 f1t0p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0p_4 f1t0p_3 v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0n_1 dacref f1t0n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0n_2 f1t0n_1 f1t0n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0n_3 f1t0n_2 f1t0n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0n_4 f1t0n_3 v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t1p_1 dacref f1t1p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t1p_2 f1t1p_1 v1p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t1n_1 dacref f1t1n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t1n_2 f1t1n_1 v1n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t2p_1 dacref v1p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf1t2n_1 dacref v1n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf1t3p_1 dacref v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t3n_1 dacref v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t4p_1 dacref v1p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf1t4n_1 dacref v1n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf1t5p_1 dacref f1t5p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t5p_2 f1t5p_1 v1p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t5n_1 dacref f1t5n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t5n_2 f1t5n_1 v1n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t6p_1 dacref f1t6p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6p_2 f1t6p_1 f1t6p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6p_3 f1t6p_2 f1t6p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6p_4 f1t6p_3 v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6n_1 dacref f1t6n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6n_2 f1t6n_1 f1t6n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6n_3 f1t6n_2 f1t6n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6n_4 f1t6n_3 v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0p_1 dacref f2t0p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0p_2 f2t0p_1 f2t0p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0p_3 f2t0p_2 f2t0p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0p_4 f2t0p_3 v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0n_1 dacref f2t0n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0n_2 f2t0n_1 f2t0n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0n_3 f2t0n_2 f2t0n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0n_4 f2t0n_3 v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t1p_1 dacref f2t1p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t1p_2 f2t1p_1 v2p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t1n_1 dacref f2t1n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t1n_2 f2t1n_1 v2n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t2p_1 dacref v2p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf2t2n_1 dacref v2n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf2t3p_1 dacref v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t3n_1 dacref v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t4p_1 dacref v2p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf2t4n_1 dacref v2n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf2t5p_1 dacref f2t5p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t5p_2 f2t5p_1 v2p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t5n_1 dacref f2t5n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t5n_2 f2t5n_1 v2n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t6p_1 dacref f2t6p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6p_2 f2t6p_1 f2t6p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6p_3 f2t6p_2 f2t6p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6p_4 f2t6p_3 v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6n_1 dacref f2t6n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6n_2 f2t6n_1 f2t6n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6n_3 f2t6n_2 f2t6n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6n_4 f2t6n_3 v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
 
 * k0 and k1 strings into the summing node
 xrk0p_1 x1p rk0p_1 0 rppd w=0.5u l=125u b=0
