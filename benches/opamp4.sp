@@ -1,0 +1,332 @@
+Bunif4 resonator 2 op-amp loop gain in its own network
+
+* supplies, references and bias
+vsup vdd 0 {vdd}
+vcmref vcmsrc 0 0.40
+rcm vcmsrc vcm 50
+vin insrc 0 0.40
+rinsrc insrc inp 50
+rinnsrc insrc inn 50
+vref refsrc 0 0.40
+rrefsrc refsrc dacref 50
+ibias vdd ibias 10u
+
+* modulator mode, oscillation cell off, comparator in reset
+vcal calsrc 0 0
+rcal calsrc cal_mode 50
+vcalb calbsrc 0 {vdd}
+rcalb calbsrc cal_mode_b 50
+rosc 0 osc 50
+vclk clksrc 0 0
+rclk clksrc clk 50
+
+* trim code from 50 ohm sources, code 16 for the operating point
+vd0 d0s 0 0
+vd1 d1s 0 0
+vd2 d2s 0 0
+vd3 d3s 0 0
+vd4 d4s 0 {vdd}
+rd0 d0s d0 50
+rd1 d1s d1 50
+rd2 d2s d2 50
+rd3 d3s d3 50
+rd4 d4s d4 50
+
+* bias split, as the top level
+xmbd ibias ibias 0 0 sg13_lv_nmos w=5u l=2u ng=1
+xmbc pmirror ibias 0 0 sg13_lv_nmos w=10u l=2u ng=2
+xmbp pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+xmb1 ibias1 pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+xmb2 ibias2 pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+
+* resonator 1, closed, with its oscillation cell tied off
+xres1 v1p v1n v1p v1n x1p x1n vcm ibias1 d0 d1 d2 d3 d4 0 vdd 0 bunif_res
+
+* resonator 2 with the loop opened between its op-amp inputs and virtual grounds
+xres2 v2p v2n a2p a2n x2p x2n vcm ibias2 d0 d1 d2 d3 d4 osc vdd 0 bunif_res
+vtp a2p v2p dc 0 ac 0
+vtn a2n v2n dc 0 ac 0
+itp 0 a2p dc 0 ac 0
+itn a2n 0 dc 0 ac 0
+
+* input and R12 pass gates, park switches open
+xmiinpn inp cal_mode_b rinp0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmiinpp inp cal_mode rinp0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmcinpn vcm cal_mode rinp0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmcinpp vcm cal_mode_b rinp0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmiinnn inn cal_mode_b rinn0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmiinnp inn cal_mode rinn0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmcinnn vcm cal_mode rinn0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmcinnp vcm cal_mode_b rinn0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmir12pn x1n cal_mode_b r12p0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmir12pp x1n cal_mode r12p0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmcr12pn vcm cal_mode r12p0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmcr12pp vcm cal_mode_b r12p0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmir12nn x1p cal_mode_b r12n0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmir12np x1p cal_mode r12n0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xmcr12nn vcm cal_mode r12n0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+xmcr12np vcm cal_mode_b r12n0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
+
+* input resistors into resonator 1
+xrinp_1 rinp0 rinp_1 0 rppd w=0.5u l=27u b=0
+xrinp_2 rinp_1 rinp_2 0 rppd w=0.5u l=27u b=0
+xrinp_3 rinp_2 rinp_3 0 rppd w=0.5u l=27u b=0
+xrinp_4 rinp_3 rinp_4 0 rppd w=0.5u l=27u b=0
+xrinp_5 rinp_4 rinp_5 0 rppd w=0.5u l=27u b=0
+xrinp_6 rinp_5 rinp_6 0 rppd w=0.5u l=27u b=0
+xrinp_7 rinp_6 rinp_7 0 rppd w=0.5u l=27u b=0
+xrinp_8 rinp_7 rinp_8 0 rppd w=0.5u l=27u b=0
+xrinp_9 rinp_8 rinp_9 0 rppd w=0.5u l=27u b=0
+xrinp_10 rinp_9 v1n 0 rppd w=0.5u l=27u b=0
+xrinn_1 rinn0 rinn_1 0 rppd w=0.5u l=27u b=0
+xrinn_2 rinn_1 rinn_2 0 rppd w=0.5u l=27u b=0
+xrinn_3 rinn_2 rinn_3 0 rppd w=0.5u l=27u b=0
+xrinn_4 rinn_3 rinn_4 0 rppd w=0.5u l=27u b=0
+xrinn_5 rinn_4 rinn_5 0 rppd w=0.5u l=27u b=0
+xrinn_6 rinn_5 rinn_6 0 rppd w=0.5u l=27u b=0
+xrinn_7 rinn_6 rinn_7 0 rppd w=0.5u l=27u b=0
+xrinn_8 rinn_7 rinn_8 0 rppd w=0.5u l=27u b=0
+xrinn_9 rinn_8 rinn_9 0 rppd w=0.5u l=27u b=0
+xrinn_10 rinn_9 v1p 0 rppd w=0.5u l=27u b=0
+
+* R12 from resonator 1, crossed
+xr12p_1 r12p0 r12p_1 0 rppd w=2u l=94.75u b=0
+xr12p_2 r12p_1 r12p_2 0 rppd w=2u l=94.75u b=0
+xr12p_3 r12p_2 r12p_3 0 rppd w=2u l=94.75u b=0
+xr12p_4 r12p_3 v2p 0 rppd w=2u l=94.75u b=0
+xr12n_1 r12n0 r12n_1 0 rppd w=2u l=94.75u b=0
+xr12n_2 r12n_1 r12n_2 0 rppd w=2u l=94.75u b=0
+xr12n_3 r12n_2 r12n_3 0 rppd w=2u l=94.75u b=0
+xr12n_4 r12n_3 v2n 0 rppd w=2u l=94.75u b=0
+
+* resonator 1 reset switches, open
+xmrst1 x1n cal_mode v1p 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmrst2 x1p cal_mode v1n 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+* F1 and F2 tap strings
+* F2 takes its larger current from a larger swing on the same strings as F1.
+* Every string ends on one 0.40 V source, because the tap switches' on-resistance
+* is near 1% of each string and the DAC's drive levels are decoupled.
+xf1t0p_1 dacref f1t0p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0p_2 f1t0p_1 f1t0p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0p_3 f1t0p_2 f1t0p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0p_4 f1t0p_3 v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0n_1 dacref f1t0n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0n_2 f1t0n_1 f1t0n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0n_3 f1t0n_2 f1t0n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t0n_4 f1t0n_3 v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t1p_1 dacref f1t1p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t1p_2 f1t1p_1 v1p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t1n_1 dacref f1t1n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t1n_2 f1t1n_1 v1n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t2p_1 dacref v1p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf1t2n_1 dacref v1n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf1t3p_1 dacref v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t3n_1 dacref v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t4p_1 dacref v1p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf1t4n_1 dacref v1n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf1t5p_1 dacref f1t5p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t5p_2 f1t5p_1 v1p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t5n_1 dacref f1t5n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t5n_2 f1t5n_1 v1n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf1t6p_1 dacref f1t6p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6p_2 f1t6p_1 f1t6p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6p_3 f1t6p_2 f1t6p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6p_4 f1t6p_3 v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6n_1 dacref f1t6n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6n_2 f1t6n_1 f1t6n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6n_3 f1t6n_2 f1t6n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf1t6n_4 f1t6n_3 v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0p_1 dacref f2t0p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0p_2 f2t0p_1 f2t0p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0p_3 f2t0p_2 f2t0p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0p_4 f2t0p_3 v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0n_1 dacref f2t0n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0n_2 f2t0n_1 f2t0n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0n_3 f2t0n_2 f2t0n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t0n_4 f2t0n_3 v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t1p_1 dacref f2t1p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t1p_2 f2t1p_1 v2p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t1n_1 dacref f2t1n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t1n_2 f2t1n_1 v2n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t2p_1 dacref v2p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf2t2n_1 dacref v2n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf2t3p_1 dacref v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t3n_1 dacref v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t4p_1 dacref v2p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf2t4n_1 dacref v2n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
+xf2t5p_1 dacref f2t5p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t5p_2 f2t5p_1 v2p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t5n_1 dacref f2t5n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t5n_2 f2t5n_1 v2n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
+xf2t6p_1 dacref f2t6p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6p_2 f2t6p_1 f2t6p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6p_3 f2t6p_2 f2t6p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6p_4 f2t6p_3 v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6n_1 dacref f2t6n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6n_2 f2t6n_1 f2t6n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6n_3 f2t6n_2 f2t6n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+xf2t6n_4 f2t6n_3 v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+
+* k0 and k1 strings into the summing node
+xrk0p_1 x1p rk0p_1 0 rppd w=0.5u l=125u b=0
+xrk0p_2 rk0p_1 rk0p_2 0 rppd w=0.5u l=125u b=0
+xrk0p_3 rk0p_2 rk0p_3 0 rppd w=0.5u l=125u b=0
+xrk0p_4 rk0p_3 rk0p_4 0 rppd w=0.5u l=125u b=0
+xrk0p_5 rk0p_4 sp 0 rppd w=0.5u l=125u b=0
+xrk0n_1 x1n rk0n_1 0 rppd w=0.5u l=125u b=0
+xrk0n_2 rk0n_1 rk0n_2 0 rppd w=0.5u l=125u b=0
+xrk0n_3 rk0n_2 rk0n_3 0 rppd w=0.5u l=125u b=0
+xrk0n_4 rk0n_3 rk0n_4 0 rppd w=0.5u l=125u b=0
+xrk0n_5 rk0n_4 sn 0 rppd w=0.5u l=125u b=0
+xrk1p_1 x2p sp 0 rppd w=0.5u l=27.5u b=0
+xrk1n_1 x2n sn 0 rppd w=0.5u l=27.5u b=0
+
+* Fc tap strings of the first cut
+xrfc0p_1 dacref sp 0 rppd w=0.5u l=128.5u b=0
+xrfc0n_1 dacref sn 0 rppd w=0.5u l=128.5u b=0
+xrfc1p_1 dacref sp 0 rppd w=0.5u l=128u b=0
+xrfc1n_1 dacref sn 0 rppd w=0.5u l=128u b=0
+xrfc2p_1 dacref rfc2p_1 0 rppd w=0.5u l=75.5u b=0
+xrfc2p_2 rfc2p_1 sp 0 rppd w=0.5u l=75.5u b=0
+xrfc2n_1 dacref rfc2n_1 0 rppd w=0.5u l=75.5u b=0
+xrfc2n_2 rfc2n_1 sn 0 rppd w=0.5u l=75.5u b=0
+xrfc3p_1 dacref rfc3p_1 0 rppd w=0.5u l=110.5u b=0
+xrfc3p_2 rfc3p_1 sp 0 rppd w=0.5u l=110.5u b=0
+xrfc3n_1 dacref rfc3n_1 0 rppd w=0.5u l=110.5u b=0
+xrfc3n_2 rfc3n_1 sn 0 rppd w=0.5u l=110.5u b=0
+xrfc4p_1 dacref rfc4p_1 0 rppd w=0.5u l=105.5u b=0
+xrfc4p_2 rfc4p_1 rfc4p_2 0 rppd w=0.5u l=105.5u b=0
+xrfc4p_3 rfc4p_2 rfc4p_3 0 rppd w=0.5u l=105.5u b=0
+xrfc4p_4 rfc4p_3 sp 0 rppd w=0.5u l=105.5u b=0
+xrfc4n_1 dacref rfc4n_1 0 rppd w=0.5u l=105.5u b=0
+xrfc4n_2 rfc4n_1 rfc4n_2 0 rppd w=0.5u l=105.5u b=0
+xrfc4n_3 rfc4n_2 rfc4n_3 0 rppd w=0.5u l=105.5u b=0
+xrfc4n_4 rfc4n_3 sn 0 rppd w=0.5u l=105.5u b=0
+xrfc5p_1 dacref rfc5p_1 0 rppd w=0.5u l=137u b=0
+xrfc5p_2 rfc5p_1 rfc5p_2 0 rppd w=0.5u l=137u b=0
+xrfc5p_3 rfc5p_2 rfc5p_3 0 rppd w=0.5u l=137u b=0
+xrfc5p_4 rfc5p_3 rfc5p_4 0 rppd w=0.5u l=137u b=0
+xrfc5p_5 rfc5p_4 rfc5p_5 0 rppd w=0.5u l=137u b=0
+xrfc5p_6 rfc5p_5 rfc5p_6 0 rppd w=0.5u l=137u b=0
+xrfc5p_7 rfc5p_6 rfc5p_7 0 rppd w=0.5u l=137u b=0
+xrfc5p_8 rfc5p_7 rfc5p_8 0 rppd w=0.5u l=137u b=0
+xrfc5p_9 rfc5p_8 rfc5p_9 0 rppd w=0.5u l=137u b=0
+xrfc5p_10 rfc5p_9 rfc5p_10 0 rppd w=0.5u l=137u b=0
+xrfc5p_11 rfc5p_10 sp 0 rppd w=0.5u l=137u b=0
+xrfc5n_1 dacref rfc5n_1 0 rppd w=0.5u l=137u b=0
+xrfc5n_2 rfc5n_1 rfc5n_2 0 rppd w=0.5u l=137u b=0
+xrfc5n_3 rfc5n_2 rfc5n_3 0 rppd w=0.5u l=137u b=0
+xrfc5n_4 rfc5n_3 rfc5n_4 0 rppd w=0.5u l=137u b=0
+xrfc5n_5 rfc5n_4 rfc5n_5 0 rppd w=0.5u l=137u b=0
+xrfc5n_6 rfc5n_5 rfc5n_6 0 rppd w=0.5u l=137u b=0
+xrfc5n_7 rfc5n_6 rfc5n_7 0 rppd w=0.5u l=137u b=0
+xrfc5n_8 rfc5n_7 rfc5n_8 0 rppd w=0.5u l=137u b=0
+xrfc5n_9 rfc5n_8 rfc5n_9 0 rppd w=0.5u l=137u b=0
+xrfc5n_10 rfc5n_9 rfc5n_10 0 rppd w=0.5u l=137u b=0
+xrfc5n_11 rfc5n_10 sn 0 rppd w=0.5u l=137u b=0
+
+* kickback caps and comparator
+xckp sp 0 cap_cmim w=4.1u l=4.1u
+xckn sn 0 cap_cmim w=4.1u l=4.1u
+xcomp clk sp sn q qb vdd 0 bunif_comp
+
+* wiring
+* The resonator outputs carry 50 fF, as in Bunif's deck, above the top level's 10 fF.
+xcw1 v1p 0 cparasitic c=20f
+xcw2 v1n 0 cparasitic c=20f
+xcw3 v2p 0 cparasitic c=20f
+xcw4 v2n 0 cparasitic c=20f
+xcw5 x1p 0 cparasitic c=50f
+xcw6 x1n 0 cparasitic c=50f
+xcw7 x2p 0 cparasitic c=50f
+xcw8 x2n 0 cparasitic c=50f
+xcw9 sp 0 cparasitic c=15f
+xcw10 sn 0 cparasitic c=15f
+
+.control
+save vdd a2p a2n x2p x2n x1p x1n sp sn vtp#branch vtn#branch
+
+* operating point
+op
+let out1_cm = (v(x1p)+v(x1n))/2
+let out2_cm = (v(x2p)+v(x2n))/2
+let sum_cm = (v(sp)+v(sn))/2
+echo "out1_cm_v = $&out1_cm"
+echo "out2_cm_v = $&out2_cm"
+echo "sum_cm_v = $&sum_cm"
+
+* loop gain at codes 0, 16 and 31, worst kept
+let level = v(vdd)
+set high = "$&level"
+set gbw_worst = 1e12
+set pm_worst = 360
+set adc_worst = 1e3
+foreach code 0 16 31
+  alter vd0 dc = 0
+  alter vd1 dc = 0
+  alter vd2 dc = 0
+  alter vd3 dc = 0
+  alter vd4 dc = 0
+  if $code = 16
+    alter vd4 dc = $high
+  end
+  if $code = 31
+    alter vd0 dc = $high
+    alter vd1 dc = $high
+    alter vd2 dc = $high
+    alter vd3 dc = $high
+    alter vd4 dc = $high
+  end
+
+  * differential voltage injection
+  alter @itp[acmag] = 0
+  alter @itn[acmag] = 0
+  alter @vtp[acmag] = 0.5
+  alter @vtn[acmag] = 0.5
+  alter @vtn[acphase] = 180
+  ac dec 40 1k 2g
+  set first = $curplot
+  let vx1 = v(a2p) - v(a2n)
+  let ix1 = (i(vtn) - i(vtp))/2
+  let aol = (v(x2p) - v(x2n))/vx1
+
+  * differential current injection
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
+  alter @itp[acmag] = 1
+  alter @itn[acmag] = 1
+  ac dec 40 1k 2g
+  let vx2 = v(a2p) - v(a2n)
+  * The loop gain follows from both passes, with the gate input of the op-amp passing nothing back.
+  let loop = ({$first}.vx1 - {$first}.vx1*{$first}.vx1 - vx2*{$first}.ix1)/({$first}.vx1*{$first}.vx1 + vx2*{$first}.ix1)
+  let loopmag = mag(loop)
+  let loopph = 180/pi*cph(loop)
+  let aoldb = db({$first}.aol)
+  meas ac gbw when loopmag=1 fall=last
+  meas ac phx find loopph at=gbw
+  meas ac adc find aoldb at=1e3
+  let pm = 180 + phx
+  while pm > 180
+    let pm = pm - 360
+  end
+  while pm < -180
+    let pm = pm + 360
+  end
+  let gbw_mhz = gbw/1e6
+  echo "code $code: gbw $&gbw_mhz MHz, phase margin $&pm deg, dc gain $&adc dB"
+  if gbw_mhz < $gbw_worst
+    set gbw_worst = "$&gbw_mhz"
+  end
+  if pm < $pm_worst
+    set pm_worst = "$&pm"
+  end
+  if adc < $adc_worst
+    set adc_worst = "$&adc"
+  end
+end
+echo "gbw_mhz = $gbw_worst"
+echo "pm_deg = $pm_worst"
+echo "dc_gain_db = $adc_worst"
+.endc
+.end
