@@ -39,8 +39,11 @@ def code_params(code):
 
 
 def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0, cal_mode=0,
-              cal_bit_flip_ns=None, rst_release_ns=None, mode_on_ns=None, code_step=None):
-    """Sources, loads and the modulator instance, as the IP sees them on a board."""
+              cal_bit_flip_ns=None, rst_release_ns=None, mode_on_ns=None, code_step=None, subcircuit="bunif_mod"):
+    """Sources, loads and the modulator instance, as the IP sees them on a board.
+
+    subcircuit names the modulator to instantiate, which must have Bunif's ports.
+    """
     rst_release_ns = 1.5 * PERIOD * 1e9 if rst_release_ns is None else rst_release_ns
     lines = [
         f".param {code_params(code)} osc_on={osc} cal_on={cal_mode}",
@@ -94,7 +97,7 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
         "rcalbit calbit_source cal_bit 50",
         "",
         "* device under test",
-        "xdut clk rst_n inp inn vrefp vrefn vcm ibias d0 d1 d2 d3 d4 osc cal_mode cal_bit dout vdd 0 bunif_mod",
+        f"xdut clk rst_n inp inn vrefp vrefn vcm ibias d0 d1 d2 d3 d4 osc cal_mode cal_bit dout vdd 0 {subcircuit}",
         "",
         "* next stage on dout",
         "xload dout_q dout_qn clk dout rst_n vdd_bench 0 sg13g2_dfrbp_1",
@@ -393,20 +396,25 @@ TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12",
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
 
 
-def transient(context, folder, name, code, cycles, saves=(), max_step=PERIOD / 32, **stimulus):
-    """Clocked run of the modulator; returns the saved vectors."""
+def transient(context, folder, name, code, cycles, saves=(), max_step=PERIOD / 32, files=MODULATOR_FILES,
+              **stimulus):
+    """Clocked run of the modulator; returns the saved vectors.
+
+    files are the netlists above the signed-off cells, and a subcircuit in
+    stimulus names the modulator among them.
+    """
     stop = (cycles + 2) * PERIOD
     vectors = ["v(dout)", "v(clk)"] + [f"i({source})" for source in SUPPLIES] + list(saves)
     control = [".control", "option noinit", "save " + " ".join(vectors),
                f"tran {max_step / 4} {stop} 0 {max_step}", f"write {name}.raw", ".endc"]
-    return run_transient(context, folder, name, testbench(code, **stimulus), control, cycles + 2)
+    return run_transient(context, folder, name, testbench(code, **stimulus), control, cycles + 2, files)
 
 
-def run_transient(context, folder, name, bench_text, control, cycles):
+def run_transient(context, folder, name, bench_text, control, cycles, files=MODULATOR_FILES):
     for attempt, options in enumerate(TRANSIENT_OPTIONS):
         body = bench_text + f"\n{options}\n" + "\n".join(control)
         try:
-            spice.run(spice.deck(f"modulator {name}", context, body, MODULATOR_FILES), name, folder,
+            spice.run(spice.deck(f"modulator {name}", context, body, files), name, folder,
                       progress=(PERIOD, cycles))
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(TRANSIENT_OPTIONS) - 1:
