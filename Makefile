@@ -11,7 +11,7 @@ JOBS4 ?= 3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all setup test layout sim spectrum cost crossed fit logic flow datasheet check clean
+.PHONY: all setup test layout sim spectrum cost crossed fit logic flow datasheet check clean fit4 spectrum4 cost4
 
 all: check
 
@@ -51,6 +51,15 @@ crossed: setup layout
 
 fit: setup layout
 	$(BIN)/python scripts/fit_schematic.py
+
+fit4: setup
+	$(BIN)/python scripts/fit4_schematic.py
+
+spectrum4: setup layout
+	signoff sim long/bunif4_long.toml spectrum4 --corner tt --samples 0 | tee build/spectrum4.log
+
+cost4: setup layout
+	signoff sim long/bunif4_long.toml cost4 --corner tt --samples 0 | tee build/cost4.log
 
 datasheet: setup
 	$(BIN)/python scripts/datasheet.py

@@ -87,8 +87,8 @@ xres1 v1p v1n v1p v1n x1p x1n vcm ibias1 d0 d1 d2 d3 d4 vss vdd vss bunif_res
 xres2 v2p v2n v2p v2n x2p x2n vcm ibias2 d0 d1 d2 d3 d4 osc vdd vss bunif_res
 
 * feedback DACs
-* F2 carries 2.97 F1 units, the ideal k1*k2 over k1 through R12. make fit4
-* rewrites the value between the marker lines.
+* F2 runs at scale times F1's swing on the same strings, first the ideal k1*k2
+* over k1 through R12 (2.97). make fit4 rewrites it between the marker lines.
 xfdac1 a0 a1 a2 a3 a4 a5 a6 a0b a1b a2b a3b a4b a5b a6b v1p v1n vrefp vrefn vdd vss bunif_fdac7 scale=1
 * F2 scale begins
 xfdac2 b0 b1 b2 b3 b4 b5 b6 b0b b1b b2b b3b b4b b5b b6b v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale=2.97
