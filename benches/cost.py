@@ -1,5 +1,6 @@
 # Cost of a clocked modulator cycle
 
+import argparse
 import os
 import re
 import sys
@@ -7,9 +8,13 @@ import time
 
 from bunif import bench, spice
 
-# Code 13 is the best code of the long typical record. A fixed code keeps the
-# AC table out of the run, and any code near the notch costs the same.
-CODE = 13
+# Code 13 is the best code of the long typical record, and code 16 Bunif4's
+# best on the schematic at typical. A fixed code keeps the AC table out of the
+# run, and any code near the notch costs the same.
+MODULATORS = {
+    "bunif": {"code": 13, "files": bench.MODULATOR_FILES, "subcircuit": "bunif_mod"},
+    "bunif4": {"code": 16, "files": ("spice/bunif4_mod.spice",), "subcircuit": "bunif4_mod"},
+}
 CYCLES = 24
 TONE = bench.NOTCH + 160e3
 
@@ -40,21 +45,25 @@ def read_usage(log):
     return usage
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Solver cost of a clocked modulator cycle")
+    parser.add_argument("--modulator", choices=sorted(MODULATORS), default="bunif")
+    modulator = MODULATORS[parser.parse_args(argv).modulator]
+    code = modulator["code"]
     context = spice.environment()
     folder = context["dir"] / "tran"
     periods = CYCLES + 2
     start = time.monotonic()
 
     # Run the modulator with the -6 dBFS tone and print the solver's usage
-    print(f"cost: {CYCLES} cycles after reset at code {CODE}, corner {context['corner']}, "
+    print(f"cost: {CYCLES} cycles after reset at code {code}, corner {context['corner']}, "
           f"load average {os.getloadavg()[0]:.1f}", flush=True)
     stop = periods * bench.PERIOD
     step = bench.PERIOD / 32
     control = [".control", "option noinit", "save v(dout) v(clk)",
                f"tran {step / 4} {stop} 0 {step}", "rusage all", "write cost.raw", ".endc"]
-    text = bench.testbench(CODE, amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
-    vectors = bench.run_transient(context, folder, "cost", text, control, periods)
+    text = bench.testbench(code, amplitude=0.5 * bench.FULL_SCALE, frequency=TONE, subcircuit=modulator["subcircuit"])
+    vectors = bench.run_transient(context, folder, "cost", text, control, periods, modulator["files"])
     log = (folder / "cost.log").read_text()
     usage = read_usage(log)
     print(f"cost: transient done, load average {os.getloadavg()[0]:.1f}", flush=True)

@@ -141,8 +141,12 @@ def fs4_share(bits):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bunif4 transistor tone at one corner")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="clock cycles after reset (default 500)")
+    parser.add_argument("--discard", type=int, default=DISCARD, help="cycles dropped before the kept record")
+    parser.add_argument("--spectrum", action="store_true", help="bits and SNDR only, for long records")
     options = parser.parse_args(argv)
-    cycles = options.cycles
+    cycles, discard = options.cycles, options.discard
+    if not 0 < discard < cycles:
+        raise measure.MeasurementError(f"cannot drop {discard} of {cycles} cycles")
     context = spice.environment()
     folder = context["dir"]
     vdd = context["vdd"]
@@ -155,36 +159,35 @@ def main(argv=None):
           f"and resonator 2 at {two['notch_hz'] / 1e6:.4f} MHz", flush=True)
 
     # Run the modulator with the -6 dBFS tone
-    saves = fdac_saves() + [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")]
+    saves = [] if options.spectrum else fdac_saves() + [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")]
     vectors = bench.transient(context, folder / "tran", "modulator4", code, cycles, saves, files=FILES,
                               subcircuit=SUBCIRCUIT, amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
     bits = bench.bits(vectors, vdd, cycles)
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
-    edges = bench.decision_instants(vectors, vdd, cycles)
-    discard = min(DISCARD, cycles // 5)
-    swing = peaks(vectors, edges[discard])
-    print(f"resonator peaks after cycle {discard}: x1 {swing['x1']:.3f} V, x2 {swing['x2']:.3f} V a side; "
-          f"fs/4 share {fs4_share(bits[discard:]):.3f}", flush=True)
+    kept = bits[discard:]
+    print(f"trim_code = {code}")
+    print(f"kept {kept.size} of {cycles} cycles; fs/4 share {fs4_share(kept):.3f}", flush=True)
+
+    # Measure the recovered tone and the SNDR of the kept cycles
+    if kept.size == 400:
+        print(f"tone_error_db = {measure.tone_error_db(kept):.3f}")
+    if kept.size >= 400:
+        print(f"sndr_db = {measure.sndr_db(kept, TONE, bench.FS, BAND):.2f}")
+    else:
+        print(f"{kept.size} kept cycles: no tone or SNDR figures", flush=True)
+    if options.spectrum:
+        return
 
     # Compare the F1 DAC current with the unfiltered bitstream's through the same conductance
+    edges = bench.decision_instants(vectors, vdd, cycles)
+    swing = peaks(vectors, edges[discard])
     drive = float(np.mean(vectors["v(xdut.xfdac1.vfp)"] - vectors["v(xdut.xfdac1.vfn)"]))
     conductance = sum(F_UNITS) / F_UNIT_OHMS
-    reference = measure.nrz_reference(bits[discard:], drive * conductance, bench.PERIOD, edges[discard], taps=1)
+    reference = measure.nrz_reference(kept, drive * conductance, bench.PERIOD, edges[discard], taps=1)
     ratio = measure.dac_rms_ratio((vectors["time"], fdac_current(vectors)), reference,
                                   reference.time[0], reference.time[-1])
-    power = bench.power(vectors, vdd)
-
-    print(f"trim_code = {code}")
-    if cycles == CYCLES:
-        # Measure the recovered tone and the SNDR of the kept cycles
-        tone = measure.tone_error_db(bits[DISCARD:CYCLES])
-        sndr = measure.sndr_db(bits[DISCARD:CYCLES], TONE, bench.FS, BAND)
-        print(f"tone_error_db = {tone:.3f}")
-        print(f"sndr_db = {sndr:.2f}")
-    else:
-        print(f"short run of {cycles} cycles: no tone or SNDR figures", flush=True)
     print(f"dac_rms_ratio = {ratio:.4f}")
-    print(f"power_mw = {power:.4f}")
+    print(f"power_mw = {bench.power(vectors, vdd):.4f}")
     print(f"x1_peak_v = {swing['x1']:.4f}")
     print(f"x2_peak_v = {swing['x2']:.4f}")
 

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 from bunif import bench, fit, fit4, spice  # noqa: E402
 import fit_schematic  # noqa: E402
 import modulator4  # noqa: E402

@@ -1,0 +1,145 @@
+"""Bunif4 modulator bench and Fc DAC fit helpers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import modulator4
+from bunif import bench, fit4, spice
+from conftest import CASES, ROOT
+from scripts import fit4_schematic
+
+AC = CASES / "modulator4"
+
+
+# AC of both cores
+
+def test_read_ac4_recovers_both_resonators():
+    frequency, one, two = modulator4.read_ac4(AC / "ac4_clean.txt")
+    first = bench.resonance(frequency, one)
+    second = bench.resonance(frequency, two)
+    assert first["notch_hz"] == pytest.approx(8.1e6, rel=1e-4)
+    assert first["zeta"] == pytest.approx(0.01, abs=2e-4)
+    assert second["notch_hz"] == pytest.approx(7.9e6, rel=1e-4)
+    assert second["zeta"] == pytest.approx(-0.004, abs=2e-4)
+
+
+@pytest.mark.parametrize("name", ["ac4_three_columns.txt", "ac4_garbled.txt", "ac4_missing.txt"])
+def test_read_ac4_rejects_bad_tables(name):
+    with pytest.raises(spice.SimulationError):
+        modulator4.read_ac4(AC / name)
+
+
+def test_best_code_takes_the_worse_notch():
+    table = {
+        3: ({"notch_hz": 8.00e6}, {"notch_hz": 8.20e6}),
+        4: ({"notch_hz": 8.10e6}, {"notch_hz": 7.92e6}),
+        5: ({"notch_hz": 7.95e6}, {"notch_hz": 7.70e6}),
+    }
+    assert modulator4.best_code(table) == 4
+
+
+def test_stopped_modulator_drops_the_delay_line():
+    text, ports = modulator4.stopped_modulator()
+    assert "bunif_delay7" not in text
+    assert ports[-1] == "c6b" and "a0" in ports and "b3b" in ports
+    assert "rst_n" not in ports and "clk" in ports
+
+
+def test_stopped_modulator_needs_a_delay_line(tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt bunif4_mod clk vdd vss\nr1 clk vss 1k\n.ends bunif4_mod\n")
+    with pytest.raises(spice.SimulationError):
+        modulator4.stopped_modulator(netlist)
+
+
+# F1 DAC current and the bitstream pattern
+
+def dac_vectors(drive):
+    """Every tap's string start at its level for a +1 bit, virtual grounds at vcm."""
+    vectors = {"v(xdut.v1p)": np.full(3, 0.4), "v(xdut.v1n)": np.full(3, 0.4)}
+    for tap in range(7):
+        vectors[f"v(xdut.xfdac1.d{tap}h)"] = np.full(3, 0.4 + drive)
+        vectors[f"v(xdut.xfdac1.d{tap}l)"] = np.full(3, 0.4 - drive)
+    return vectors
+
+
+def test_fdac_current_follows_the_tap_signs():
+    # Positive taps add 2 units' current each way, negative taps take it back:
+    # 2*0.056*(2 - 5 + 7 - 8 + 7 - 5 + 2)/720k is zero, so one tap is flipped.
+    vectors = dac_vectors(0.056)
+    assert np.allclose(modulator4.fdac_current(vectors), 0.0, atol=1e-15)
+    vectors["v(xdut.xfdac1.d3l)"], vectors["v(xdut.xfdac1.d3h)"] = (vectors["v(xdut.xfdac1.d3h)"],
+                                                                   vectors["v(xdut.xfdac1.d3l)"])
+    expected = 2 * 0.056 * 16 / 720e3
+    assert np.allclose(modulator4.fdac_current(vectors), expected, rtol=1e-12)
+
+
+def test_fdac_current_needs_every_tap():
+    vectors = dac_vectors(0.056)
+    del vectors["v(xdut.xfdac1.d6l)"]
+    with pytest.raises(KeyError):
+        modulator4.fdac_current(vectors)
+
+
+def test_fs4_share():
+    assert modulator4.fs4_share(np.tile([1, 1, -1, -1], 50)) == 1.0
+    assert modulator4.fs4_share(np.ones(40)) == 0.0
+
+
+# Fc DAC strings from the fitted weights
+
+def ideal_weights():
+    return fit4.fit_weights(fit4.ideal_responses(48), 48).weights
+
+
+def test_paths_follow_the_weight_signs_and_sizes():
+    weights = ideal_weights()
+    paths = dict((name, (ohms, sign)) for name, ohms, sign in fit4_schematic.path_ohms(weights, 0.7))
+    assert paths["k1"][0] == pytest.approx(fit4_schematic.K1_OHMS)
+    # k0 and k1 are positive in fit4's convention, so their p sides join sn
+    assert paths["k0"][1] == -1 and paths["k1"][1] == -1
+    assert paths["fc0"][1] == 1 and paths["fc1"][1] == -1
+    expected = fit4_schematic.K1_OHMS * abs(weights[1]) * 0.7 / abs(weights[3])
+    assert paths["fc0"][0] == pytest.approx(expected)
+
+
+def test_built_weights_come_back_within_rounding():
+    weights = ideal_weights()
+    weights[9] = 1e-6
+    # The ideal rows are in loop units, not volts, so a swing of 50 puts the
+    # Fc paths near 50 kohm as in the circuit
+    paths = fit4_schematic.path_ohms(weights, 50)
+    lines, built = fit4_schematic.build_paths(paths)
+    result = fit4_schematic.built_weights(weights, paths, built, 50)
+    assert math.isinf(built["fc6"])
+    assert any(line == "* fc6, left open" for line in lines)
+    for index in range(9):
+        if index != 2:
+            assert result[index] == pytest.approx(weights[index], rel=0.01)
+    assert result[9] == 0
+    assert result[2] == result[1]
+
+
+def test_string_segments_and_squares():
+    lines, ohms, squares = fit4_schematic.string("rfc0p", "d0h", "sp", 150e3)
+    assert len(lines) == 3
+    assert lines[0].startswith("xrfc0p_1 d0h rfc0p_1 vss rppd w=0.5u")
+    assert lines[-1].split()[2] == "sp"
+    assert ohms == pytest.approx(150e3, rel=0.002)
+    assert squares == 3 * round((50e3 - 140) / 253.9)
+
+
+def test_impulse_netlist_opens_the_calibration_switches(tmp_path):
+    path = fit4_schematic.impulse_netlist(tmp_path, 2.5, hold_f2=True)
+    text = path.read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if words and (words[0].startswith(("xmi", "xmc", "xmrst")) or words[0] == "xcalinv"):
+            assert "cal_mode" not in words
+    fdac2 = [line for line in text.splitlines() if line.startswith("xfdac2 ")]
+    assert fdac2 == ["xfdac2 " + " ".join(["vss"] * 7 + ["vdd"] * 7)
+                     + " v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale=2.5"]
+    assert "xdelay clk rst_n q qb cal_mode cal_bit dout" in text
+    assert (ROOT / "spice" / "bunif4_mod.spice").read_text().count("cal_mode") > text.count("cal_mode")
