@@ -21,6 +21,12 @@ import modulator4  # noqa: E402
 
 SAMPLES = 48
 FLIP_CYCLE = 12
+
+# Open loop, resonator 2 rings up without bound on resonator 1's ringing, and
+# at the built swings it clipped (0.43 V a side) before sample 20. The runs
+# therefore drive both F DACs at half of F1's swing, and the rows are scaled
+# back, because the tap current follows the swing.
+RUN_SCALE = 0.5
 MODULATOR = ROOT / "spice" / "bunif4_mod.spice"
 FCDAC = ROOT / "spice" / "bunif_fcdac7.spice"
 CELLS = ("bunif_res", "bunif_opamp", "bunif_trim", "bunif_comp", "bunif_fdac7", "bunif_fcdac7", "bunif_delay7")
@@ -67,15 +73,15 @@ def replace_between(text, begin, end, block):
     return head + begin + "\n" + block + end + tail
 
 
-def impulse_netlist(folder, scale, hold_f2):
+def impulse_netlist(folder, hold_f2):
     """A copy of the top level for the impulse runs, with calibration's switches left open.
 
     The runs step cal_bit, which reaches the delay line only in calibration
     mode, but there cal_mode would also park Rin and R12 and short resonator
     1's Cn. The copy therefore ties the gates of the park and reset switches
     to their modulator-mode levels and leaves cal_mode to the delay line's
-    mux alone. With hold_f2, F2's tap inputs sit at the levels the delay
-    line holds in reset, so F2 adds nothing.
+    mux alone. Both F DACs run at RUN_SCALE. With hold_f2, F2's tap inputs
+    sit at the levels the delay line holds in reset, so F2 adds nothing.
     """
     text = MODULATOR.read_text()
     lines = []
@@ -83,8 +89,10 @@ def impulse_netlist(folder, scale, hold_f2):
         words = line.split()
         if words and re.fullmatch(r"xcalinv|xm[ic]\w+|xmrst\d", words[0]):
             line = " ".join("vss" if word == "cal_mode" else word for word in words)
+        elif words and words[0] == "xfdac1":
+            line = " ".join(words[:-1] + [f"scale={RUN_SCALE:g}"])
         elif words and words[0] == "xfdac2":
-            line = f"xfdac2 {' '.join(bus for bus in tap_nets('b', hold_f2))} {' '.join(words[15:-2])} bunif_fdac7 scale={scale:.6g}"
+            line = f"xfdac2 {' '.join(tap_nets('b', hold_f2))} {' '.join(words[15:-2])} bunif_fdac7 scale={RUN_SCALE:g}"
         lines.append(line)
     path = pathlib.Path(folder) / f"bunif4_mod_{'held' if hold_f2 else 'built'}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -98,11 +106,11 @@ def tap_nets(bus, hold):
     return [f"{bus}{tap}" for tap in range(7)] + [f"{bus}{tap}b" for tap in range(7)]
 
 
-def step_responses(context, code, scale, hold_f2):
-    """x1 and x2 at each decision instant for one bit, by a step of cal_bit."""
+def step_responses(context, code, hold_f2):
+    """x1 and x2 at each decision instant for one bit, by a step of cal_bit, at RUN_SCALE."""
     name = "held" if hold_f2 else "built"
     folder = context["dir"] / name
-    netlist = impulse_netlist(folder, scale, hold_f2)
+    netlist = impulse_netlist(folder, hold_f2)
     # cal_bit rises half a period before edge FLIP_CYCLE, which captures it in
     # place of a decision made one edge earlier
     flip_ns = FLIP_CYCLE * bench.PERIOD * 1e9
@@ -121,12 +129,15 @@ def step_responses(context, code, scale, hold_f2):
     return responses, swing
 
 
-def basis_from(built, held):
-    """The ten basis rows in fit4's order from the two runs, Fc taps as ideal delays."""
+def basis_from(built, held, scale):
+    """The ten basis rows in fit4's order from the two runs, with F1 at scale 1 and F2 at scale.
+
+    The Fc taps are ideal delays.
+    """
     basis = np.zeros((len(fit4.NAMES), SAMPLES))
-    basis[0] = held[0]
-    basis[1] = held[1]
-    basis[2] = built[1] - held[1]
+    basis[0] = held[0] / RUN_SCALE
+    basis[1] = held[1] / RUN_SCALE
+    basis[2] = (built[1] - held[1]) * scale / RUN_SCALE
     for row, delay in enumerate(fit4.FC_DELAYS, start=3):
         basis[row, delay] = 1.0
     return basis
@@ -211,18 +222,21 @@ def commit_note():
     return head + (" with local changes" if dirty else "")
 
 
-def fit_run(context, code, scale):
-    """Both impulse runs at one F2 scale, side by side, and the fit of their basis."""
+def impulse_runs(context, code):
+    """Both impulse runs, side by side."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(step_responses, context, code, scale, hold) for hold in (False, True)]
+        runs = [pool.submit(step_responses, context, code, hold) for hold in (False, True)]
         (built, swing), (held, _) = [run.result() for run in runs]
-    basis = basis_from(built, held)
+    return built, held, swing
+
+
+def fit_basis(basis):
     result = fit4.fit_weights(basis, SAMPLES)
     print("weights " + " ".join(f"{name} {weight:+.5f}" for name, weight in zip(fit4.NAMES, result.weights)),
           flush=True)
     print(f"fit error {result.error_pct:.3f}% of the NTF peak, k12 over k1 {result.weights[2] / result.weights[1]:.4f}",
           flush=True)
-    return basis, result, swing
+    return result
 
 
 def main():
@@ -237,17 +251,17 @@ def main():
           flush=True)
 
     # Fit at the built F2 scale, then scale F2 to the fitted k1*k2 over k1 and fit again
+    built, held, swing = impulse_runs(context, code)
     scale = f2_scale(MODULATOR.read_text())
-    basis, result, swing = fit_run(context, code, scale)
+    result = fit_basis(basis_from(built, held, scale))
     if result.weights[1] == 0 or result.weights[2] / result.weights[1] <= 0:
         raise SystemExit("F2 would need the opposite sign to resonator 1's path: check R12's crossing")
     scale = round(scale * result.weights[2] / result.weights[1], 4)
     print(f"F2 scale set to {scale:.4f}", flush=True)
-    basis, result, swing = fit_run(context, code, scale)
-    if not 0.95 < result.weights[2] / result.weights[1] < 1.05:
-        raise SystemExit("k12 over k1 is more than 5% from 1 after scaling F2; run make fit4 again")
+    basis = basis_from(built, held, scale)
+    result = fit_basis(basis)
 
-    # Build the strings, with F2's column, simulated at the scale written, under k1 as the circuit has it
+    # Build the strings, with F2's column at the scale written under k1, as the circuit has it
     paths = path_ohms(result.weights, swing)
     lines, built = build_paths(paths)
     weights = built_weights(result.weights, paths, built, swing)
