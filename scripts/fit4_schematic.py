@@ -19,14 +19,18 @@ from bunif import bench, fit, fit4, spice  # noqa: E402
 import fit_schematic  # noqa: E402
 import modulator4  # noqa: E402
 
-SAMPLES = 48
+SAMPLES = 36
 FLIP_CYCLE = 12
 
-# Open loop, resonator 2 rings up without bound on resonator 1's ringing, and
-# at the built swings it clipped (0.43 V a side) before sample 20. The runs
-# therefore drive both F DACs at half of F1's swing, and the rows are scaled
-# back, because the tap current follows the swing.
-RUN_SCALE = 0.5
+# Open loop, resonator 2 rings up without bound on resonator 1's ringing. At
+# the built swings it clipped (0.43 V a side) before sample 20, and at half of
+# F1's swing before sample 34. The runs therefore drive both F DACs at 0.3 of
+# F1's swing over 36 samples, where the fourth-order NTF has decayed to 6e-4
+# of its peak, and the rows are scaled back, because the tap current follows
+# the swing. Resonator 1's rows are then a few mV, so the runs take a relative
+# tolerance of 1e-4.
+RUN_SCALE = 0.3
+RUN_OPTIONS = "option reltol=1e-4"
 MODULATOR = ROOT / "spice" / "bunif4_mod.spice"
 FCDAC = ROOT / "spice" / "bunif_fcdac7.spice"
 CELLS = ("bunif_res", "bunif_opamp", "bunif_trim", "bunif_comp", "bunif_fdac7", "bunif_fcdac7", "bunif_delay7")
@@ -115,9 +119,13 @@ def step_responses(context, code, hold_f2):
     # place of a decision made one edge earlier
     flip_ns = FLIP_CYCLE * bench.PERIOD * 1e9
     cycles = FLIP_CYCLE + SAMPLES + 4
-    saves = [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")] + ["v(vrefp)", "v(vrefn)"]
-    vectors = bench.transient(context, folder, name, code, cycles, saves, files=(str(netlist),),
-                              subcircuit="bunif4_mod", cal_mode=1, cal_bit_flip_ns=flip_ns)
+    saves = ["v(dout)", "v(clk)"] + [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")]
+    saves += ["v(vrefp)", "v(vrefn)"]
+    step = bench.PERIOD / 32
+    control = [".control", "option noinit", RUN_OPTIONS, "save " + " ".join(saves),
+               f"tran {step / 4} {(cycles + 2) * bench.PERIOD} 0 {step}", f"write {name}.raw", ".endc"]
+    text = bench.testbench(code, cal_mode=1, cal_bit_flip_ns=flip_ns, subcircuit="bunif4_mod")
+    vectors = bench.run_transient(context, folder, name, text, control, cycles + 2, (str(netlist),))
     edges = bench.decision_instants(vectors, context["vdd"], cycles)
     decision = FLIP_CYCLE - 1
     responses = []
