@@ -140,7 +140,8 @@ def test_impulse_netlist_opens_the_calibration_switches(tmp_path):
             assert "cal_mode" not in words
     fdac2 = [line for line in text.splitlines() if line.startswith("xfdac2 ")]
     assert fdac2 == ["xfdac2 " + " ".join(["vss"] * 7 + ["vdd"] * 7)
-                     + " v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale=0.5"]
-    assert [line.split()[-1] for line in text.splitlines() if line.startswith("xfdac1 ")] == ["scale=0.5"]
+                     + f" v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale={fit4_schematic.RUN_SCALE:g}"]
+    assert ([line.split()[-1] for line in text.splitlines() if line.startswith("xfdac1 ")]
+            == [f"scale={fit4_schematic.RUN_SCALE:g}"])
     assert "xdelay clk rst_n q qb cal_mode cal_bit dout" in text
     assert (ROOT / "spice" / "bunif4_mod.spice").read_text().count("cal_mode") > text.count("cal_mode")
