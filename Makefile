@@ -52,7 +52,7 @@ crossed: setup layout
 fit: setup layout
 	$(BIN)/python scripts/fit_schematic.py
 
-fit4: setup
+fit4: setup layout
 	$(BIN)/python scripts/fit4_schematic.py
 
 spectrum4: setup layout

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Bunif4 Fc DAC and F2 scale from impulse responses simulated on the schematic at typical
+# Bunif4 Fc DAC and F2 scale from impulse responses simulated at typical
 
 import math
 import pathlib
@@ -33,7 +33,8 @@ RUN_SCALE = 0.3
 RUN_OPTIONS = "option reltol=1e-4"
 MODULATOR = ROOT / "spice" / "bunif4_mod.spice"
 FCDAC = ROOT / "spice" / "bunif_fcdac7.spice"
-CELLS = ("bunif_res", "bunif_opamp", "bunif_trim", "bunif_comp", "bunif_fdac7", "bunif_fcdac7", "bunif_delay7")
+CELLS = ("bunif_comp", "bunif_fdac7", "bunif_fcdac7", "bunif_delay7")
+EXTRACTED = ROOT / "build" / "layout" / "bunif_res.spice"
 
 # Fc DAC strings: rppd at w=0.5u, whose ohms are 253.9 a 0.5 um square plus
 # 140 for the two ends. The k1 path is the strongest, so it is the reference.
@@ -48,10 +49,19 @@ TAPS_BEGIN, TAPS_END = "* fitted taps begin", "* fitted taps end"
 
 
 def typical_context(folder):
-    """The typical-corner header and the schematic cells of Bunif4, on Bunif's standard cells line."""
+    """The typical-corner header, the extracted core and the other cells of Bunif4.
+
+    The core is the extraction of make layout, as the benches simulate it,
+    because the core's Q-tuning skew was fitted there: on the schematic both
+    cores read zeta near -0.008 at code 16 in this network, which alone
+    leaves about 3% of NTF error in the fit.
+    """
+    if not EXTRACTED.is_file():
+        raise SystemExit(f"{EXTRACTED.relative_to(ROOT)} is missing: run make layout")
     context = fit_schematic.typical_context(folder)
     standard_cells = pathlib.Path(context["netlist"]).read_text().splitlines()[0]
-    cells = [standard_cells] + [f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in CELLS]
+    cells = [standard_cells, f".include {EXTRACTED}"]
+    cells += [f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in CELLS]
     pathlib.Path(context["netlist"]).write_text("\n".join(cells) + "\n")
     return context
 
@@ -279,7 +289,7 @@ def main():
         print(f"  {name:4s} {ohms / 1e3:9.1f} kohm", flush=True)
 
     # Write the strings and the F2 scale
-    note = (f"* Fitted by make fit4 (scripts/fit4_schematic.py) on the schematic at tt, code {code}, commit "
+    note = (f"* Fitted by make fit4 (scripts/fit4_schematic.py) on the extracted core at tt, code {code}, commit "
             f"{commit}: NTF error {result.error_pct:.2f}% of its peak, {error:.2f}% as built.")
     FCDAC.write_text(replace_between(FCDAC.read_text(), TAPS_BEGIN, TAPS_END, note + "\n" + "\n".join(lines) + "\n"))
     text = MODULATOR.read_text()
