@@ -8,12 +8,12 @@ import time
 
 from bunif import bench, spice
 
-# Code 13 is the best code of the long typical record, and code 16 Bunif4's
-# best on the schematic at typical. A fixed code keeps the AC table out of the
-# run, and any code near the notch costs the same.
+# Code 13 is the best code of the long typical record, and Bunif4's best on
+# both cores' AC at typical. A fixed code keeps the AC table out of the run,
+# and any code near the notch costs the same.
 MODULATORS = {
     "bunif": {"code": 13, "files": bench.MODULATOR_FILES, "subcircuit": "bunif_mod"},
-    "bunif4": {"code": 16, "files": ("spice/bunif4_mod.spice",), "subcircuit": "bunif4_mod"},
+    "bunif4": {"code": 13, "files": ("spice/bunif4_mod.spice",), "subcircuit": "bunif4_mod"},
 }
 CYCLES = 24
 TONE = bench.NOTCH + 160e3
