@@ -67,9 +67,9 @@ xr12n4 r12n3 v2n vss rppd w=2u l=94.75u b=0
 
 * resonator 1 reset
 * Closed in calibration mode, so resonator 1 stays at rest whatever its damping.
-* 1.2 kohm across each Cn; off, the drain-source capacitance across Cn is well
-* under 1 fF (0.1% of the 1.3 pF at code 0) and the junctions load the nodes to
-* ground only.
+* Minimum length for about 1.2 kohm across each Cn. Off, its drain-source
+* coupling is estimated well under the 1.3 fF that is 0.1% of Cn at code 0,
+* and its junctions load the nodes to ground only.
 xmrst1 x1n cal_mode v1p vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmrst2 x1p cal_mode v1n vss sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -91,7 +91,7 @@ xres2 v2p v2n v2p v2n x2p x2n vcm ibias2 d0 d1 d2 d3 d4 osc vdd vss bunif_res
 * over k1 through R12 (2.97). make fit4 rewrites it between the marker lines.
 xfdac1 a0 a1 a2 a3 a4 a5 a6 a0b a1b a2b a3b a4b a5b a6b v1p v1n vrefp vrefn vdd vss bunif_fdac7 scale=1
 * F2 scale begins
-xfdac2 b0 b1 b2 b3 b4 b5 b6 b0b b1b b2b b3b b4b b5b b6b v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale=2.97
+xfdac2 b0 b1 b2 b3 b4 b5 b6 b0b b1b b2b b3b b4b b5b b6b v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale=2.4944
 * F2 scale ends
 xfcdac c0 c1 c2 c3 c4 c5 c6 c0b c1b c2b c3b c4b c5b c6b x1p x1n x2p x2n sp sn vrefp vrefn vdd vss bunif_fcdac7
 
