@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import modulator4
-from bunif import bench, fit4, spice
+from bunif import bench, fit4, measure, spice
 from conftest import CASES, ROOT
 from scripts import fit4_schematic
 
@@ -145,3 +145,26 @@ def test_impulse_netlist_opens_the_calibration_switches(tmp_path):
             == [f"scale={fit4_schematic.RUN_SCALE:g}"])
     assert "xdelay clk rst_n q qb cal_mode cal_bit dout" in text
     assert (ROOT / "spice" / "bunif4_mod.spice").read_text().count("cal_mode") > text.count("cal_mode")
+
+
+def ideal_f1_vectors(bits, drive, steps=32):
+    """Every F1 tap carrying bit n from n+2.5+2k to n+3.5+2k at the given drive."""
+    time = np.arange((bits.size - 20) * steps) / steps * bench.PERIOD
+    vectors = {"time": time, "v(xdut.v1p)": np.full(time.size, 0.4), "v(xdut.v1n)": np.full(time.size, 0.4)}
+    for tap in range(7):
+        index = np.floor(time / bench.PERIOD - 2.5 - 2 * tap + 1e-9).astype(int)
+        level = np.where(index >= 0, bits[np.clip(index, 0, bits.size - 1)], 0.0)
+        vectors[f"v(xdut.xfdac1.d{tap}h)"] = 0.4 + drive * level
+        vectors[f"v(xdut.xfdac1.d{tap}l)"] = 0.4 - drive * level
+    return vectors
+
+
+def test_f1_ratio_of_the_ideal_loop():
+    # The ideal fourth-order loop's F1 current is about 0.36 of the bitstream's
+    n = np.arange(700)
+    bits = fit4.ideal_loop_bits(0.5 * np.sin(2 * np.pi * (0.25 + 160e3 / 32e6) * n))
+    vectors = ideal_f1_vectors(bits, 0.056)
+    reference = measure.nrz_reference(bits[100:500], 0.112 * 36 / 720e3, bench.PERIOD, 100 * bench.PERIOD, taps=1)
+    ratio = measure.dac_rms_ratio((vectors["time"], modulator4.fdac_current(vectors)), reference,
+                                  reference.time[0], reference.time[-1])
+    assert ratio == pytest.approx(0.364, abs=0.005)
