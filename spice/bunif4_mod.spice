@@ -67,9 +67,9 @@ xr12n4 r12n3 v2n vss rppd w=2u l=94.75u b=0
 
 * resonator 1 reset
 * Closed in calibration mode, so resonator 1 stays at rest whatever its damping.
-* Minimum length for about 1.2 kohm across each Cn. Off, its drain-source
-* coupling is estimated well under the 1.3 fF that is 0.1% of Cn at code 0,
-* and its junctions load the nodes to ground only.
+* Minimum length for about 1.2 kohm across each Cn. Off, it couples 0.002 fF
+* across Cn (AC at 8 MHz, tt, gate low), far under the 1.3 fF that is 0.1% of
+* Cn at code 0, and its junctions load the nodes to ground only.
 xmrst1 x1n cal_mode v1p vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmrst2 x1p cal_mode v1n vss sg13_lv_nmos w=1u l=0.13u ng=1
 
