@@ -36,20 +36,22 @@ def names():
     return keys + list(SCALARS)
 
 
-def write_parameters(parameters, path, note):
-    missing = [key for key in names() if key not in parameters]
+def write_parameters(parameters, path, note, keys=None):
+    keys = names() if keys is None else list(keys)
+    missing = [key for key in keys if key not in parameters]
     if missing:
         raise ModelError("model parameters missing: " + ", ".join(missing))
-    bad = [key for key in names() if not math.isfinite(parameters[key])]
+    bad = [key for key in keys if not math.isfinite(parameters[key])]
     if bad:
         raise ModelError("model parameters not finite: " + ", ".join(bad))
     path = pathlib.Path(path)
     path.with_suffix(".txt").write_text(note + "\n")
-    path.write_text("".join(f"{key} {parameters[key]:.9e}\n" for key in names()))
+    path.write_text("".join(f"{key} {parameters[key]:.9e}\n" for key in keys))
     return path
 
 
-def read_parameters(path):
+def read_parameters(path, keys=None):
+    keys = names() if keys is None else list(keys)
     parameters = {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
         fields = line.split()
@@ -59,7 +61,7 @@ def read_parameters(path):
             parameters[fields[0]] = float(fields[1])
         except ValueError as error:
             raise ModelError(f"{path}:{number}: {fields[1]} is not a number") from error
-    missing = [key for key in names() if key not in parameters]
+    missing = [key for key in keys if key not in parameters]
     if missing:
         raise ModelError(f"{path}: missing " + ", ".join(missing))
     return parameters
@@ -418,15 +420,15 @@ class Stopwatch:
         print(f"{label}: {time.monotonic() - self.start:.1f} s in all", flush=True)
 
 
-def compile_model(folder):
+def compile_model(folder, sources=SOURCES, name="bunif_model"):
     """Icarus image of the model, the engine and the model testbench."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not installed")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "bunif_model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in SOURCES],
+    image = folder / f"{name}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError("model compile failed: " + (result.stderr or result.stdout).strip())

@@ -1,0 +1,136 @@
+// Bunif4 model testbench
+`timescale 1ns / 1fs
+
+module bunif4_model_tb;
+
+    localparam real PERIOD_NS = 31.25;
+    localparam real SUBSTEP_NS = 1.953125;
+    localparam real PI = 3.14159265358979;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    real        vin = 0.0;
+    logic [4:0] trim;
+    logic       osc, cal_mode, cal_bit;
+    logic       dout;
+
+    string mode, bits_path, trace_path;
+    real   amplitude, frequency, jitter, half_ns;
+    integer code, cycles, seed, bits_file, trace_file, count;
+
+    // Engine outputs, used in calibrate mode only
+    logic [4:0] engine_trim;
+    logic engine_osc, engine_cal_mode, engine_cal_bit, engine_done, engine_error;
+    logic fixed_osc = 1'b0, fixed_cal_mode = 1'b0, fixed_cal_bit = 1'b0;
+
+    bunif4_model model (
+        .clk(clk), .rst_n(rst_n), .vin(vin), .trim(trim),
+        .osc(osc), .cal_mode(cal_mode), .cal_bit(cal_bit), .dout(dout)
+    );
+
+    bunif_cal engine (
+        .clk(clk), .rst_n(rst_n), .dout(dout), .trim(engine_trim), .osc(engine_osc),
+        .cal_mode(engine_cal_mode), .cal_bit(engine_cal_bit), .done(engine_done), .error(engine_error)
+    );
+
+    logic calibrating = 1'b0;
+    logic [4:0] fixed_trim = 5'd16;
+    assign trim = calibrating ? engine_trim : fixed_trim;
+    assign osc = calibrating ? engine_osc : fixed_osc;
+    assign cal_mode = calibrating ? engine_cal_mode : fixed_cal_mode;
+    assign cal_bit = calibrating ? engine_cal_bit : fixed_cal_bit;
+
+    // Read the run's settings
+    initial begin
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "bunif4_model_tb: no +mode");
+        if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "bunif4_model_tb: no +cycles");
+        if (!$value$plusargs("code=%d", code)) code = 16;
+        if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
+        if (!$value$plusargs("frequency=%f", frequency)) frequency = 8.16e6;
+        if (!$value$plusargs("jitter=%f", jitter)) jitter = 0.0;
+        if (!$value$plusargs("clock_seed=%d", seed)) seed = 7;
+        if (!$value$plusargs("bits=%s", bits_path)) bits_path = "bits.txt";
+        if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
+        if (mode != "modulate" && mode != "ring" && mode != "oscillate" && mode != "calibrate")
+            $fatal(1, "bunif4_model_tb: unknown mode %s", mode);
+        bits_file = $fopen(bits_path, "w");
+        if (bits_file == 0) $fatal(1, "bunif4_model_tb: cannot write %s", bits_path);
+        if (trace_path != "") begin
+            trace_file = $fopen(trace_path, "w");
+            if (trace_file == 0) $fatal(1, "bunif4_model_tb: cannot write %s", trace_path);
+        end
+        fixed_trim = code[4:0];
+        calibrating = mode == "calibrate";
+        if (mode == "ring" || mode == "oscillate") begin
+            fixed_cal_mode = 1'b1;
+            fixed_osc = mode == "oscillate";
+        end
+    end
+
+    // Clock with white jitter on every edge
+    // Each edge moves about its own ideal instant, so the jitter does not
+    // accumulate into a drift of the clock's phase.
+    initial begin
+        real offset_ns, next_offset_ns;
+        offset_ns = 0.0;
+        #(0.5 * PERIOD_NS);
+        forever begin
+            next_offset_ns = jitter * PERIOD_NS * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            half_ns = 0.5 * PERIOD_NS + next_offset_ns - offset_ns;
+            offset_ns = next_offset_ns;
+            #(half_ns) clk = ~clk;
+        end
+    end
+
+    // Assert reset at once, so that the engine's asynchronous reset sees an edge, and release it after two cycles
+    initial begin
+        #1 rst_n = 1'b0;
+        #(2.2 * PERIOD_NS - 1.0) rst_n = 1'b1;
+    end
+
+    // Input tone, held for each substep
+    always #(SUBSTEP_NS) vin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1.0e-9);
+
+    // Kick resonator 2 through F2 in ring and oscillate modes
+    initial begin
+        #(8.6 * PERIOD_NS);
+        if (mode == "ring" || mode == "oscillate") fixed_cal_bit = 1'b1;
+    end
+
+    // Trace both resonator outputs
+    always #(SUBSTEP_NS) if (trace_path != "")
+        $fwrite(trace_file, "%.6f %.9e %.9e %0d\n", $realtime, model.res1_v, model.res2_v, cal_mode);
+
+    // Log every code the engine tries
+    always @(engine_trim or engine_osc or engine_done)
+        if (calibrating && rst_n) $display("trace %0d %0d %0d %0d", count, engine_trim, engine_osc, engine_done);
+
+    // Record the bitstream and stop
+    initial begin
+        count = 0;
+        @(posedge rst_n);
+        forever begin
+            @(posedge clk);
+            $fwrite(bits_file, "%0d\n", dout);
+            count++;
+            if (mode == "calibrate" && engine_done) begin
+                $display("code = %0d", engine_trim);
+                $display("cycles = %0d", count);
+                $display("error = %0d", engine_error);
+                finish_run();
+            end
+            if (count >= cycles) begin
+                if (mode == "calibrate") $display("calibration did not finish in %0d cycles", cycles);
+                finish_run();
+            end
+        end
+    end
+
+    task automatic finish_run();
+        $fclose(bits_file);
+        if (trace_path != "") $fclose(trace_file);
+        $display("run complete");
+        $finish;
+    endtask
+
+endmodule
