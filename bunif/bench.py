@@ -2,6 +2,7 @@
 
 import pathlib
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -105,12 +106,34 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
 # Levels that the delay line holds on the DAC taps in reset: every Q low, every Q_N high
 TAP_NETS = tuple(f"{name}{tap}" for name in ("t", "c") for tap in range(4))
 TAP_BAR_NETS = tuple(f"{net}b" for net in TAP_NETS)
+# Seed nodes left out: every nodeset costs a search of the whole matrix at each
+# pinned Newton iteration, and these converge in step with their neighbours.
+# The resistors' thermal nodes sit at 0 V, where every node starts, and the
+# DAC strings' inner nodes are resistor joints. Leaving out their 680 of the
+# 1,110 nodesets halved an operating point at tt with the same iterations.
+UNSEEDED = re.compile(r".*\.dt|xdut\.xfc?dac\.rk?\d[pn]_\d+")
+
+
+class Network(NamedTuple):
+    """Where the clock-stopped network comes from: the top level, its delay line and the nets that the seed must hold."""
+    path: str = MODULATOR_FILES[0]
+    top: str = "bunif_mod"
+    delay: str = "bunif_delay"
+    tap_nets: tuple = TAP_NETS
+    tap_bar_nets: tuple = TAP_BAR_NETS
+    name: str = "bunif_stopped"
+    seed_nodes: tuple = ("xdut.outp", "xdut.outn", "xdut.xp", "xdut.xn", "xdut.sp", "xdut.sn")
+    unseeded: re.Pattern = UNSEEDED
+
+
+BUNIF_NETWORK = Network()
+
 # Skip gmin stepping, which on the drawn core can run for tens of minutes at
 # ss_cold before it fails, so that the seed goes straight to source stepping.
 STOPPED_OPTIONS = ".options method=gear reltol=1e-4 gminsteps=0"
 
 
-def stopped_modulator(path=MODULATOR_FILES[0]):
+def stopped_modulator(path=MODULATOR_FILES[0], network=BUNIF_NETWORK):
     """The modulator's own netlist without its delay line, whose tap nets become ports.
 
     Every other instance, the comparator and the wiring loads included, is
@@ -118,27 +141,29 @@ def stopped_modulator(path=MODULATOR_FILES[0]):
     delay line stay those of the whole modulator.
     """
     text = (spice.ROOT / path).read_text()
-    match = re.search(r"^\.subckt\s+bunif_mod\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    delay = re.findall(r"^xdelay\s.*\bbunif_delay\s*$", text, re.MULTILINE)
+    match = re.search(rf"^\.subckt\s+{network.top}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    delay = re.findall(rf"^xdelay\s.*\b{network.delay}\s*$", text, re.MULTILINE)
     if not match or len(delay) != 1 or not re.search(r"^\.ends\b", text, re.MULTILINE):
-        raise spice.SimulationError(f"{path}: no bunif_mod subcircuit with one delay line")
+        raise spice.SimulationError(f"{path}: no {network.top} subcircuit with one delay line")
     body = text[match.end():text.index(".ends", match.end())].replace(delay[0], "")
     nets = set()
     for line in body.splitlines():
         line = line.split(";")[0]
         if line.strip() and not line.lstrip().startswith("*"):
             nets.update(line.split()[1:])
-    missing = [net for net in TAP_NETS + TAP_BAR_NETS if net not in nets]
+    taps = network.tap_nets + network.tap_bar_nets
+    missing = [net for net in taps if net not in nets]
     if missing:
         raise spice.SimulationError(f"{path}: the DACs do not read the taps " + ", ".join(missing))
 
     # Drop the ports that only the delay line used
     ports = [port for port in match.group(1).split() if port in nets]
-    ports += list(TAP_NETS + TAP_BAR_NETS)
-    return "\n".join([f".subckt bunif_stopped {' '.join(ports)}", body.strip(), ".ends bunif_stopped"]), ports
+    ports += list(taps)
+    name = network.name
+    return "\n".join([f".subckt {name} {' '.join(ports)}", body.strip(), f".ends {name}"]), ports
 
 
-def stopped_testbench(code, vdd, osc=0, cal_mode=0, seed=None):
+def stopped_testbench(code, vdd, osc=0, cal_mode=0, seed=None, network=BUNIF_NETWORK):
     """The clock-stopped modulator without latches, from the same sources and loads as the testbench.
 
     The DAC taps sit at the levels that the delay line holds in reset. The
@@ -147,9 +172,9 @@ def stopped_testbench(code, vdd, osc=0, cal_mode=0, seed=None):
     decision gives the same response, because q reaches nothing else here.
     Node voltages in seed become nodesets too.
     """
-    subcircuit, ports = stopped_modulator()
-    levels = {net: 0.0 for net in TAP_NETS}
-    levels.update({net: vdd for net in TAP_BAR_NETS})
+    subcircuit, ports = stopped_modulator(network.path, network)
+    levels = {net: 0.0 for net in network.tap_nets}
+    levels.update({net: vdd for net in network.tap_bar_nets})
     lines = [
         subcircuit,
         "",
@@ -175,15 +200,15 @@ def stopped_testbench(code, vdd, osc=0, cal_mode=0, seed=None):
         lines += [f"vd{bit} d{bit}_source 0 {{vdd*b{bit}}}", f"rd{bit} d{bit}_source d{bit} 50"]
     lines += ["vosc osc_source 0 {vdd*osc_on}", "vcal cal_source 0 {vdd*cal_on}",
               "rosc osc_source osc 50", "rcal cal_source cal_mode 50", "", "* delay line taps in reset"]
-    lines += [f"vtap_{net} {net} 0 {levels[net]}" for net in TAP_NETS + TAP_BAR_NETS]
+    lines += [f"vtap_{net} {net} 0 {levels[net]}" for net in network.tap_nets + network.tap_bar_nets]
     lines += ["", "* device under test", "xdut " + " ".join("0" if port == "vss" else port for port in ports)
-              + " bunif_stopped", "", "* starting point of every operating point",
+              + f" {network.name}", "", "* starting point of every operating point",
               f".nodeset v(xdut.q)=0 v(xdut.qb)={vdd}"]
     lines += [f".nodeset v({node})={voltage:.10g}" for node, voltage in sorted((seed or {}).items())]
     return "\n".join(lines)
 
 
-def operating_point_seed(context, folder):
+def operating_point_seed(context, folder, network=BUNIF_NETWORK):
     """Node voltages of the network at code 0, with the oscillation cell off and on, to start every later operating point.
 
     From zero, Newton does not converge on this network, because the plates of
@@ -205,32 +230,24 @@ def operating_point_seed(context, folder):
     folder = pathlib.Path(folder)
     control = [".control", "option noinit", "op", "print all > seed.txt",
                f"alter vosc dc={vdd}", "op", "print all > seed_osc.txt", ".endc"]
-    body = stopped_testbench(0, vdd) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
+    body = stopped_testbench(0, vdd, network=network) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
     # Keep a seed that ngspice finished by its transient method, because every
     # later operating point starts from it and must converge by Newton alone
     spice.run(spice.deck("network operating point seed", context, body), "seed", folder, accept_transient_op=True)
-    seeds = {osc: read_seed(folder / name) for osc, name in ((0, "seed.txt"), (1, "seed_osc.txt"))}
+    seeds = {osc: read_seed(folder / name, network) for osc, name in ((0, "seed.txt"), (1, "seed_osc.txt"))}
 
     # Settle the cell-off seed with the latch decided
     control = [".control", "option noinit", "op"] + latch_check("settled")
     control += ["print all > seed_settled.txt", ".endc"]
-    body = stopped_testbench(0, vdd, seed=seeds[0]) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
+    body = stopped_testbench(0, vdd, seed=seeds[0], network=network) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
     log = spice.run(spice.deck("network operating point seed, settled", context, body), "settled", folder)
     check_newton(log)
     check_latches(log, vdd, 1)
-    seeds[0] = read_seed(folder / "seed_settled.txt")
+    seeds[0] = read_seed(folder / "seed_settled.txt", network)
     return seeds
 
 
-# Seed nodes left out: every nodeset costs a search of the whole matrix at each
-# pinned Newton iteration, and these converge in step with their neighbours.
-# The resistors' thermal nodes sit at 0 V, where every node starts, and the
-# DAC strings' inner nodes are resistor joints. Leaving out their 680 of the
-# 1,110 nodesets halved an operating point at tt with the same iterations.
-UNSEEDED = re.compile(r".*\.dt|xdut\.xfc?dac\.rk?\d[pn]_\d+")
-
-
-def read_seed(path):
+def read_seed(path, network=BUNIF_NETWORK):
     """Node voltages of a printed operating point, less internal nodes, branch currents, the code inputs and UNSEEDED."""
     voltages = {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
@@ -247,11 +264,10 @@ def read_seed(path):
         if not np.isfinite(value):
             raise spice.SimulationError(f"{path}:{number}: {name} is not finite")
         if ("#" in name or "(" in name or name in ("xdut.q", "xdut.qb") or re.fullmatch(r"d\d", name)
-                or UNSEEDED.fullmatch(name)):
+                or network.unseeded.fullmatch(name)):
             continue
         voltages[name] = value
-    missing = [node for node in ("xdut.outp", "xdut.outn", "xdut.xp", "xdut.xn", "xdut.sp", "xdut.sn")
-               if node not in voltages]
+    missing = [node for node in network.seed_nodes if node not in voltages]
     if missing:
         raise spice.SimulationError(f"{path}: no voltage at " + ", ".join(missing))
     return voltages
@@ -293,7 +309,8 @@ def check_latches(log, vdd, count):
                                         f"(q {q:.3f} V, qb {qb:.3f} V)")
 
 
-def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241, osc=0, seed=None):
+def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=241, osc=0, seed=None,
+             network=BUNIF_NETWORK, outputs=None):
     """Resonator response from the input pins with the clock stopped, at every code.
 
     The network is the modulator without its delay line, whose flip-flops
@@ -305,11 +322,16 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
     inputs still reach the resonator and its small-signal damping is read.
     The resonator is then unstable about its operating point, which Newton
     finds all the same.
+
+    With outputs, a mapping of labels to differential node pairs, each pair's
+    response is written to ac_LABEL_CODE.txt and the fits are left to the
+    caller, which gets the responses by code and label.
     """
     vdd = context["vdd"]
     folder = pathlib.Path(folder)
     if seed is None:
-        seed = operating_point_seed(context, folder / "seed")[osc]
+        seed = operating_point_seed(context, folder / "seed", network)[osc]
+    pairs = {"": ("xdut.outp", "xdut.outn")} if outputs is None else dict(outputs)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"]
     if osc:
         control.append(f"alter vosc dc={vdd}")
@@ -317,14 +339,18 @@ def ac_table(context, folder, codes=range(CODES), start=4e6, stop=16e6, points=2
     for code in codes:
         # alter the code sources, because alterparam does not reach source values
         control += [f"alter vd{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(5)]
-        control += [f"ac lin {points} {start} {stop}",
-                    "let vd = v(xdut.outp) - v(xdut.outn)",
-                    f"wrdata ac_{code}.txt vd", "destroy all"]
+        control.append(f"ac lin {points} {start} {stop}")
+        for label, (plus, minus) in pairs.items():
+            suffix = f"_{label}" if label else ""
+            control += [f"let vd{label} = v({plus}) - v({minus})", f"wrdata ac{suffix}_{code}.txt vd{label}"]
+        control.append("destroy all")
     control.append(".endc")
-    body = stopped_testbench(RESET_CODE, vdd, seed=seed) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
+    body = stopped_testbench(RESET_CODE, vdd, seed=seed, network=network) + f"\n{STOPPED_OPTIONS}\n" + "\n".join(control)
     log = spice.run(spice.deck("resonator ac table", context, body), "ac_table", folder)
     check_newton(log)
     check_latches(log, vdd, 1)
+    if outputs is not None:
+        return {code: {label: read_ac(folder / f"ac_{label}_{code}.txt") for label in pairs} for code in codes}
     table = {}
     for code in codes:
         frequency, response = read_ac(folder / f"ac_{code}.txt")

@@ -1,6 +1,12 @@
 # Bunif4 real-number model: parameters from block simulations, and runs in Icarus
 
-from . import bench, fit4, model
+import math
+import pathlib
+import re
+
+import numpy as np
+
+from . import bench, fit4, model, spice
 
 SOURCES = ("model/bunif4_model.sv", "rtl/bunif_cal.sv", "tb/bunif4_model_tb.sv")
 TAPS = 7
@@ -76,3 +82,315 @@ def ideal_parameters(weights=None, best_code=bench.RESET_CODE, step_pct=0.75, ze
             parameters[f"res{resonator}_f0_{code:02d}"] = bench.NOTCH * (1 - step_pct / 100 * (code - best_code))
             parameters[f"res{resonator}_zeta_{code:02d}"] = zeta[resonator - 1]
     return parameters
+
+
+# Block simulations
+
+NETWORK = bench.Network(
+    path="spice/bunif4_mod.spice", top="bunif4_mod", delay="bunif_delay7",
+    tap_nets=tuple(f"{bus}{tap}" for bus in "abc" for tap in range(TAPS)),
+    tap_bar_nets=tuple(f"{bus}{tap}b" for bus in "abc" for tap in range(TAPS)),
+    name="bunif4_stopped",
+    seed_nodes=("xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n",
+                "xdut.sp", "xdut.sn"),
+    unseeded=re.compile(r".*\.dt|xdut\.xfc?dac\d?\.r(k|fc)?\d[pn]_\d+"))
+OUTPUTS = {"x1": ("xdut.x1p", "xdut.x1n"), "x2": ("xdut.x2p", "xdut.x2n")}
+FEEDBACK_TAPS = tuple(f"{bus}{tap}" for bus in "ab" for tap in range(TAPS))
+PROBE_STEP_V = model.PROBE_STEP_V
+
+
+def resonator_responses(responses):
+    """Resonator 1 from the input pins, and resonator 2 as x2 over x1, from one code's AC responses.
+
+    The ratio holds resonator 2 with R12 and the loading of resonator 1's
+    output, and resonator 1's own poles cancel in it exactly, so no source
+    need drive resonator 2 apart from the loop.
+    """
+    frequency, first = responses["x1"]
+    frequency_2, second = responses["x2"]
+    if frequency.shape != frequency_2.shape or not np.allclose(frequency, frequency_2):
+        raise spice.SimulationError("the two resonators' AC sweeps do not share their frequencies")
+    if np.any(np.abs(first) == 0):
+        raise spice.SimulationError("resonator 1's response is zero in the sweep")
+    return (frequency, first), (frequency, second / first)
+
+
+def fit_table(responses):
+    """Natural frequency and damping of both resonators at every code."""
+    table = {}
+    for code, entry in responses.items():
+        first, second = resonator_responses(entry)
+        table[code] = {1: bench.resonance(*first), 2: bench.resonance(*second)}
+    return table
+
+
+def probe_deck(context, seed):
+    """Operating points of the clock-stopped network with the input stepped, then each F1 and F2 tap set in turn."""
+    vdd = context["vdd"]
+    half = PROBE_STEP_V / 2
+
+    def measure(label):
+        return ["op", "let px1 = v(xdut.x1p) - v(xdut.x1n)", "let px2 = v(xdut.x2p) - v(xdut.x2n)",
+                f"echo \"probe {label} $&px1 $&px2\""]
+
+    control = [".control", "option noinit"] + measure("base") + bench.latch_check("base")
+    control += [f"alter vinp dc={bench.VCM + half}", f"alter vinn dc={bench.VCM - half}"] + measure("input")
+    control += [f"alter vinp dc={bench.VCM}", f"alter vinn dc={bench.VCM}"]
+    for net in FEEDBACK_TAPS:
+        control += [f"alter vtap_{net} dc={vdd}", f"alter vtap_{net}b dc=0"] + measure(net)
+        control += [f"alter vtap_{net} dc=0", f"alter vtap_{net}b dc={vdd}"]
+    body = bench.stopped_testbench(bench.RESET_CODE, vdd, seed=seed, network=NETWORK)
+    return body + f"\n{bench.STOPPED_OPTIONS}\n" + "\n".join(control + [".endc"])
+
+
+def summing_deck(context):
+    """Operating points of a copy of the Fc DAC on its own references, with each tap set in turn and x1 and x2 stepped.
+
+    The comparator's latch nodes follow the summing node, and stepping the
+    Fc taps on the whole network sent one operating point to source
+    stepping, so the summing network is read on a copy, as Bunif's Fc DAC is.
+    """
+    vdd = context["vdd"]
+    half = PROBE_STEP_V / 2
+    buses = " ".join(f"c{tap}" for tap in range(TAPS)) + " " + " ".join(f"c{tap}b" for tap in range(TAPS))
+    lines = [f"vvdd vdd 0 {vdd}",
+             f"vpvrefp pvrefp_source 0 {bench.VREFP}", "rpvrefp pvrefp_source pvrefp 50",
+             f"vpvrefn pvrefn_source 0 {bench.VREFN}", "rpvrefn pvrefn_source pvrefn 50"]
+    lines += [f"vx{node} x{node} 0 {bench.VCM}" for node in ("1p", "1n", "2p", "2n")]
+    for tap in range(TAPS):
+        lines += [f"vc{tap} c{tap} 0 0", f"vc{tap}b c{tap}b 0 {vdd}"]
+    lines += [f"xcprobe {buses} x1p x1n x2p x2n sp sn pvrefp pvrefn vdd 0 bunif_fcdac7",
+              bench.STOPPED_OPTIONS, ".control", "option noinit"]
+
+    def measure(label):
+        return ["op", "let psum = v(sp) - v(sn)", f"echo \"summing {label} $&psum\""]
+
+    control = measure("base")
+    for tap in range(TAPS):
+        control += [f"alter vc{tap} dc={vdd}", f"alter vc{tap}b dc=0"] + measure(f"c{tap}")
+        control += [f"alter vc{tap} dc=0", f"alter vc{tap}b dc={vdd}"]
+    for resonator in (1, 2):
+        control += [f"alter vx{resonator}p dc={bench.VCM + half}", f"alter vx{resonator}n dc={bench.VCM - half}"]
+        control += measure(f"x{resonator}")
+        control += [f"alter vx{resonator}p dc={bench.VCM}", f"alter vx{resonator}n dc={bench.VCM}"]
+    return "\n".join(lines + control + [".endc"])
+
+
+def read_probes(log, kind="probe", columns=2, labels=None):
+    """The differential values that each probe operating point printed, by label."""
+    labels = ("base", "input") + FEEDBACK_TAPS if labels is None else labels
+    pattern = rf"^{kind} (\S+)" + r" (\S+)" * columns + r"\s*$"
+    probes = {}
+    for label, *values in re.findall(pattern, log, re.MULTILINE):
+        try:
+            probes[label] = np.array([float(value) for value in values])
+        except ValueError as error:
+            raise spice.SimulationError(f"{kind} {label} printed {values}") from error
+        if not np.all(np.isfinite(probes[label])):
+            raise spice.SimulationError(f"{kind} {label} printed {values}")
+    missing = [label for label in labels if label not in probes]
+    if missing:
+        raise spice.SimulationError(f"{kind} runs missing: " + ", ".join(missing))
+    return probes
+
+
+SUMMING_LABELS = ("base", "x1", "x2") + tuple(f"c{tap}" for tap in range(TAPS))
+
+
+def dac_parameters(probes, summing):
+    """Tap weights and summing gains in the model's units from the probe operating points.
+
+    Each resonator's DC gain is the same for every current into its virtual
+    ground, so a tap's step at a resonator's output over the step that the
+    resonator's own input gives is the tap's weight in that input's volts:
+    the input pins for resonator 1, resonator 1's output through R12 for
+    resonator 2.
+    """
+    base = probes["base"]
+    input_x1, input_x2 = probes["input"] - base
+    if not input_x1 or not input_x2:
+        raise spice.SimulationError("the input step reached neither resonator output")
+    input_gain = input_x1 / PROBE_STEP_V
+    r12_gain = input_x2 / input_x1
+    parameters = {}
+    for tap in range(TAPS):
+        parameters[f"f1_tap{tap}_v"] = (probes[f"a{tap}"][0] - base[0]) / 2 / input_gain
+        parameters[f"f2_tap{tap}_v"] = (probes[f"b{tap}"][1] - base[1]) / 2 / r12_gain
+        parameters[f"fc_tap{tap}_v"] = (summing[f"c{tap}"][0] - summing["base"][0]) / 2
+    parameters["k0"] = (summing["x1"][0] - summing["base"][0]) / PROBE_STEP_V
+    parameters["k1"] = (summing["x2"][0] - summing["base"][0]) / PROBE_STEP_V
+    return parameters, {"input_gain": input_gain, "r12_gain": r12_gain}
+
+
+def noise_density(context, folder, table_response, seed):
+    """Input-referred noise density of resonator 1 around fs/4, from .noise on the clock-stopped network.
+
+    ngspice's noise analysis has no periodic noise of a clocked circuit, so
+    this is an estimate with the DACs parked, as Bunif's.
+    """
+    band = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
+    plus, minus = OUTPUTS["x1"]
+    control = [".control", "option noinit", "op"] + bench.latch_check("noise")
+    control += [f"noise v({plus}, {minus}) vinp lin 11 {band[0]} {band[1]}",
+                "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc"]
+    body = bench.stopped_testbench(bench.RESET_CODE, context["vdd"], seed=seed, network=NETWORK)
+    body += f"\n{bench.STOPPED_OPTIONS}\n" + "\n".join(control)
+    log = spice.run(spice.deck("resonator 1 noise", context, body), "noise", folder)
+    bench.check_newton(log)
+    bench.check_latches(log, context["vdd"], 1)
+    data = np.loadtxt(pathlib.Path(folder) / "noise.txt")
+    if data.ndim != 2 or data.shape[0] < 5 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError("noise.txt holds no noise spectrum")
+    frequency, response = table_response
+    gain = np.interp(data[:, 0], frequency, np.abs(response))
+    return float(np.sqrt(np.mean((data[:, 1] / gain) ** 2)))
+
+
+def f2_scale(path=NETWORK.path):
+    """The scale of the F2 instance in the top level."""
+    match = re.search(r"^xfdac2\s.*\bbunif_fdac7\b.*\bscale=(\S+)", (spice.ROOT / path).read_text(), re.MULTILINE)
+    if not match:
+        raise spice.SimulationError(f"{path}: no xfdac2 instance of bunif_fdac7 with a scale")
+    return float(match.group(1))
+
+
+def tap_delay_deck(context, cycles, scale):
+    """The delay line alone, loaded by copies of F1, F2 and the Fc DAC, with one step of the bit at q."""
+    vdd = context["vdd"]
+    period = bench.PERIOD
+    step = 1.5 * period + 2e-9
+    buses = {bus: " ".join(f"{bus}{tap}" for tap in range(TAPS)) + " " + " ".join(f"{bus}{tap}b" for tap in range(TAPS))
+             for bus in "abc"}
+    lines = [
+        f"vvdd vdd 0 {vdd}",
+        f"vclk clk_source 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
+        "rclk clk_source clk_in 50",
+        "xclkbuf1 clk_mid clk_in vdd 0 sg13g2_buf_1",
+        "xclkbuf2 clk clk_mid vdd 0 sg13g2_buf_1",
+        f"vrst rst_source 0 pwl(0 0 {period * 1e9}n 0 {period * 1e9 + 0.1}n {vdd})",
+        "rrst rst_source rst_n 50",
+        f"vq q 0 pwl(0 0 {step} 0 {step + 100e-12} {vdd})",
+        f"vqb qb 0 pwl(0 {vdd} {step} {vdd} {step + 100e-12} 0)",
+        "vcal cal_mode 0 0", "vcalbit cal_bit 0 0",
+        f"xdelay clk rst_n q qb cal_mode cal_bit dout {buses['a']} {buses['b']} {buses['c']} vdd 0 bunif_delay7",
+        "xload dout_q dout_qn clk dout rst_n vdd 0 sg13g2_dfrbp_1",
+        f"vpvrefp pvrefp_source 0 {bench.VREFP}", "rpvrefp pvrefp_source pvrefp 50",
+        f"vpvrefn pvrefn_source 0 {bench.VREFN}", "rpvrefn pvrefn_source pvrefn 50",
+        f"vfvcm fvcm 0 {bench.VCM}",
+        "vf1p f1p fvcm 0", "vf1n f1n fvcm 0", "vf2p f2p fvcm 0", "vf2n f2n fvcm 0",
+        f"vcx1p cx1p 0 {bench.VCM}", f"vcx1n cx1n 0 {bench.VCM}", f"vcx2p cx2p 0 {bench.VCM}", f"vcx2n cx2n 0 {bench.VCM}",
+        f"xf1probe {buses['a']} f1p f1n pvrefp pvrefn vdd 0 bunif_fdac7 scale=1",
+        f"xf2probe {buses['b']} f2p f2n pvrefp pvrefn vdd 0 bunif_fdac7 scale={scale}",
+        f"xcprobe {buses['c']} cx1p cx1n cx2p cx2n csp csn pvrefp pvrefn vdd 0 bunif_fcdac7",
+    ]
+    # Hold the step to 0.25 ns over each tap current's rise after both clock
+    # edges, as Bunif's tap delay run does, so that the solver's own step
+    # control does not move the midpoint.
+    for edge, offset in (("r", period / 2), ("f", period)):
+        for index in range(4):
+            lines += [f"vbreak{edge}{index} break{edge}{index} 0 pulse(0 1 {offset + (index - 0.25) * 1e-9} 0.25n 0.25n "
+                      f"0.25n {period})", f"rbreak{edge}{index} break{edge}{index} 0 1k"]
+    lines += [".options method=gear reltol=1e-3",
+              ".control", "option noinit", "save v(clk) i(vf1p) i(vf2p)",
+              f"tran 100p {cycles * period} 0 1n", "write delay.raw", ".endc"]
+    return "\n".join(lines)
+
+
+def tap_delays(context, folder, cycles=11):
+    """Median delays from the falling clock edge to F1's current steps and from the rising edge to F2's."""
+    deck = tap_delay_deck(context, cycles, f2_scale())
+    spice.run(spice.deck("model tap delays", context, deck), "delay", folder)
+    vectors = spice.read_raw(pathlib.Path(folder) / "delay.raw")
+    vdd = context["vdd"]
+    falling = model.edge_to_step_delay(vectors["time"], vdd - vectors["v(clk)"], vectors["i(vf1p)"], vdd / 2)
+    rising = model.edge_to_step_delay(vectors["time"], vectors["v(clk)"], vectors["i(vf2p)"], vdd / 2)
+    return falling, rising
+
+
+def clip_deck(context, span=0.8):
+    """One core at the top code, its op-amp driven into both output limits through its virtual grounds."""
+    vdd = context["vdd"]
+    lines = [f"vvdd vdd 0 {vdd}", f"vvcm vcm_source 0 {bench.VCM}", "rvcm vcm_source vcm 50", "iibias vdd ibias 10u",
+             "vosc osc 0 0", f"vdrivep drivep 0 {bench.VCM}", f"vdriven driven 0 {bench.VCM}",
+             "rdrivep drivep xp 5k", "rdriven driven xn 5k"]
+    lines += [f"vd{bit} d{bit} 0 {vdd}" for bit in range(5)]
+    lines += ["xcore xp xn xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd 0 bunif_res",
+              ".options method=gear reltol=1e-4 rshunt=1e12",
+              ".control", "option noinit",
+              f"dc vdrivep {bench.VCM - span / 2} {bench.VCM + span / 2} 0.01",
+              "let out = v(outp) - v(outn)", "let top = vecmax(out)", "let bottom = vecmin(out)",
+              "echo \"clip $&top $&bottom\"", ".endc"]
+    return "\n".join(lines)
+
+
+def clip_level(context, folder):
+    """The smaller of the two differential output limits of the core."""
+    log = spice.run(spice.deck("resonator output clipping", context, clip_deck(context)), "clip", folder)
+    match = re.search(r"^clip (\S+) (\S+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise spice.SimulationError("the clipping sweep printed no output limits")
+    high, low = (float(value) for value in match.groups())
+    if not (math.isfinite(high) and math.isfinite(low)) or high <= 0 or low >= 0:
+        raise spice.SimulationError(f"the clipping sweep did not reach both limits ({high} V, {low} V)")
+    return min(high, -low)
+
+
+def simulate_block_parameters(context, folder):
+    """Every model parameter from simulations of the corner's blocks, in the bench's own folder."""
+    folder = pathlib.Path(folder)
+    clock = model.Stopwatch()
+    parameters = {}
+
+    # Solve the clock-stopped network once from zero, with the oscillation cell off and on
+    seeds = bench.operating_point_seed(context, folder / "seed", NETWORK)
+    clock.lap("operating point seed")
+
+    # Pole-fit both resonators at every code
+    responses = bench.ac_table(context, folder / "ac", seed=seeds[0], network=NETWORK, outputs=OUTPUTS)
+    table = fit_table(responses)
+    for code, entry in table.items():
+        for resonator in (1, 2):
+            parameters[f"res{resonator}_f0_{code:02d}"] = entry[resonator]["notch_hz"]
+            parameters[f"res{resonator}_zeta_{code:02d}"] = entry[resonator]["zeta"]
+    first, second = resonator_responses(responses[bench.RESET_CODE])
+    for resonator, response in ((1, first), (2, second)):
+        fitted = table[bench.RESET_CODE][resonator]
+        gain, zero = model.resonator_numerator(*response, fitted["notch_hz"], fitted["zeta"])
+        parameters[f"res{resonator}_gain"], parameters[f"res{resonator}_zero"] = gain, zero
+    clock.lap("ac table")
+
+    # Add the oscillation cell's damping on resonator 2 at the reset code
+    oscillating = bench.ac_table(context, folder / "ac_osc", codes=[bench.RESET_CODE], osc=1, seed=seeds[1],
+                                network=NETWORK, outputs=OUTPUTS)
+    _, second_osc = resonator_responses(oscillating[bench.RESET_CODE])
+    parameters["zeta_osc"] = bench.resonance(*second_osc)["zeta"] - table[bench.RESET_CODE][2]["zeta"]
+    parameters["osc_limit_v"] = model.OSC_LIMIT_V
+    parameters["osc_shift"] = 0.0
+    clock.lap("ac table with osc high")
+
+    # Read F1, F2, Rin and R12 on the network, and the summing network on a copy
+    log = spice.run(spice.deck("model probes", context, probe_deck(context, seeds[0])), "probes", folder / "probes")
+    bench.check_newton(log)
+    bench.check_latches(log, context["vdd"], 1)
+    summing_log = spice.run(spice.deck("model summing probes", context, summing_deck(context)), "summing",
+                            folder / "summing")
+    taps, gains = dac_parameters(read_probes(log), read_probes(summing_log, "summing", 1, SUMMING_LABELS))
+    parameters.update(taps)
+    print(f"block simulations: input to x1 {gains['input_gain']:+.4f} V/V, x1 to x2 {gains['r12_gain']:+.4f} V/V at DC",
+          flush=True)
+    clock.lap("probes")
+
+    # Estimate the noise, the tap delays, the comparator offset and the clipping
+    parameters["input_noise_vrthz"] = noise_density(context, folder / "noise", first, seeds[0])
+    clock.lap("noise")
+    falling, rising = tap_delays(context, folder / "delay")
+    parameters["f1_delay_ns"], parameters["f2_delay_ns"] = 1e9 * falling, 1e9 * rising
+    clock.lap("tap delays")
+    # The model adds its offset to the decision, so the input offset enters with its sign turned
+    parameters["comp_offset_v"] = -model.comparator_offset(context, folder / "offset")
+    clock.lap("comparator offset")
+    parameters["comp_noise_v"] = 0.0
+    parameters["res1_clip_v"] = parameters["res2_clip_v"] = clip_level(context, folder / "clip")
+    clock.lap("clipping")
+    clock.total("block simulations")
+    return table, parameters
