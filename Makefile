@@ -7,10 +7,11 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CONFIG := signoff/bunif.toml
 JOBS ?= $(shell nproc)
+JOBS4 ?= 3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all setup test layout sim spectrum cost crossed fit logic flow datasheet check clean
+.PHONY: all setup test layout sim spectrum cost crossed fit logic flow datasheet check clean fit4 spectrum4 cost4
 
 all: check
 
@@ -51,6 +52,15 @@ crossed: setup layout
 fit: setup layout
 	$(BIN)/python scripts/fit_schematic.py
 
+fit4: setup
+	$(BIN)/python scripts/fit4_schematic.py
+
+spectrum4: setup layout
+	signoff sim long/bunif4_long.toml spectrum4 --corner tt --samples 0 | tee build/spectrum4.log
+
+cost4: setup layout
+	signoff sim long/bunif4_long.toml cost4 --corner tt --samples 0 | tee build/cost4.log
+
 datasheet: setup
 	$(BIN)/python scripts/datasheet.py
 
@@ -62,8 +72,14 @@ flow:
 
 check: test layout
 	{ git rev-parse --short HEAD 2>/dev/null || echo unknown; git status --porcelain 2>/dev/null | grep -q . && echo dirty; true; } > build/check_commit.txt
-	signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log
-	signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log
+	# Start Bunif4 first, because its typical transistor tone is the longest single run
+	status=0; \
+	signoff run signoff/bunif4.toml -j $(JOBS4) > build/bunif4.log 2>&1 & fourth=$$!; \
+	signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log || status=1; \
+	signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log || status=1; \
+	wait $$fourth || status=1; \
+	cat build/bunif4.log; \
+	exit $$status
 
 clean:
 	rm -rf build
