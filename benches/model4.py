@@ -1,5 +1,6 @@
 # Bunif4 model bench: calibration from reset, both notches at the code found, and model SNDR
 
+import math
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +13,12 @@ BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 LEVELS_DBFS = (-6, -30)
 # Two Icarus runs at once, so the bench keeps to its share of the machine
 WORKERS = 2
+
+
+def noise_dbfs(density):
+    """Input-referred noise over the band against a full-scale sine."""
+    full_scale_rms = 2 * bench.FULL_SCALE / math.sqrt(2)
+    return 20 * math.log10(density * math.sqrt(BAND[1] - BAND[0]) / full_scale_rms)
 
 
 def best_code(table):
@@ -78,6 +85,7 @@ def main():
     print(f"sndr_30_db = {min(sndr[-30]):.2f}")
     print(f"sndr_30_median_db = {statistics.median(sndr[-30]):.2f}")
     print(f"input_noise_nv_rthz = {1e9 * parameters['input_noise_vrthz']:.2f}")
+    print(f"input_noise_dbfs = {noise_dbfs(parameters['input_noise_vrthz']):.2f}")
     print(f"clip_v = {parameters['res1_clip_v']:.4f}")
     print(f"f1_delay_ns = {parameters['f1_delay_ns']:.3f}")
     print(f"f2_delay_ns = {parameters['f2_delay_ns']:.3f}")
