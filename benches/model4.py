@@ -21,12 +21,6 @@ def noise_dbfs(density):
     return 20 * math.log10(density * math.sqrt(BAND[1] - BAND[0]) / full_scale_rms)
 
 
-def best_code(table):
-    """The code whose worse notch error of the two resonators is smallest."""
-    return min(table, key=lambda code: max(abs(bench.error_pct(table[code][resonator]["notch_hz"]))
-                                           for resonator in (1, 2)))
-
-
 def tone_sndr(image, folder, parameters_path, code, level_dbfs, index, offset):
     tone = bench.NOTCH + offset
     amplitude = 2 * bench.FULL_SCALE * 10 ** (level_dbfs / 20)
@@ -66,7 +60,7 @@ def main():
         raise model.ModelError("the engine found no usable oscillation on the model")
 
     # Judge the code found on both cores' AC
-    best = best_code(table)
+    best = model4.best_code(table)
     notch = {resonator: bench.error_pct(table[code][resonator]["notch_hz"]) for resonator in (1, 2)}
 
     # Run the eight tone offsets at both levels

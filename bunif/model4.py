@@ -52,14 +52,14 @@ def ideal_weights():
     return dict(zip(fit4.NAMES, result.weights)), result.error_pct
 
 
-def ideal_parameters(weights=None, best_code=bench.RESET_CODE, step_pct=0.75, zeta=(0.0, 0.0)):
+def ideal_parameters(weights=None, tuned_code=bench.RESET_CODE, step_pct=0.75, zeta=(0.0, 0.0)):
     """Model parameters of the ideal loop in volts.
 
     Resonator i's output is IDEAL_VOLTS_i times its loop value, and the
     input reaches resonator 1 with full scale FULL_SCALE_V. The fitter's
     resonators are -w (s + w) / (s^2 + w^2) and the model's are gain times
     w (s + zero w) / (s^2 + w^2), so resonator 2's gain is negative. Both resonators
-    sit exactly at fs/4 on best_code, and each code above it lowers their
+    sit exactly at fs/4 on tuned_code, and each code above it lowers their
     natural frequency by step_pct, as added trim capacitance does.
     """
     if weights is None:
@@ -79,7 +79,7 @@ def ideal_parameters(weights=None, best_code=bench.RESET_CODE, step_pct=0.75, ze
         parameters[f"fc_tap{tap}_v"] = -weights[f"fc{tap}"]
     for code in range(bench.CODES):
         for resonator in (1, 2):
-            parameters[f"res{resonator}_f0_{code:02d}"] = bench.NOTCH * (1 - step_pct / 100 * (code - best_code))
+            parameters[f"res{resonator}_f0_{code:02d}"] = bench.NOTCH * (1 - step_pct / 100 * (code - tuned_code))
             parameters[f"res{resonator}_zeta_{code:02d}"] = zeta[resonator - 1]
     return parameters
 
@@ -326,6 +326,10 @@ def clip_deck(context, span=0.8):
 def clip_level(context, folder):
     """The smaller of the two differential output limits of the core."""
     log = spice.run(spice.deck("resonator output clipping", context, clip_deck(context)), "clip", folder)
+    return read_clip(log)
+
+
+def read_clip(log):
     match = re.search(r"^clip (\S+) (\S+)\s*$", log, re.MULTILINE)
     if not match:
         raise spice.SimulationError("the clipping sweep printed no output limits")
@@ -333,6 +337,12 @@ def clip_level(context, folder):
     if not (math.isfinite(high) and math.isfinite(low)) or high <= 0 or low >= 0:
         raise spice.SimulationError(f"the clipping sweep did not reach both limits ({high} V, {low} V)")
     return min(high, -low)
+
+
+def best_code(table):
+    """The code whose worse notch error of the two resonators is smallest."""
+    return min(table, key=lambda code: max(abs(bench.error_pct(table[code][resonator]["notch_hz"]))
+                                           for resonator in (1, 2)))
 
 
 def simulate_block_parameters(context, folder):

@@ -5,7 +5,8 @@ import shutil
 import numpy as np
 import pytest
 
-from bunif import bench, fit4, measure, model, model4
+from bunif import bench, fit4, measure, model, model4, spice
+from conftest import CASES
 
 BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 SETTLE = 512
@@ -59,7 +60,7 @@ def calibrate_with_trace(image, folder, parameters):
 @pytest.mark.parametrize("best", [9, 22])
 def test_calibration_finds_the_code_at_fs4(image, tmp_path, best):
     print(f"calibrating ideal resonators that sit at fs/4 on code {best}")
-    figures, _ = calibrate_with_trace(image, tmp_path, model4.ideal_parameters(best_code=best))
+    figures, _ = calibrate_with_trace(image, tmp_path, model4.ideal_parameters(tuned_code=best))
     assert int(figures["error"]) == 0
     assert int(figures["code"]) == best
     assert int(figures["cycles"]) <= 8192
@@ -67,7 +68,7 @@ def test_calibration_finds_the_code_at_fs4(image, tmp_path, best):
 
 def test_resonator_1_rests_in_calibration_with_negative_damping(image, tmp_path):
     print("calibrating with resonator 1 at zeta = -0.005")
-    parameters = model4.ideal_parameters(best_code=14, zeta=(-0.005, 0.0))
+    parameters = model4.ideal_parameters(tuned_code=14, zeta=(-0.005, 0.0))
     figures, trace = calibrate_with_trace(image, tmp_path, parameters)
     assert int(figures["error"]) == 0 and int(figures["code"]) == 14
     calibrating = trace[:, 3] == 1
@@ -123,3 +124,114 @@ def test_model_refuses_a_damaged_parameter_file(image, tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(model.ModelError):
         model.run_model(image, tmp_path / "run", path, "modulate", 50, code=16)
+
+
+# Block simulations
+
+CASES4 = CASES / "model4"
+
+
+def resonator(frequency, natural, zeta, gain, zero):
+    w0 = 2 * np.pi * natural
+    s = 2j * np.pi * frequency
+    return gain * w0 * (s + zero * w0) / (s * s + 2 * zeta * w0 * s + w0 * w0)
+
+
+def test_resonator_2_is_read_from_the_ratio_of_the_outputs():
+    print("fitting two resonators in cascade, the second from x2 over x1")
+    frequency = np.linspace(4e6, 16e6, 241)
+    first = resonator(frequency, 8.05e6, 0.003, -0.064, 1.24)
+    second = resonator(frequency, 7.95e6, -0.004, -0.18, 1.27)
+    table = model4.fit_table({16: {"x1": (frequency, first), "x2": (frequency, first * second)}})
+    assert table[16][1]["notch_hz"] == pytest.approx(8.05e6, rel=1e-6)
+    assert table[16][2]["notch_hz"] == pytest.approx(7.95e6, rel=1e-6)
+    assert table[16][1]["zeta"] == pytest.approx(0.003, abs=1e-6)
+    assert table[16][2]["zeta"] == pytest.approx(-0.004, abs=1e-6)
+    _, (_, ratio) = model4.resonator_responses({"x1": (frequency, first), "x2": (frequency, first * second)})
+    gain, zero = model.resonator_numerator(frequency, ratio, 7.95e6, -0.004)
+    assert gain == pytest.approx(-0.18, rel=1e-6) and zero == pytest.approx(1.27, rel=1e-6)
+
+
+def test_mismatched_sweeps_fail():
+    frequency = np.linspace(4e6, 16e6, 241)
+    response = resonator(frequency, 8e6, 0.003, 1.0, 1.0)
+    with pytest.raises(spice.SimulationError):
+        model4.resonator_responses({"x1": (frequency, response), "x2": (frequency[:-1], response[:-1])})
+
+
+def test_best_code_takes_the_smaller_worse_notch():
+    table = {11: {1: {"notch_hz": 8.14e6}, 2: {"notch_hz": 8.02e6}},
+             12: {1: {"notch_hz": 8.10e6}, 2: {"notch_hz": 7.99e6}},
+             13: {1: {"notch_hz": 7.97e6}, 2: {"notch_hz": 7.86e6}}}
+    # worse errors 1.75%, 1.25% and 1.75%
+    assert model4.best_code(table) == 12
+
+
+def test_probe_logs_known_answer():
+    probes = model4.read_probes((CASES4 / "probes_clean.log").read_text())
+    summing = model4.read_probes((CASES4 / "summing_clean.log").read_text(), "summing", 1, model4.SUMMING_LABELS)
+    parameters, gains = model4.dac_parameters(probes, summing)
+    # -0.07 V of x1 per input volt, x2 at -0.2 of x1, taps of +-0.0056 V at x1 and +-0.016 V at x2
+    assert gains["input_gain"] == pytest.approx(-0.07)
+    assert gains["r12_gain"] == pytest.approx(-0.2)
+    assert parameters["f1_tap0_v"] == pytest.approx(-0.04)
+    assert parameters["f1_tap1_v"] == pytest.approx(0.04)
+    assert parameters["f2_tap0_v"] == pytest.approx(-0.04)
+    assert parameters["f2_tap3_v"] == pytest.approx(0.04)
+    assert parameters["fc_tap0_v"] == pytest.approx(0.08)
+    assert parameters["fc_tap3_v"] == pytest.approx(-0.047)
+    assert parameters["fc_tap6_v"] == pytest.approx(0.0)
+    assert parameters["k0"] == pytest.approx(0.024)
+    assert parameters["k1"] == pytest.approx(0.536)
+
+
+@pytest.mark.parametrize("name", ["probes_missing.log", "probes_garbled.log"])
+def test_probe_log_incomplete_fails(name):
+    with pytest.raises(spice.SimulationError):
+        model4.read_probes((CASES4 / name).read_text())
+
+
+def test_summing_log_incomplete_fails():
+    with pytest.raises(spice.SimulationError):
+        model4.read_probes((CASES4 / "summing_missing.log").read_text(), "summing", 1, model4.SUMMING_LABELS)
+
+
+def test_stopped_network_is_bunif4_less_its_delay_line():
+    print("checking the latch-free Bunif4 network and its probe decks")
+    text, ports = bench.stopped_modulator(model4.NETWORK.path, model4.NETWORK)
+    assert "bunif_delay7" not in text and "\nxdelay " not in text
+    for instance in ("xres1", "xres2", "xfdac1", "xfdac2", "xfcdac", "xcomp", "xr12p1", "xmrst1"):
+        assert f"\n{instance} " in text
+    assert ports[-42:] == list(model4.NETWORK.tap_nets + model4.NETWORK.tap_bar_nets)
+    assert not {"rst_n", "cal_bit", "dout"} & set(ports)
+    deck = model4.probe_deck({"vdd": 1.2}, {"xdut.x1p": 0.4})
+    assert "bunif4_stopped" in deck and ".nodeset v(xdut.x1p)=0.4" in deck
+    assert "alter vtap_b6 dc=1.2" in deck and "alter vtap_a0b dc=0" in deck and "alter vtap_c0" not in deck
+    assert "vtap_c3b c3b 0 1.2" in deck
+    summing = model4.summing_deck({"vdd": 1.2})
+    assert summing.count("bunif_fcdac7") == 1 and "bunif4_stopped" not in summing
+
+
+def test_tap_delay_deck_loads_the_line_with_both_dacs():
+    deck = model4.tap_delay_deck({"vdd": 1.2}, 11, 2.5)
+    assert "bunif_delay7" in deck and "bunif_fdac7 scale=1" in deck and "bunif_fdac7 scale=2.5" in deck
+    assert "save v(clk) i(vf1p) i(vf2p)" in deck
+    assert deck.count("vbreakr") == 4 and deck.count("vbreakf") == 4
+
+
+def test_f2_scale_is_read_from_the_top_level(tmp_path):
+    assert model4.f2_scale() > 0
+    path = tmp_path / "top.spice"
+    path.write_text("xfdac2 b0 v2p v2n bunif_fdac7\n")
+    with pytest.raises(spice.SimulationError):
+        model4.f2_scale(path)
+
+
+@pytest.mark.parametrize("log, expected", [("clip 0.757912 -0.752054\n", 0.752054), ("clip 0.4 0.1\n", None),
+                                           ("no limits\n", None)])
+def test_clipping_level_is_the_smaller_limit(log, expected):
+    if expected is None:
+        with pytest.raises(spice.SimulationError):
+            model4.read_clip(log)
+    else:
+        assert model4.read_clip(log) == pytest.approx(expected)
