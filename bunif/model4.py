@@ -307,19 +307,28 @@ def tap_delays(context, folder, cycles=11):
     return falling, rising
 
 
-def clip_deck(context, span=0.8):
-    """One core at the top code, its op-amp driven into both output limits through its virtual grounds."""
+def clip_deck(context, span=0.8, steps=80):
+    """One core at the top code, its op-amp driven into both output limits through its virtual grounds.
+
+    A floating source drives up to 0.2 mA in and out of the two virtual
+    grounds, several times what the feedback network can return inside the
+    op-amp's swing, and leaves their common mode to the core. Twice that
+    drive pulls the virtual grounds out of the op-amp's input range, and the
+    outputs then leave their plateau for the rails.
+    """
     vdd = context["vdd"]
+    step = span / steps
     lines = [f"vvdd vdd 0 {vdd}", f"vvcm vcm_source 0 {bench.VCM}", "rvcm vcm_source vcm 50", "iibias vdd ibias 10u",
-             "vosc osc 0 0", f"vdrivep drivep 0 {bench.VCM}", f"vdriven driven 0 {bench.VCM}",
-             "rdrivep drivep xp 5k", "rdriven driven xn 5k"]
+             "vosc osc 0 0", "vdrive drivep driven 0", "rdrivep drivep xp 1k", "rdriven driven xn 1k"]
     lines += [f"vd{bit} d{bit} 0 {vdd}" for bit in range(5)]
+    ends = (0, steps // 10, steps - steps // 10, steps)
     lines += ["xcore xp xn xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd 0 bunif_res",
               ".options method=gear reltol=1e-4 rshunt=1e12",
               ".control", "option noinit",
-              f"dc vdrivep {bench.VCM - span / 2} {bench.VCM + span / 2} 0.01",
-              "let out = v(outp) - v(outn)", "let top = vecmax(out)", "let bottom = vecmin(out)",
-              "echo \"clip $&top $&bottom\"", ".endc"]
+              f"dc vdrive {-span / 2} {span / 2} {step}",
+              "let out = v(outp) - v(outn)"]
+    lines += [f"let end{index} = out[{point}]" for index, point in enumerate(ends)]
+    lines += ["echo \"clip $&end0 $&end1 $&end2 $&end3\"", ".endc"]
     return "\n".join(lines)
 
 
@@ -329,14 +338,25 @@ def clip_level(context, folder):
     return read_clip(log)
 
 
-def read_clip(log):
-    match = re.search(r"^clip (\S+) (\S+)\s*$", log, re.MULTILINE)
+def read_clip(log, flatness=0.02):
+    """The smaller output limit from the sweep's ends, each of which must sit on a plateau."""
+    match = re.search(r"^clip (\S+) (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE)
     if not match:
         raise spice.SimulationError("the clipping sweep printed no output limits")
-    high, low = (float(value) for value in match.groups())
-    if not (math.isfinite(high) and math.isfinite(low)) or high <= 0 or low >= 0:
-        raise spice.SimulationError(f"the clipping sweep did not reach both limits ({high} V, {low} V)")
-    return min(high, -low)
+    try:
+        low_end, low_inner, high_inner, high_end = (float(value) for value in match.groups())
+    except ValueError as error:
+        raise spice.SimulationError(f"the clipping sweep printed {match.group(0)}") from error
+    if not all(math.isfinite(value) for value in (low_end, low_inner, high_inner, high_end)):
+        raise spice.SimulationError(f"the clipping sweep printed {match.group(0)}")
+    # The sweep's first point drives the output negative
+    if low_end >= 0 or high_end <= 0:
+        raise spice.SimulationError(f"the clipping sweep did not reach both limits ({low_end} V, {high_end} V)")
+    for end, inner in ((low_end, low_inner), (high_end, high_inner)):
+        if abs(end - inner) > flatness * abs(end):
+            raise spice.SimulationError(f"the output is still moving at the end of the clipping sweep ({inner:.4f} V "
+                                        f"to {end:.4f} V)")
+    return min(high_end, -low_end)
 
 
 def best_code(table):

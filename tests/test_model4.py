@@ -227,9 +227,14 @@ def test_f2_scale_is_read_from_the_top_level(tmp_path):
         model4.f2_scale(path)
 
 
-@pytest.mark.parametrize("log, expected", [("clip 0.757912 -0.752054\n", 0.752054), ("clip 0.4 0.1\n", None),
-                                           ("no limits\n", None)])
-def test_clipping_level_is_the_smaller_limit(log, expected):
+@pytest.mark.parametrize("log, expected", [
+    ("clip -0.808839 -0.804789 0.80479 0.808835\n", 0.808835),
+    ("clip -0.81 -0.80 0.79 0.795\n", 0.795),
+    ("clip -0.752054 -0.60 0.60 0.757912\n", None),
+    ("clip 0.1 0.2 0.3 0.4\n", None),
+    ("clip -0.8 -0.8 0.8 nan\n", None),
+    ("no limits\n", None)])
+def test_clipping_level_is_the_smaller_plateau(log, expected):
     if expected is None:
         with pytest.raises(spice.SimulationError):
             model4.read_clip(log)
