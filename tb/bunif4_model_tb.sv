@@ -51,7 +51,7 @@ module bunif4_model_tb;
         if (!$value$plusargs("clock_seed=%d", seed)) seed = 7;
         if (!$value$plusargs("bits=%s", bits_path)) bits_path = "bits.txt";
         if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
-        if (mode != "modulate" && mode != "ring" && mode != "oscillate" && mode != "calibrate")
+        if (mode != "modulate" && mode != "ring" && mode != "oscillate" && mode != "calibrate" && mode != "impulse")
             $fatal(1, "bunif4_model_tb: unknown mode %s", mode);
         bits_file = $fopen(bits_path, "w");
         if (bits_file == 0) $fatal(1, "bunif4_model_tb: cannot write %s", bits_path);
@@ -97,8 +97,24 @@ module bunif4_model_tb;
         if (mode == "ring" || mode == "oscillate") fixed_cal_bit = 1'b1;
     end
 
+    // Force one +1 decision on cycle 16 in impulse mode, -1 on every other
+    // The forced latch overrides the comparator, so the comparator input
+    // that the trace records is the loop filter's own response to the bit.
+    initial if (mode == "impulse") begin
+        force model.latch = 1'b0;
+        @(posedge rst_n);
+        repeat (16) @(posedge clk);
+        #1 force model.latch = 1'b1;
+        @(posedge clk);
+        #1 force model.latch = 1'b0;
+    end
+
+    // Record the comparator input on every decision in impulse mode
+    always @(posedge clk)
+        if (mode == "impulse" && rst_n && trace_path != "") #0.5 $fwrite(trace_file, "decision %0d %.12e\n", count, model.comparator_v);
+
     // Trace both resonator outputs
-    always #(SUBSTEP_NS) if (trace_path != "")
+    always #(SUBSTEP_NS) if (trace_path != "" && mode != "impulse")
         $fwrite(trace_file, "%.6f %.9e %.9e %0d\n", $realtime, model.res1_v, model.res2_v, cal_mode);
 
     // Log every code the engine tries

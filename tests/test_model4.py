@@ -50,6 +50,21 @@ def test_ideal_model_matches_the_ideal_loop(image, tmp_path):
     assert sndr == pytest.approx(reference, abs=1.5)
 
 
+def test_loop_filter_matches_the_fitted_loop(image, tmp_path):
+    print("forcing one +1 decision into the ideal model and reading the comparator input on every cycle")
+    # Lift the clipping, because the open loop's response grows without bound
+    path = write(dict(model4.ideal_parameters(), res1_clip_v=100.0, res2_clip_v=100.0), tmp_path)
+    trace = (tmp_path / "decisions.txt").resolve()
+    model.run_model(image, tmp_path / "impulse", path, "impulse", 80, trace=trace)
+    levels = {int(cycle): float(value) for _, cycle, value in (line.split() for line in trace.read_text().splitlines())}
+
+    # The bit steps from -1 to +1, and the comparator sees -L, so each sample moves by -2 L
+    weights, _ = model4.ideal_weights()
+    loop = np.array([weights[name] for name in fit4.NAMES]) @ fit4.ideal_responses(48)
+    moved = np.array([levels[16 + sample] - levels[16] for sample in range(48)])
+    assert np.max(np.abs(moved + 2 * loop)) < 1e-6 * np.max(np.abs(loop))
+
+
 def calibrate_with_trace(image, folder, parameters):
     path = write(parameters, folder)
     trace = (folder / "trace.txt").resolve()
