@@ -115,6 +115,19 @@ def resonator_responses(responses):
     return (frequency, first), (frequency, second / first)
 
 
+def numerator(response, fitted, guard=0.005):
+    """Signed gain and zero ratio of a resonator, fitted on its sweep less the points within guard of its notch.
+
+    The resonance is narrower than the sweep's 50 kHz step (zeta f0 is about
+    25 kHz), so the pole fit is good to a small part of the peak's width, and
+    at the sample nearest the peak that part alone left 21% of the peak as
+    residual at ss_hot. Away from the peak the residual is 2%.
+    """
+    frequency, values = response
+    keep = np.abs(frequency / fitted["notch_hz"] - 1) > guard
+    return model.resonator_numerator(frequency[keep], values[keep], fitted["notch_hz"], fitted["zeta"])
+
+
 def fit_table(responses):
     """Natural frequency and damping of both resonators at every code."""
     table = {}
@@ -384,8 +397,7 @@ def simulate_block_parameters(context, folder):
             parameters[f"res{resonator}_zeta_{code:02d}"] = entry[resonator]["zeta"]
     first, second = resonator_responses(responses[bench.RESET_CODE])
     for resonator, response in ((1, first), (2, second)):
-        fitted = table[bench.RESET_CODE][resonator]
-        gain, zero = model.resonator_numerator(*response, fitted["notch_hz"], fitted["zeta"])
+        gain, zero = numerator(response, table[bench.RESET_CODE][resonator])
         parameters[f"res{resonator}_gain"], parameters[f"res{resonator}_zero"] = gain, zero
     clock.lap("ac table")
 

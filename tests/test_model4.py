@@ -167,6 +167,16 @@ def test_resonator_2_is_read_from_the_ratio_of_the_outputs():
     assert gain == pytest.approx(-0.18, rel=1e-6) and zero == pytest.approx(1.27, rel=1e-6)
 
 
+def test_numerator_skips_the_peak_that_the_pole_fit_misses():
+    print("fitting the numerator with zeta 16% off")
+    frequency = np.linspace(4e6, 16e6, 241)
+    response = resonator(frequency, 8.0005e6, 0.0045, -0.063, 1.33)
+    with pytest.raises(spice.SimulationError):
+        model.resonator_numerator(frequency, response, 7.998e6, 0.0038)
+    gain, zero = model4.numerator((frequency, response), {"notch_hz": 7.998e6, "zeta": 0.0038})
+    assert gain == pytest.approx(-0.063, rel=0.01) and zero == pytest.approx(1.33, rel=0.01)
+
+
 def test_mismatched_sweeps_fail():
     frequency = np.linspace(4e6, 16e6, 241)
     response = resonator(frequency, 8e6, 0.003, 1.0, 1.0)
