@@ -325,51 +325,51 @@ def clip_deck(context, span=0.8, steps=80):
 
     A floating source drives up to 0.2 mA in and out of the two virtual
     grounds, several times what the feedback network can return inside the
-    op-amp's swing, and leaves their common mode to the core. Twice that
-    drive pulls the virtual grounds out of the op-amp's input range, and the
-    outputs then leave their plateau for the rails.
+    op-amp's swing, and leaves their common mode to the core.
     """
     vdd = context["vdd"]
-    step = span / steps
     lines = [f"vvdd vdd 0 {vdd}", f"vvcm vcm_source 0 {bench.VCM}", "rvcm vcm_source vcm 50", "iibias vdd ibias 10u",
              "vosc osc 0 0", "vdrive drivep driven 0", "rdrivep drivep xp 1k", "rdriven driven xn 1k"]
     lines += [f"vd{bit} d{bit} 0 {vdd}" for bit in range(5)]
-    ends = (0, steps // 10, steps - steps // 10, steps)
     lines += ["xcore xp xn xp xn outp outn vcm ibias d0 d1 d2 d3 d4 osc vdd 0 bunif_res",
               ".options method=gear reltol=1e-4 rshunt=1e12",
               ".control", "option noinit",
-              f"dc vdrive {-span / 2} {span / 2} {step}",
-              "let out = v(outp) - v(outn)"]
-    lines += [f"let end{index} = out[{point}]" for index, point in enumerate(ends)]
-    lines += ["echo \"clip $&end0 $&end1 $&end2 $&end3\"", ".endc"]
+              f"dc vdrive {-span / 2} {span / 2} {span / steps}",
+              "let out = v(outp) - v(outn)", "wrdata clip.txt out", ".endc"]
     return "\n".join(lines)
 
 
 def clip_level(context, folder):
     """The smaller of the two differential output limits of the core."""
-    log = spice.run(spice.deck("resonator output clipping", context, clip_deck(context)), "clip", folder)
-    return read_clip(log)
+    spice.run(spice.deck("resonator output clipping", context, clip_deck(context)), "clip", folder)
+    data = np.loadtxt(pathlib.Path(folder) / "clip.txt")
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise spice.SimulationError("clip.txt holds no sweep")
+    return read_clip(data[:, 0], data[:, 1])
 
 
-def read_clip(log, flatness=0.02):
-    """The smaller output limit from the sweep's ends, each of which must sit on a plateau."""
-    match = re.search(r"^clip (\S+) (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE)
-    if not match:
-        raise spice.SimulationError("the clipping sweep printed no output limits")
-    try:
-        low_end, low_inner, high_inner, high_end = (float(value) for value in match.groups())
-    except ValueError as error:
-        raise spice.SimulationError(f"the clipping sweep printed {match.group(0)}") from error
-    if not all(math.isfinite(value) for value in (low_end, low_inner, high_inner, high_end)):
-        raise spice.SimulationError(f"the clipping sweep printed {match.group(0)}")
-    # The sweep's first point drives the output negative
-    if low_end >= 0 or high_end <= 0:
-        raise spice.SimulationError(f"the clipping sweep did not reach both limits ({low_end} V, {high_end} V)")
-    for end, inner in ((low_end, low_inner), (high_end, high_inner)):
-        if abs(end - inner) > flatness * abs(end):
-            raise spice.SimulationError(f"the output is still moving at the end of the clipping sweep ({inner:.4f} V "
-                                        f"to {end:.4f} V)")
-    return min(high_end, -low_end)
+def read_clip(drive, output, knee=0.05):
+    """The smaller output at the two knees of a sweep through both limits.
+
+    Past each knee the output creeps on (the slope is about 1% of the
+    linear one), and with twice the drive the virtual grounds leave the
+    op-amp's input range and the outputs run to the rails, so the limit is
+    read where the slope first falls under `knee` of the slope at the centre.
+    """
+    drive, output = np.asarray(drive, dtype=float), np.asarray(output, dtype=float)
+    if drive.size < 20 or drive.shape != output.shape or not np.all(np.isfinite(output)):
+        raise spice.SimulationError("the clipping sweep is short or not finite")
+    slope = np.gradient(output, drive)
+    centre = int(np.argmin(np.abs(drive)))
+    if slope[centre] <= 0:
+        raise spice.SimulationError("the core's output does not follow the drive at the centre of the sweep")
+    limits = []
+    for side in (range(centre, drive.size), range(centre, -1, -1)):
+        flat = [index for index in side if slope[index] < knee * slope[centre]]
+        if not flat:
+            raise spice.SimulationError("the clipping sweep did not reach both limits")
+        limits.append(abs(output[flat[0]]))
+    return min(limits)
 
 
 def best_code(table):

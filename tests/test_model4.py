@@ -252,16 +252,30 @@ def test_f2_scale_is_read_from_the_top_level(tmp_path):
         model4.f2_scale(path)
 
 
-@pytest.mark.parametrize("log, expected", [
-    ("clip -0.808839 -0.804789 0.80479 0.808835\n", 0.808835),
-    ("clip -0.81 -0.80 0.79 0.795\n", 0.795),
-    ("clip -0.752054 -0.60 0.60 0.757912\n", None),
-    ("clip 0.1 0.2 0.3 0.4\n", None),
-    ("clip -0.8 -0.8 0.8 nan\n", None),
-    ("no limits\n", None)])
-def test_clipping_level_is_the_smaller_plateau(log, expected):
-    if expected is None:
-        with pytest.raises(spice.SimulationError):
-            model4.read_clip(log)
+def limited(drive, level=0.8, gain=10.0, creep=0.1):
+    """A differential output that follows the drive up to level, then creeps."""
+    linear = gain * drive
+    return np.where(np.abs(linear) < level, linear, np.sign(drive) * (level + creep * (np.abs(drive) - level / gain)))
+
+
+def test_clipping_level_is_read_at_the_smaller_knee():
+    drive = np.linspace(-0.4, 0.4, 81)
+    assert model4.read_clip(drive, limited(drive)) == pytest.approx(0.8, abs=0.01)
+    skewed = np.where(drive > 0, limited(drive, 0.7), limited(drive))
+    assert model4.read_clip(drive, skewed) == pytest.approx(0.7, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["linear", "short", "nan", "inverted"])
+def test_clipping_sweep_without_both_limits_fails(damage):
+    drive = np.linspace(-0.4, 0.4, 81)
+    output = limited(drive)
+    if damage == "linear":
+        output = 2 * drive
+    elif damage == "short":
+        drive, output = drive[:10], output[:10]
+    elif damage == "nan":
+        output[5] = np.nan
     else:
-        assert model4.read_clip(log) == pytest.approx(expected)
+        output = -output
+    with pytest.raises(spice.SimulationError):
+        model4.read_clip(drive, output)
