@@ -447,7 +447,8 @@ def run_model(image, folder, parameters_path, mode, cycles, **settings):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or "run complete" not in log or re.search(r"fatal|error:", log, re.IGNORECASE):
-        raise ModelError(f"model run in {folder.name} failed: " + log.strip().splitlines()[-1] if log.strip() else "no output")
+        reason = log.strip().splitlines()[-1] if log.strip() else "no output"
+        raise ModelError(f"model run in {folder.name} failed: {reason}")
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
     bits = np.loadtxt(bits_path, ndmin=1)
     if bits.size == 0 or not np.all(np.isin(bits, (0, 1))):
