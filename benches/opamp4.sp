@@ -7,8 +7,10 @@ rcm vcmsrc vcm 50
 vin insrc 0 0.40
 rinsrc insrc inp 50
 rinnsrc insrc inn 50
-vref refsrc 0 0.40
-rrefsrc refsrc dacref 50
+vvrefp vrefp_source 0 0.75
+rvrefp vrefp_source vrefp 50
+vvrefn vrefn_source 0 0.05
+rvrefn vrefn_source vrefn 50
 ibias vdd ibias 10u
 
 * modulator mode, oscillation cell off, comparator in reset
@@ -103,132 +105,17 @@ xr12n_4 r12n_3 v2n 0 rppd w=2u l=94.75u b=0
 xmrst1 x1n cal_mode v1p 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xmrst2 x1p cal_mode v1n 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
-* F1 and F2 tap strings
-* F2 takes its larger current from a larger swing on the same strings as F1.
-* Every string ends on one 0.40 V source, because the tap switches' on-resistance
-* is near 1% of each string and the DAC's drive levels are decoupled.
-xf1t0p_1 dacref f1t0p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t0p_2 f1t0p_1 f1t0p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t0p_3 f1t0p_2 f1t0p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t0p_4 f1t0p_3 v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t0n_1 dacref f1t0n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t0n_2 f1t0n_1 f1t0n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t0n_3 f1t0n_2 f1t0n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t0n_4 f1t0n_3 v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t1p_1 dacref f1t1p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf1t1p_2 f1t1p_1 v1p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf1t1n_1 dacref f1t1n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf1t1n_2 f1t1n_1 v1n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf1t2p_1 dacref v1p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
-xf1t2n_1 dacref v1n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
-xf1t3p_1 dacref v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t3n_1 dacref v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t4p_1 dacref v1p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
-xf1t4n_1 dacref v1n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
-xf1t5p_1 dacref f1t5p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf1t5p_2 f1t5p_1 v1p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf1t5n_1 dacref f1t5n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf1t5n_2 f1t5n_1 v1n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf1t6p_1 dacref f1t6p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t6p_2 f1t6p_1 f1t6p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t6p_3 f1t6p_2 f1t6p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t6p_4 f1t6p_3 v1p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t6n_1 dacref f1t6n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t6n_2 f1t6n_1 f1t6n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t6n_3 f1t6n_2 f1t6n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf1t6n_4 f1t6n_3 v1n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t0p_1 dacref f2t0p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t0p_2 f2t0p_1 f2t0p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t0p_3 f2t0p_2 f2t0p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t0p_4 f2t0p_3 v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t0n_1 dacref f2t0n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t0n_2 f2t0n_1 f2t0n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t0n_3 f2t0n_2 f2t0n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t0n_4 f2t0n_3 v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t1p_1 dacref f2t1p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf2t1p_2 f2t1p_1 v2p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf2t1n_1 dacref f2t1n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf2t1n_2 f2t1n_1 v2n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf2t2p_1 dacref v2p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
-xf2t2n_1 dacref v2n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
-xf2t3p_1 dacref v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t3n_1 dacref v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t4p_1 dacref v2p 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
-xf2t4n_1 dacref v2n 0 rppd w=0.5u l={(102857-140)/507.8*1u} b=0
-xf2t5p_1 dacref f2t5p_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf2t5p_2 f2t5p_1 v2p 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf2t5n_1 dacref f2t5n_1 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf2t5n_2 f2t5n_1 v2n 0 rppd w=0.5u l={(72000-140)/507.8*1u} b=0
-xf2t6p_1 dacref f2t6p_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t6p_2 f2t6p_1 f2t6p_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t6p_3 f2t6p_2 f2t6p_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t6p_4 f2t6p_3 v2p 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t6n_1 dacref f2t6n_1 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t6n_2 f2t6n_1 f2t6n_2 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t6n_3 f2t6n_2 f2t6n_3 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
-xf2t6n_4 f2t6n_3 v2n 0 rppd w=0.5u l={(90000-140)/507.8*1u} b=0
+* DAC taps held at the reset levels of the delay line
+vtaplow taplow 0 0
+vtaphigh taphigh 0 {vdd}
 
-* k0 and k1 strings into the summing node
-xrk0p_1 x1p rk0p_1 0 rppd w=0.5u l=125u b=0
-xrk0p_2 rk0p_1 rk0p_2 0 rppd w=0.5u l=125u b=0
-xrk0p_3 rk0p_2 rk0p_3 0 rppd w=0.5u l=125u b=0
-xrk0p_4 rk0p_3 rk0p_4 0 rppd w=0.5u l=125u b=0
-xrk0p_5 rk0p_4 sp 0 rppd w=0.5u l=125u b=0
-xrk0n_1 x1n rk0n_1 0 rppd w=0.5u l=125u b=0
-xrk0n_2 rk0n_1 rk0n_2 0 rppd w=0.5u l=125u b=0
-xrk0n_3 rk0n_2 rk0n_3 0 rppd w=0.5u l=125u b=0
-xrk0n_4 rk0n_3 rk0n_4 0 rppd w=0.5u l=125u b=0
-xrk0n_5 rk0n_4 sn 0 rppd w=0.5u l=125u b=0
-xrk1p_1 x2p sp 0 rppd w=0.5u l=27.5u b=0
-xrk1n_1 x2n sn 0 rppd w=0.5u l=27.5u b=0
+* F1, F2 and Fc DACs, as the top level places them
+* F2's scale is the top level's, which make fit4 rewrites; a test holds the two equal.
+xfdac1 taplow taplow taplow taplow taplow taplow taplow taphigh taphigh taphigh taphigh taphigh taphigh taphigh v1p v1n vrefp vrefn vdd 0 bunif_fdac7 scale=1
+xfdac2 taplow taplow taplow taplow taplow taplow taplow taphigh taphigh taphigh taphigh taphigh taphigh taphigh v2p v2n vrefp vrefn vdd 0 bunif_fdac7 scale=2.4944
+xfcdac taplow taplow taplow taplow taplow taplow taplow taphigh taphigh taphigh taphigh taphigh taphigh taphigh x1p x1n x2p x2n sp sn vrefp vrefn vdd 0 bunif_fcdac7
 
-* Fc tap strings of the first cut
-xrfc0p_1 dacref sp 0 rppd w=0.5u l=128.5u b=0
-xrfc0n_1 dacref sn 0 rppd w=0.5u l=128.5u b=0
-xrfc1p_1 dacref sp 0 rppd w=0.5u l=128u b=0
-xrfc1n_1 dacref sn 0 rppd w=0.5u l=128u b=0
-xrfc2p_1 dacref rfc2p_1 0 rppd w=0.5u l=75.5u b=0
-xrfc2p_2 rfc2p_1 sp 0 rppd w=0.5u l=75.5u b=0
-xrfc2n_1 dacref rfc2n_1 0 rppd w=0.5u l=75.5u b=0
-xrfc2n_2 rfc2n_1 sn 0 rppd w=0.5u l=75.5u b=0
-xrfc3p_1 dacref rfc3p_1 0 rppd w=0.5u l=110.5u b=0
-xrfc3p_2 rfc3p_1 sp 0 rppd w=0.5u l=110.5u b=0
-xrfc3n_1 dacref rfc3n_1 0 rppd w=0.5u l=110.5u b=0
-xrfc3n_2 rfc3n_1 sn 0 rppd w=0.5u l=110.5u b=0
-xrfc4p_1 dacref rfc4p_1 0 rppd w=0.5u l=105.5u b=0
-xrfc4p_2 rfc4p_1 rfc4p_2 0 rppd w=0.5u l=105.5u b=0
-xrfc4p_3 rfc4p_2 rfc4p_3 0 rppd w=0.5u l=105.5u b=0
-xrfc4p_4 rfc4p_3 sp 0 rppd w=0.5u l=105.5u b=0
-xrfc4n_1 dacref rfc4n_1 0 rppd w=0.5u l=105.5u b=0
-xrfc4n_2 rfc4n_1 rfc4n_2 0 rppd w=0.5u l=105.5u b=0
-xrfc4n_3 rfc4n_2 rfc4n_3 0 rppd w=0.5u l=105.5u b=0
-xrfc4n_4 rfc4n_3 sn 0 rppd w=0.5u l=105.5u b=0
-xrfc5p_1 dacref rfc5p_1 0 rppd w=0.5u l=137u b=0
-xrfc5p_2 rfc5p_1 rfc5p_2 0 rppd w=0.5u l=137u b=0
-xrfc5p_3 rfc5p_2 rfc5p_3 0 rppd w=0.5u l=137u b=0
-xrfc5p_4 rfc5p_3 rfc5p_4 0 rppd w=0.5u l=137u b=0
-xrfc5p_5 rfc5p_4 rfc5p_5 0 rppd w=0.5u l=137u b=0
-xrfc5p_6 rfc5p_5 rfc5p_6 0 rppd w=0.5u l=137u b=0
-xrfc5p_7 rfc5p_6 rfc5p_7 0 rppd w=0.5u l=137u b=0
-xrfc5p_8 rfc5p_7 rfc5p_8 0 rppd w=0.5u l=137u b=0
-xrfc5p_9 rfc5p_8 rfc5p_9 0 rppd w=0.5u l=137u b=0
-xrfc5p_10 rfc5p_9 rfc5p_10 0 rppd w=0.5u l=137u b=0
-xrfc5p_11 rfc5p_10 sp 0 rppd w=0.5u l=137u b=0
-xrfc5n_1 dacref rfc5n_1 0 rppd w=0.5u l=137u b=0
-xrfc5n_2 rfc5n_1 rfc5n_2 0 rppd w=0.5u l=137u b=0
-xrfc5n_3 rfc5n_2 rfc5n_3 0 rppd w=0.5u l=137u b=0
-xrfc5n_4 rfc5n_3 rfc5n_4 0 rppd w=0.5u l=137u b=0
-xrfc5n_5 rfc5n_4 rfc5n_5 0 rppd w=0.5u l=137u b=0
-xrfc5n_6 rfc5n_5 rfc5n_6 0 rppd w=0.5u l=137u b=0
-xrfc5n_7 rfc5n_6 rfc5n_7 0 rppd w=0.5u l=137u b=0
-xrfc5n_8 rfc5n_7 rfc5n_8 0 rppd w=0.5u l=137u b=0
-xrfc5n_9 rfc5n_8 rfc5n_9 0 rppd w=0.5u l=137u b=0
-xrfc5n_10 rfc5n_9 rfc5n_10 0 rppd w=0.5u l=137u b=0
-xrfc5n_11 rfc5n_10 sn 0 rppd w=0.5u l=137u b=0
-
-* kickback caps and comparator
-xckp sp 0 cap_cmim w=4.1u l=4.1u
-xckn sn 0 cap_cmim w=4.1u l=4.1u
+* comparator
 xcomp clk sp sn q qb vdd 0 bunif_comp
 
 * wiring
