@@ -133,3 +133,17 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 **Probe reader took nan for a number.** Python reads "nan" as a float, so a failed probe would have passed into the model. The probe and input readers refuse any value that is not finite.
 
 **KLU on the block simulations.** The seed's source stepping failed on a singular matrix at a trim plate, and the tap-delay transient under KLU had not finished after 10 minutes, against 90 s with the default solver. KLU is not used.
+
+## Bunif4
+
+**A singular fit passed as full rank.** With F1 on Bunif's rising-edge timing, the k0 and k1·k2 columns of the fourth-order basis differ only by rounding, at 1e-13 of the largest singular value. numpy's default rank tolerance (about 1.4e-14 here) called the system full rank, and the fit returned weights of +-4e9 with 5.13% error. The fourth-order fitter now passes a relative rank tolerance of 1e-9, and Bunif's timing raises the fitter's error, as a test holds.
+
+**Heavy F DAC strings slowed resonator 2's op-amp.** A first op-amp deck built each F tap from parallel copies of a 2.25 Mohm unit, the plain way to get 2, 5, 7 and 8 unit conductances at full reference swing. Half of the strings' substrate capacitance landed on the virtual grounds, and the unity-gain frequency fell to 63.7 MHz at tt. The taps now swing 56 mV about `vcm` from a divider, so that every string is at most 360 kohm, and the op-amp reads 113 to 124 MHz.
+
+**F2 by conductance pulled resonator 2's notch.** With F2 built as 2.97 times F1's conductance, resonator 2 sat about 1.4% below resonator 1 at every code, with a damping of 0.015 to 0.026, because the larger conductance loads its virtual grounds. The worse notch read 1.35% and the model SNDR 46.7 dB. F2 now uses F1's strings at a larger drive swing, which leaves a split of about 0.2% and a damping near 0.005.
+
+**Fc taps probed on the whole network.** Stepping the Fc taps on the clock-stopped network sent one operating point to source stepping. The Fc, k0 and k1 weights are read on a copy of the Fc DAC instead, and F1, F2, Rin and R12 on the network, where each tap's step at a resonator output is divided by the step that its own input gives.
+
+**Clipping level from a single-ended sweep.** A single-ended sweep through 5 kohm never left the op-amp's linear range, so it read a linear point as the clipping level. A differential drive reaches a plateau at tt, but at ss_hot the plateau creeps and the widest drive pulls the virtual grounds out of range. The level is read at the knee, where the slope falls under 5% of its value at the centre.
+
+**Numerator fit at the peak.** The resonance is narrower than the sweep's 50 kHz step, so the pole fit leaves a residual near the peak that is a large part of the peak itself (21% at ss_hot with a 0.5% guard, and 18% at tt once the fitted Fc DAC lowered resonator 1's damping to 0.002). The numerator is fitted outside 2% of the notch, where the residual is about 1% and the gain moves by under 0.1%.
