@@ -210,8 +210,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 40
      - An uncounted resonator kicked through the shared taps rings to about half its -6 dBFS peak, and at zeta = -0.005 it grows about 3,000 times in one counting window.
      - serious
-     - In calibration mode resonator 1 is held by switches across its Cn, and Rin and R12 are parked on ``vcm``.
-     - ``tests/test_model4.py`` (rest at zeta = -0.005); both cores' notch rows
+     - In calibration mode resonator 1 is held by switches across its Cn, and Rin and R12 are parked on ``vcm``. The switches' off coupling across Cn is 0.002 fF, against 1.3 fF for 0.1% of Cn at code 0.
+     - ``rest_hold`` row (``rest4`` bench) with its planted fault; ``tests/test_model4.py`` (rest at zeta = -0.005); ``notch_res1`` and ``notch_res2`` rows
    * - 41
      - With both cores on one code the worst-offset SNDR falls from 50.0 dB at the exact notch to 44.7 dB at a common error of 1.45%, so 48 dB cannot hold where the code lands half a step away.
      - serious
@@ -230,17 +230,17 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 44
      - At 0 dBFS resonator 2 reaches 3.1 times its -6 dBFS peak, so its op-amp clips.
      - minor
-     - The model clips each resonator at the output level that a block simulation of the core gives.
-     - ``model4`` block simulations
+     - The model clips each resonator at the knee of a differential DC sweep of the core, a block simulation at the bench's corner (0.79 to 0.80 V differential).
+     - ``model4`` block simulations; ``tests/test_model4.py``
    * - 45
      - Quantisation noise at the worst offset is -56.2 dBFS, so -60 dBFS of circuit noise costs 1.5 dB.
      - minor
-     - The noise budget is -62 dBFS over the band. The model carries the resonator's .noise estimate, and no noise row is built yet.
-     - ``signoff/pending`` (``bunif4_noise``)
+     - The noise budget is -62 dBFS over the band, held by a row of the project's own on the ``.noise`` estimate of the clock-stopped network, which the model also carries.
+     - ``noise`` row of ``bunif4``
    * - 46
      - The power budget left out the second op-amp's share and the longer delay line.
      - minor
-     - 3.5 mW designed and a 4 mW limit at typical.
+     - 3.5 mW designed and a 4 mW limit at typical. Each core's op-amp has its own copy of the 10 uA reference.
      - ``power`` row of ``bunif4``
    * - 47
      - The F1 DAC ratio was estimated at about 0.3. The retimed loop gives 0.35 to 0.36.

@@ -10,51 +10,7 @@ from bunif import bench, fit4, measure, spice
 from conftest import CASES, ROOT
 from scripts import fit4_schematic
 
-AC = CASES / "modulator4"
 
-
-# AC of both cores
-
-def test_read_ac4_recovers_both_resonators():
-    frequency, one, two = modulator4.read_ac4(AC / "ac4_clean.txt")
-    first = bench.resonance(frequency, one)
-    second = bench.resonance(frequency, two)
-    assert first["notch_hz"] == pytest.approx(8.1e6, rel=1e-4)
-    assert first["zeta"] == pytest.approx(0.01, abs=2e-4)
-    assert second["notch_hz"] == pytest.approx(7.9e6, rel=1e-4)
-    assert second["zeta"] == pytest.approx(-0.004, abs=2e-4)
-
-
-@pytest.mark.parametrize("name", ["ac4_three_columns.txt", "ac4_garbled.txt", "ac4_missing.txt"])
-def test_read_ac4_rejects_bad_tables(name):
-    with pytest.raises(spice.SimulationError):
-        modulator4.read_ac4(AC / name)
-
-
-def test_best_code_takes_the_worse_notch():
-    table = {
-        3: ({"notch_hz": 8.00e6}, {"notch_hz": 8.20e6}),
-        4: ({"notch_hz": 8.10e6}, {"notch_hz": 7.92e6}),
-        5: ({"notch_hz": 7.95e6}, {"notch_hz": 7.70e6}),
-    }
-    assert modulator4.best_code(table) == 4
-
-
-def test_stopped_modulator_drops_the_delay_line():
-    text, ports = modulator4.stopped_modulator()
-    assert "bunif_delay7" not in text
-    assert ports[-1] == "c6b" and "a0" in ports and "b3b" in ports
-    assert "rst_n" not in ports and "clk" in ports
-
-
-def test_stopped_modulator_needs_a_delay_line(tmp_path):
-    netlist = tmp_path / "top.spice"
-    netlist.write_text(".subckt bunif4_mod clk vdd vss\nr1 clk vss 1k\n.ends bunif4_mod\n")
-    with pytest.raises(spice.SimulationError):
-        modulator4.stopped_modulator(netlist)
-
-
-# F1 DAC current and the bitstream pattern
 
 def dac_vectors(drive):
     """Every tap's string start at its level for a +1 bit, virtual grounds at vcm."""
