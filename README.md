@@ -140,6 +140,47 @@ The same runs calibrated with the engine on the model at each crossing's paramet
 
 `model/bunif_model.sv` is the real-number model. The resonator is x'' + 2 zeta w0 x' + w0^2 x = u with an output of A w0 (x' + k w0 x), integrated exactly over each interval (16 a clock cycle, and at every clock edge). It takes w0 and zeta at each code from a pole fit of the extracted core's AC response, and A and k from the same response at the reset code. The zero sits at k = 1.14 to 1.24 times w0 on the drawn core rather than at w0, because of the Q-tuning skew and the op-amp. The DAC taps come from operating points of copies of the F and Fc DACs in a deck of their own (so that in a mismatch sample the taps carry that copy's own mismatch draw, not the modulator's), the input gain from operating points of Rin in the modulator, the delay from a clock edge to the F DAC current from a transient of the delay line, the comparator offset from a ramp, and the input-referred noise from `.noise` (an estimate, because ngspice has no periodic noise analysis). The AC responses, the input gain and the noise are simulated on the modulator with its clock stopped and its delay line taken out, the DAC tap inputs held at the levels of the reset delay line and the SR latch set, so that every operating point converges by plain Newton from a seed solved once. In oscillation mode the damping gains the oscillation cell's small-signal share, read from the AC response with `osc` high, which falls with the square of the envelope above 0.4 V differential, the op-amp's swing budget. An oscillation-mode shift of the natural frequency (`osc_shift`) is zero from the block simulations, and the `oscillator` bench sets it to the offset that it measures on the transistors. The comparator's own noise is left out. The `model` bench measures the model's notch and damping from a free ring at every code, calibrates with the engine, and runs eight tone offsets at -6 dBFS for 16,384 cycles each, with and without 1% rms clock jitter.
 
+## Bunif4, the fourth-order loop
+
+Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). This is a first cut at the typical corner: the slow and fast corners run on the model, and the slow corners' transistor tone is a make target.
+
+```
+                Rin                                R12
+inp/inn --/\/\--+--> resonator 1 (bunif_res) --x1--/\/\--+--> resonator 2 (bunif_res) --x2--+
+                |    ^ trim[4:0], Cn shorted          |    ^ trim[4:0], osc               |
+                |      in calibration mode            |                                   |
+           F1 DAC (7 taps, falling-edge,          F2 DAC (7 taps, rising-edge,     Rk0 from x1, Rk1 from x2
+           pulses n+2.5+2k)                       pulses n+1+2k)                          |
+                ^                                     ^                                   v
+                +------------- delay line (29 flip-flops) ----- Fc DAC (7 fitted taps) --> summing node
+                                                                                          |
+   calibration engine (Bunif's) <-- dout <-- dout flop <-- SR latch <-- StrongARM <-------+
+```
+
+Two resonators in cascade turn the pulse response by 90 degrees, so F1 into resonator 1 runs half a cycle later than Bunif's F DAC, from falling-edge copies of the even rising stages (pulses from n+2.5+2k to n+3.5+2k). F2 into resonator 2 keeps Bunif's rising-edge timing (n+1+2k to n+2+2k), and the Fc taps change at n+1.5+2k, so they are steady at the sampling instants. With F1 on Bunif's timing the fit is singular, which a test of the fitter shows.
+
+In calibration mode both cores take the engine's trim code. Resonator 2's oscillation cell is on and the engine's kick reaches it through F2, because resonator 2's path to the comparator (k1) is the stronger. Rin and R12 are parked on `vcm`, and switches across resonator 1's Cn hold it at rest, because its damping may be slightly negative at some corner and code.
+
+| Block | File |
+|---|---|
+| resonator core, twice | `spice/bunif_res.spice` (the drawn core, unchanged) |
+| 7-tap F DAC, F1 and F2 | `spice/bunif_fdac7.spice` |
+| Fc DAC with the k0 and k1 strings | `spice/bunif_fcdac7.spice` |
+| delay line | `spice/bunif_delay7.spice` |
+| comparator | `spice/bunif_comp.spice` (Bunif's) |
+| top level | `spice/bunif4_mod.spice` |
+| model | `model/bunif4_model.sv` |
+
+The F DAC taps swing 56 mV about `vcm` from a decoupled divider on `vrefp` and `vrefn`, through NMOS switches, so that the 2-unit taps are 360 kohm strings rather than 2.25 Mohm ones, whose own RC would smear the pulses and load the virtual grounds. F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference.
+
+`make fit4` fits the compensation taps on the extracted core at typical. It simulates the impulse responses of resonator 1 and of resonator 2 for a `cal_bit` step, once with F2 active and once with F2's taps held, so that each path is pulsed alone, fits k0, k1, k1·k2 and the seven Fc taps by the closed-loop fit of the reference paper's Section III-B, sets F2's drive from k1·k2 over k1, and writes the paths into `spice/bunif_fcdac7.spice` and the F2 scale into `spice/bunif4_mod.spice`. The fit on the ideal resonators reproduces the target NTF's impulse response within 0.18% of its peak, and on the extracted core within 3.1%.
+
+`model/bunif4_model.sv` holds both resonators in Bunif's exact form, each with its own natural frequency and damping at every code from a pole fit of its own core's AC response in the clock-stopped network (resonator 2 as the ratio of its output to resonator 1's), and each clipped at the knee of a DC sweep of the core. F1, F2, Rin and R12 come from operating points of the network, the Fc taps and the k0 and k1 paths from a copy of the Fc DAC, and the tap delays from a transient of the delay line. The engine is Bunif's, unchanged, and counts resonator 2's oscillation on `dout`.
+
+### Bunif4 results
+
+RESULTS4
+
 ## Using the design
 
 You need the tools of a chip design machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Magic, Netgen and KLayout, Icarus Verilog 12 or later, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -148,13 +189,17 @@ The Makefile builds a virtual environment in `build/venv` with the Python packag
 
 | Command | What it does |
 |---|---|
-| `make check` | runs the Python tests, builds the layout and runs `signoff run` on `signoff/bunif_core.toml` and `signoff/bunif.toml`, the whole sign-off |
+| `make check` | runs the Python tests, builds the layout and runs `signoff run` on `signoff/bunif_core.toml`, `signoff/bunif.toml` and `signoff/bunif4.toml` (the last beside the others, because its typical transistor tone is the longest run), the whole sign-off |
 | `make layout` | draws the resonator core into `build/layout/bunif_res.gds` and extracts it with parallel devices merged into `build/layout/bunif_res.spice` |
 | `make sim` | runs the typical-corner modulator bench alone (500 cycles, the last 400 kept), showing each block simulation and the transient's cycles as they pass, and writes `doc/spectrum.png` |
 | `make cost` | runs 24 clocked cycles of the typical modulator with ngspice's `rusage` and prints the cost of a cycle (outside CI) |
 | `make spectrum` | runs the typical-corner modulator over 1,124 cycles with the last 1,024 kept (outside CI) and writes `doc/spectrum_long.png` |
 | `make crossed` | runs the crossed corners (outside CI) |
 | `make fit` | simulates the loop's impulse response on the schematic at typical, fits the compensation taps by closed-loop fitting and rewrites the unit counts in `spice/bunif_fcdac.spice` |
+| `make fit4` | simulates Bunif4's impulse responses on the extracted core at typical, fits k0, k1, F2's drive and the seven Fc taps, and rewrites `spice/bunif_fcdac7.spice` and F2's scale in `spice/bunif4_mod.spice` |
+| `make tone4` | runs Bunif4's transistor tone at ss_cold, ss_hot and ff_cold (outside CI, about an hour each) |
+| `make cost4` | runs 24 clocked cycles of the typical Bunif4 modulator with `rusage` (outside CI) |
+| `make spectrum4` | runs the typical Bunif4 modulator over 4,196 cycles with the last 4,096 kept (outside CI, about eight hours) |
 | `make logic` | runs the calibration engine's self-checking cases and reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on the engine and times it at the slow and fast corners |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the records of the last `make check` |
@@ -166,17 +211,17 @@ CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a block: op-amp, trim bank, resonator core, comparator, F DAC, Fc DAC, delay line and the top level `bunif_mod` |
+| `spice/` | one subcircuit a block: op-amp, trim bank, resonator core, comparator, F DAC, Fc DAC, delay line and the top level `bunif_mod`, and Bunif4's 7-tap F DAC, Fc DAC, delay line and top level `bunif4_mod` |
 | `layout/` | the Magic script of the resonator core and the GDS fix-up that marks its rppd resistors |
 | `benches/` | ngspice decks and the command benches in Python |
 | `rtl/` | the calibration engine in SystemVerilog |
-| `model/` | the real-number model of the modulator in SystemVerilog |
+| `model/` | the real-number models of Bunif and Bunif4 in SystemVerilog |
 | `tb/` | the engine's testbench and reset test, and the model's testbench |
 | `flow/` | the engine's OpenROAD flow settings, constraints and run script |
 | `scripts/` | the tap fit on the schematic, the plots and the datasheet |
 | `bunif/` | measurements, the tap fitter, the bench helpers and the model's parameter transfer |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
-| `crossed/`, `long/` | configurations of the crossed corners and the long spectrum, outside CI |
+| `crossed/`, `long/` | configurations of the crossed corners, the long spectra, the cost runs and Bunif4's corner tones, outside CI |
 | `tests/` | unit tests of the measurements and the fitter, test cases and the planted faults |
 | `doc/` | design review table, design notes and plots |
 
@@ -190,8 +235,11 @@ The clocked transistor runs set CI's time. `make cost` runs 24 clocked cycles of
 |---|---|---|---|---|
 | signoff's extraction of the core (391 MOS), comparator with a weak tail, breakpoint window (commit 26ab4d7) | 156.8 | 4.00 | 5,668 | 10.73 |
 | merged extraction (79 MOS), fast comparator, no breakpoints | 91.8 | 4.66 | 4,718 | 4.79 |
+| Bunif4: two merged cores, 29 flip-flops, 7-tap DACs (run K4) | 94.8 | 4.68 | 6,864 | 6.84 |
 
-The cost of a cycle fell to 0.45 of its former value. The merged extraction removes a third of the device load and a sixth of the equations, and the comparator, which now decides within 0.25 to 0.86 ns of the edge, lets the solver's own step control through the decision without breakpoints. The architecture's target of 1.5 s a cycle halves the 3.1 to 3.3 s that an earlier host gave for the old deck. This machine runs the same deck about 3.3 times slower per Newton iteration (10.73 s), so the absolute target is missed here, and it stands in `signoff/pending`.
+The cost of a Bunif cycle fell to 0.45 of its former value. The merged extraction removes a third of the device load and a sixth of the equations, and the comparator, which now decides within 0.25 to 0.86 ns of the edge, lets the solver's own step control through the decision without breakpoints. The architecture's target of 1.5 s a cycle halves the 3.1 to 3.3 s that an earlier host gave for the old deck. This machine runs the same deck about 3.3 times slower per Newton iteration (10.73 s), so the absolute target is missed here, and it stands in `signoff/pending`.
+
+A Bunif4 cycle costs 1.43 times a Bunif cycle. It takes as many points and iterations, its equations are 1.45 times as many, and 82.5% of its time goes into device load (K4: `make cost4` on 6d5d074, with up to two other simulations running).
 
 The block simulations behind the model (AC tables at 32 codes, the AC table with `osc` high, DAC probes, noise, tap delay and comparator offset) now take 91 to 99 s a run with eight runs side by side (run D1, the same in D2), against 4 to 18 minutes in run C3. Every command bench simulates its own.
 

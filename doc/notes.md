@@ -147,3 +147,11 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 **Clipping level from a single-ended sweep.** A single-ended sweep through 5 kohm never left the op-amp's linear range, so it read a linear point as the clipping level. A differential drive reaches a plateau at tt, but at ss_hot the plateau creeps and the widest drive pulls the virtual grounds out of range. The level is read at the knee, where the slope falls under 5% of its value at the centre.
 
 **Numerator fit at the peak.** The resonance is narrower than the sweep's 50 kHz step, so the pole fit leaves a residual near the peak that is a large part of the peak itself (21% at ss_hot with a 0.5% guard, and 18% at tt once the fitted Fc DAC lowered resonator 1's damping to 0.002). The numerator is fitted outside 2% of the notch, where the residual is about 1% and the gain moves by under 0.1%.
+
+**Resonator 2 clipped in the impulse runs.** `make fit4` steps `cal_bit` with the loop open, and resonator 2 then grows on resonator 1's ringing. It clipped at 0.43 V a side before sample 20, and the fit read 8.7% and then 17% error. The impulse runs drive both F DACs at 0.3 of F1's swing over 36 samples, the responses are scaled back, and the runs use a relative tolerance of 1e-4.
+
+**The schematic core is underdamped in Bunif4's network.** On the schematic core both resonators read a damping of -0.007 to -0.009 at tt, which alone left about 3% of fit error and moved the best code to 16. The Q-tuning skew was fitted on the extracted core, where the damping is +0.002 to +0.006 and the best code 13, so `make fit4` runs on the extracted core and needs `make layout`.
+
+**Two cores on one bias pin.** Both op-amps' reference diodes on the `ibias` pin would have shared its 10 uA and run each core at half its bias. A mirror at the top level copies the pin's current to each core.
+
+**The impulse deck kept the calibration switches.** Stepping `cal_bit` needs `cal_mode` high, which in Bunif4 also parks Rin and R12 and shorts resonator 1's Cn. The impulse runs use a copy of the top level in which the park and reset switches' gates are tied to their modulator-mode levels, so that `cal_mode` reaches only the delay line's mux, and a test holds that copy.
