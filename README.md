@@ -1,6 +1,6 @@
 # Bunif
 
-Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13G2, the IF digitiser of a narrowband receiver. It converts an 8 MHz IF with a 32 MHz clock, so the noise-transfer notch sits at fs/4 and the signal band is fs/4 +- 250 kHz. The loop is second order. One active-RC resonator drives a StrongARM comparator, and the bitstream returns through a 4-tap bandpass FIR DAC, F(z) = (1 - z^-2 + z^-4 - z^-6)/4. F has unity gain at fs/4 and nulls at DC, fs/8, 3fs/8 and fs/2, so the resonator sees mostly filtered error and one small op-amp serves it. A compensation FIR DAC around the comparator restores the maximally flat NTF(z) = (1 + z^-2)/(1 + z^-2/3), whose out-of-band gain is 1.5. A 5-bit capacitor trim sets the notch, and an oscillation mode lets a calibration engine count the resonator's frequency against the clock.
+Bunif is a single-bit continuous-time bandpass delta-sigma modulator in IHP SG13G2, the IF digitiser of a narrowband receiver. It converts an 8 MHz IF with a 32 MHz clock, so the noise-transfer notch sits at fs/4 and the signal band is fs/4 +- 250 kHz. The loop is second order. One active-RC resonator drives a StrongARM comparator, and the bitstream returns through a 4-tap bandpass FIR DAC, F(z) = (1 - z^-2 + z^-4 - z^-6)/4. F has unity gain at fs/4 and nulls at DC, fs/8, 3fs/8 and fs/2, so the resonator sees mostly filtered error and one small op-amp serves it. A compensation FIR DAC around the comparator restores the maximally flat NTF(z) = (1 + z^-2)/(1 + z^-2/3), whose out-of-band gain is 1.5. A 5-bit capacitor trim sets the notch, and an oscillation mode lets a calibration engine count the resonator's frequency against the clock. Bunif4, a fourth-order variant built from two of the same drawn cores, has its own section below.
 
 ```
             Rin                 +------------------+      Rk0     +-------------+
