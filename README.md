@@ -179,7 +179,36 @@ The F DAC taps swing 56 mV about `vcm` from a decoupled divider on `vrefp` and `
 
 ### Bunif4 results
 
-RESULTS4
+The rows are the project's own, in `signoff/bunif4.toml`, and every row that is not met stands in `signoff/pending`. Both cores are simulated from their merged extraction, and the DACs, comparator and delay line as schematics.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Run |
+|---|---|---|---|---|---|---|---|
+| `fit4_ideal` (% of the NTF peak) | <= 1 | 0.184 | | | | ideal resonators | E1 |
+| `tone` (dB), -6 dBFS at fs/4 + 160 kHz, 400 cycles after 100 | +-1 | +0.34 | make target | make target | make target | extracted cores | T1 |
+| `dac_current`, F1 rms current over the unfiltered bitstream's | <= 0.5 | 0.3995 | | | | extracted cores | T1 |
+| `power` (mW) | <= 4 | 2.93 | | | | extracted cores | T1 |
+| `model_agreement` (dB), model tone against the transistors' | +-0.5 | +0.03 | | | | model against extracted | T1, M1 |
+| `calibration_steps` (steps) | <= 1 | 0 | 0 | 0 | 0 | model with the engine | E1 |
+| `calibration_cycles` | <= 8192 | 5,972 | 5,997 | 6,001 | 5,948 | model with the engine | E1 |
+| calibrated code | | 13 | 4 | 2 | 29 | model with the engine | E1 |
+| `notch_res1` (%), signed | <= 1.5 | -0.357 | -0.374 | +0.764 | -0.577 | extracted core AC at the calibrated code | E1 |
+| `notch_res2` (%), signed | <= 1.5 | -0.548 | -0.563 | +0.522 | -0.700 | extracted core AC at the calibrated code | E1 |
+| `model_sndr` (dB), -6 dBFS, worst of 8 offsets | >= 46 | 48.66 | 48.40 | 49.82 | 48.07 | model | E1 |
+| `model_sndr_48` (dB, stretch) | >= 48 | the same figures | | | | model | E1 |
+| median of the 8 offsets at -6 dBFS (dB) | | 50.19 | 50.40 | 50.48 | 50.02 | model | E1 |
+| `model_sndr_30` (dB), -30 dBFS, worst of 8 offsets | >= 18 | 21.63 | 21.70 | 22.32 | **17.11** | model | E1 |
+| `noise` (dBFS), input-referred over the band, `.noise` estimate | <= -62 | -62.92 | -62.79 | **-61.33** | -64.55 | clock-stopped network, extracted core | E1 |
+| `opamp_gbw` (MHz), resonator 2's network | >= 80 | 123.8 | 118.8 | 96.3 | 156.2 | extracted core | E1 |
+| `opamp_pm` (deg), resonator 2's network | >= 55 | 78.3 | 78.9 | 79.9 | 76.4 | extracted core | E1 |
+| `rest_hold` (dB), resonator 1 in calibration mode against modulator mode | <= -40 | -58.8 | -50.0 | -54.6 | -62.3 | extracted core | E1 |
+
+Two rows are missed and stand in `signoff/pending`: the -30 dBFS SNDR at ff_cold and the noise estimate at ss_hot. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 1.5 to 3.3 dB under the ideal loop. The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. The slow and fast corners' transistor tone (`make tone4`) and `make spectrum4` were not run, and the pending list says why.
+
+Runs:
+- T1: `signoff sim signoff/bunif4.toml modulator4 --corner tt` on commit 8ccc872, whose circuits are those of E2. It read a tone of +0.34 dB, 49.78 dB of SNDR over the 400 kept cycles, an F1 ratio of 0.3995 and 2.93 mW, with resonator 1 at 0.182 V and resonator 2 at 0.226 V peak a side.
+- M1: the model on T1's stimulus and code, with the block parameters of a 40-cycle trial of the same bench at tt on commit 496f8d6, read a tone of +0.371 dB, 0.03 dB above T1's.
+- E1: `.ci/run` from a fresh clone of commit b56eff9 beside the shared folder, with an empty HOME, on this 8-core machine. It was stopped after an hour, once the `model4` bench at ff_cold had shown the -30 dBFS row missed without a pending row. Its finished Bunif4 benches are quoted above, and its finished Bunif benches repeated run D2's figures.
+- E2: `.ci/run` from a fresh clone of commit dfd4a70, which adds that pending row, under the same conditions.
 
 ## Using the design
 
