@@ -184,10 +184,10 @@ The rows are the project's own, in `signoff/bunif4.toml`, and every row that is 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|
 | `fit4_ideal` (% of the NTF peak) | <= 1 | 0.184 | | | | ideal resonators | E1 |
-| `tone` (dB), -6 dBFS at fs/4 + 160 kHz, 400 cycles after 100 | +-1 | +0.34 | make target | make target | make target | extracted cores | T1 |
-| `dac_current`, F1 rms current over the unfiltered bitstream's | <= 0.5 | 0.3995 | | | | extracted cores | T1 |
-| `power` (mW) | <= 4 | 2.93 | | | | extracted cores | T1 |
-| `model_agreement` (dB), model tone against the transistors' | +-0.5 | +0.03 | | | | model against extracted | T1, M1 |
+| `tone` (dB), -6 dBFS at fs/4 + 160 kHz, 400 cycles after 100 | +-1 | +0.34 | make target | make target | make target | extracted cores | E2 |
+| `dac_current`, F1 rms current over the unfiltered bitstream's | <= 0.5 | 0.3995 | | | | extracted cores | E2 |
+| `power` (mW) | <= 4 | 2.93 | | | | extracted cores | E2 |
+| `model_agreement` (dB), model tone against the transistors' | +-0.5 | +0.03 | | | | model against extracted | E2 |
 | `calibration_steps` (steps) | <= 1 | 0 | 0 | 0 | 0 | model with the engine | E1 |
 | `calibration_cycles` | <= 8192 | 5,972 | 5,997 | 6,001 | 5,948 | model with the engine | E1 |
 | calibrated code | | 13 | 4 | 2 | 29 | model with the engine | E1 |
@@ -208,7 +208,7 @@ Runs:
 - T1: `signoff sim signoff/bunif4.toml modulator4 --corner tt` on commit 8ccc872, whose circuits are those of E2. It read a tone of +0.34 dB, 49.78 dB of SNDR over the 400 kept cycles, an F1 ratio of 0.3995 and 2.93 mW, with resonator 1 at 0.182 V and resonator 2 at 0.226 V peak a side.
 - M1: the model on T1's stimulus and code, with the block parameters of a 40-cycle trial of the same bench at tt on commit 496f8d6, read a tone of +0.371 dB, 0.03 dB above T1's.
 - E1: `.ci/run` from a fresh clone of commit b56eff9 beside the shared folder, with an empty HOME, on this 8-core machine. It was stopped after an hour, once the `model4` bench at ff_cold had shown the -30 dBFS row missed without a pending row. Its finished Bunif4 benches are quoted above, and its finished Bunif benches repeated run D2's figures.
-- E2: `.ci/run` from a fresh clone of commit dfd4a70, which adds that pending row, under the same conditions.
+- E2: `.ci/run` from a fresh clone of commit dfd4a70, which adds that pending row, under the same conditions. It passed its 298 tests, ended SIGNOFF PASS bunif_core; SIGNOFF OPEN bunif (not signed off); SIGNOFF OPEN bunif4 (not signed off), and exited 0 after 1:23:04 with 561 core-minutes of user time. At tt the transistors read a +0.340 dB tone, 49.78 dB of SNDR over the 400 kept cycles at code 13, an F1 ratio of 0.3995 and 2.93 mW, with resonator 1 at 0.182 V and resonator 2 at 0.226 V peak a side, and the model on the same stimulus +0.371 dB. Later commits change only the README and the pending list's reasons.
 
 ## Using the design
 
