@@ -155,3 +155,9 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 **Two cores on one bias pin.** Both op-amps' reference diodes on the `ibias` pin would have shared its 10 uA and run each core at half its bias. A mirror at the top level copies the pin's current to each core.
 
 **The impulse deck kept the calibration switches.** Stepping `cal_bit` needs `cal_mode` high, which in Bunif4 also parks Rin and R12 and shorts resonator 1's Cn. The impulse runs use a copy of the top level in which the park and reset switches' gates are tied to their modulator-mode levels, so that `cal_mode` reaches only the delay line's mux, and a test holds that copy.
+
+**The -30 dBFS SNDR at ff_cold.** With the Fc DAC fitted on the extracted core at tt, the model's worst offset at -30 dBFS reads 17.11 dB at ff_cold (run E2), against 22.82 dB on the first-cut taps and 21.66 dB for the ideal loop. The median stays at 24.83 dB, so one offset falls into an idle pattern. The cause has not been analysed, and no attempt at a mend has been made yet. The row stands in `signoff/pending`.
+
+**Noise at ss_hot.** The `.noise` estimate reads -61.33 dBFS at ss_hot against -62 dBFS (run E2). The op-amp's noise reaches the input through Rin over Rn, and Rin is fixed by the full scale that the drawn core's swing allows, so the mend lies in the core's input pair. It was not attempted.
+
+**F2's switches at the slow corners.** F2's high level (0.54 V) leaves the NMOS tap switches about 0.5 V of gate drive at 1.08 V, so their on-resistance reaches 117 kohm at ss_hot and 383 kohm at ss_cold against a 360 kohm string. Reference inverters on `vrefp` and `vrefn` with a divider ahead of each string are the open mend.
