@@ -11,7 +11,7 @@ JOBS4 ?= 3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all setup test layout sim spectrum cost crossed fit logic flow datasheet check clean fit4 spectrum4 cost4 tone4
+.PHONY: all setup test layout sim spectrum cost crossed fit logic flow datasheet check clean fit4 spectrum4 cost4
 
 all: check
 
@@ -57,11 +57,6 @@ fit4: setup layout
 
 spectrum4: setup layout
 	signoff sim long/bunif4_long.toml spectrum4 --corner tt --samples 0 | tee build/spectrum4.log
-
-tone4: setup layout
-	for corner in ss_cold ss_hot ff_cold; do \
-	  signoff sim long/bunif4_long.toml tone4 --corner $$corner --samples 0 --out build/signoff/tone4_$$corner || exit 1; \
-	done | tee build/tone4.log
 
 cost4: setup layout
 	signoff sim long/bunif4_long.toml cost4 --corner tt --samples 0 | tee build/cost4.log

@@ -58,12 +58,9 @@ def main(argv=None):
     # Run the modulator with the -6 dBFS tone and print the solver's usage
     print(f"cost: {CYCLES} cycles after reset at code {code}, corner {context['corner']}, "
           f"load average {os.getloadavg()[0]:.1f}", flush=True)
-    stop = periods * bench.PERIOD
-    step = bench.PERIOD / 32
-    control = [".control", "option noinit", "save v(dout) v(clk)",
-               f"tran {step / 4} {stop} 0 {step}", "rusage all", "write cost.raw", ".endc"]
     text = bench.testbench(code, amplitude=0.5 * bench.FULL_SCALE, frequency=TONE, subcircuit=modulator["subcircuit"])
-    vectors = bench.run_transient(context, folder, "cost", text, control, periods, modulator["files"])
+    vectors = bench.run_transient(context, folder, "cost", text, ["option noinit", "save v(dout) v(clk)"],
+                                  ["rusage all", "write cost.raw"], periods, modulator["files"])
     log = (folder / "cost.log").read_text()
     usage = read_usage(log)
     print(f"cost: transient done, load average {os.getloadavg()[0]:.1f}", flush=True)
@@ -71,8 +68,9 @@ def main(argv=None):
     # Name the options that the run ended on, since a fallback costs more
     deck = (folder / "cost.sp").read_text()
     options = [line for line in deck.splitlines() if line.startswith(".options")][-1]
-    attempt = bench.TRANSIENT_OPTIONS.index(options)
-    print(f"cost: finished on attempt {attempt + 1} ({options})", flush=True)
+    tran = [line for line in deck.splitlines() if line.startswith("tran ")][-1]
+    attempt = [attempt_options for attempt_options, _ in bench.TRANSIENT_ATTEMPTS].index(options)
+    print(f"cost: finished on attempt {attempt + 1} ({options}; {tran})", flush=True)
 
     # Check that the loop ran through every cycle
     bits = bench.bits(vectors, context["vdd"], CYCLES)

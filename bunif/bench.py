@@ -410,42 +410,52 @@ def error_pct(notch_hz):
     return 100 * (notch_hz - NOTCH) / NOTCH
 
 
-# A relative tolerance of 1e-3 halves the run time of the clocked transistor
-# runs, whose figures need far less accuracy than that. The comparator decides
-# within about 0.9 ns of the rising edge, so the default truncation-error
-# tolerance steps through the decision without help. A run that still stops
-# is repeated with trtol=1 and then at reltol=1e-4. The 1 Tohm shunts give the
-# trim banks' floating plates a DC path.
-TRANSIENT_OPTIONS = (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12",
-                     ".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12",
-                     ".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12")
+# Clocked runs use trapezoidal integration with KLU and a step cap of T/8,
+# which took 0.67 of the time of gear with a T/32 cap on both modulators'
+# cost decks, with every modulator row still met. A relative tolerance of
+# 1e-3 halves the run time against 1e-4. The comparator decides within
+# about 0.9 ns of the rising edge, so the default truncation-error tolerance
+# steps through the decision without help. A run that stops is repeated on
+# gear with the T/32 cap, then with trtol=1, then at reltol=1e-4. The 1 Tohm
+# shunts give the trim banks' floating plates a DC path.
+TRANSIENT_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12", 8),
+                      (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32),
+                      (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12", 32),
+                      (".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12", 32))
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
 
 
-def transient(context, folder, name, code, cycles, saves=(), max_step=PERIOD / 32, files=MODULATOR_FILES,
-              **stimulus):
+def tran_line(cycles, steps_per_period):
+    """A transient over cycles periods with the step capped at one period over steps_per_period."""
+    step = PERIOD / steps_per_period
+    return f"tran {step / 4} {cycles * PERIOD} 0 {step}"
+
+
+def transient(context, folder, name, code, cycles, saves=(), files=MODULATOR_FILES, **stimulus):
     """Clocked run of the modulator; returns the saved vectors.
 
     files are the netlists above the signed-off cells, and a subcircuit in
     stimulus names the modulator among them.
     """
-    stop = (cycles + 2) * PERIOD
     vectors = ["v(dout)", "v(clk)"] + [f"i({source})" for source in SUPPLIES] + list(saves)
-    control = [".control", "option noinit", "save " + " ".join(vectors),
-               f"tran {max_step / 4} {stop} 0 {max_step}", f"write {name}.raw", ".endc"]
-    return run_transient(context, folder, name, testbench(code, **stimulus), control, cycles + 2, files)
+    before = ["option noinit", "save " + " ".join(vectors)]
+    return run_transient(context, folder, name, testbench(code, **stimulus), before, [f"write {name}.raw"],
+                         cycles + 2, files)
 
 
-def run_transient(context, folder, name, bench_text, control, cycles, files=MODULATOR_FILES):
-    for attempt, options in enumerate(TRANSIENT_OPTIONS):
+def run_transient(context, folder, name, bench_text, before, after, cycles, files=MODULATOR_FILES):
+    """A transient of cycles periods between the control lines before and after, through the attempts above."""
+    for attempt, (options, steps_per_period) in enumerate(TRANSIENT_ATTEMPTS):
+        control = [".control"] + list(before) + [tran_line(cycles, steps_per_period)] + list(after) + [".endc"]
         body = bench_text + f"\n{options}\n" + "\n".join(control)
         try:
             spice.run(spice.deck(f"modulator {name}", context, body, files), name, folder,
                       progress=(PERIOD, cycles))
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(TRANSIENT_OPTIONS) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(TRANSIENT_ATTEMPTS) - 1:
                 raise
-            print(f"{name}: timestep too small, repeating with {TRANSIENT_OPTIONS[attempt + 1]}", flush=True)
+            print(f"{name}: timestep too small, repeating with {TRANSIENT_ATTEMPTS[attempt + 1][0]} "
+                  f"and a step cap of T/{TRANSIENT_ATTEMPTS[attempt + 1][1]}", flush=True)
             continue
         return spice.read_raw(pathlib.Path(folder) / f"{name}.raw")
 

@@ -131,11 +131,9 @@ def step_responses(context, code, hold_f2):
     cycles = FLIP_CYCLE + SAMPLES + 4
     saves = ["v(dout)", "v(clk)"] + [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")]
     saves += ["v(vrefp)", "v(vrefn)"]
-    step = bench.PERIOD / 32
-    control = [".control", "option noinit", RUN_OPTIONS, "save " + " ".join(saves),
-               f"tran {step / 4} {(cycles + 2) * bench.PERIOD} 0 {step}", f"write {name}.raw", ".endc"]
     text = bench.testbench(code, cal_mode=1, cal_bit_flip_ns=flip_ns, subcircuit="bunif4_mod")
-    vectors = bench.run_transient(context, folder, name, text, control, cycles + 2, (str(netlist),))
+    vectors = bench.run_transient(context, folder, name, text, ["option noinit", RUN_OPTIONS, "save " + " ".join(saves)],
+                                  [f"write {name}.raw"], cycles + 2, (str(netlist),))
     edges = bench.decision_instants(vectors, context["vdd"], cycles)
     decision = FLIP_CYCLE - 1
     responses = []
