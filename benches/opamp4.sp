@@ -1,4 +1,5 @@
 Bunif4 resonator 2 op-amp loop gain in its own network
+.include spice/bunif4_mod.spice
 
 * supplies, references and bias
 vsup vdd 0 {vdd}
@@ -35,11 +36,7 @@ rd3 d3s d3 50
 rd4 d4s d4 50
 
 * bias split, as the top level
-xmbd ibias ibias 0 0 sg13_lv_nmos w=5u l=2u ng=1
-xmbc pmirror ibias 0 0 sg13_lv_nmos w=10u l=2u ng=2
-xmbp pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-xmb1 ibias1 pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xmb2 ibias2 pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+xbias ibias ibias1 ibias2 vdd 0 bunif4_bias
 
 * resonator 1, closed, with its oscillation cell tied off
 xres1 v1p v1n v1p v1n x1p x1n vcm ibias1 d0 d1 d2 d3 d4 0 vdd 0 bunif_res
@@ -51,59 +48,8 @@ vtn a2n v2n dc 0 ac 0
 itp 0 a2p dc 0 ac 0
 itn a2n 0 dc 0 ac 0
 
-* input and R12 pass gates, park switches open
-xmiinpn inp cal_mode_b rinp0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xmiinpp inp cal_mode rinp0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xmcinpn vcm cal_mode rinp0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xmcinpp vcm cal_mode_b rinp0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xmiinnn inn cal_mode_b rinn0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xmiinnp inn cal_mode rinn0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xmcinnn vcm cal_mode rinn0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xmcinnp vcm cal_mode_b rinn0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xmir12pn x1n cal_mode_b r12p0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xmir12pp x1n cal_mode r12p0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xmcr12pn vcm cal_mode r12p0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xmcr12pp vcm cal_mode_b r12p0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xmir12nn x1p cal_mode_b r12n0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xmir12np x1p cal_mode r12n0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xmcr12nn vcm cal_mode r12n0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-xmcr12np vcm cal_mode_b r12n0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
-
-* input resistors into resonator 1
-xrinp_1 rinp0 rinp_1 0 rppd w=0.5u l=27u b=0
-xrinp_2 rinp_1 rinp_2 0 rppd w=0.5u l=27u b=0
-xrinp_3 rinp_2 rinp_3 0 rppd w=0.5u l=27u b=0
-xrinp_4 rinp_3 rinp_4 0 rppd w=0.5u l=27u b=0
-xrinp_5 rinp_4 rinp_5 0 rppd w=0.5u l=27u b=0
-xrinp_6 rinp_5 rinp_6 0 rppd w=0.5u l=27u b=0
-xrinp_7 rinp_6 rinp_7 0 rppd w=0.5u l=27u b=0
-xrinp_8 rinp_7 rinp_8 0 rppd w=0.5u l=27u b=0
-xrinp_9 rinp_8 rinp_9 0 rppd w=0.5u l=27u b=0
-xrinp_10 rinp_9 v1n 0 rppd w=0.5u l=27u b=0
-xrinn_1 rinn0 rinn_1 0 rppd w=0.5u l=27u b=0
-xrinn_2 rinn_1 rinn_2 0 rppd w=0.5u l=27u b=0
-xrinn_3 rinn_2 rinn_3 0 rppd w=0.5u l=27u b=0
-xrinn_4 rinn_3 rinn_4 0 rppd w=0.5u l=27u b=0
-xrinn_5 rinn_4 rinn_5 0 rppd w=0.5u l=27u b=0
-xrinn_6 rinn_5 rinn_6 0 rppd w=0.5u l=27u b=0
-xrinn_7 rinn_6 rinn_7 0 rppd w=0.5u l=27u b=0
-xrinn_8 rinn_7 rinn_8 0 rppd w=0.5u l=27u b=0
-xrinn_9 rinn_8 rinn_9 0 rppd w=0.5u l=27u b=0
-xrinn_10 rinn_9 v1p 0 rppd w=0.5u l=27u b=0
-
-* R12 from resonator 1, crossed
-xr12p_1 r12p0 r12p_1 0 rppd w=2u l=94.75u b=0
-xr12p_2 r12p_1 r12p_2 0 rppd w=2u l=94.75u b=0
-xr12p_3 r12p_2 r12p_3 0 rppd w=2u l=94.75u b=0
-xr12p_4 r12p_3 v2p 0 rppd w=2u l=94.75u b=0
-xr12n_1 r12n0 r12n_1 0 rppd w=2u l=94.75u b=0
-xr12n_2 r12n_1 r12n_2 0 rppd w=2u l=94.75u b=0
-xr12n_3 r12n_2 r12n_3 0 rppd w=2u l=94.75u b=0
-xr12n_4 r12n_3 v2n 0 rppd w=2u l=94.75u b=0
-
-* resonator 1 reset switches, open
-xmrst1 x1n cal_mode v1p 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xmrst2 x1p cal_mode v1n 0 sg13_lv_nmos w=1u l=0.13u ng=1
+* input and R12 strings as the top level, park and reset switches open
+xinput inp inn vcm x1p x1n v1p v1n v2p v2n cal_mode cal_mode_b vdd 0 bunif4_input
 
 * DAC taps held at the reset levels of the delay line
 vtaplow taplow 0 0

@@ -141,7 +141,8 @@ def stopped_modulator(path=MODULATOR_FILES[0], network=BUNIF_NETWORK):
 
     Every other instance, the comparator and the wiring loads included, is
     kept in its place, so that the mismatch draws of the blocks ahead of the
-    delay line stay those of the whole modulator.
+    delay line stay those of the whole modulator. Other subcircuits that the
+    file defines come along ahead of it.
     """
     text = (spice.ROOT / path).read_text()
     match = re.search(rf"^\.subckt\s+{network.top}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
@@ -149,6 +150,9 @@ def stopped_modulator(path=MODULATOR_FILES[0], network=BUNIF_NETWORK):
     if not match or len(delay) != 1 or not re.search(r"^\.ends\b", text, re.MULTILINE):
         raise spice.SimulationError(f"{path}: no {network.top} subcircuit with one delay line")
     body = text[match.end():text.index(".ends", match.end())].replace(delay[0], "")
+    helpers = [block for block in re.findall(r"^\.subckt\s.*?^\.ends\b.*?$", text,
+                                             re.MULTILINE | re.DOTALL | re.IGNORECASE)
+               if block.split()[1] != network.top]
     nets = set()
     for line in body.splitlines():
         line = line.split(";")[0]
@@ -163,7 +167,7 @@ def stopped_modulator(path=MODULATOR_FILES[0], network=BUNIF_NETWORK):
     ports = [port for port in match.group(1).split() if port in nets]
     ports += list(taps)
     name = network.name
-    return "\n".join([f".subckt {name} {' '.join(ports)}", body.strip(), f".ends {name}"]), ports
+    return "\n".join(helpers + [f".subckt {name} {' '.join(ports)}", body.strip(), f".ends {name}"]), ports
 
 
 def stopped_testbench(code, vdd, osc=0, cal_mode=0, seed=None, network=BUNIF_NETWORK):

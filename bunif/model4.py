@@ -261,11 +261,14 @@ def noise_density(context, folder, table_response, seed):
 
 
 def f2_scale(path=NETWORK.path):
-    """The scale of the F2 instance in the top level."""
-    match = re.search(r"^xfdac2\s.*\bbunif_fdac7\b.*\bscale=(\S+)", (spice.ROOT / path).read_text(), re.MULTILINE)
-    if not match:
-        raise spice.SimulationError(f"{path}: no xfdac2 instance of bunif_fdac7 with a scale")
-    return float(match.group(1))
+    """The scale of the one F2 instance in the top level, or in a deck that copies it."""
+    scales = re.findall(r"^xfdac2\s.*\bbunif_fdac7\b.*\bscale=(\S+)", (spice.ROOT / path).read_text(), re.MULTILINE)
+    if len(scales) != 1:
+        raise spice.SimulationError(f"{path}: {len(scales)} xfdac2 instances of bunif_fdac7 with a scale, not one")
+    try:
+        return float(scales[0])
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: F2 scale {scales[0]} is not a number") from error
 
 
 def tap_delay_deck(context, cycles, scale):

@@ -13,11 +13,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
-from bunif import bench, fit, fit4, spice  # noqa: E402
+from bunif import bench, fit, fit4, model4, spice  # noqa: E402
 import fit_schematic  # noqa: E402
-import modulator4  # noqa: E402
 
 SAMPLES = 36
 FLIP_CYCLE = 12
@@ -31,7 +29,7 @@ FLIP_CYCLE = 12
 # tolerance of 1e-4.
 RUN_SCALE = 0.3
 RUN_OPTIONS = "option reltol=1e-4"
-MODULATOR = ROOT / "spice" / "bunif4_mod.spice"
+MODULATOR = spice.ROOT / model4.NETWORK.path
 FCDAC = ROOT / "spice" / "bunif_fcdac7.spice"
 CELLS = ("bunif_comp", "bunif_fdac7", "bunif_fcdac7", "bunif_delay7")
 EXTRACTED = ROOT / "build" / "layout" / "bunif_res.spice"
@@ -66,15 +64,6 @@ def typical_context(folder):
     return context
 
 
-def f2_scale(text):
-    """The scale on xfdac2's line between the F2 markers."""
-    block = between(text, F2_BEGIN, F2_END, MODULATOR.name)
-    match = re.search(r"^xfdac2\s.*\bbunif_fdac7\s+scale=(\S+)\s*$", block, re.MULTILINE)
-    if not match:
-        raise SystemExit(f"{MODULATOR.name}: no xfdac2 line with a scale between the F2 markers")
-    return float(match.group(1))
-
-
 def between(text, begin, end, name):
     if text.count(begin) != 1 or text.count(end) != 1:
         raise SystemExit(f"{name}: markers {begin!r} and {end!r} missing or repeated")
@@ -92,16 +81,17 @@ def impulse_netlist(folder, hold_f2):
 
     The runs step cal_bit, which reaches the delay line only in calibration
     mode, but there cal_mode would also park Rin and R12 and short resonator
-    1's Cn. The copy therefore ties the gates of the park and reset switches
-    to their modulator-mode levels and leaves cal_mode to the delay line's
-    mux alone. Both F DACs run at RUN_SCALE. With hold_f2, F2's tap inputs
-    sit at the levels the delay line holds in reset, so F2 adds nothing.
+    1's Cn. The copy therefore ties the input network's cal_mode and the
+    inverter's input low, so that the park and reset switches keep their
+    modulator-mode levels, and leaves cal_mode to the delay line's mux
+    alone. Both F DACs run at RUN_SCALE. With hold_f2, F2's tap inputs sit
+    at the levels the delay line holds in reset, so F2 adds nothing.
     """
     text = MODULATOR.read_text()
     lines = []
     for line in text.splitlines():
         words = line.split()
-        if words and re.fullmatch(r"xcalinv|xm[ic]\w+|xmrst\d", words[0]):
+        if words and words[0] in ("xcalinv", "xinput"):
             line = " ".join("vss" if word == "cal_mode" else word for word in words)
         elif words and words[0] == "xfdac1":
             line = " ".join(words[:-1] + [f"scale={RUN_SCALE:g}"])
@@ -261,16 +251,23 @@ def main():
     context = typical_context(ROOT / "build" / "fit4")
     commit = commit_note()
 
-    # Pick the operating code from both cores' AC
-    table = modulator4.notch_table(context, context["dir"] / "ac")
-    code = modulator4.best_code(table)
-    one, two = table[code]
+    # Check both marker blocks before the long runs
+    between(FCDAC.read_text(), TAPS_BEGIN, TAPS_END, FCDAC.name)
+    between(MODULATOR.read_text(), F2_BEGIN, F2_END, MODULATOR.name)
+
+    # Pick the operating code from both cores' AC on the clock-stopped network
+    seeds = bench.operating_point_seed(context, context["dir"] / "seed", model4.NETWORK)
+    responses = bench.ac_table(context, context["dir"] / "ac", seed=seeds[0], network=model4.NETWORK,
+                               outputs=model4.OUTPUTS)
+    table = model4.fit_table(responses)
+    code = model4.best_code(table)
+    one, two = table[code][1], table[code][2]
     print(f"fitting at code {code}, notches {one['notch_hz'] / 1e6:.4f} and {two['notch_hz'] / 1e6:.4f} MHz",
           flush=True)
 
     # Fit at the built F2 scale, then scale F2 to the fitted k1*k2 over k1 and fit again
     built, held, swing = impulse_runs(context, code)
-    scale = f2_scale(MODULATOR.read_text())
+    scale = model4.f2_scale()
     result = fit_basis(basis_from(built, held, scale))
     if result.weights[1] == 0 or result.weights[2] / result.weights[1] <= 0:
         raise SystemExit("F2 would need the opposite sign to resonator 1's path: check R12's crossing")

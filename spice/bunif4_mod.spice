@@ -1,12 +1,12 @@
 * Bunif4 modulator
-.subckt bunif4_mod clk rst_n inp inn vrefp vrefn vcm ibias d0 d1 d2 d3 d4 osc cal_mode cal_bit dout vdd vss
 
+* input strings, R12 and resonator 1 reset
+.subckt bunif4_input inp inn vcm x1p x1n v1p v1n v2p v2n cal_mode cal_mode_b vdd vss
 * park switches
 * In calibration mode the outer ends of Rin and R12 move to vcm, so neither the
 * input nor resonator 1 reaches resonator 2 while it oscillates, and the
 * loading stays as in operation. 10 um keeps each on-resistance under 0.5% of
 * its resistor over the 0.15 to 0.65 V range.
-xcalinv cal_mode_b cal_mode vdd vss sg13g2_inv_1
 xmiinpn inp cal_mode_b rinp0 vss sg13_lv_nmos w=10u l=0.13u ng=4
 xmiinpp inp cal_mode rinp0 vdd sg13_lv_pmos w=10u l=0.13u ng=4
 xmcinpn vcm cal_mode rinp0 vss sg13_lv_nmos w=10u l=0.13u ng=4
@@ -72,8 +72,10 @@ xr12n4 r12n3 v2n vss rppd w=2u l=94.75u b=0
 * Cn at code 0, and its junctions load the nodes to ground only.
 xmrst1 x1n cal_mode v1p vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmrst2 x1p cal_mode v1n vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends bunif4_input
 
 * bias split
+.subckt bunif4_bias ibias ibias1 ibias2 vdd vss
 * Each core's op-amp sinks 10 uA through its own reference diode, so the pin's
 * 10 uA is copied once to each core.
 xmbd ibias ibias vss vss sg13_lv_nmos w=5u l=2u ng=1 ; 10 uA diode, as the op-amp's
@@ -81,6 +83,15 @@ xmbc pmirror ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 ; 20 uA into the PMOS di
 xmbp pmirror pmirror vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ; long L for output resistance, about 0.3 V overdrive
 xmb1 ibias1 pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ; 10 uA to resonator 1
 xmb2 ibias2 pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ; 10 uA to resonator 2
+.ends bunif4_bias
+
+.subckt bunif4_mod clk rst_n inp inn vrefp vrefn vcm ibias d0 d1 d2 d3 d4 osc cal_mode cal_bit dout vdd vss
+
+* input network and bias split
+* Both are subcircuits, so that resonator 2's op-amp testbench places the same devices.
+xcalinv cal_mode_b cal_mode vdd vss sg13g2_inv_1
+xinput inp inn vcm x1p x1n v1p v1n v2p v2n cal_mode cal_mode_b vdd vss bunif4_input
+xbias ibias ibias1 ibias2 vdd vss bunif4_bias
 
 * resonators
 xres1 v1p v1n v1p v1n x1p x1n vcm ibias1 d0 d1 d2 d3 d4 vss vdd vss bunif_res

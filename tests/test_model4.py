@@ -225,8 +225,11 @@ def test_stopped_network_is_bunif4_less_its_delay_line():
     print("checking the latch-free Bunif4 network and its probe decks")
     text, ports = bench.stopped_modulator(model4.NETWORK.path, model4.NETWORK)
     assert "bunif_delay7" not in text and "\nxdelay " not in text
-    for instance in ("xres1", "xres2", "xfdac1", "xfdac2", "xfcdac", "xcomp", "xr12p1", "xmrst1"):
+    for instance in ("xres1", "xres2", "xfdac1", "xfdac2", "xfcdac", "xcomp", "xinput", "xbias", "xr12p1", "xmrst1"):
         assert f"\n{instance} " in text
+    assert text.index(".subckt bunif4_input ") < text.index(".subckt bunif4_stopped ")
+    assert text.index(".subckt bunif4_bias ") < text.index(".subckt bunif4_stopped ")
+    assert ".subckt bunif4_mod " not in text
     assert ports[-42:] == list(model4.NETWORK.tap_nets + model4.NETWORK.tap_bar_nets)
     assert not {"rst_n", "cal_bit", "dout"} & set(ports)
     deck = model4.probe_deck({"vdd": 1.2}, {"xdut.x1p": 0.4})

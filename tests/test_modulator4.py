@@ -92,8 +92,11 @@ def test_impulse_netlist_opens_the_calibration_switches(tmp_path):
     text = path.read_text()
     for line in text.splitlines():
         words = line.split()
-        if words and (words[0].startswith(("xmi", "xmc", "xmrst")) or words[0] == "xcalinv"):
-            assert "cal_mode" not in words
+        if words and words[0] in ("xcalinv", "xinput"):
+            assert "cal_mode" not in words and "vss" in words
+    assert "\nxinput inp inn vcm x1p x1n v1p v1n v2p v2n vss cal_mode_b vdd vss bunif4_input\n" in text
+    assert "\nxcalinv cal_mode_b vss vdd vss sg13g2_inv_1\n" in text
+    assert "\n.subckt bunif4_input " in text
     fdac2 = [line for line in text.splitlines() if line.startswith("xfdac2 ")]
     assert fdac2 == ["xfdac2 " + " ".join(["vss"] * 7 + ["vdd"] * 7)
                      + f" v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale={fit4_schematic.RUN_SCALE:g}"]
