@@ -25,11 +25,17 @@ setup: $(BIN)/activate
 test: setup
 	$(BIN)/python -m pytest tests -v
 
+# Draw and extract in a folder of the run's own, then rename the GDS and the netlist into
+# build/layout, so that a run beside another one or beside a simulation never leaves them half written
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunif_res.tcl
-	test -s build/layout/bunif_res.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunif_res_extract.tcl
-	grep -q '^.subckt bunif_res ' build/layout/bunif_res.spice
+	mkdir -p build/layout
+	run=$$(mktemp -d build/layout/run.XXXXXX) && trap 'rm -rf "$$run"' EXIT && \
+	LAYOUT_DIR=$$run magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunif_res.tcl && \
+	test -s $$run/bunif_res.gds && \
+	LAYOUT_DIR=$$run magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunif_res_extract.tcl && \
+	grep -q '^.subckt bunif_res ' $$run/bunif_res.spice && \
+	mv -f $$run/bunif_res.gds build/layout/bunif_res.gds && \
+	mv -f $$run/bunif_res.spice build/layout/bunif_res.spice
 
 sim: setup layout
 	$(BIN)/python scripts/sim.py

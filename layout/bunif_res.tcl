@@ -1,7 +1,10 @@
 # Bunif resonator core layout
 
+# Write into LAYOUT_DIR when make gives one, which then moves the finished files into build/layout
+set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+
 # Remove the last GDS first, because Magic exits with status 0 even after an error in this script
-file delete -force build/layout/bunif_res.gds
+file delete -force $out/bunif_res.gds
 
 # Resonator devices: type, total width (um), length (um), fingers, drain, gate, source, body
 set core_devices {
@@ -739,10 +742,10 @@ if {$failures} {
 # Write the GDS
 select top cell
 puts "cell size [box width] x [box height] um"
-file mkdir build/layout
-gds write build/layout/bunif_res.gds
-puts "wrote build/layout/bunif_res.gds"
+file mkdir $out
+gds write $out/bunif_res.gds
+puts "wrote $out/bunif_res.gds"
 
 # Add EXTBlock, which Magic leaves out of its GDS and without which no rppd is extracted
-puts [exec klayout -b -r layout/add_extblock.py -rd gds=build/layout/bunif_res.gds]
+puts [exec klayout -b -r layout/add_extblock.py -rd gds=$out/bunif_res.gds]
 quit -noprompt

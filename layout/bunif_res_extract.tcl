@@ -1,12 +1,15 @@
 # Bunif resonator core extraction
 
+# Read and write in LAYOUT_DIR when make gives one, as the layout script does
+set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+
 # Remove the last netlist first, because Magic exits with status 0 even after an error in this script
-file delete -force build/layout/bunif_res.spice
+file delete -force $out/bunif_res.spice
 crashbackups stop
 drc off
 
 # Read the written GDS, which holds the EXTBlock that rppd needs
-gds read build/layout/bunif_res.gds
+gds read $out/bunif_res.gds
 cellname rename bunif_res bunif_res_drawn
 load bunif_res_drawn
 select top cell
@@ -34,7 +37,7 @@ flatten bunif_res
 load bunif_res
 
 # Extract capacitance only and merge parallel devices
-extract path build/layout
+extract path $out
 extract no resistance
 extract do aliases
 extract all
@@ -43,16 +46,16 @@ ext2spice cthresh 0
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice merge aggressive
-ext2spice -p build/layout -o build/layout/bunif_res_magic.spice
+ext2spice -p $out -o $out/bunif_res_magic.spice
 
 # Mark every MOS as extracted
 # The kit's MOS models add estimated overlap and fringe capacitance unless pre_layout=0 is given,
 # which would count the extracted wiring twice (the op-amp's GBW fell by 6.5% without it).
-set file [open build/layout/bunif_res_magic.spice]
+set file [open $out/bunif_res_magic.spice]
 set text [read $file]
 close $file
 set count [regsub -all -line {^(X\S+ .* sg13_lv_[np]mos .*)$} $text {\1 pre_layout=0} text]
-if {$count == 0} { error "no MOS found in build/layout/bunif_res_magic.spice" }
+if {$count == 0} { error "no MOS found in $out/bunif_res_magic.spice" }
 
 # Tie nets that only capacitors touch to vss through 1 Pohm
 # Magic leaves one such net at every rppd segment, and with no DC path the operating point is singular.
@@ -77,8 +80,8 @@ foreach net [lsort [dict keys $coupled]] {
 }
 regsub -line {^\.ends.*$} $text "[join $ties \n]\n&" text
 
-set file [open build/layout/bunif_res.spice w]
+set file [open $out/bunif_res.spice w]
 puts -nonewline $file $text
 close $file
-puts "wrote build/layout/bunif_res.spice with $count MOS and [llength $ties] floating nets tied"
+puts "wrote $out/bunif_res.spice with $count MOS and [llength $ties] floating nets tied"
 quit -noprompt

@@ -168,10 +168,10 @@ In calibration mode both cores take the engine's trim code. Resonator 2's oscill
 | Fc DAC with the k0 and k1 strings | `spice/bunif_fcdac7.spice` |
 | delay line | `spice/bunif_delay7.spice` |
 | comparator | `spice/bunif_comp.spice` (Bunif's) |
-| top level | `spice/bunif4_mod.spice` |
+| top level, with its input network (`bunif4_input`) and bias split (`bunif4_bias`) | `spice/bunif4_mod.spice` |
 | model | `model/bunif4_model.sv` |
 
-The F DAC taps swing 56 mV about `vcm` from a decoupled divider on `vrefp` and `vrefn`, through NMOS switches, so that the 2-unit taps are 360 kohm strings rather than 2.25 Mohm ones, whose own RC would smear the pulses and load the virtual grounds. F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference.
+The F DAC taps swing 56 mV about `vcm` from a decoupled divider on `vrefp` and `vrefn`, through NMOS switches, so that the 2-unit taps are 360 kohm strings rather than 2.25 Mohm ones, whose own RC would smear the pulses and load the virtual grounds. F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference. Rin, R12, their park switches and resonator 1's reset switches form the subcircuit `bunif4_input`, and the bias mirror forms `bunif4_bias`, so that the op-amp bench of resonator 2 places the top level's own devices.
 
 `make fit4` fits the compensation taps on the extracted core at typical. It simulates the impulse responses of resonator 1 and of resonator 2 for a `cal_bit` step, once with F2 active and once with F2's taps held, so that each path is pulsed alone, fits k0, k1, k1·k2 and the seven Fc taps by the closed-loop fit of the reference paper's Section III-B, sets F2's drive from k1·k2 over k1, and writes the paths into `spice/bunif_fcdac7.spice` and the F2 scale into `spice/bunif4_mod.spice`. The fit on the ideal resonators reproduces the target NTF's impulse response within 0.18% of its peak, and on the extracted core within 3.1%.
 
@@ -214,7 +214,7 @@ Runs:
 
 You need the tools of a chip design machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Magic, Netgen and KLayout, Icarus Verilog 12 or later, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The Makefile builds a virtual environment in `build/venv` with the Python packages of `requirements.txt`, and the core's GDS and its extraction in `build/layout/` from the layout script.
+The Makefile builds a virtual environment in `build/venv` with the Python packages of `requirements.txt`, and the core's GDS and its extraction in `build/layout/` from the layout script. `make layout` draws and extracts in a folder of its own under `build/layout/` and then renames both files into place, so you can run two targets that depend on it side by side.
 
 | Command | What it does |
 |---|---|

@@ -161,3 +161,11 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 **Noise at ss_hot.** The `.noise` estimate reads -61.33 dBFS at ss_hot against -62 dBFS (run E2). The op-amp's noise reaches the input through Rin over Rn, and Rin is fixed by the full scale that the drawn core's swing allows, so the mend lies in the core's input pair. It was not attempted.
 
 **F2's switches at the slow corners.** F2's high level (0.54 V) leaves the NMOS tap switches about 0.5 V of gate drive at 1.08 V, so their on-resistance reaches 117 kohm at ss_hot and 383 kohm at ss_cold against a 360 kohm string. Reference inverters on `vrefp` and `vrefn` with a divider ahead of each string are the open mend.
+
+## Shared Bunif4 netlists and the layout run
+
+**`make fit4` called removed functions.** The fit stopped at once on `modulator4.notch_table`, because the tone bench had moved onto the model's block simulations and its own AC deck of both cores was removed. The fit now picks its code from the model's AC table of the clock-stopped network and reads F2's scale with the model's reader.
+
+**The op-amp deck copied the top level.** Resonator 2's op-amp deck held its own copies of the bias mirror, Rin, R12 and their park and reset switches, and only F2's scale was checked against the top level. These devices now form `bunif4_input` and `bunif4_bias` in the top level's file, and the deck places both. The clock-stopped network carries the file's other subcircuits along with it. `signoff sim signoff/bunif4.toml opamp4 --corner tt --samples 0` read 123.76 MHz and 78.26 deg on commit 10ecc97 and on commit 73d7c25, which made the change, and the rest bench read -58.843 dB on both.
+
+**Two layout runs at once.** Two targets that each ran `make layout` side by side wrote the same GDS, `.ext` files and netlist in place, and one of them left a 2-MOS netlist (Design review, finding 53). `make layout` now draws and extracts in a folder of its own and renames the GDS and netlist into `build/layout` at the end. Note that Magic's extraction varies in its order of capacitors and in its generated net names from run to run, so two good netlists can differ in their text.
