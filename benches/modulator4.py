@@ -18,12 +18,16 @@ BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 F_UNITS = (2, 5, 7, 8, 7, 5, 2)
 F_UNIT_OHMS = 720e3
 
+# F DAC strings from each divider node to the virtual ground, and the
+# dividers' ratio at scale 1, as drawn in bunif_fdac7
+F_STRING_OHMS = (324e3, 104e3, 720e3 / 7 - 20e3, 72e3, 720e3 / 7 - 20e3, 104e3, 324e3)
+F_DIVIDER_RATIO = 0.16
+
 
 def fdac_current(vectors, prefix="xdut.xfdac1", vp="xdut.v1p", vn="xdut.v1n"):
     """Differential current of a 7-tap F DAC, from the voltage across each tap string."""
     total = 0
-    for tap, units in enumerate(F_UNITS):
-        ohms = F_UNIT_OHMS / units
+    for tap, ohms in enumerate(F_STRING_OHMS):
         to_p, to_n = ("h", "l") if tap % 2 == 0 else ("l", "h")
         into_p = vectors[f"v({prefix}.d{tap}{to_p})"] - vectors[f"v({vp})"]
         into_n = vectors[f"v({prefix}.d{tap}{to_n})"] - vectors[f"v({vn})"]
@@ -33,7 +37,12 @@ def fdac_current(vectors, prefix="xdut.xfdac1", vp="xdut.v1p", vn="xdut.v1n"):
 
 def fdac_saves(prefix="xdut.xfdac1", vp="xdut.v1p", vn="xdut.v1n"):
     nodes = [f"{prefix}.d{tap}{side}" for tap in range(7) for side in "hl"]
-    return [f"v({node})" for node in nodes + [f"{prefix}.vfp", f"{prefix}.vfn", vp, vn]]
+    return [f"v({node})" for node in nodes + [vp, vn, "vrefp", "vrefn"]]
+
+
+def fdac_drive(vectors):
+    """F1's mean Thevenin level from high to low, the dividers' share of the references."""
+    return F_DIVIDER_RATIO * float(np.mean(vectors["v(vrefp)"] - vectors["v(vrefn)"]))
 
 
 def peaks(vectors, start):
@@ -98,7 +107,7 @@ def main(argv=None):
     # Compare the F1 DAC current with the unfiltered bitstream's through the same conductance
     edges = bench.decision_instants(vectors, vdd, cycles)
     swing = peaks(vectors, edges[discard])
-    drive = float(np.mean(vectors["v(xdut.xfdac1.vfp)"] - vectors["v(xdut.xfdac1.vfn)"]))
+    drive = fdac_drive(vectors)
     conductance = sum(F_UNITS) / F_UNIT_OHMS
     reference = measure.nrz_reference(kept, drive * conductance, bench.PERIOD, edges[discard], taps=1)
     ratio = measure.dac_rms_ratio((vectors["time"], fdac_current(vectors)), reference,

@@ -12,12 +12,17 @@ from scripts import fit4_schematic
 
 
 
+def string_share(tap):
+    """The part of a tap's level that reaches its divider node, the string over the whole tap."""
+    return modulator4.F_STRING_OHMS[tap] * modulator4.F_UNITS[tap] / modulator4.F_UNIT_OHMS
+
+
 def dac_vectors(drive):
-    """Every tap's string start at its level for a +1 bit, virtual grounds at vcm."""
+    """Every tap's divider node at its loaded level for a +1 bit, virtual grounds at vcm."""
     vectors = {"v(xdut.v1p)": np.full(3, 0.4), "v(xdut.v1n)": np.full(3, 0.4)}
     for tap in range(7):
-        vectors[f"v(xdut.xfdac1.d{tap}h)"] = np.full(3, 0.4 + drive)
-        vectors[f"v(xdut.xfdac1.d{tap}l)"] = np.full(3, 0.4 - drive)
+        vectors[f"v(xdut.xfdac1.d{tap}h)"] = np.full(3, 0.4 + drive * string_share(tap))
+        vectors[f"v(xdut.xfdac1.d{tap}l)"] = np.full(3, 0.4 - drive * string_share(tap))
     return vectors
 
 
@@ -37,6 +42,25 @@ def test_fdac_current_needs_every_tap():
     del vectors["v(xdut.xfdac1.d6l)"]
     with pytest.raises(KeyError):
         modulator4.fdac_current(vectors)
+
+
+def test_fdac_current_counts_the_divider_in_each_tap():
+    # Tap 0 alone at 10 mV on its divider nodes drives 20 mV across its 324 kohm strings
+    vectors = {"v(xdut.v1p)": np.full(2, 0.4), "v(xdut.v1n)": np.full(2, 0.4)}
+    for tap in range(7):
+        for side in "hl":
+            vectors[f"v(xdut.xfdac1.d{tap}{side})"] = np.full(2, 0.4)
+    vectors["v(xdut.xfdac1.d0h)"] = np.full(2, 0.41)
+    vectors["v(xdut.xfdac1.d0l)"] = np.full(2, 0.39)
+    assert np.allclose(modulator4.fdac_current(vectors), 0.02 / 324e3, rtol=1e-12)
+
+
+def test_fdac_drive_is_the_dividers_share_of_the_references():
+    vectors = {"v(vrefp)": np.array([0.75, 0.74]), "v(vrefn)": np.array([0.05, 0.06])}
+    assert modulator4.fdac_drive(vectors) == pytest.approx(0.16 * 0.69)
+    del vectors["v(vrefn)"]
+    with pytest.raises(KeyError):
+        modulator4.fdac_drive(vectors)
 
 
 def test_fs4_share():
@@ -110,8 +134,8 @@ def ideal_f1_vectors(bits, drive, steps=32):
     for tap in range(7):
         index = np.floor(time / bench.PERIOD - 2.5 - 2 * tap + 1e-9).astype(int)
         level = np.where(index >= 0, bits[np.clip(index, 0, bits.size - 1)], 0.0)
-        vectors[f"v(xdut.xfdac1.d{tap}h)"] = 0.4 + drive * level
-        vectors[f"v(xdut.xfdac1.d{tap}l)"] = 0.4 - drive * level
+        vectors[f"v(xdut.xfdac1.d{tap}h)"] = 0.4 + drive * string_share(tap) * level
+        vectors[f"v(xdut.xfdac1.d{tap}l)"] = 0.4 - drive * string_share(tap) * level
     return vectors
 
 

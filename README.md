@@ -171,7 +171,18 @@ In calibration mode both cores take the engine's trim code. Resonator 2's oscill
 | top level | `spice/bunif4_mod.spice` |
 | model | `model/bunif4_model.sv` |
 
-The F DAC taps swing 56 mV about `vcm` from a decoupled divider on `vrefp` and `vrefn`, through NMOS switches, so that the 2-unit taps are 360 kohm strings rather than 2.25 Mohm ones, whose own RC would smear the pulses and load the virtual grounds. F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference.
+The F DAC taps swing 56 mV about `vcm`, so that the 2-unit taps are 360 kohm strings rather than 2.25 Mohm ones, whose own RC would smear the pulses and load the virtual grounds. Each tap side is an inverter between `vrefp` and `vrefn`, as in the Fc DAC, followed by a resistive divider and the string. The divider's Thevenin resistance is a designed part of the tap's 720 kohm over units, so the string is that much shorter, and the level is set by a resistor ratio that holds over the corners. The inverters see the full `vdd` of gate drive, which the NMOS switches of the first cut lacked on F2's 0.54 V level at 1.08 V.
+
+| Taps | Thevenin | Upper arm Ru, F1 / F2 | Lower arm, F1 / F2 | String | Inverter PMOS / NMOS |
+|---|---|---|---|---|---|
+| 0, 6 | 36 kohm | 62.1 / 51.5 kohm | 85.7 / 119.8 kohm to the other side's inverter | 4 x 81 kohm | 24 / 4 um |
+| 1, 5 | 40 kohm | 250 / 100.2 kohm | 47.6 / 66.6 kohm to the tap's midpoint | 104 kohm | 12 / 2 um |
+| 2, 4 | 20 kohm | 125 / 50.1 kohm | 23.8 / 33.3 kohm to the tap's midpoint | 82.9 kohm | 24 / 4 um |
+| 3 | 18 kohm | 112.5 / 45.1 kohm | 21.4 / 30.0 kohm to the tap's midpoint | 72 kohm | 24 / 4 um |
+
+The arms include the inverter's on-resistance at tt (189 ohm at 24 um, 378 ohm at 12 um), which is taken off the drawn resistors. The two sides of a tap always sit at opposite rails, so the midpoint rests at `vcm` and the level is 0.35 V times Rl/(Ru+Rl). Taps 0 and 6 return their lower arm to the other side's inverter, which gives the same level with (Rx-Ru)/(Rx+Ru) and cuts Ru from 225 to 62 kohm at F1, because the long arm ahead of the 324 kohm string kept these taps from settling in half a cycle. The `fdac7` bench reads every tap of F1 and F2 half a cycle after each of its edges against a reference tap driven from ideal sources at the design levels.
+
+F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference.
 
 `make fit4` fits the compensation taps on the extracted core at typical. It simulates the impulse responses of resonator 1 and of resonator 2 for a `cal_bit` step, once with F2 active and once with F2's taps held, so that each path is pulsed alone, fits k0, k1, k1·k2 and the seven Fc taps by the closed-loop fit of the reference paper's Section III-B, sets F2's drive from k1·k2 over k1, and writes the paths into `spice/bunif_fcdac7.spice` and the F2 scale into `spice/bunif4_mod.spice`. The fit on the ideal resonators reproduces the target NTF's impulse response within 0.18% of its peak, and on the extracted core within 3.1%.
 
