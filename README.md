@@ -212,6 +212,7 @@ The rows are the project's own, in `signoff/bunif4.toml`, and every row that is 
 | `opamp_gbw` (MHz), resonator 2's network | >= 80 | 123.8 | 118.8 | 96.3 | 156.2 | extracted core | E1 |
 | `opamp_pm` (deg), resonator 2's network | >= 55 | 78.3 | 78.9 | 79.9 | 76.4 | extracted core | E1 |
 | `rest_hold` (dB), resonator 1 in calibration mode against modulator mode | <= -40 | -58.8 | -50.0 | -54.6 | -62.3 | extracted core | E1 |
+| `fdac_level` (% of a tap's swing), worst F1 and F2 tap half a cycle after its edge | <= 1 | 0.295 | 0.459 | 0.455 | 0.222 | schematic DACs and delay line | F1 |
 
 Two rows are missed and stand in `signoff/pending`: the -30 dBFS SNDR at ff_cold and the noise estimate at ss_hot. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 1.5 to 3.3 dB under the ideal loop. The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. The slow and fast corners' transistor tone (`make tone4`) and `make spectrum4` were not run, and the pending list says why.
 
@@ -220,6 +221,7 @@ Runs:
 - M1: the model on T1's stimulus and code, with the block parameters of a 40-cycle trial of the same bench at tt on commit 496f8d6, read a tone of +0.371 dB, 0.03 dB above T1's.
 - E1: `.ci/run` from a fresh clone of commit b56eff9 beside the shared folder, with an empty HOME, on this 8-core machine. It was stopped after an hour, once the `model4` bench at ff_cold had shown the -30 dBFS row missed without a pending row. Its finished Bunif4 benches are quoted above, and its finished Bunif benches repeated run D2's figures.
 - E2: `.ci/run` from a fresh clone of commit dfd4a70, which adds that pending row, under the same conditions. It passed its 298 tests, ended SIGNOFF PASS bunif_core; SIGNOFF OPEN bunif (not signed off); SIGNOFF OPEN bunif4 (not signed off), and exited 0 after 1:23:04 with 561 core-minutes of user time. At tt the transistors read a +0.340 dB tone, 49.78 dB of SNDR over the 400 kept cycles at code 13, an F1 ratio of 0.3995 and 2.93 mW, with resonator 1 at 0.182 V and resonator 2 at 0.226 V peak a side, and the model on the same stimulus +0.371 dB. Later commits change only the README and the pending list's reasons.
+- F1: `signoff sim signoff/bunif4.toml fdac7 --corner X --samples 0` at each corner on commit ac428c1, the F DAC with rail inverters and dividers. Runs T1, M1, E1 and E2 were taken on the first-cut F DAC, whose NMOS switches pass mid-rail levels.
 
 ## Using the design
 

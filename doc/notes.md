@@ -161,3 +161,23 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 **Noise at ss_hot.** The `.noise` estimate reads -61.33 dBFS at ss_hot against -62 dBFS (run E2). The op-amp's noise reaches the input through Rin over Rn, and Rin is fixed by the full scale that the drawn core's swing allows, so the mend lies in the core's input pair. It was not attempted.
 
 **F2's switches at the slow corners.** F2's high level (0.54 V) leaves the NMOS tap switches about 0.5 V of gate drive at 1.08 V, so their on-resistance reaches 117 kohm at ss_hot and 383 kohm at ss_cold against a 360 kohm string. Reference inverters on `vrefp` and `vrefn` with a divider ahead of each string are the open mend.
+
+## Bunif4 F DAC
+
+**F2's levels at the slow corners.** The `fdac7` bench reads the first-cut F DAC at 18.17% of a tap's swing at ss_cold (F2's taps 0 and 6, with F2's tap 3 at 12.07% and F1's tap 3 at 3.98%), because the NMOS switches that pass F2's 0.54 V level keep about 0.5 V of gate drive at 1.08 V. Each tap side is now an inverter between `vrefp` and `vrefn`, whose gate drive is the whole `vdd`, followed by a resistive divider whose Thevenin resistance is a designed part of the tap. The figures below come from `signoff sim signoff/bunif4.toml fdac7 --corner X --samples 0`, the first cut's from the same bench with the first-cut netlist in place of `spice/bunif_fdac7.spice`.
+
+| F DAC | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| first cut, NMOS switches on mid-rail levels (10ecc97) | | 18.17% | | |
+| rail inverters and dividers (ac428c1) | 0.295% | 0.459% | 0.455% | 0.222% |
+| reference current of F1 and F2 together, mean over the run | 66.4 uA | 60.8 uA | 59.9 uA | 74.1 uA |
+
+The first cut's two dividers drew 91 uA at ss_cold on the same bench.
+
+**Long upper arms behind the 2-unit taps.** With every lower arm on `vcm`, F1's taps 0 and 6 read 2.4% at tt and 3.7% at ss_hot on an early version of the bench (a static reference and a 100 ohm virtual ground), while the other taps read about 0.5%. At scale 1 the upper arm is 6.25 times the Thevenin resistance, so 250 kohm of rppd sat ahead of the 320 kohm string, and the two RC lines in series left the current 1.9% short of its final value half a cycle after the edge. Taps 0 and 6 now return their lower arm to the other side's inverter, which sets the same level with an upper arm of 62 kohm, and they read 0.28% at tt. The other taps keep their lower arm on the tap's midpoint, because the cross arm draws about four times the current of a divider on `vcm`.
+
+**The bench's own virtual ground.** Through 100 ohm every tap read 0.5% low, because the other strings' 50 uS take that share of each step from a virtual ground that moves. The bench uses 10 ohm, which leaves 0.05%.
+
+**Reference pins through 50 ohm.** With `vrefp` and `vrefn` through 50 ohm, as in the model's probe decks, the dividers' constant current lowers every level by about 0.5%, and an edge of one DAC kicks the other DAC's current at the moment it is read, because F1's and F2's edges are half a cycle apart. The bench takes ideal references, as Bunif's DAC bench does, because both effects belong to the reference pins. Note that the modulator bench's references also come through 50 ohm, so its F DAC levels sit lower by the drop that all of the modulator's reference current makes.
+
+**The strings' own RC in the figure.** Against a reference string on a static level, the first cut's 360 kohm taps read 0.85% more than its 90 kohm tap at tt, which was the longer strings' own settling. The reference taps now move between the design levels on the tap's own inputs, so the strings' RC cancels and the figure holds the driver alone.
