@@ -181,3 +181,5 @@ The first cut's two dividers drew 91 uA at ss_cold on the same bench.
 **Reference pins through 50 ohm.** With `vrefp` and `vrefn` through 50 ohm, as in the model's probe decks, the dividers' constant current lowers every level by about 0.5%, and an edge of one DAC kicks the other DAC's current at the moment it is read, because F1's and F2's edges are half a cycle apart. The bench takes ideal references, as Bunif's DAC bench does, because both effects belong to the reference pins. Note that the modulator bench's references also come through 50 ohm, so its F DAC levels sit lower by the drop that all of the modulator's reference current makes.
 
 **The strings' own RC in the figure.** Against a reference string on a static level, the first cut's 360 kohm taps read 0.85% more than its 90 kohm tap at tt, which was the longer strings' own settling. The reference taps now move between the design levels on the tap's own inputs, so the strings' RC cancels and the figure holds the driver alone.
+
+**DC tap weights on the network.** The block simulations of `signoff sim signoff/bunif4.toml model4 --corner tt --samples 0` on ac428c1 read F1's taps at 1.9953, 5.0000, 7.0000 and 8 units (taps 0 to 3, scaled to tap 3, with taps 4 to 6 equal to their mirrors) and F2's at 1.9959, 4.9999, 6.9998 and 8, with F2's scale at 2.4944. Taps 0 and 6 stand 0.24% (F1) and 0.21% (F2) low, which the `fdac7` bench also shows at tt, because their level rests on the difference of two arms. The same run reads the edge-to-current delays at 1.151 ns (F1) and 0.735 ns (F2). On the `fdac7` bench the inverters' gate load delays F2's tap 0 input by 42 ps against the first cut. With the Fc taps still fitted on the first cut, the run reads the model SNDR at 47.79 dB at -6 dBFS (48.66 dB in run E1), which misses the 48 dB stretch row, and 21.66 dB at -30 dBFS, at code 13. The Fc taps are to be fitted again on the new F DAC.
