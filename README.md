@@ -171,7 +171,18 @@ In calibration mode both cores take the engine's trim code. Resonator 2's oscill
 | top level, with its input network (`bunif4_input`) and bias split (`bunif4_bias`) | `spice/bunif4_mod.spice` |
 | model | `model/bunif4_model.sv` |
 
-The F DAC taps swing 56 mV about `vcm` from a decoupled divider on `vrefp` and `vrefn`, through NMOS switches, so that the 2-unit taps are 360 kohm strings rather than 2.25 Mohm ones, whose own RC would smear the pulses and load the virtual grounds. F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference. Rin, R12, their park switches and resonator 1's reset switches form the subcircuit `bunif4_input`, and the bias mirror forms `bunif4_bias`, so that the op-amp bench of resonator 2 places the top level's own devices.
+The F DAC taps swing 56 mV about `vcm`, so that the 2-unit taps are 360 kohm strings rather than 2.25 Mohm ones, whose own RC would smear the pulses and load the virtual grounds. Each tap side is an inverter between `vrefp` and `vrefn`, as in the Fc DAC, followed by a resistive divider and the string. The divider's Thevenin resistance is a designed part of the tap's 720 kohm over units, so the string is that much shorter, and the level is set by a resistor ratio that holds over the corners. The inverters see the full `vdd` of gate drive, which the NMOS switches of the first cut lacked on F2's 0.54 V level at 1.08 V.
+
+| Taps | Thevenin | Upper arm Ru, F1 / F2 | Lower arm, F1 / F2 | String | Inverter PMOS / NMOS |
+|---|---|---|---|---|---|
+| 0, 6 | 36 kohm | 62.1 / 51.5 kohm | 85.7 / 119.8 kohm to the other side's inverter | 4 x 81 kohm | 24 / 4 um |
+| 1, 5 | 40 kohm | 250 / 100.2 kohm | 47.6 / 66.6 kohm to the tap's midpoint | 104 kohm | 12 / 2 um |
+| 2, 4 | 20 kohm | 125 / 50.1 kohm | 23.8 / 33.3 kohm to the tap's midpoint | 82.9 kohm | 24 / 4 um |
+| 3 | 18 kohm | 112.5 / 45.1 kohm | 21.4 / 30.0 kohm to the tap's midpoint | 72 kohm | 24 / 4 um |
+
+The arms include the inverter's on-resistance at tt (189 ohm at 24 um, 378 ohm at 12 um), which is taken off the drawn resistors. The two sides of a tap always sit at opposite rails, so the midpoint rests at `vcm` and the level is 0.35 V times Rl/(Ru+Rl). Taps 0 and 6 return their lower arm to the other side's inverter, which gives the same level with (Rx-Ru)/(Rx+Ru) and cuts Ru from 225 to 62 kohm at F1, because the long arm ahead of the 324 kohm string kept these taps from settling in half a cycle. The `fdac7` bench reads every tap of F1 and F2 half a cycle after each of its edges against a reference tap driven from ideal sources at the design levels.
+
+F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference. Rin, R12, their park switches and resonator 1's reset switches form the subcircuit `bunif4_input`, and the bias mirror forms `bunif4_bias`, so that the op-amp bench of resonator 2 places the top level's own devices.
 
 `make fit4` fits the compensation taps on the extracted core at typical. It simulates the impulse responses of resonator 1 and of resonator 2 for a `cal_bit` step, once with F2 active and once with F2's taps held, so that each path is pulsed alone, fits k0, k1, k1·k2 and the seven Fc taps by the closed-loop fit of the reference paper's Section III-B, sets F2's drive from k1·k2 over k1, and writes the paths into `spice/bunif_fcdac7.spice` and the F2 scale into `spice/bunif4_mod.spice`. The fit on the ideal resonators reproduces the target NTF's impulse response within 0.18% of its peak, and on the extracted core within 3.1%.
 
@@ -201,6 +212,7 @@ The rows are the project's own, in `signoff/bunif4.toml`, and every row that is 
 | `opamp_gbw` (MHz), resonator 2's network | >= 80 | 123.8 | 118.8 | 96.3 | 156.2 | extracted core | E1 |
 | `opamp_pm` (deg), resonator 2's network | >= 55 | 78.3 | 78.9 | 79.9 | 76.4 | extracted core | E1 |
 | `rest_hold` (dB), resonator 1 in calibration mode against modulator mode | <= -40 | -58.8 | -50.0 | -54.6 | -62.3 | extracted core | E1 |
+| `fdac_level` (% of a tap's swing), worst F1 and F2 tap half a cycle after its edge | <= 1 | 0.295 | 0.459 | 0.455 | 0.222 | schematic DACs and delay line | F1 |
 
 Two rows are missed and stand in `signoff/pending`: the -30 dBFS SNDR at ff_cold and the noise estimate at ss_hot. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 1.5 to 3.3 dB under the ideal loop. The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. The slow and fast corners' transistor tone (`make tone4`) and `make spectrum4` were not run, and the pending list says why.
 
@@ -209,6 +221,7 @@ Runs:
 - M1: the model on T1's stimulus and code, with the block parameters of a 40-cycle trial of the same bench at tt on commit 496f8d6, read a tone of +0.371 dB, 0.03 dB above T1's.
 - E1: `.ci/run` from a fresh clone of commit b56eff9 beside the shared folder, with an empty HOME, on this 8-core machine. It was stopped after an hour, once the `model4` bench at ff_cold had shown the -30 dBFS row missed without a pending row. Its finished Bunif4 benches are quoted above, and its finished Bunif benches repeated run D2's figures.
 - E2: `.ci/run` from a fresh clone of commit dfd4a70, which adds that pending row, under the same conditions. It passed its 298 tests, ended SIGNOFF PASS bunif_core; SIGNOFF OPEN bunif (not signed off); SIGNOFF OPEN bunif4 (not signed off), and exited 0 after 1:23:04 with 561 core-minutes of user time. At tt the transistors read a +0.340 dB tone, 49.78 dB of SNDR over the 400 kept cycles at code 13, an F1 ratio of 0.3995 and 2.93 mW, with resonator 1 at 0.182 V and resonator 2 at 0.226 V peak a side, and the model on the same stimulus +0.371 dB. Later commits change only the README and the pending list's reasons.
+- F1: `signoff sim signoff/bunif4.toml fdac7 --corner X --samples 0` at each corner on commit ac428c1, the F DAC with rail inverters and dividers. Runs T1, M1, E1 and E2 were taken on the first-cut F DAC, whose NMOS switches pass mid-rail levels.
 
 ## Using the design
 
