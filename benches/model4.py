@@ -49,6 +49,9 @@ def main():
         first, second = table[code][1], table[code][2]
         print(f"code {code:2d}: resonator 1 {first['notch_hz'] / 1e6:.4f} MHz, zeta {first['zeta']:+.5f}; "
               f"resonator 2 {second['notch_hz'] / 1e6:.4f} MHz, zeta {second['zeta']:+.5f}", flush=True)
+    worst = {resonator: model4.worst_damping(table, resonator) for resonator in (1, 2)}
+    for resonator, (worst_code, zeta) in worst.items():
+        print(f"resonator {resonator}: worst damping {zeta:+.5f} at code {worst_code}", flush=True)
     parameters_path = model4.write_parameters(parameters, folder / "model.params",
                                               f"block simulations at {context['corner']} {context['seed']}".strip())
     image = model4.compile_model(folder / "image")
@@ -74,6 +77,9 @@ def main():
         print(f"notch{resonator}_error_pct = {abs(notch[resonator]):.3f}")
         print(f"notch{resonator}_signed_pct = {notch[resonator]:.3f}")
         print(f"zeta{resonator} = {table[code][resonator]['zeta']:.5f}")
+    for resonator, (worst_code, zeta) in worst.items():
+        print(f"zeta{resonator}_worst = {zeta:.5f}")
+        print(f"zeta{resonator}_worst_code = {worst_code}")
     print(f"sndr_db = {min(sndr[-6]):.2f}")
     print(f"sndr_median_db = {statistics.median(sndr[-6]):.2f}")
     print(f"sndr_30_db = {min(sndr[-30]):.2f}")

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from . import bench, fit4, model, spice
+from . import bench, fit4, measure, model, spice
 
 SOURCES = ("model/bunif4_model.sv", "rtl/bunif_cal.sv", "tb/bunif4_model_tb.sv")
 TAPS = 7
@@ -371,6 +371,15 @@ def read_clip(drive, output, knee=0.05):
             raise spice.SimulationError("the clipping sweep did not reach both limits")
         limits.append(abs(output[flat[0]]))
     return min(limits)
+
+
+def worst_damping(table, resonator):
+    """The code and signed damping of largest magnitude of one resonator over a fit table's codes."""
+    try:
+        zeta = {code: entry[resonator]["zeta"] for code, entry in table.items()}
+    except (AttributeError, KeyError, TypeError) as error:
+        raise measure.MeasurementError(f"the fit table has no damping of resonator {resonator}") from error
+    return measure.worst(zeta, "abs")
 
 
 def best_code(table):

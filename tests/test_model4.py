@@ -192,6 +192,35 @@ def test_best_code_takes_the_smaller_worse_notch():
     assert model4.best_code(table) == 12
 
 
+def damping_table(rows):
+    return {code: {1: {"zeta": first}, 2: {"zeta": second}} for code, first, second in rows}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_damping_keeps_the_sign_of_the_largest_magnitude(order):
+    print("picking the worst damping of each resonator in both orders")
+    rows = [(4, 0.0024, 0.0059), (13, -0.0031, 0.0049), (31, 0.0006, -0.0030)]
+    table = damping_table(rows[::order])
+    assert model4.worst_damping(table, 1) == (13, -0.0031)
+    assert model4.worst_damping(table, 2) == (4, 0.0059)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_damping_takes_a_negative_worst(order):
+    print("picking a negative damping over a smaller positive one")
+    table = damping_table([(0, 0.0012, -0.0052), (31, 0.0008, 0.0026)][::order])
+    assert model4.worst_damping(table, 2) == (0, -0.0052)
+
+
+@pytest.mark.parametrize("table", [{}, damping_table([(4, 0.001, float("nan"))]), {4: {1: {"zeta": 0.001}}},
+                                   {4: {1: {"notch_hz": 8e6}, 2: {"notch_hz": 8e6}}}, [0.001, 0.002]],
+                         ids=["empty", "nan", "no_resonator_2", "no_zeta", "not_a_table"])
+def test_worst_damping_of_a_bad_table_fails(table):
+    print("checking that a bad fit table gives no worst damping")
+    with pytest.raises(measure.MeasurementError):
+        model4.worst_damping(table, 2)
+
+
 def test_probe_logs_known_answer():
     probes = model4.read_probes((CASES4 / "probes_clean.log").read_text())
     summing = model4.read_probes((CASES4 / "summing_clean.log").read_text(), "summing", 1, model4.SUMMING_LABELS)

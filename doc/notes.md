@@ -161,3 +161,19 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 **Noise at ss_hot.** The `.noise` estimate reads -61.33 dBFS at ss_hot against -62 dBFS (run E2). The op-amp's noise reaches the input through Rin over Rn, and Rin is fixed by the full scale that the drawn core's swing allows, so the mend lies in the core's input pair. It was not attempted.
 
 **F2's switches at the slow corners.** F2's high level (0.54 V) leaves the NMOS tap switches about 0.5 V of gate drive at 1.08 V, so their on-resistance reaches 117 kohm at ss_hot and 383 kohm at ss_cold against a 360 kohm string. Reference inverters on `vrefp` and `vrefn` with a divider ahead of each string are the open mend.
+
+**Resonator 2 overdamped in Bunif4's network.** In the clock-stopped network at tt, resonator 2 read a damping of +0.0030 to +0.0059 over the 32 codes, above 0.005 at 14 of them, and +0.0072 at ff_cold, while resonator 1 read +0.0006 to +0.0024. The drawn core is the same for both, so the cause was looked for in what the top level hangs on resonator 2, one load at a time on copies of the netlists, with the pole fit of the `model4` bench at tt:
+
+| Change to resonator 2's network | Worst damping of resonator 2 |
+|---|---|
+| none | +0.0059 (code 4) |
+| k1 strings as ideal resistors (no rppd capacitance) | +0.0059 |
+| k1 strings 2 and 4 times longer (every Fc string scaled with them) | +0.0056, +0.0055 |
+| k1 strings removed from `x2` | +0.0054 |
+| a second k1 load from `x2` to `vcm` | +0.0071 |
+| R12 driven from an ideal copy of `x1` | +0.0059 |
+| R12 replaced by a current source (no conductance at `v2`) | +0.0025 |
+| F2's strings moved off `v2` | -0.0035 |
+| F2's strings replaced by 20 kohm to `vcm` | +0.0069 |
+
+The damping follows the conductance at resonator 2's virtual grounds (R12 and F2 give about 70 uS against resonator 1's 57 uS from Rin and F1), which raises the op-amp's noise gain and lowers its loop gain. The k1 load on the output adds about 0.0005, and the strings' capacitance nothing, so a higher `K1_OHMS` cannot mend it. A 12 fF cap from each of resonator 2's outputs to the virtual ground on its Rp-Cp side (`xcd2p`, `xcd2n` in the top level) takes the damping back in proportion to w0 and lifts resonator 2's notch onto resonator 1's. Resonator 2 then reads +0.0022, +0.0017, +0.0029 and +0.0030 at its worst code at tt, ss_cold, ss_hot and ff_cold (10 fF gave +0.0027, +0.0022, +0.0034 and +0.0036). Because the two notches then coincide, resonator 1's pole fit from the input picks up resonator 2's poles too and scatters by about 0.002 from code to code, within the limit. The `opamp4` deck copies the top level by hand, so it needs the two caps as well; with them the op-amp reads 94.7 MHz and 76.4 degrees at its worst corners.
