@@ -174,6 +174,8 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 | R12 driven from an ideal copy of `x1` | +0.0059 |
 | R12 replaced by a current source (no conductance at `v2`) | +0.0025 |
 | F2's strings moved off `v2` | -0.0035 |
-| F2's strings replaced by 20 kohm to `vcm` | +0.0069 |
+| F2's strings replaced by 20 kohm to `vcm` | +0.0070 |
 
 The damping follows the conductance at resonator 2's virtual grounds (R12 and F2 give about 70 uS against resonator 1's 57 uS from Rin and F1), which raises the op-amp's noise gain and lowers its loop gain. The k1 load on the output adds about 0.0005, and the strings' capacitance nothing, so a higher `K1_OHMS` cannot mend it. A 12 fF cap from each of resonator 2's outputs to the virtual ground on its Rp-Cp side (`xcd2p`, `xcd2n` in the top level) takes the damping back in proportion to w0 and lifts resonator 2's notch onto resonator 1's. Resonator 2 then reads +0.0022, +0.0017, +0.0029 and +0.0030 at its worst code at tt, ss_cold, ss_hot and ff_cold (10 fF gave +0.0027, +0.0022, +0.0034 and +0.0036). Because the two notches then coincide, resonator 1's pole fit from the input picks up resonator 2's poles too and scatters by about 0.002 from code to code, within the limit. The `opamp4` deck copies the top level by hand, so it needs the two caps as well; with them the op-amp reads 94.7 MHz and 76.4 degrees at its worst corners.
+
+**Resonator 1's fit at ss_hot after the damping caps.** With resonator 2's notch on resonator 1's, the `model4` bench stops at ss_hot, because resonator 1's numerator fit at code 16 leaves 16.7% of its peak against 15% (13.8% before the caps, 15.9% with 10 fF). Resonator 2's poles reach `x1` through k1, the summing node and k0, and with the k1 strings removed the fit leaves 9.4%. Fc strings twice as long (`K1_OHMS` of 28 kohm) bring it to 13.1%, but a tap step then leaves 5.6% of itself on the summing node at the sampling edge against 1.3% (a copy of Bunif's summing deck on the 7-tap DAC at tt). A 6 fF cap with 2.7 Mohm beside it keeps the notches 0.2% apart and damps as the 12 fF cap does with an ideal resistor (+0.0026 and 13.3% at ss_hot), but as an rppd string of 39 segments its own capacitance leaves resonator 2 at +0.0051 at ff_cold and the fit at 14.4% at ss_hot. The mend is open.
