@@ -191,3 +191,23 @@ The first cut's two dividers drew 91 uA at ss_cold on the same bench.
 **The strings' own RC in the figure.** Against a reference string on a static level, the first cut's 360 kohm taps read 0.85% more than its 90 kohm tap at tt, which was the longer strings' own settling. The reference taps now move between the design levels on the tap's own inputs, so the strings' RC cancels and the figure holds the driver alone.
 
 **DC tap weights on the network.** The block simulations of `signoff sim signoff/bunif4.toml model4 --corner tt --samples 0` on ac428c1 read F1's taps at 1.9953, 5.0000, 7.0000 and 8 units (taps 0 to 3, scaled to tap 3, with taps 4 to 6 equal to their mirrors) and F2's at 1.9959, 4.9999, 6.9998 and 8, with F2's scale at 2.4944. Taps 0 and 6 stand 0.24% (F1) and 0.21% (F2) low, which the `fdac7` bench also shows at tt, because their level rests on the difference of two arms. The same run reads the edge-to-current delays at 1.151 ns (F1) and 0.735 ns (F2). On the `fdac7` bench the inverters' gate load delays F2's tap 0 input by 42 ps against the first cut. With the Fc taps still fitted on the first cut, the run reads the model SNDR at 47.79 dB at -6 dBFS (48.66 dB in run E1), which misses the 48 dB stretch row, and 21.66 dB at -30 dBFS, at code 13. The Fc taps are to be fitted again on the new F DAC.
+
+**F2's switches at the slow corners.** F2's high level (0.54 V) leaves the NMOS tap switches about 0.5 V of gate drive at 1.08 V, so their on-resistance reaches 117 kohm at ss_hot and 383 kohm at ss_cold against a 360 kohm string. Reference inverters on `vrefp` and `vrefn` with a divider ahead of each string are the open mend.
+
+**Resonator 2 overdamped in Bunif4's network.** In the clock-stopped network at tt, resonator 2 read a damping of +0.0030 to +0.0059 over the 32 codes, above 0.005 at 14 of them, and +0.0072 at ff_cold, while resonator 1 read +0.0006 to +0.0024. The drawn core is the same for both, so the cause was looked for in what the top level hangs on resonator 2, one load at a time on copies of the netlists, with the pole fit of the `model4` bench at tt:
+
+| Change to resonator 2's network | Worst damping of resonator 2 |
+|---|---|
+| none | +0.0059 (code 4) |
+| k1 strings as ideal resistors (no rppd capacitance) | +0.0059 |
+| k1 strings 2 and 4 times longer (every Fc string scaled with them) | +0.0056, +0.0055 |
+| k1 strings removed from `x2` | +0.0054 |
+| a second k1 load from `x2` to `vcm` | +0.0071 |
+| R12 driven from an ideal copy of `x1` | +0.0059 |
+| R12 replaced by a current source (no conductance at `v2`) | +0.0025 |
+| F2's strings moved off `v2` | -0.0035 |
+| F2's strings replaced by 20 kohm to `vcm` | +0.0070 |
+
+The damping follows the conductance at resonator 2's virtual grounds (R12 and F2 give about 70 uS against resonator 1's 57 uS from Rin and F1), which raises the op-amp's noise gain and lowers its loop gain. The k1 load on the output adds about 0.0005, and the strings' capacitance nothing, so a higher `K1_OHMS` cannot mend it. A 12 fF cap from each of resonator 2's outputs to the virtual ground on its Rp-Cp side (`xcd2p`, `xcd2n` in the top level) takes the damping back in proportion to w0 and lifts resonator 2's notch onto resonator 1's. Resonator 2 then reads +0.0022, +0.0017, +0.0029 and +0.0030 at its worst code at tt, ss_cold, ss_hot and ff_cold (10 fF gave +0.0027, +0.0022, +0.0034 and +0.0036). Because the two notches then coincide, resonator 1's pole fit from the input picks up resonator 2's poles too and scatters by about 0.002 from code to code, within the limit. The `opamp4` deck copies the top level by hand, so it needs the two caps as well; with them the op-amp reads 94.7 MHz and 76.4 degrees at its worst corners.
+
+**Resonator 1's fit at ss_hot after the damping caps.** With resonator 2's notch on resonator 1's, the `model4` bench stops at ss_hot, because resonator 1's numerator fit at code 16 leaves 16.7% of its peak against 15% (13.8% before the caps, 15.9% with 10 fF). Resonator 2's poles reach `x1` through k1, the summing node and k0, and with the k1 strings removed the fit leaves 9.4%. Fc strings twice as long (`K1_OHMS` of 28 kohm) bring it to 13.1%, but a tap step then leaves 5.6% of itself on the summing node at the sampling edge against 1.3% (a copy of Bunif's summing deck on the 7-tap DAC at tt). A 6 fF cap with 2.7 Mohm beside it keeps the notches 0.2% apart and damps as the 12 fF cap does with an ideal resistor (+0.0026 and 13.3% at ss_hot), but as an rppd string of 39 segments its own capacitance leaves resonator 2 at +0.0051 at ff_cold and the fit at 14.4% at ss_hot. The mend is open.
