@@ -97,15 +97,6 @@ xbias ibias ibias1 ibias2 vdd vss bunif4_bias
 xres1 v1p v1n v1p v1n x1p x1n vcm ibias1 d0 d1 d2 d3 d4 vss vdd vss bunif_res
 xres2 v2p v2n v2p v2n x2p x2n vcm ibias2 d0 d1 d2 d3 d4 osc vdd vss bunif_res
 
-* resonator 2 damping trim
-* R12 and F2 load resonator 2's virtual grounds harder than Rin and F1 load
-* resonator 1's, and the op-amp's lower loop gain damps it by about 0.0035
-* more, up to +0.0072 at ff_cold. A small cap beside each Rp-Cp cross branch
-* (outp to xp) takes that damping back in proportion to w0, as the excess grows,
-* and lifts resonator 2's notch onto resonator 1's.
-xcd2p x2p v2p cap_cmim w=2.85u l=2.85u ; 12 fF, centres resonator 2's damping over the corners (-0.0015 to +0.0030)
-xcd2n x2n v2n cap_cmim w=2.85u l=2.85u ; matched to xcd2p
-
 * feedback DACs
 * F2 runs at scale times F1's swing on the same strings, first the ideal k1*k2
 * over k1 through R12 (2.97). make fit4 rewrites it between the marker lines.
