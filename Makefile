@@ -7,7 +7,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CONFIG := signoff/bunif.toml
 JOBS ?= $(shell nproc)
-JOBS4 ?= 3
+JOBS4 ?= 6
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
@@ -78,11 +78,12 @@ flow:
 
 check: test layout
 	{ git rev-parse --short HEAD 2>/dev/null || echo unknown; git status --porcelain 2>/dev/null | grep -q . && echo dirty; true; } > build/check_commit.txt
-	# Start Bunif4 first, because its typical transistor tone is the longest single run
+	# Start Bunif4 first and run Bunif's configurations niced, because Bunif4's
+	# four transistor tones are the longest single runs
 	status=0; \
 	signoff run signoff/bunif4.toml -j $(JOBS4) > build/bunif4.log 2>&1 & fourth=$$!; \
-	signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log || status=1; \
-	signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log || status=1; \
+	nice -n 5 signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log || status=1; \
+	nice -n 5 signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log || status=1; \
 	wait $$fourth || status=1; \
 	cat build/bunif4.log; \
 	exit $$status

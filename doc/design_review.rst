@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it with loop models and pole solutions, and reported faults that they could show. A second reading of the plan added cases 13 to 16, and a reading of the landed project with its model and engine added cases 33 to 37. Cases 38 to 47 come from a review of the fourth-order plan, Bunif4, whose readers rebuilt each pulse shape and both resonators in exact discrete time. The table keeps each finding with the fix as built and the test or run that covers it. A row that is not met stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it with loop models and pole solutions, and reported faults that they could show. A second reading of the plan added cases 13 to 16, and a reading of the landed project with its model and engine added cases 33 to 37. Cases 38 to 47 come from a review of the fourth-order plan, Bunif4, whose readers rebuilt each pulse shape and both resonators in exact discrete time, and cases 48 to 56 from a review of Bunif4's first cut. The table keeps each finding with the fix as built and the test or run that covers it. A row that is not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,33 @@ The plan was reviewed before design work by readers who had only the requirement
      - minor
      - The row stays at 0.5, and the expected figure is 0.35.
      - ``dac_current`` row of ``bunif4``
+   * - 48
+     - The delay line is most of a clocked cycle. Bunif4's 29 ``sg13g2_dfrbp_1`` are 986 of its about 1,230 MOS, and a second copy of Bunif's delay line raised a 24-cycle typical run from 90.8 to 137.3 s.
+     - serious
+     - The solver settings of finding 49 came first. With them, CI holds the four Bunif4 tones within its budget (README, run G1), so the half-cycle stages keep their flip-flops and no lock-up latch was built.
+     - ``make cost``, ``make cost4``; README CI time
+   * - 49
+     - Clocked runs used gear integration with a T/32 step cap, the costliest settings. Trapezoidal integration with KLU and a T/8 cap took 0.67 of the time on both cost decks.
+     - serious
+     - Every clocked transistor run takes trapezoidal integration, KLU and a T/8 cap, with gear at T/32 as the fallback after a stop. Side by side, a cycle costs 0.63 (Bunif) and 0.72 (Bunif4) of the old settings' time, and Bunif's eight modulator runs kept every row (README, runs K5 and B1). A relative tolerance of 2e-3 saved only 0.89 and 0.91 more on the cost decks, and stopped a whole Bunif4 run, so it was not taken.
+     - ``make cost``, ``make cost4``; every modulator row of ``bunif`` and ``bunif4``
+   * - 50
+     - The F DAC's NMOS switches pass F2's 0.54 V level with about 0.5 V of gate drive at 1.08 V, so F2's tap 3 sat 12.7% of its swing off its level at ss_cold.
+     - serious
+     - Each tap side is an inverter between ``vrefp`` and ``vrefn`` followed by a divider, whose level is a resistor ratio. The ``fdac7`` bench reads the worst tap of F1 and F2 at 0.30%, 0.46%, 0.46% and 0.22% at tt, ss_cold, ss_hot and ff_cold, against 18.2% for the first cut at ss_cold.
+     - ``fdac_level`` row of ``bunif4`` at every corner; Bunif4's ``tone`` row at every corner
+   * - 53
+     - ``make cost`` and ``make cost4`` side by side both ran ``make layout``, and one of them simulated a 2-MOS netlist that the other was writing.
+     - minor
+     - ``make layout`` draws and extracts in a folder of its own and renames the GDS and the netlist into ``build/layout`` at the end. Two ``make layout`` runs started two seconds apart both left 79 merged MOS.
+     - two ``make layout`` runs side by side (design notes)
+   * - 54
+     - With rail switching, a divider whose Thevenin resistance is 1% of the string moves the switch's resistance into the divider, and the level shifts by up to 19.4% (F2).
+     - serious
+     - Each divider's Thevenin resistance (18 to 40 kohm) is a designed part of its tap, with the string shortened to match, and the inverter's spread over the corners stays under 0.4% of the upper arm at any scale up to 3. Taps 0 and 6 return their lower arm to the other side's inverter, which cuts their upper arm to 62 kohm and lets them settle in half a cycle.
+     - ``fdac_level`` row of ``bunif4``; ``tests/test_fdac7.py``
+   * - 56
+     - At two thirds of a cycle's cost, CI with Bunif4's corner tones came to about 90 minutes before the new rows.
+     - serious
+     - Bunif4's four tones start first in CI, with six jobs, and Bunif's configurations run niced beside them. CI's time and core-minutes are in the README (run G1). The Bunif4 mismatch tone is not built and stands in ``signoff/pending``.
+     - README CI time and core-minutes; ``ci_time`` in ``signoff/pending``

@@ -26,6 +26,11 @@
 * Behind a 225 kohm arm the 324 kohm string's current stood 1.3% short of its
 * final value half a cycle after the edge at tt, against 0.5% behind 62 kohm.
 
+* Below scale 1, which only the fit's impulse runs use, taps 1 to 5 keep the
+* upper arm of scale 1 and give up Thevenin resistance to the string instead.
+* An upper arm of 40 kohm over 0.16*scale grew to 833 kohm at scale 0.3, whose
+* own RC left F1's taps up to 16% short half a cycle after the edge.
+
 * rail inverters
 * The PMOS wells sit on vrefp, so body effect does not cut the 0.75 V drive.
 xmp0h u0h t0b vrefp vrefp sg13_lv_pmos w=24u l=0.13u ng=8 ; Ron 189 ohm at tt, 139 to 272 over the corners, for the short arms
@@ -68,44 +73,44 @@ xru0l_1 u0l d0l vss rppd w=0.5u l={(36000*(1+1/((1+0.16*scale)/(1-0.16*scale)))-
 xrx0l_1 d0l rx0l_1 vss rppd w=0.5u l={((36000*(1+((1+0.16*scale)/(1-0.16*scale)))-189)/2-140)/507.8*1u} b=0
 xrx0l_2 rx0l_1 u0h vss rppd w=0.5u l={((36000*(1+((1+0.16*scale)/(1-0.16*scale)))-189)/2-140)/507.8*1u} b=0
 * tap 1, 40 kohm Thevenin
-xru1h_1 u1h ru1h_1 vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xru1h_2 ru1h_1 ru1h_2 vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xru1h_3 ru1h_2 d1h vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xrl1h d1h m1 vss rppd w=0.5u l={(40000/(1-0.16*scale)-140)/507.8*1u} b=0
-xru1l_1 u1l ru1l_1 vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xru1l_2 ru1l_1 ru1l_2 vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xru1l_3 ru1l_2 d1l vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xrl1l d1l m1 vss rppd w=0.5u l={(40000/(1-0.16*scale)-140)/507.8*1u} b=0
+xru1h_1 u1h ru1h_1 vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xru1h_2 ru1h_1 ru1h_2 vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xru1h_3 ru1h_2 d1h vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xrl1h d1h m1 vss rppd w=0.5u l={(40000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
+xru1l_1 u1l ru1l_1 vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xru1l_2 ru1l_1 ru1l_2 vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xru1l_3 ru1l_2 d1l vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xrl1l d1l m1 vss rppd w=0.5u l={(40000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
 * tap 2, 20 kohm Thevenin
-xru2h_1 u2h ru2h_1 vss rppd w=0.5u l={((20000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xru2h_2 ru2h_1 d2h vss rppd w=0.5u l={((20000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xrl2h d2h m2 vss rppd w=0.5u l={(20000/(1-0.16*scale)-140)/507.8*1u} b=0
-xru2l_1 u2l ru2l_1 vss rppd w=0.5u l={((20000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xru2l_2 ru2l_1 d2l vss rppd w=0.5u l={((20000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xrl2l d2l m2 vss rppd w=0.5u l={(20000/(1-0.16*scale)-140)/507.8*1u} b=0
+xru2h_1 u2h ru2h_1 vss rppd w=0.5u l={((20000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xru2h_2 ru2h_1 d2h vss rppd w=0.5u l={((20000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xrl2h d2h m2 vss rppd w=0.5u l={(20000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
+xru2l_1 u2l ru2l_1 vss rppd w=0.5u l={((20000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xru2l_2 ru2l_1 d2l vss rppd w=0.5u l={((20000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xrl2l d2l m2 vss rppd w=0.5u l={(20000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
 * tap 3, 18 kohm Thevenin
-xru3h_1 u3h ru3h_1 vss rppd w=0.5u l={((18000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xru3h_2 ru3h_1 d3h vss rppd w=0.5u l={((18000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xrl3h d3h m3 vss rppd w=0.5u l={(18000/(1-0.16*scale)-140)/507.8*1u} b=0
-xru3l_1 u3l ru3l_1 vss rppd w=0.5u l={((18000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xru3l_2 ru3l_1 d3l vss rppd w=0.5u l={((18000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xrl3l d3l m3 vss rppd w=0.5u l={(18000/(1-0.16*scale)-140)/507.8*1u} b=0
+xru3h_1 u3h ru3h_1 vss rppd w=0.5u l={((18000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xru3h_2 ru3h_1 d3h vss rppd w=0.5u l={((18000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xrl3h d3h m3 vss rppd w=0.5u l={(18000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
+xru3l_1 u3l ru3l_1 vss rppd w=0.5u l={((18000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xru3l_2 ru3l_1 d3l vss rppd w=0.5u l={((18000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xrl3l d3l m3 vss rppd w=0.5u l={(18000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
 * tap 4, 20 kohm Thevenin
-xru4h_1 u4h ru4h_1 vss rppd w=0.5u l={((20000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xru4h_2 ru4h_1 d4h vss rppd w=0.5u l={((20000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xrl4h d4h m4 vss rppd w=0.5u l={(20000/(1-0.16*scale)-140)/507.8*1u} b=0
-xru4l_1 u4l ru4l_1 vss rppd w=0.5u l={((20000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xru4l_2 ru4l_1 d4l vss rppd w=0.5u l={((20000/(0.16*scale)-189)/2-140)/507.8*1u} b=0
-xrl4l d4l m4 vss rppd w=0.5u l={(20000/(1-0.16*scale)-140)/507.8*1u} b=0
+xru4h_1 u4h ru4h_1 vss rppd w=0.5u l={((20000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xru4h_2 ru4h_1 d4h vss rppd w=0.5u l={((20000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xrl4h d4h m4 vss rppd w=0.5u l={(20000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
+xru4l_1 u4l ru4l_1 vss rppd w=0.5u l={((20000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xru4l_2 ru4l_1 d4l vss rppd w=0.5u l={((20000*min(scale,1)/(0.16*scale)-189)/2-140)/507.8*1u} b=0
+xrl4l d4l m4 vss rppd w=0.5u l={(20000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
 * tap 5, 40 kohm Thevenin
-xru5h_1 u5h ru5h_1 vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xru5h_2 ru5h_1 ru5h_2 vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xru5h_3 ru5h_2 d5h vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xrl5h d5h m5 vss rppd w=0.5u l={(40000/(1-0.16*scale)-140)/507.8*1u} b=0
-xru5l_1 u5l ru5l_1 vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xru5l_2 ru5l_1 ru5l_2 vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xru5l_3 ru5l_2 d5l vss rppd w=0.5u l={((40000/(0.16*scale)-378)/3-140)/507.8*1u} b=0
-xrl5l d5l m5 vss rppd w=0.5u l={(40000/(1-0.16*scale)-140)/507.8*1u} b=0
+xru5h_1 u5h ru5h_1 vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xru5h_2 ru5h_1 ru5h_2 vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xru5h_3 ru5h_2 d5h vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xrl5h d5h m5 vss rppd w=0.5u l={(40000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
+xru5l_1 u5l ru5l_1 vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xru5l_2 ru5l_1 ru5l_2 vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xru5l_3 ru5l_2 d5l vss rppd w=0.5u l={((40000*min(scale,1)/(0.16*scale)-378)/3-140)/507.8*1u} b=0
+xrl5l d5l m5 vss rppd w=0.5u l={(40000*min(scale,1)/(1-0.16*scale)-140)/507.8*1u} b=0
 * tap 6, 36 kohm Thevenin, lower arms to the other side
 xru6h_1 u6h d6h vss rppd w=0.5u l={(36000*(1+1/((1+0.16*scale)/(1-0.16*scale)))-189-140)/507.8*1u} b=0
 xrx6h_1 d6h rx6h_1 vss rppd w=0.5u l={((36000*(1+((1+0.16*scale)/(1-0.16*scale)))-189)/2-140)/507.8*1u} b=0
@@ -129,20 +134,20 @@ xr0n_2 r0n_1 r0n_2 vss rppd w=0.5u l=159.24u b=0
 xr0n_3 r0n_2 r0n_3 vss rppd w=0.5u l=159.24u b=0
 xr0n_4 r0n_3 xn vss rppd w=0.5u l=159.24u b=0
 * tap 1, 5 units, negative
-xr1p_1 d1l xp vss rppd w=0.5u l=204.53u b=0 ; 104.0 kohm
-xr1n_1 d1h xn vss rppd w=0.5u l=204.53u b=0
+xr1p_1 d1l xp vss rppd w=0.5u l={(204.53+40000*(1-min(scale,1))/507.8)*1u} b=0 ; 104.0 kohm
+xr1n_1 d1h xn vss rppd w=0.5u l={(204.53+40000*(1-min(scale,1))/507.8)*1u} b=0
 * tap 2, 7 units, positive
-xr2p_1 d2h xp vss rppd w=0.5u l=162.89u b=0 ; 82.9 kohm
-xr2n_1 d2l xn vss rppd w=0.5u l=162.89u b=0
+xr2p_1 d2h xp vss rppd w=0.5u l={(162.89+20000*(1-min(scale,1))/507.8)*1u} b=0 ; 82.9 kohm
+xr2n_1 d2l xn vss rppd w=0.5u l={(162.89+20000*(1-min(scale,1))/507.8)*1u} b=0
 * tap 3, 8 units, negative
-xr3p_1 d3l xp vss rppd w=0.5u l=141.51u b=0 ; 72.0 kohm
-xr3n_1 d3h xn vss rppd w=0.5u l=141.51u b=0
+xr3p_1 d3l xp vss rppd w=0.5u l={(141.51+18000*(1-min(scale,1))/507.8)*1u} b=0 ; 72.0 kohm
+xr3n_1 d3h xn vss rppd w=0.5u l={(141.51+18000*(1-min(scale,1))/507.8)*1u} b=0
 * tap 4, 7 units, positive
-xr4p_1 d4h xp vss rppd w=0.5u l=162.89u b=0 ; 82.9 kohm
-xr4n_1 d4l xn vss rppd w=0.5u l=162.89u b=0
+xr4p_1 d4h xp vss rppd w=0.5u l={(162.89+20000*(1-min(scale,1))/507.8)*1u} b=0 ; 82.9 kohm
+xr4n_1 d4l xn vss rppd w=0.5u l={(162.89+20000*(1-min(scale,1))/507.8)*1u} b=0
 * tap 5, 5 units, negative
-xr5p_1 d5l xp vss rppd w=0.5u l=204.53u b=0 ; 104.0 kohm
-xr5n_1 d5h xn vss rppd w=0.5u l=204.53u b=0
+xr5p_1 d5l xp vss rppd w=0.5u l={(204.53+40000*(1-min(scale,1))/507.8)*1u} b=0 ; 104.0 kohm
+xr5n_1 d5h xn vss rppd w=0.5u l={(204.53+40000*(1-min(scale,1))/507.8)*1u} b=0
 * tap 6, 2 units, positive
 xr6p_1 d6h r6p_1 vss rppd w=0.5u l=159.24u b=0 ; 81.0 kohm
 xr6p_2 r6p_1 r6p_2 vss rppd w=0.5u l=159.24u b=0

@@ -78,6 +78,9 @@ def test_every_tap_keeps_its_resistance_and_level(scale):
                   f"string {sum(segments):.0f}")
             assert level_share(upper, lower, far) == pytest.approx(0.056 * scale / 0.35, rel=1e-3)
             assert thevenin + sum(segments) == pytest.approx(720e3 / units, rel=1e-3)
+            if scale < 1:
+                # only the fit's impulse runs go below scale 1, where taps 1 to 5 give Thevenin share to the string
+                continue
             assert thevenin >= 0.1 * 720e3 / units
             assert all(70e3 <= value <= 105e3 for value in segments)
 
@@ -95,3 +98,11 @@ def test_resistors_fail_without_a_length(tmp_path, monkeypatch):
     monkeypatch.setattr(f"{__name__}.ROOT", tmp_path)
     with pytest.raises(AssertionError):
         resistors(1)
+
+
+def test_upper_arms_below_scale_1_stay_at_scale_1():
+    print("checking that the fit's run scale keeps the upper arms of scale 1")
+    low, built = resistors(0.3), resistors(1)
+    for tap in range(1, 6):
+        for side in "hl":
+            assert tap_parts(low, tap, side)[0] == pytest.approx(tap_parts(built, tap, side)[0], rel=1e-9)

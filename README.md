@@ -142,7 +142,7 @@ The same runs calibrated with the engine on the model at each crossing's paramet
 
 ## Bunif4, the fourth-order loop
 
-Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). This is a first cut at the typical corner: the slow and fast corners run on the model, and the slow corners' transistor tone is a make target.
+Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). Its transistor loop runs at all four corners in CI, and the model at every corner. Mismatch, the overload row and the drawn 7-tap DACs and comparator are not built yet.
 
 ```
                 Rin                                R12
@@ -182,7 +182,7 @@ The F DAC taps swing 56 mV about `vcm`, so that the 2-unit taps are 360 kohm str
 
 The arms include the inverter's on-resistance at tt (189 ohm at 24 um, 378 ohm at 12 um), which is taken off the drawn resistors. The two sides of a tap always sit at opposite rails, so the midpoint rests at `vcm` and the level is 0.35 V times Rl/(Ru+Rl). Taps 0 and 6 return their lower arm to the other side's inverter, which gives the same level with (Rx-Ru)/(Rx+Ru) and cuts Ru from 225 to 62 kohm at F1, because the long arm ahead of the 324 kohm string kept these taps from settling in half a cycle. The `fdac7` bench reads every tap of F1 and F2 half a cycle after each of its edges against a reference tap driven from ideal sources at the design levels.
 
-F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference. Rin, R12, their park switches and resonator 1's reset switches form the subcircuit `bunif4_input`, and the bias mirror forms `bunif4_bias`, so that the op-amp bench of resonator 2 places the top level's own devices. R12 and F2 load resonator 2's virtual grounds more than Rin and F1 load resonator 1's, and the op-amp's lower loop gain then damped resonator 2 by up to +0.0072. A 12 fF cap from each of its outputs to the virtual ground on its Rp-Cp side takes that damping back and lifts its notch onto resonator 1's (design notes, "Resonator 2 overdamped in Bunif4's network").
+F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference. Rin, R12, their park switches and resonator 1's reset switches form the subcircuit `bunif4_input`, and the bias mirror forms `bunif4_bias`, so that the op-amp bench of resonator 2 places the top level's own devices. R12 and F2 load resonator 2's virtual grounds more than Rin and F1 load resonator 1's, and the op-amp's lower loop gain damps resonator 2 beyond the architecture's 0.005 at some codes (design notes, "Resonator 2 overdamped in Bunif4's network").
 
 `make fit4` fits the compensation taps on the extracted core at typical. It simulates the impulse responses of resonator 1 and of resonator 2 for a `cal_bit` step, once with F2 active and once with F2's taps held, so that each path is pulsed alone, fits k0, k1, k1·k2 and the seven Fc taps by the closed-loop fit of the reference paper's Section III-B, sets F2's drive from k1·k2 over k1, and writes the paths into `spice/bunif_fcdac7.spice` and the F2 scale into `spice/bunif4_mod.spice`. The fit on the ideal resonators reproduces the target NTF's impulse response within 0.18% of its peak, and on the extracted core within 3.1%.
 
@@ -237,7 +237,7 @@ The Makefile builds a virtual environment in `build/venv` with the Python packag
 
 | Command | What it does |
 |---|---|
-| `make check` | runs the Python tests, builds the layout and runs `signoff run` on `signoff/bunif_core.toml`, `signoff/bunif.toml` and `signoff/bunif4.toml` (the last beside the others, because its typical transistor tone is the longest run), the whole sign-off |
+| `make check` | runs the Python tests, builds the layout and runs `signoff run` on `signoff/bunif_core.toml`, `signoff/bunif.toml` and `signoff/bunif4.toml` (the last beside the others, because its four transistor tones are the longest runs, and the others niced), the whole sign-off |
 | `make layout` | draws the resonator core into `build/layout/bunif_res.gds` and extracts it with parallel devices merged into `build/layout/bunif_res.spice` |
 | `make sim` | runs the typical-corner modulator bench alone (500 cycles, the last 400 kept), showing each block simulation and the transient's cycles as they pass, and writes `doc/spectrum.png` |
 | `make cost` | runs 24 clocked cycles of the typical modulator with ngspice's `rusage` and prints the cost of a cycle (outside CI) |
@@ -245,7 +245,6 @@ The Makefile builds a virtual environment in `build/venv` with the Python packag
 | `make crossed` | runs the crossed corners (outside CI) |
 | `make fit` | simulates the loop's impulse response on the schematic at typical, fits the compensation taps by closed-loop fitting and rewrites the unit counts in `spice/bunif_fcdac.spice` |
 | `make fit4` | simulates Bunif4's impulse responses on the extracted core at typical, fits k0, k1, F2's drive and the seven Fc taps, and rewrites `spice/bunif_fcdac7.spice` and F2's scale in `spice/bunif4_mod.spice` |
-| `make tone4` | runs Bunif4's transistor tone at ss_cold, ss_hot and ff_cold (outside CI, about an hour each) |
 | `make cost4` | runs 24 clocked cycles of the typical Bunif4 modulator with `rusage` (outside CI) |
 | `make spectrum4` | runs the typical Bunif4 modulator over 4,196 cycles with the last 4,096 kept (outside CI, about eight hours) |
 | `make logic` | runs the calibration engine's self-checking cases and reset test in Icarus |

@@ -208,6 +208,10 @@ The first cut's two dividers drew 91 uA at ss_cold on the same bench.
 | F2's strings moved off `v2` | -0.0035 |
 | F2's strings replaced by 20 kohm to `vcm` | +0.0070 |
 
-The damping follows the conductance at resonator 2's virtual grounds (R12 and F2 give about 70 uS against resonator 1's 57 uS from Rin and F1), which raises the op-amp's noise gain and lowers its loop gain. The k1 load on the output adds about 0.0005, and the strings' capacitance nothing, so a higher `K1_OHMS` cannot mend it. A 12 fF cap from each of resonator 2's outputs to the virtual ground on its Rp-Cp side (`xcd2p`, `xcd2n` in the top level) takes the damping back in proportion to w0 and lifts resonator 2's notch onto resonator 1's. Resonator 2 then reads +0.0022, +0.0017, +0.0029 and +0.0030 at its worst code at tt, ss_cold, ss_hot and ff_cold (10 fF gave +0.0027, +0.0022, +0.0034 and +0.0036). Because the two notches then coincide, resonator 1's pole fit from the input picks up resonator 2's poles too and scatters by about 0.002 from code to code, within the limit. The `opamp4` deck copies the top level by hand, so it needs the two caps as well; with them the op-amp reads 94.7 MHz and 76.4 degrees at its worst corners.
+The damping follows the conductance at resonator 2's virtual grounds (R12 and F2 give about 70 uS against resonator 1's 57 uS from Rin and F1), which raises the op-amp's noise gain and lowers its loop gain, by about 0.00019 of damping a microsiemens. The k1 load on the output adds about 0.0005, and the strings' capacitance nothing. Three mends were tried, and none is in the design. The row `damping_res2` stands in `signoff/pending` with its figures.
 
-**Resonator 1's fit at ss_hot after the damping caps.** With resonator 2's notch on resonator 1's, the `model4` bench stops at ss_hot, because resonator 1's numerator fit at code 16 leaves 16.7% of its peak against 15% (13.8% before the caps, 15.9% with 10 fF). Resonator 2's poles reach `x1` through k1, the summing node and k0, and with the k1 strings removed the fit leaves 9.4%. Fc strings twice as long (`K1_OHMS` of 28 kohm) bring it to 13.1%, but a tap step then leaves 5.6% of itself on the summing node at the sampling edge against 1.3% (a copy of Bunif's summing deck on the 7-tap DAC at tt). A 6 fF cap with 2.7 Mohm beside it keeps the notches 0.2% apart and damps as the 12 fF cap does with an ideal resistor (+0.0026 and 13.3% at ss_hot), but as an rppd string of 39 segments its own capacitance leaves resonator 2 at +0.0051 at ff_cold and the fit at 14.4% at ss_hot. The mend is open.
+1. *Longer Fc strings.* `K1_OHMS` two and four times larger lowered the worst damping by 0.0003 and 0.0004 only (the table above).
+2. *A cap across each Rp-Cp cross branch.* 12 fF from each of resonator 2's outputs to the virtual ground on its Rp-Cp side takes damping back in proportion to w0 and lifts resonator 2's notch onto resonator 1's. Resonator 2 then read +0.0022, +0.0017, +0.0029 and +0.0030 at its worst code at tt, ss_cold, ss_hot and ff_cold (10 fF: +0.0027, +0.0022, +0.0034, +0.0036), on the first-cut F DAC, commit 17d7af0. With both notches together, resonator 2's poles reach `x1` through k1, the summing node and k0, and resonator 1's numerator fit at code 16 at ss_hot left 16.7% of its peak against the bench's 15% (13.8% without the caps), so the `model4` bench stopped there, and rows that were met at ss_hot would have been lost. On the rail-switched F DAC (commit 616c224, scratch runs of the bench's operating-point seed, AC table and pole fit on copies of the netlists) the fit read 15.5% with the caps and 13.4% without. Fc strings 1.5 times longer brought it to 13.6%, but a tap step then left 3.4% of itself on the summing node at the sampling edge against 1.5% (a copy of Bunif's summing deck on the 7-tap DAC at tt), and the ss_cold operating point failed source stepping. With the summing node held at AC ground in the AC table, the fit read 9.4%, but resonator 1's damping rose to +0.0044 at ss_hot and the table no longer measured the network as it runs. At ss_cold the caps also scattered resonator 1's fitted damping to +0.0052 at code 3 against +0.002 at its neighbours. The caps were taken out.
+3. *A cap with a cross resistor, and more op-amp current.* A 6 fF cap with 2.7 Mohm beside it keeps the notches 0.2% apart and damps as the 12 fF cap does with an ideal resistor (+0.0026, fit 13.3% at ss_hot), but as an rppd string of 39 segments its own capacitance left resonator 2 at +0.0051 at ff_cold and the fit at 14.4% at ss_hot. Resonator 2's bias raised by 25% and 50% (the top-level mirror) moved its worst damping at ss_hot from +0.0066 to +0.0062 and +0.0060 only (commit 616c224, scratch runs as above).
+
+The open mend is less conductance on resonator 2's virtual grounds: F2 on strings 1.35 times longer at a drive swing 1.35 times larger would bring resonator 2 to resonator 1's 57 uS. That also lifts resonator 2's notch by about 0.2%, onto resonator 1's, so the fit's coupling through the summing node needs an answer of its own first.
