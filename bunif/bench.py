@@ -426,6 +426,7 @@ TRANSIENT_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1
                       (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32),
                       (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12", 32),
                       (".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12", 32))
+GEAR_ATTEMPTS = TRANSIENT_ATTEMPTS[1:]
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
 
 
@@ -447,19 +448,20 @@ def transient(context, folder, name, code, cycles, saves=(), files=MODULATOR_FIL
                          cycles + 2, files)
 
 
-def run_transient(context, folder, name, bench_text, before, after, cycles, files=MODULATOR_FILES):
-    """A transient of cycles periods between the control lines before and after, through the attempts above."""
-    for attempt, (options, steps_per_period) in enumerate(TRANSIENT_ATTEMPTS):
+def run_transient(context, folder, name, bench_text, before, after, cycles, files=MODULATOR_FILES,
+                  attempts=TRANSIENT_ATTEMPTS):
+    """A transient of cycles periods between the control lines before and after, through the attempts given."""
+    for attempt, (options, steps_per_period) in enumerate(attempts):
         control = [".control"] + list(before) + [tran_line(cycles, steps_per_period)] + list(after) + [".endc"]
         body = bench_text + f"\n{options}\n" + "\n".join(control)
         try:
             spice.run(spice.deck(f"modulator {name}", context, body, files), name, folder,
                       progress=(PERIOD, cycles))
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(TRANSIENT_ATTEMPTS) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
                 raise
-            print(f"{name}: timestep too small, repeating with {TRANSIENT_ATTEMPTS[attempt + 1][0]} "
-                  f"and a step cap of T/{TRANSIENT_ATTEMPTS[attempt + 1][1]}", flush=True)
+            print(f"{name}: timestep too small, repeating with {attempts[attempt + 1][0]} "
+                  f"and a step cap of T/{attempts[attempt + 1][1]}", flush=True)
             continue
         return spice.read_raw(pathlib.Path(folder) / f"{name}.raw")
 

@@ -276,17 +276,31 @@ The modulator's ports, conditions and budgets are those of the architecture. Ben
 
 ## Run times
 
-The clocked transistor runs set CI's time. `make cost` runs 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and prints the solver's work a cycle. Both rows below were measured on this machine within the same hour, with one or two other simulations running (runs K0 and K1):
+The clocked transistor runs set CI's time. `make cost` and `make cost4` run 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and print the solver's work a cycle. Every clocked transistor run uses trapezoidal integration with KLU and a step cap of T/8, and falls back to gear with a T/32 cap after a stop. Run K5 ran both decks under both settings side by side, four runs at once on this machine:
 
-| Design | Points a cycle | Newton iterations a point | Equations | Seconds a cycle |
-|---|---|---|---|---|
-| signoff's extraction of the core (391 MOS), comparator with a weak tail, breakpoint window (commit 26ab4d7) | 156.8 | 4.00 | 5,668 | 10.73 |
-| merged extraction (79 MOS), fast comparator, no breakpoints | 91.8 | 4.66 | 4,718 | 4.79 |
-| Bunif4: two merged cores, 29 flip-flops, 7-tap DACs (run K4) | 94.8 | 4.68 | 6,864 | 6.84 |
+| Design and settings | Points a cycle | Newton iterations a point | Equations | Device load | Seconds a cycle |
+|---|---|---|---|---|---|
+| Bunif, gear, T/32 | 91.8 | 4.66 | 4,718 | 83% | 2.97 |
+| Bunif, trapezoidal, KLU, T/8 | 59.8 | 5.11 | 4,718 | 87% | 1.86 (0.63) |
+| Bunif4, gear, T/32 | 94.8 | 4.68 | 6,864 | 83% | 6.04 |
+| Bunif4, trapezoidal, KLU, T/8 | 62.4 | 5.47 | 6,864 | 90% | 4.35 (0.72) |
 
-The cost of a Bunif cycle fell to 0.45 of its former value. The merged extraction removes a third of the device load and a sixth of the equations, and the comparator, which now decides within 0.25 to 0.86 ns of the edge, lets the solver's own step control through the decision without breakpoints. The architecture's target of 1.5 s a cycle halves the 3.1 to 3.3 s that an earlier host gave for the old deck. This machine runs the same deck about 3.3 times slower per Newton iteration (10.73 s), so the absolute target is missed here, and it stands in `signoff/pending`.
+A Bunif4 cycle costs 2.3 Bunif cycles under the present settings, because the 29 flip-flops of its delay line are most of its devices. A relative tolerance of 2e-3 on top of the present settings saved 0.89 (Bunif) and 0.91 (Bunif4) more in a second pair of runs side by side (run K6), and it stopped a whole Bunif4 transient on "timestep too small" in the design review, so it was not taken. Under the present settings Bunif's eight modulator runs kept every row (run B1):
 
-A Bunif4 cycle costs 1.43 times a Bunif cycle. It takes as many points and iterations, its equations are 1.45 times as many, and 82.5% of its time goes into device load (K4: `make cost4` on 6d5d074, with up to two other simulations running).
+| Bunif modulator | Tone (dB) | SNDR (dB) | F DAC ratio | Power (mW) | Model agreement (dB) |
+|---|---|---|---|---|---|
+| tt, gear (D2) | +0.414 | 37.71 | 0.4019 | 1.3121 | -0.359 |
+| tt, trapezoidal (B1) | +0.257 | 37.86 | 0.4078 | 1.3134 | -0.201 |
+| tt samples, gear (D2) | +0.139 to +0.264 | | | | |
+| tt samples, trapezoidal (B1) | +0.139 to +0.303 | 39.10 to 41.56 | 0.4027 to 0.4065 | 1.3033 to 1.3481 | -0.187 to -0.099 |
+| ss_cold, gear (D2) | +0.007 | 39.10 | 0.395 | 1.084 | -0.135 |
+| ss_cold, trapezoidal (B1) | -0.031 | 40.58 | 0.3943 | 1.0854 | -0.097 |
+| ss_hot, gear (D2) | +0.491 | 38.63 | 0.405 | 1.101 | -0.390 |
+| ss_hot, trapezoidal (B1) | +0.376 | 37.30 | 0.4025 | 1.1011 | -0.275 |
+| ff_cold, gear (D2) | +0.111 | 38.60 | 0.401 | 1.556 | -0.236 |
+| ff_cold, trapezoidal (B1) | +0.137 | 38.41 | 0.4049 | 1.5567 | -0.262 |
+
+A one-bit loop does not repeat its bitstream under other solver settings, so the rows are compared, not the bits.
 
 The block simulations behind the model (AC tables at 32 codes, the AC table with `osc` high, DAC probes, noise, tap delay and comparator offset) now take 91 to 99 s a run with eight runs side by side (run D1, the same in D2), against 4 to 18 minutes in run C3. Every command bench simulates its own.
 
@@ -307,6 +321,9 @@ The targets of the architecture for CI are missed on this machine: 40 minutes on
 
 Runs:
 - K0: `make cost` in a copy of commit 26ab4d7 with the cost bench added.
+- K5: `make cost` and `make cost4` on commit 379fa85 and, for the gear rows, in a checkout of commit 10ecc97, whose decks are the same, all four side by side on this machine in one hour.
+- K6: the same two decks on commit 379fa85 beside a copy whose first transient attempt takes `reltol=2e-3`, four runs side by side, while other simulations ran: 3.65 and 3.24 s a Bunif cycle, 5.86 and 5.35 s a Bunif4 cycle.
+- B1: `signoff sim signoff/bunif.toml modulator --corner X` at each corner on commit 379fa85 (the tt corner with its four mismatch samples, the others with `--samples 0`), two to five runs side by side.
 - K1: `make cost` on commit c5df0d6, whose transient is that of this commit.
 - D1: `.ci/run` from a fresh clone of commit d88e03c beside the shared folder, with an empty HOME, on this 8-core machine. It ended SIGNOFF FAIL on three items that were then mended: the logic cases lacked the model's new oscillation shift, the block network's seed at ss_hot sample 4 needed ngspice's transient operating point, and the out-of-reach attempts were not named as files.
 - D2: `.ci/run` from a fresh clone of commit 8f59156, the mended code, with an empty HOME, on this 8-core machine. It passed its 216 tests, ended SIGNOFF PASS on `bunif_core` and SIGNOFF OPEN on `bunif` with only `oscillation_frequency` open (37 of 38 rows, three faults of three), and exited 0. Its figures are those of D1 wherever D1 gave one.

@@ -215,3 +215,5 @@ The damping follows the conductance at resonator 2's virtual grounds (R12 and F2
 3. *A cap with a cross resistor, and more op-amp current.* A 6 fF cap with 2.7 Mohm beside it keeps the notches 0.2% apart and damps as the 12 fF cap does with an ideal resistor (+0.0026, fit 13.3% at ss_hot), but as an rppd string of 39 segments its own capacitance left resonator 2 at +0.0051 at ff_cold and the fit at 14.4% at ss_hot. Resonator 2's bias raised by 25% and 50% (the top-level mirror) moved its worst damping at ss_hot from +0.0066 to +0.0062 and +0.0060 only (commit 616c224, scratch runs as above).
 
 The open mend is less conductance on resonator 2's virtual grounds: F2 on strings 1.35 times longer at a drive swing 1.35 times larger would bring resonator 2 to resonator 1's 57 uS. That also lifts resonator 2's notch by about 0.2%, onto resonator 1's, so the fit's coupling through the summing node needs an answer of its own first.
+
+**The fit's run scale smeared F1's pulses.** `make fit4` drives both F DACs at 0.3 of F1's swing, so that resonator 2 does not clip in the open-loop impulse runs. With the Thevenin resistance of taps 1 to 5 held at its design value, the upper arm is that resistance over 0.16 times the scale, which at scale 0.3 is 375 to 833 kohm of rppd whose own RC left F1's taps up to 16.5% short half a cycle after the edge (the `fdac7` bench with F1 at scale 0.3, tt). The fit on those responses read 7.16% of the NTF peak, with k0 at +6.7 and k1 at -3.5, against 3.09% on the first-cut F DAC. Below scale 1 the upper arms of taps 1 to 5 now stay at their scale-1 length and the string takes the Thevenin share that they give up, so the built scales (1 and F2's) are unchanged and F1's taps at scale 0.3 read 0.07% at tt.
