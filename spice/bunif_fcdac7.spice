@@ -39,56 +39,52 @@ xckn sn vss cap_cmim w=4.1u l=4.1u ; same as sp
 * A path of positive sign runs its p string to sp and its n string to sn, a
 * negative one the other way round. The block below is rewritten by make fit4.
 * fitted taps begin
-* Fitted by make fit4 (scripts/fit4_schematic.py) on the extracted core at tt, code 13, commit f4c5420 with local changes: NTF error 3.13% of its peak, 3.10% as built.
-* k0, 460 squares, negative
-xrk0p_1 x1n rk0p_1 vss rppd w=0.5u l=115u b=0
-xrk0p_2 rk0p_1 sp vss rppd w=0.5u l=115u b=0
-xrk0n_1 x1p rk0n_1 vss rppd w=0.5u l=115u b=0
-xrk0n_2 rk0n_1 sn vss rppd w=0.5u l=115u b=0
+* Fitted by make fit4 (scripts/fit4_schematic.py) on the extracted core at tt, code 13, commit a3523ec: NTF error 3.32% of its peak, 3.42% as built.
+* k0, 196 squares, negative
+xrk0p_1 x1n sp vss rppd w=0.5u l=98u b=0
+xrk0n_1 x1p sn vss rppd w=0.5u l=98u b=0
 * k1, 55 squares, positive
 xrk1p_1 x2p sp vss rppd w=0.5u l=27.5u b=0
 xrk1n_1 x2n sn vss rppd w=0.5u l=27.5u b=0
-* fc0, 271 squares, positive
-xrfc0p_1 d0h sp vss rppd w=0.5u l=135.5u b=0
-xrfc0n_1 d0l sn vss rppd w=0.5u l=135.5u b=0
-* fc1, 269 squares, negative
-xrfc1p_1 d1l sp vss rppd w=0.5u l=134.5u b=0
-xrfc1n_1 d1h sn vss rppd w=0.5u l=134.5u b=0
-* fc2, 312 squares, positive
-xrfc2p_1 d2h rfc2p_1 vss rppd w=0.5u l=78u b=0
-xrfc2p_2 rfc2p_1 sp vss rppd w=0.5u l=78u b=0
-xrfc2n_1 d2l rfc2n_1 vss rppd w=0.5u l=78u b=0
-xrfc2n_2 rfc2n_1 sn vss rppd w=0.5u l=78u b=0
-* fc3, 440 squares, negative
-xrfc3p_1 d3l rfc3p_1 vss rppd w=0.5u l=110u b=0
-xrfc3p_2 rfc3p_1 sp vss rppd w=0.5u l=110u b=0
-xrfc3n_1 d3h rfc3n_1 vss rppd w=0.5u l=110u b=0
-xrfc3n_2 rfc3n_1 sn vss rppd w=0.5u l=110u b=0
-* fc4, 780 squares, positive
-xrfc4p_1 d4h rfc4p_1 vss rppd w=0.5u l=130u b=0
-xrfc4p_2 rfc4p_1 rfc4p_2 vss rppd w=0.5u l=130u b=0
-xrfc4p_3 rfc4p_2 sp vss rppd w=0.5u l=130u b=0
-xrfc4n_1 d4l rfc4n_1 vss rppd w=0.5u l=130u b=0
-xrfc4n_2 rfc4n_1 rfc4n_2 vss rppd w=0.5u l=130u b=0
-xrfc4n_3 rfc4n_2 sn vss rppd w=0.5u l=130u b=0
-* fc5, 2088 squares, negative
-xrfc5p_1 d5l rfc5p_1 vss rppd w=0.5u l=130.5u b=0
-xrfc5p_2 rfc5p_1 rfc5p_2 vss rppd w=0.5u l=130.5u b=0
-xrfc5p_3 rfc5p_2 rfc5p_3 vss rppd w=0.5u l=130.5u b=0
-xrfc5p_4 rfc5p_3 rfc5p_4 vss rppd w=0.5u l=130.5u b=0
-xrfc5p_5 rfc5p_4 rfc5p_5 vss rppd w=0.5u l=130.5u b=0
-xrfc5p_6 rfc5p_5 rfc5p_6 vss rppd w=0.5u l=130.5u b=0
-xrfc5p_7 rfc5p_6 rfc5p_7 vss rppd w=0.5u l=130.5u b=0
-xrfc5p_8 rfc5p_7 sp vss rppd w=0.5u l=130.5u b=0
-xrfc5n_1 d5h rfc5n_1 vss rppd w=0.5u l=130.5u b=0
-xrfc5n_2 rfc5n_1 rfc5n_2 vss rppd w=0.5u l=130.5u b=0
-xrfc5n_3 rfc5n_2 rfc5n_3 vss rppd w=0.5u l=130.5u b=0
-xrfc5n_4 rfc5n_3 rfc5n_4 vss rppd w=0.5u l=130.5u b=0
-xrfc5n_5 rfc5n_4 rfc5n_5 vss rppd w=0.5u l=130.5u b=0
-xrfc5n_6 rfc5n_5 rfc5n_6 vss rppd w=0.5u l=130.5u b=0
-xrfc5n_7 rfc5n_6 rfc5n_7 vss rppd w=0.5u l=130.5u b=0
-xrfc5n_8 rfc5n_7 sn vss rppd w=0.5u l=130.5u b=0
-* fc6, 8432 squares, positive
+* fc0, 257 squares, positive
+xrfc0p_1 d0h sp vss rppd w=0.5u l=128.5u b=0
+xrfc0n_1 d0l sn vss rppd w=0.5u l=128.5u b=0
+* fc1, 251 squares, negative
+xrfc1p_1 d1l sp vss rppd w=0.5u l=125.5u b=0
+xrfc1n_1 d1h sn vss rppd w=0.5u l=125.5u b=0
+* fc2, 292 squares, positive
+xrfc2p_1 d2h rfc2p_1 vss rppd w=0.5u l=73u b=0
+xrfc2p_2 rfc2p_1 sp vss rppd w=0.5u l=73u b=0
+xrfc2n_1 d2l rfc2n_1 vss rppd w=0.5u l=73u b=0
+xrfc2n_2 rfc2n_1 sn vss rppd w=0.5u l=73u b=0
+* fc3, 408 squares, negative
+xrfc3p_1 d3l rfc3p_1 vss rppd w=0.5u l=102u b=0
+xrfc3p_2 rfc3p_1 sp vss rppd w=0.5u l=102u b=0
+xrfc3n_1 d3h rfc3n_1 vss rppd w=0.5u l=102u b=0
+xrfc3n_2 rfc3n_1 sn vss rppd w=0.5u l=102u b=0
+* fc4, 717 squares, positive
+xrfc4p_1 d4h rfc4p_1 vss rppd w=0.5u l=119.5u b=0
+xrfc4p_2 rfc4p_1 rfc4p_2 vss rppd w=0.5u l=119.5u b=0
+xrfc4p_3 rfc4p_2 sp vss rppd w=0.5u l=119.5u b=0
+xrfc4n_1 d4l rfc4n_1 vss rppd w=0.5u l=119.5u b=0
+xrfc4n_2 rfc4n_1 rfc4n_2 vss rppd w=0.5u l=119.5u b=0
+xrfc4n_3 rfc4n_2 sn vss rppd w=0.5u l=119.5u b=0
+* fc5, 1792 squares, negative
+xrfc5p_1 d5l rfc5p_1 vss rppd w=0.5u l=128u b=0
+xrfc5p_2 rfc5p_1 rfc5p_2 vss rppd w=0.5u l=128u b=0
+xrfc5p_3 rfc5p_2 rfc5p_3 vss rppd w=0.5u l=128u b=0
+xrfc5p_4 rfc5p_3 rfc5p_4 vss rppd w=0.5u l=128u b=0
+xrfc5p_5 rfc5p_4 rfc5p_5 vss rppd w=0.5u l=128u b=0
+xrfc5p_6 rfc5p_5 rfc5p_6 vss rppd w=0.5u l=128u b=0
+xrfc5p_7 rfc5p_6 sp vss rppd w=0.5u l=128u b=0
+xrfc5n_1 d5h rfc5n_1 vss rppd w=0.5u l=128u b=0
+xrfc5n_2 rfc5n_1 rfc5n_2 vss rppd w=0.5u l=128u b=0
+xrfc5n_3 rfc5n_2 rfc5n_3 vss rppd w=0.5u l=128u b=0
+xrfc5n_4 rfc5n_3 rfc5n_4 vss rppd w=0.5u l=128u b=0
+xrfc5n_5 rfc5n_4 rfc5n_5 vss rppd w=0.5u l=128u b=0
+xrfc5n_6 rfc5n_5 rfc5n_6 vss rppd w=0.5u l=128u b=0
+xrfc5n_7 rfc5n_6 sn vss rppd w=0.5u l=128u b=0
+* fc6, 8704 squares, positive
 xrfc6p_1 d6h rfc6p_1 vss rppd w=0.5u l=136u b=0
 xrfc6p_2 rfc6p_1 rfc6p_2 vss rppd w=0.5u l=136u b=0
 xrfc6p_3 rfc6p_2 rfc6p_3 vss rppd w=0.5u l=136u b=0
@@ -119,7 +115,8 @@ xrfc6p_27 rfc6p_26 rfc6p_27 vss rppd w=0.5u l=136u b=0
 xrfc6p_28 rfc6p_27 rfc6p_28 vss rppd w=0.5u l=136u b=0
 xrfc6p_29 rfc6p_28 rfc6p_29 vss rppd w=0.5u l=136u b=0
 xrfc6p_30 rfc6p_29 rfc6p_30 vss rppd w=0.5u l=136u b=0
-xrfc6p_31 rfc6p_30 sp vss rppd w=0.5u l=136u b=0
+xrfc6p_31 rfc6p_30 rfc6p_31 vss rppd w=0.5u l=136u b=0
+xrfc6p_32 rfc6p_31 sp vss rppd w=0.5u l=136u b=0
 xrfc6n_1 d6l rfc6n_1 vss rppd w=0.5u l=136u b=0
 xrfc6n_2 rfc6n_1 rfc6n_2 vss rppd w=0.5u l=136u b=0
 xrfc6n_3 rfc6n_2 rfc6n_3 vss rppd w=0.5u l=136u b=0
@@ -150,7 +147,8 @@ xrfc6n_27 rfc6n_26 rfc6n_27 vss rppd w=0.5u l=136u b=0
 xrfc6n_28 rfc6n_27 rfc6n_28 vss rppd w=0.5u l=136u b=0
 xrfc6n_29 rfc6n_28 rfc6n_29 vss rppd w=0.5u l=136u b=0
 xrfc6n_30 rfc6n_29 rfc6n_30 vss rppd w=0.5u l=136u b=0
-xrfc6n_31 rfc6n_30 sn vss rppd w=0.5u l=136u b=0
+xrfc6n_31 rfc6n_30 rfc6n_31 vss rppd w=0.5u l=136u b=0
+xrfc6n_32 rfc6n_31 sn vss rppd w=0.5u l=136u b=0
 * fitted taps end
 
 * wire loads
