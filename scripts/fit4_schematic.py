@@ -39,7 +39,12 @@ EXTRACTED = ROOT / "build" / "layout" / "bunif_res.spice"
 SQUARE_OHMS = 253.9
 END_OHMS = 140.0
 SEGMENT_OHMS = 70e3
-K1_OHMS = 14e3
+# Resonator 2's output drives resonator 1's through k1, the summing node and
+# k0, and at 14 kohm that path put resonator 2's poles into resonator 1's
+# response at the slow corners (17.5% of its peak left by the one-resonance
+# fit at ss_hot). At 28 kohm it leaves 13.4%, and a tap step leaves 4 to 5% of
+# itself on the summing node at the sampling edge against 1.0 to 1.2%.
+K1_OHMS = 28e3
 OPEN_OHMS = 3e6
 INVERTER_OHMS = 500.0
 F2_BEGIN, F2_END = "* F2 scale begins", "* F2 scale ends"
