@@ -102,7 +102,7 @@ xres2 v2p v2n v2p v2n x2p x2n vcm ibias2 d0 d1 d2 d3 d4 osc vdd vss bunif_res
 * over k1 through R12 (2.97). make fit4 rewrites it between the marker lines.
 xfdac1 a0 a1 a2 a3 a4 a5 a6 a0b a1b a2b a3b a4b a5b a6b v1p v1n vrefp vrefn vdd vss bunif_fdac7 scale=1
 * F2 scale begins
-xfdac2 b0 b1 b2 b3 b4 b5 b6 b0b b1b b2b b3b b4b b5b b6b v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale=2.4916
+xfdac2 b0 b1 b2 b3 b4 b5 b6 b0b b1b b2b b3b b4b b5b b6b v2p v2n vrefp vrefn vdd vss bunif_fdac7 scale=2.5231
 * F2 scale ends
 xfcdac c0 c1 c2 c3 c4 c5 c6 c0b c1b c2b c3b c4b c5b c6b x1p x1n x2p x2n sp sn vrefp vrefn vdd vss bunif_fcdac7
 

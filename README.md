@@ -184,7 +184,7 @@ The arms include the inverter's on-resistance at tt (189 ohm at 24 um, 378 ohm a
 
 F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larger conductance that the loop asks of F2 moved resonator 2's notch 1.2% below resonator 1's when it was built from strings. Rin is 138.5 kohm (1.11 times F1's parallel tap resistance at full swing), and R12 is 49 kohm, which puts resonator 2's swing near 0.23 V a side at -6 dBFS. Each core's op-amp takes its own copy of the 10 uA reference. Rin, R12, their park switches and resonator 1's reset switches form the subcircuit `bunif4_input`, and the bias mirror forms `bunif4_bias`, so that the op-amp bench of resonator 2 places the top level's own devices. R12 and F2 load resonator 2's virtual grounds more than Rin and F1 load resonator 1's, and the op-amp's lower loop gain damps resonator 2 beyond the architecture's 0.005 at some codes (design notes, "Resonator 2 overdamped in Bunif4's network").
 
-`make fit4` fits the compensation taps on the extracted core at typical. It simulates the impulse responses of resonator 1 and of resonator 2 for a `cal_bit` step, once with F2 active and once with F2's taps held, so that each path is pulsed alone, fits k0, k1, k1·k2 and the seven Fc taps by the closed-loop fit of the reference paper's Section III-B, sets F2's drive from k1·k2 over k1, and writes the paths into `spice/bunif_fcdac7.spice` and the F2 scale into `spice/bunif4_mod.spice`. The impulse runs keep gear integration with a T/32 step cap, because their rows on resonator 1 are a few millivolts. The fit on the ideal resonators reproduces the target NTF's impulse response within 0.18% of its peak, and on the extracted core with the rail-switched F DAC within 3.32% (3.42% as built, `make fit4` on commit a3523ec, which set F2's scale to 2.4916).
+`make fit4` fits the compensation taps on the extracted core at typical. It simulates the impulse responses of resonator 1 and of resonator 2 for a `cal_bit` step, once with F2 active and once with F2's taps held, so that each path is pulsed alone, fits k0, k1, k1·k2 and the seven Fc taps by the closed-loop fit of the reference paper's Section III-B, sets F2's drive from k1·k2 over k1, and writes the paths into `spice/bunif_fcdac7.spice` and the F2 scale into `spice/bunif4_mod.spice`. The impulse runs keep gear integration with a T/32 step cap, because their rows on resonator 1 are a few millivolts. The fit on the ideal resonators reproduces the target NTF's impulse response within 0.18% of its peak, and on the extracted core with the rail-switched F DAC within 3.34% (3.35% as built, `make fit4` on commit 6e4b086, which set F2's scale to 2.5231).
 
 `model/bunif4_model.sv` holds both resonators in Bunif's exact form, each with its own natural frequency and damping at every code from a pole fit of its own core's AC response in the clock-stopped network (resonator 2 as the ratio of its output to resonator 1's), and each clipped at the knee of a DC sweep of the core. F1, F2, Rin and R12 come from operating points of the network, the Fc taps and the k0 and k1 paths from a copy of the Fc DAC, and the tap delays from a transient of the delay line. The engine is Bunif's, unchanged, and counts resonator 2's oscillation on `dout`.
 
