@@ -39,7 +39,7 @@ xckn sn vss cap_cmim w=4.1u l=4.1u ; same as sp
 * A path of positive sign runs its p string to sp and its n string to sn, a
 * negative one the other way round. The block below is rewritten by make fit4.
 * fitted taps begin
-* Fitted by make fit4 (scripts/fit4_schematic.py) on the extracted core at tt, code 13, commit 6e4b086 with local changes: NTF error 3.34% of its peak, 3.35% as built.
+* Fitted by make fit4 (scripts/fit4_schematic.py) on the extracted core at tt, code 13, commit 6e4b086: NTF error 3.34% of its peak, 3.35% as built.
 * k0, 394 squares, negative
 xrk0p_1 x1n rk0p_1 vss rppd w=0.5u l=98.5u b=0
 xrk0p_2 rk0p_1 sp vss rppd w=0.5u l=98.5u b=0
