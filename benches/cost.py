@@ -12,8 +12,10 @@ from bunif import bench, spice
 # both cores' AC at typical. A fixed code keeps the AC table out of the run,
 # and any code near the notch costs the same.
 MODULATORS = {
-    "bunif": {"code": 13, "files": bench.MODULATOR_FILES, "subcircuit": "bunif_mod"},
-    "bunif4": {"code": 13, "files": ("spice/bunif4_mod.spice",), "subcircuit": "bunif4_mod"},
+    "bunif": {"code": 13, "files": bench.MODULATOR_FILES, "subcircuit": "bunif_mod",
+              "attempts": bench.TRANSIENT_ATTEMPTS},
+    "bunif4": {"code": 13, "files": ("spice/bunif4_mod.spice",), "subcircuit": "bunif4_mod",
+               "attempts": bench.GEAR_ATTEMPTS},
 }
 CYCLES = 24
 TONE = bench.NOTCH + 160e3
@@ -60,7 +62,7 @@ def main(argv=None):
           f"load average {os.getloadavg()[0]:.1f}", flush=True)
     text = bench.testbench(code, amplitude=0.5 * bench.FULL_SCALE, frequency=TONE, subcircuit=modulator["subcircuit"])
     vectors = bench.run_transient(context, folder, "cost", text, ["option noinit", "save v(dout) v(clk)"],
-                                  ["rusage all", "write cost.raw"], periods, modulator["files"])
+                                  ["rusage all", "write cost.raw"], periods, modulator["files"], modulator["attempts"])
     log = (folder / "cost.log").read_text()
     usage = read_usage(log)
     print(f"cost: transient done, load average {os.getloadavg()[0]:.1f}", flush=True)
@@ -69,7 +71,7 @@ def main(argv=None):
     deck = (folder / "cost.sp").read_text()
     options = [line for line in deck.splitlines() if line.startswith(".options")][-1]
     tran = [line for line in deck.splitlines() if line.startswith("tran ")][-1]
-    attempt = [attempt_options for attempt_options, _ in bench.TRANSIENT_ATTEMPTS].index(options)
+    attempt = [attempt_options for attempt_options, _ in modulator["attempts"]].index(options)
     print(f"cost: finished on attempt {attempt + 1} ({options}; {tran})", flush=True)
 
     # Check that the loop ran through every cycle

@@ -415,13 +415,14 @@ def error_pct(notch_hz):
 
 
 # Clocked runs use trapezoidal integration with KLU and a step cap of T/8,
-# which took 0.67 of the time of gear with a T/32 cap on both modulators'
-# cost decks, with every modulator row still met. A relative tolerance of
-# 1e-3 halves the run time against 1e-4. The comparator decides within
+# which took 0.63 of the time of gear with a T/32 cap on Bunif's cost deck,
+# with every row of Bunif's eight modulator runs still met. A relative
+# tolerance of 1e-3 halves the run time against 1e-4. The comparator decides within
 # about 0.9 ns of the rising edge, so the default truncation-error tolerance
 # steps through the decision without help. A run that stops is repeated on
 # gear with the T/32 cap, then with trtol=1, then at reltol=1e-4. The 1 Tohm
-# shunts give the trim banks' floating plates a DC path.
+# shunts give the trim banks' floating plates a DC path. Bunif4 starts on
+# gear, because trapezoidal integration stopped its tone at every corner.
 TRANSIENT_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12", 8),
                       (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32),
                       (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12", 32),
@@ -436,7 +437,8 @@ def tran_line(cycles, steps_per_period):
     return f"tran {step / 4} {cycles * PERIOD} 0 {step}"
 
 
-def transient(context, folder, name, code, cycles, saves=(), files=MODULATOR_FILES, **stimulus):
+def transient(context, folder, name, code, cycles, saves=(), files=MODULATOR_FILES, attempts=TRANSIENT_ATTEMPTS,
+               **stimulus):
     """Clocked run of the modulator; returns the saved vectors.
 
     files are the netlists above the signed-off cells, and a subcircuit in
@@ -445,7 +447,7 @@ def transient(context, folder, name, code, cycles, saves=(), files=MODULATOR_FIL
     vectors = ["v(dout)", "v(clk)"] + [f"i({source})" for source in SUPPLIES] + list(saves)
     before = ["option noinit", "save " + " ".join(vectors)]
     return run_transient(context, folder, name, testbench(code, **stimulus), before, [f"write {name}.raw"],
-                         cycles + 2, files)
+                         cycles + 2, files, attempts)
 
 
 def run_transient(context, folder, name, bench_text, before, after, cycles, files=MODULATOR_FILES,

@@ -250,12 +250,12 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 48
      - The delay line is most of a clocked cycle. Bunif4's 29 ``sg13g2_dfrbp_1`` are 986 of its about 1,230 MOS, and a second copy of Bunif's delay line raised a 24-cycle typical run from 90.8 to 137.3 s.
      - serious
-     - The solver settings of finding 49 came first. With them, CI holds the four Bunif4 tones within its budget (README, run G1), so the half-cycle stages keep their flip-flops and no lock-up latch was built.
+     - The solver settings of finding 49 came first. CI with the four Bunif4 tones then stays within its budget of 100 minutes on eight cores (README, run G1), so the half-cycle stages keep their flip-flops and no lock-up latch was built.
      - ``make cost``, ``make cost4``; README CI time
    * - 49
      - Clocked runs used gear integration with a T/32 step cap, the costliest settings. Trapezoidal integration with KLU and a T/8 cap took 0.67 of the time on both cost decks.
      - serious
-     - Every clocked transistor run takes trapezoidal integration, KLU and a T/8 cap, with gear at T/32 as the fallback after a stop. Side by side, a cycle costs 0.63 (Bunif) and 0.72 (Bunif4) of the old settings' time, and Bunif's eight modulator runs kept every row (README, runs K5 and B1). A relative tolerance of 2e-3 saved only 0.89 and 0.91 more on the cost decks, and stopped a whole Bunif4 run, so it was not taken.
+     - Bunif's clocked runs take trapezoidal integration, KLU and a T/8 cap, with gear at T/32 as the fallback after a stop. Side by side, a Bunif cycle costs 0.63 of the old settings' time, and Bunif's eight modulator runs kept every row (README, runs K5 and B1). On Bunif4 the same settings cost 0.72 on the 24-cycle deck, but they stopped the tone at all four corners in run G1, so Bunif4's clocked runs keep gear at T/32. A relative tolerance of 2e-3 saved only 0.89 and 0.91 more on the cost decks, so it was not taken.
      - ``make cost``, ``make cost4``; every modulator row of ``bunif`` and ``bunif4``
    * - 50
      - The F DAC's NMOS switches pass F2's 0.54 V level with about 0.5 V of gate drive at 1.08 V, so F2's tap 3 sat 12.7% of its swing off its level at ss_cold.

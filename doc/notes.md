@@ -219,3 +219,5 @@ The open mend is less conductance on resonator 2's virtual grounds: F2 on string
 **The fit's run scale smeared F1's pulses.** `make fit4` drives both F DACs at 0.3 of F1's swing, so that resonator 2 does not clip in the open-loop impulse runs. With the Thevenin resistance of taps 1 to 5 held at its design value, the upper arm is that resistance over 0.16 times the scale, which at scale 0.3 is 375 to 833 kohm of rppd whose own RC left F1's taps up to 16.5% short half a cycle after the edge (the `fdac7` bench with F1 at scale 0.3, tt). The fit on those responses read 7.16% of the NTF peak, with k0 at +6.7 and k1 at -3.5, against 3.09% on the first-cut F DAC. Below scale 1 the upper arms of taps 1 to 5 now stay at their scale-1 length and the string takes the Thevenin share that they give up, so the built scales (1 and F2's) are unchanged and F1's taps at scale 0.3 read 0.07% at tt.
 
 **Resonator 2 in resonator 1's fit after the refit.** Refitted on the rail-switched F DAC, the k0 path came out at 50 kohm against 116 kohm on the first cut, with k1 at 14 kohm. Resonator 2's output reaches resonator 1's through k1, the summing node and k0, so the stronger k0 put resonator 2's poles into resonator 1's response from the input, and the one-resonance numerator fit at code 16 left 15.7% of the peak at ss_cold and 17.5% at ss_hot against the bench's 15%. A `.ci/run` of commit 90d2e47 (run G0) stopped the `modulator4` bench on it at both slow corners and was ended there. With every Fc string twice as long (`K1_OHMS` of 28 kohm) the same AC table reads 11.8% at ss_cold and 13.4% at ss_hot, and with the summing node held at AC ground 9.2% at ss_hot (scratch runs of the bench's seed, AC table and pole fit on copies of the netlists of commit 90d2e47). The cost is the summing node's settling: a tap step leaves 4.2% (tt) and 5.1% (ss_hot) of itself on the node at the sampling edge against 1.0% and 1.2%, on a copy of Bunif's summing deck with the 7-tap DAC, because the longer strings' own RC dominates (halving the comparator's kick caps moved it by 0.2% only). The Fc strings are now twice as long and the Fc DAC was fitted again.
+
+**Trapezoidal integration stopped on Bunif4.** In run G1 the first attempt of Bunif4's tone, trapezoidal integration with KLU and a T/8 cap, stopped on "timestep too small" after 25 to 50 cycles at ss_cold and ff_cold, 200 to 225 at ss_hot and 450 to 475 at tt (the bench prints every 25th cycle), and each run repeated from reset on gear with the T/32 cap, which finished. All eight of Bunif's runs went through on it. The wasted attempts cost up to 40 minutes of a run, so Bunif4's clocked runs (`modulator4`, `make cost4`, `make spectrum4`) now start on gear with the T/32 cap, which is the deck that finished in G1, and Bunif's keep the cheaper settings. The cause of the stops was not found, and the lead left to try is trapezoidal integration with some damping of its own (ngspice's `xmu`).
