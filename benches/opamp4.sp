@@ -1,6 +1,10 @@
 Bunif4 resonator 2 op-amp loop gain in its own network
 .include spice/bunif4_mod.spice
 
+* Give the trim banks' floating plates a DC path. Without it the operating
+* point at code 0 failed gmin and source stepping at ss_cold.
+.options rshunt=1e12
+
 * supplies, references and bias
 vsup vdd 0 {vdd}
 vcmref vcmsrc 0 0.40
