@@ -421,8 +421,8 @@ def error_pct(notch_hz):
 # about 0.9 ns of the rising edge, so the default truncation-error tolerance
 # steps through the decision without help. A run that stops is repeated on
 # gear with the T/32 cap, then with trtol=1, then at reltol=1e-4. The 1 Tohm
-# shunts give the trim banks' floating plates a DC path. Bunif4 starts on
-# gear, because trapezoidal integration stopped its tone at every corner.
+# shunts give the trim banks' floating plates a DC path. Bunif4's tone, the
+# oscillator and the impulse runs of both fits start on gear with the T/32 cap.
 TRANSIENT_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12", 8),
                       (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32),
                       (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12", 32),
