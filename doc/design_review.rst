@@ -255,7 +255,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 49
      - Clocked runs used gear integration with a T/32 step cap, the costliest settings. Trapezoidal integration with KLU and a T/8 cap took 0.67 of the time on both cost decks.
      - serious
-     - Bunif's clocked runs take trapezoidal integration, KLU and a T/8 cap, with gear at T/32 as the fallback after a stop. Side by side, a Bunif cycle costs 0.63 of the old settings' time, and Bunif's eight modulator runs kept every row (README, runs K5 and B1). On Bunif4 the same settings cost 0.72 on the 24-cycle deck, but they stopped the tone at all four corners in run G1, so Bunif4's clocked runs keep gear at T/32. A relative tolerance of 2e-3 saved only 0.89 and 0.91 more on the cost decks, so it was not taken.
+     - Bunif's clocked runs take trapezoidal integration, KLU and a T/8 cap, with gear at T/32 as the fallback after a stop. Side by side, a Bunif cycle costs 0.63 of the old settings' time, and Bunif's eight modulator runs kept every row (README, runs K5 and B1). On Bunif4 the same settings cost 0.72 on the 24-cycle deck, but they stopped the tone at all four corners in run G1, so Bunif4's clocked runs keep gear at T/32. The oscillator bench and both fits keep gear at T/32 too, because the trapezoidal rule at T/8 read the oscillation 0.1% low. A relative tolerance of 2e-3 saved only 0.89 and 0.91 more on the cost decks, so it was not taken.
      - ``make cost``, ``make cost4``; every modulator row of ``bunif`` and ``bunif4``
    * - 50
      - The F DAC's NMOS switches pass F2's 0.54 V level with about 0.5 V of gate drive at 1.08 V, so F2's tap 3 sat 12.7% of its swing off its level at ss_cold.

@@ -221,3 +221,5 @@ The open mend is less conductance on resonator 2's virtual grounds: F2 on string
 **Resonator 2 in resonator 1's fit after the refit.** Refitted on the rail-switched F DAC, the k0 path came out at 50 kohm against 116 kohm on the first cut, with k1 at 14 kohm. Resonator 2's output reaches resonator 1's through k1, the summing node and k0, so the stronger k0 put resonator 2's poles into resonator 1's response from the input, and the one-resonance numerator fit at code 16 left 15.7% of the peak at ss_cold and 17.5% at ss_hot against the bench's 15%. A `.ci/run` of commit 90d2e47 (run G0) stopped the `modulator4` bench on it at both slow corners and was ended there. With every Fc string twice as long (`K1_OHMS` of 28 kohm) the same AC table reads 11.8% at ss_cold and 13.4% at ss_hot, and with the summing node held at AC ground 9.2% at ss_hot (scratch runs of the bench's seed, AC table and pole fit on copies of the netlists of commit 90d2e47). The cost is the summing node's settling: a tap step leaves 4.2% (tt) and 5.1% (ss_hot) of itself on the node at the sampling edge against 1.0% and 1.2%, on a copy of Bunif's summing deck with the 7-tap DAC, because the longer strings' own RC dominates (halving the comparator's kick caps moved it by 0.2% only). The Fc strings are now twice as long and the Fc DAC was fitted again.
 
 **Trapezoidal integration stopped on Bunif4.** In run G1 the first attempt of Bunif4's tone, trapezoidal integration with KLU and a T/8 cap, stopped on "timestep too small" after 25 to 50 cycles at ss_cold and ff_cold, 200 to 225 at ss_hot and 475 to 500 at tt (the bench prints every 25th cycle), and each run repeated from reset on gear with the T/32 cap, which finished. All eight of Bunif's runs went through on it. The wasted attempts cost up to 40 minutes of a run, so Bunif4's clocked runs (`modulator4`, `make cost4`, `make spectrum4`) now start on gear with the T/32 cap, which is the deck that finished in G1, and Bunif's keep the cheaper settings. The cause of the stops was not found, and the lead left to try is trapezoidal integration with some damping of its own (ngspice's `xmu`).
+
+**Trapezoidal integration moved the oscillation frequency.** In run G1 the oscillator bench, on trapezoidal integration with a T/8 cap, read the transistor oscillation at -0.158, +0.278, -0.058 and -0.125% from the AC notch at tt, ss_cold, ss_hot and ff_cold, against -0.057, +0.387, +0.053 and -0.020% on gear with a T/32 cap (run D2), so three corners fell outside the 0.1% row where only ss_cold had been. The shift is the same 0.10 to 0.11% at every corner, which is the phase error of the trapezoidal rule at about 0.2 rad a step at 8 MHz. The oscillator bench and Bunif's `make fit` keep gear with the T/32 cap, as `make fit4` does, and only the modulator tones of Bunif, whose rows read the bitstream, take the cheaper settings.
