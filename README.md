@@ -80,6 +80,8 @@ The oscillation misses its 0.1% at ss_cold after six recorded attempts (`doc/att
 
 The fast comparator moved the recovered tone up by 0.1 to 0.3 dB against run C3 (+0.414 dB at tt against +0.104 dB), while the model's tone is unchanged, so `model_agreement` reads -0.36 and -0.39 dB at tt and ss_hot against its 0.5 dB. Both rows are met.
 
+The clocked modulator runs now use trapezoidal integration with KLU and a T/8 step cap, and fall back to gear with a T/32 cap after a stop (Run times). Run G1 met every row of the table above on them. At tt its tone read +0.257 dB, the SNDR 37.86 dB, the F DAC ratio 0.4078, the power 1.3134 mW and the model agreement -0.201 dB. At the other three corners and in one typical sample the trapezoidal attempt stopped, and the runs repeated run D2's figures on gear.
+
 Runs:
 - D2: `.ci/run` from a fresh clone of commit 8f59156 beside the shared folder, with an empty HOME, on this 8-core machine, in 58 minutes 43 s. `bunif_core` ended SIGNOFF PASS and `bunif` SIGNOFF OPEN with only `oscillation_frequency` open (37 of 38 rows, three faults of three). Later commits change only the README, `doc/` and `signoff/pending`, apart from the removal of an operating-point check mode that no bench used any more, with its test case.
 - C3: `.ci/run` from a fresh clone of commit abea391, on an earlier host, with signoff's extraction of the core and the comparator with a weak tail.
@@ -299,20 +301,23 @@ A one-bit loop does not repeat its bitstream under other solver settings, so the
 
 The block simulations behind the model (AC tables at 32 codes, the AC table with `osc` high, DAC probes, noise, tap delay and comparator offset) now take 91 to 99 s a run with eight runs side by side (run D1, the same in D2), against 4 to 18 minutes in run C3. Every command bench simulates its own.
 
-Each bench's cost in run D2 (`.ci/run` from a fresh clone, eight cores, this machine), from the first and last file that each run wrote, beside run C3 (an earlier host, 3.3 times faster per iteration):
+Each bench's cost in run G1 (`.ci/run` from a fresh clone of commit 41fdfd6, eight cores, this machine), from the first and last file that each run wrote, with up to sixteen runs sharing the eight cores:
 
-| Bench | Runs | D2: minutes a run | D2: core-minutes | C3: minutes a run | C3: core-minutes |
-|---|---|---|---|---|---|
-| `modulator` (block simulations, then 502 clocked cycles) | 8 | 32.2 to 33.9 | 262 | 51 to 64 | 449 |
-| `oscillator` (block simulations, 170 cycles in oscillation mode, the engine on the shifted model) | 4 | 12.5 to 13.4 | 51 | 18 to 21 | 79 |
-| `comparator` | 8 | 4.1 to 4.8 | 36 | 2.2 to 2.6 | 19 |
-| `calibration` (block simulations, the engine on the model) | 16 | 1.2 to 2.4 | 21 | 4.2 to 17.8 | 114 |
-| `model` (block simulations, 32 rings, calibration, 16 records of 16,896 cycles) | 4 | 2.9 to 3.0 | 12 | 5.3 to 8.0 | 25 |
-| `summing`, `opamp`, `startup`, `flow`, `logic`, `fit` | 15 (C3: 18) | 0.2 to 6.2 | 27 | 0 to 3.1 | 19 |
-| the `bunif` configuration's spec check | | 53 minutes on eight cores | 409 | 93 minutes | 704 |
-| the whole `.ci/run` | | 58 minutes 43 s | 418 (user time) | 106 minutes 20 s | 719 |
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| `modulator` (block simulations, then 502 clocked cycles) | 8 | 33.3 to 54.3 | 342 |
+| `modulator4` (block simulations, then 502 clocked cycles) | 4 | 49.4 to 75.5 | 241 |
+| `calibration` | 16 | 0.8 to 3.9 | 48 |
+| `oscillator` | 4 | 7.9 to 8.9 | 34 |
+| `model4` | 4 | 5.4 to 7.9 | 26 |
+| `comparator` | 8 | 2.2 to 2.4 | 18 |
+| `opamp4` | 4 | 0.3 to 15.4 | 18 |
+| `model` | 4 | 2.9 to 3.1 | 12 |
+| `fdac7` | 4 | 2.3 to 2.5 | 10 |
+| `summing`, `flow`, `opamp`, `startup`, `logic`, `fit`, `rest4`, `fit4` and the core's `opamp` | 30 | 0 to 3.5 | 21 |
+| the whole `.ci/run` | | 77 minutes 47 s | 491 core-minutes of user and system time |
 
-The targets of the architecture for CI are missed on this machine: 40 minutes on eight cores (59 minutes) and 100 minutes on two cores. A two-core run was not made, because its 418 core-minutes need at least 209 minutes on two cores, more than a working session. The eight 502-cycle modulator transients, which the locked rows `tone` (four corners) and `tone_mismatch` (four samples) need at 400 kept cycles after 100, are 64% of the work. No record was shortened and no sample dropped.
+In G1 the trapezoidal attempt stopped four of Bunif's eight tones and all four of Bunif4's, which then ran again from reset on gear. The typical Bunif4 tone lost about 40 minutes that way. Bunif4's tones and the oscillator now start on gear, which saves those attempts and costs the oscillator about 5 minutes a run, so the next CI should take about 450 core-minutes and about 70 minutes on eight cores. CI with the four Bunif4 tones meets the architecture's 100 minutes on eight cores. Two cores would need at least 245 minutes for G1's work (225 for the estimate), so the goal of 100 minutes on two cores is missed, and a two-core run was not made. The eight 502-cycle Bunif tones, which the locked rows `tone` and `tone_mismatch` need at 400 kept cycles after 100, and the four Bunif4 tones are three quarters of the work. No record was shortened and no sample dropped.
 
 Runs:
 - K0: `make cost` in a copy of commit 26ab4d7 with the cost bench added.
@@ -322,3 +327,4 @@ Runs:
 - K1: `make cost` on commit c5df0d6, whose transient is that of this commit.
 - D1: `.ci/run` from a fresh clone of commit d88e03c beside the shared folder, with an empty HOME, on this 8-core machine. It ended SIGNOFF FAIL on three items that were then mended: the logic cases lacked the model's new oscillation shift, the block network's seed at ss_hot sample 4 needed ngspice's transient operating point, and the out-of-reach attempts were not named as files.
 - D2: `.ci/run` from a fresh clone of commit 8f59156, the mended code, with an empty HOME, on this 8-core machine. It passed its 216 tests, ended SIGNOFF PASS on `bunif_core` and SIGNOFF OPEN on `bunif` with only `oscillation_frequency` open (37 of 38 rows, three faults of three), and exited 0. Its figures are those of D1 wherever D1 gave one.
+- G1: `.ci/run` from a fresh clone of commit 41fdfd6 beside the shared folder, with an empty HOME, on this 8-core machine (see Bunif4 results). It exited 2 after 77 minutes 47 s, on the op-amp deck of Bunif4 at ss_cold, which was then mended.
