@@ -222,4 +222,4 @@ The open mend is less conductance on resonator 2's virtual grounds: F2 on string
 
 **Trapezoidal integration stopped on Bunif4.** In run G1 the first attempt of Bunif4's tone, trapezoidal integration with KLU and a T/8 cap, stopped on "timestep too small" after 25 to 50 cycles at ss_cold and ff_cold, 200 to 225 at ss_hot and 475 to 500 at tt (the bench prints every 25th cycle), and each run repeated from reset on gear with the T/32 cap, which finished. All eight of Bunif's runs went through on it. The wasted attempts cost up to 40 minutes of a run, so Bunif4's clocked runs (`modulator4`, `make cost4`, `make spectrum4`) now start on gear with the T/32 cap, which is the deck that finished in G1, and Bunif's keep the cheaper settings. The cause of the stops was not found, and the lead left to try is trapezoidal integration with some damping of its own (ngspice's `xmu`).
 
-**Trapezoidal integration moved the oscillation frequency.** In run G1 the oscillator bench, on trapezoidal integration with a T/8 cap, read the transistor oscillation at -0.158, +0.278, -0.058 and -0.125% from the AC notch at tt, ss_cold, ss_hot and ff_cold, against -0.057, +0.387, +0.053 and -0.020% on gear with a T/32 cap (run D2), so three corners fell outside the 0.1% row where only ss_cold had been. The shift is the same 0.10 to 0.11% at every corner, which is the phase error of the trapezoidal rule at about 0.2 rad a step at 8 MHz. The oscillator bench and Bunif's `make fit` keep gear with the T/32 cap, as `make fit4` does, and only the modulator tones of Bunif, whose rows read the bitstream, take the cheaper settings.
+**Trapezoidal integration moved the oscillation frequency.** In run G1 the oscillator bench, on trapezoidal integration with a T/8 cap, read the transistor oscillation at -0.158, +0.278, -0.058 and -0.125% from the AC notch at tt, ss_cold, ss_hot and ff_cold, against -0.057, +0.387, +0.053 and -0.020% on gear with a T/32 cap (run D2), so three corners fell outside the 0.1% row where only ss_cold had been. The shift is the same 0.10 to 0.11% at every corner, which is the phase error of the trapezoidal rule at about 0.2 rad a step at 8 MHz. The oscillator bench and Bunif's `make fit` keep gear with the T/32 cap, as `make fit4` does, and only the modulator tones of Bunif, whose rows read the bitstream, take the cheaper settings. Back on gear, `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit 1500719 reads -0.057, +0.387, +0.053 and -0.020% again.
