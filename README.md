@@ -273,7 +273,7 @@ The modulator's ports, conditions and budgets are those of the architecture. Ben
 
 ## Run times
 
-The clocked transistor runs set CI's time. `make cost` and `make cost4` run 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and print the solver's work a cycle. Every clocked transistor run uses trapezoidal integration with KLU and a step cap of T/8, and falls back to gear with a T/32 cap after a stop. Run K5 ran both decks under both settings side by side, four runs at once on this machine:
+The clocked transistor runs set CI's time. `make cost` and `make cost4` run 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and print the solver's work a cycle. Bunif's clocked modulator runs use trapezoidal integration with KLU and a step cap of T/8, and fall back to gear with a T/32 cap after a stop. Bunif4's tone, the oscillator bench and both fits start on gear with the T/32 cap (design notes). Run K5 ran both decks under both settings side by side, four runs at once on this machine:
 
 | Design and settings | Points a cycle | Newton iterations a point | Equations | Device load | Seconds a cycle |
 |---|---|---|---|---|---|
@@ -282,7 +282,7 @@ The clocked transistor runs set CI's time. `make cost` and `make cost4` run 24 c
 | Bunif4, gear, T/32 | 94.8 | 4.68 | 6,864 | 83% | 6.04 |
 | Bunif4, trapezoidal, KLU, T/8 | 62.4 | 5.47 | 6,864 | 90% | 4.35 (0.72) |
 
-A Bunif4 cycle costs 2.3 Bunif cycles under the present settings, because the 29 flip-flops of its delay line are most of its devices. A relative tolerance of 2e-3 on top of the present settings saved 0.89 (Bunif) and 0.91 (Bunif4) more in a second pair of runs side by side (run K6), and it stopped a whole Bunif4 transient on "timestep too small" in the design review, so it was not taken. Under the present settings Bunif's eight modulator runs kept every row (run B1):
+On this deck a Bunif4 cycle costs 2.3 Bunif cycles under the same settings, because the 29 flip-flops of its delay line are most of its devices. Bunif4's tone keeps gear (6.04 s, 3.2 Bunif cycles), because trapezoidal integration stopped its whole run at every corner in run G1, and the oscillator keeps it because trapezoidal integration at T/8 read the oscillation 0.1% low. A relative tolerance of 2e-3 on top of the present settings saved 0.89 (Bunif) and 0.91 (Bunif4) more in a second pair of runs side by side (run K6), and it stopped a whole Bunif4 transient on "timestep too small" in the design review, so it was not taken. Under the present settings Bunif's eight modulator runs kept every row (run B1):
 
 | Bunif modulator | Tone (dB) | SNDR (dB) | F DAC ratio | Power (mW) | Model agreement (dB) |
 |---|---|---|---|---|---|
