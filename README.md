@@ -192,7 +192,7 @@ F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larg
 
 ### Bunif4 results
 
-The rows are the project's own, in `signoff/bunif4.toml`, and every row that is not met stands in `signoff/pending`. Both cores are simulated from their merged extraction, and the DACs, comparator and delay line as schematics. Every figure below is from run G1.
+The rows are the project's own, in `signoff/bunif4.toml`, and every row that is not met stands in `signoff/pending`. Both cores are simulated from their merged extraction, and the DACs, comparator and delay line as schematics. Every figure below is from run G1, except the op-amp rows at ss_cold, whose deck was mended after it (see G1 below).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
