@@ -34,7 +34,9 @@ xdelay clk rst_n q qb cal_mode cal_bit dout a0 a1 a2 a3 a4 a5 a6 a0b a1b a2b a3b
 xload dout_q dout_qn clk dout rst_n vdd 0 sg13g2_dfrbp_1
 
 * F1 and F2 at the top level's scales
-* The F2 scale must equal the top level's, which a test checks.
+* The F2 scale must equal the top level's. make fit4 rewrites both lines and a
+* test holds them equal.
+.param f2scale = 2.5231
 xfdac1 a0 a1 a2 a3 a4 a5 a6 a0b a1b a2b a3b a4b a5b a6b f1p f1n vrefp vrefn vdd 0 bunif_fdac7 scale=1
 xfdac2 b0 b1 b2 b3 b4 b5 b6 b0b b1b b2b b3b b4b b5b b6b f2p f2n vrefp vrefn vdd 0 bunif_fdac7 scale=2.5231
 
@@ -108,20 +110,20 @@ xw1n6_2 w1n6_1 w1n6_2 0 rppd w=0.5u l=176.96u b=0
 xw1n6_3 w1n6_2 w1n6_3 0 rppd w=0.5u l=176.96u b=0
 xw1n6_4 w1n6_3 h1n 0 rppd w=0.5u l=176.96u b=0
 * F2
-bw2p0 w2p0 0 v = 0.40 + 0.056 * 2.5231 * (v(b0) - v(b0b)) / {vdd}
-bw2p1 w2p1 0 v = 0.40 - 0.056 * 2.5231 * (v(b1) - v(b1b)) / {vdd}
-bw2p2 w2p2 0 v = 0.40 + 0.056 * 2.5231 * (v(b2) - v(b2b)) / {vdd}
-bw2p3 w2p3 0 v = 0.40 - 0.056 * 2.5231 * (v(b3) - v(b3b)) / {vdd}
-bw2p4 w2p4 0 v = 0.40 + 0.056 * 2.5231 * (v(b4) - v(b4b)) / {vdd}
-bw2p5 w2p5 0 v = 0.40 - 0.056 * 2.5231 * (v(b5) - v(b5b)) / {vdd}
-bw2p6 w2p6 0 v = 0.40 + 0.056 * 2.5231 * (v(b6) - v(b6b)) / {vdd}
-bw2n0 w2n0 0 v = 0.40 - 0.056 * 2.5231 * (v(b0) - v(b0b)) / {vdd}
-bw2n1 w2n1 0 v = 0.40 + 0.056 * 2.5231 * (v(b1) - v(b1b)) / {vdd}
-bw2n2 w2n2 0 v = 0.40 - 0.056 * 2.5231 * (v(b2) - v(b2b)) / {vdd}
-bw2n3 w2n3 0 v = 0.40 + 0.056 * 2.5231 * (v(b3) - v(b3b)) / {vdd}
-bw2n4 w2n4 0 v = 0.40 - 0.056 * 2.5231 * (v(b4) - v(b4b)) / {vdd}
-bw2n5 w2n5 0 v = 0.40 + 0.056 * 2.5231 * (v(b5) - v(b5b)) / {vdd}
-bw2n6 w2n6 0 v = 0.40 - 0.056 * 2.5231 * (v(b6) - v(b6b)) / {vdd}
+bw2p0 w2p0 0 v = 0.40 + 0.056 * {f2scale} * (v(b0) - v(b0b)) / {vdd}
+bw2p1 w2p1 0 v = 0.40 - 0.056 * {f2scale} * (v(b1) - v(b1b)) / {vdd}
+bw2p2 w2p2 0 v = 0.40 + 0.056 * {f2scale} * (v(b2) - v(b2b)) / {vdd}
+bw2p3 w2p3 0 v = 0.40 - 0.056 * {f2scale} * (v(b3) - v(b3b)) / {vdd}
+bw2p4 w2p4 0 v = 0.40 + 0.056 * {f2scale} * (v(b4) - v(b4b)) / {vdd}
+bw2p5 w2p5 0 v = 0.40 - 0.056 * {f2scale} * (v(b5) - v(b5b)) / {vdd}
+bw2p6 w2p6 0 v = 0.40 + 0.056 * {f2scale} * (v(b6) - v(b6b)) / {vdd}
+bw2n0 w2n0 0 v = 0.40 - 0.056 * {f2scale} * (v(b0) - v(b0b)) / {vdd}
+bw2n1 w2n1 0 v = 0.40 + 0.056 * {f2scale} * (v(b1) - v(b1b)) / {vdd}
+bw2n2 w2n2 0 v = 0.40 - 0.056 * {f2scale} * (v(b2) - v(b2b)) / {vdd}
+bw2n3 w2n3 0 v = 0.40 + 0.056 * {f2scale} * (v(b3) - v(b3b)) / {vdd}
+bw2n4 w2n4 0 v = 0.40 - 0.056 * {f2scale} * (v(b4) - v(b4b)) / {vdd}
+bw2n5 w2n5 0 v = 0.40 + 0.056 * {f2scale} * (v(b5) - v(b5b)) / {vdd}
+bw2n6 w2n6 0 v = 0.40 - 0.056 * {f2scale} * (v(b6) - v(b6b)) / {vdd}
 xw2p0_1 w2p0 w2p0_1 0 rppd w=0.5u l=176.96u b=0
 xw2p0_2 w2p0_1 w2p0_2 0 rppd w=0.5u l=176.96u b=0
 xw2p0_3 w2p0_2 w2p0_3 0 rppd w=0.5u l=176.96u b=0
@@ -155,7 +157,7 @@ xw2n6_4 w2n6_3 h2n 0 rppd w=0.5u l=176.96u b=0
 
 * static reference strings at the high level, for each tap's swing
 vlevel1 level1 0 {0.40 + 0.056}
-vlevel2 level2 0 {0.40 + 0.056 * 2.5231}
+vlevel2 level2 0 {0.40 + 0.056 * f2scale}
 vs1r0 s1r0 0 0.40
 vs1r1 s1r1 0 0.40
 vs1r2 s1r2 0 0.40

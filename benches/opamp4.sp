@@ -60,7 +60,7 @@ vtaplow taplow 0 0
 vtaphigh taphigh 0 {vdd}
 
 * F1, F2 and Fc DACs, as the top level places them
-* F2's scale is the top level's, which make fit4 rewrites; a test holds the two equal.
+* F2's scale is the top level's. make fit4 rewrites it here too, and a test holds the two equal.
 xfdac1 taplow taplow taplow taplow taplow taplow taplow taphigh taphigh taphigh taphigh taphigh taphigh taphigh v1p v1n vrefp vrefn vdd 0 bunif_fdac7 scale=1
 xfdac2 taplow taplow taplow taplow taplow taplow taplow taphigh taphigh taphigh taphigh taphigh taphigh taphigh v2p v2n vrefp vrefn vdd 0 bunif_fdac7 scale=2.5231
 xfcdac taplow taplow taplow taplow taplow taplow taplow taphigh taphigh taphigh taphigh taphigh taphigh taphigh x1p x1n x2p x2n sp sn vrefp vrefn vdd 0 bunif_fcdac7

@@ -31,6 +31,8 @@ RUN_SCALE = 0.3
 RUN_OPTIONS = "option reltol=1e-4"
 MODULATOR = spice.ROOT / model4.NETWORK.path
 FCDAC = ROOT / "spice" / "bunif_fcdac7.spice"
+# The benches that place F2 themselves, whose scale follows the top level's
+DECKS = (ROOT / "benches" / "fdac7.sp", ROOT / "benches" / "opamp4.sp")
 CELLS = ("bunif_comp", "bunif_fdac7", "bunif_fcdac7", "bunif_delay7")
 EXTRACTED = ROOT / "build" / "layout" / "bunif_res.spice"
 
@@ -298,7 +300,11 @@ def main():
     block = between(text, F2_BEGIN, F2_END, MODULATOR.name)
     new_block = re.sub(r"scale=\S+", f"scale={scale:.4f}", block.strip("\n")) + "\n"
     MODULATOR.write_text(replace_between(text, F2_BEGIN, F2_END, new_block))
-    print(f"wrote {FCDAC.relative_to(ROOT)} and the F2 scale in {MODULATOR.relative_to(ROOT)}")
+    for deck in DECKS:
+        deck_text = re.sub(r"^(xfdac2\s.*\bbunif_fdac7\s+scale=)\S+", rf"\g<1>{scale:.4f}", deck.read_text(), flags=re.MULTILINE)
+        deck.write_text(re.sub(r"^(\.param f2scale = )\S+", rf"\g<1>{scale:.4f}", deck_text, flags=re.MULTILINE))
+    print(f"wrote {FCDAC.relative_to(ROOT)} and the F2 scale in {MODULATOR.relative_to(ROOT)}, "
+          + " and ".join(str(deck.relative_to(ROOT)) for deck in DECKS))
 
 
 if __name__ == "__main__":

@@ -65,6 +65,8 @@ def test_level_share_of_both_dividers():
 
 def test_deck_runs_f2_at_the_top_level_scale():
     assert f2_scale("benches/fdac7.sp") == f2_scale("spice/bunif4_mod.spice")
+    params = re.findall(r"^\.param f2scale = (\S+)\s*$", (ROOT / "benches/fdac7.sp").read_text(), re.MULTILINE)
+    assert [float(value) for value in params] == [f2_scale("spice/bunif4_mod.spice")]
 
 
 @pytest.mark.parametrize("scale", [0.3, 1, 2.4944, 3])
