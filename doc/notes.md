@@ -194,7 +194,7 @@ The first cut's two dividers drew 91 uA at ss_cold on the same bench.
 
 **F2's switches at the slow corners.** F2's high level (0.54 V) leaves the NMOS tap switches about 0.5 V of gate drive at 1.08 V, so their on-resistance reaches 117 kohm at ss_hot and 383 kohm at ss_cold against a 360 kohm string. Reference inverters on `vrefp` and `vrefn` with a divider ahead of each string are the open mend.
 
-**Resonator 2 overdamped in Bunif4's network.** In the clock-stopped network at tt, resonator 2 read a damping of +0.0030 to +0.0059 over the 32 codes, above 0.005 at 14 of them, and +0.0072 at ff_cold, while resonator 1 read +0.0006 to +0.0024. The drawn core is the same for both, so the cause was looked for in what the top level hangs on resonator 2, one load at a time on copies of the netlists, with the pole fit of the `model4` bench at tt:
+**Resonator 2 overdamped in Bunif4's network.** In the clock-stopped network at tt, resonator 2 read a damping of +0.0030 to +0.0059 over the 32 codes, above 0.005 at 14 of them, and +0.0072 at ff_cold, while resonator 1 read +0.0006 to +0.0024. The drawn core is the same for both, so the cause was looked for in what the top level hangs on resonator 2, one load at a time on copies of commit 10ecc97's netlists, with the operating-point seed, AC table and pole fit of the `model4` bench at tt:
 
 | Change to resonator 2's network | Worst damping of resonator 2 |
 |---|---|
@@ -212,11 +212,11 @@ The damping follows the conductance at resonator 2's virtual grounds (R12 and F2
 
 1. *Longer Fc strings.* `K1_OHMS` two and four times larger lowered the worst damping by 0.0003 and 0.0004 only (the table above).
 2. *A cap across each Rp-Cp cross branch.* 12 fF from each of resonator 2's outputs to the virtual ground on its Rp-Cp side takes damping back in proportion to w0 and lifts resonator 2's notch onto resonator 1's. Resonator 2 then read +0.0022, +0.0017, +0.0029 and +0.0030 at its worst code at tt, ss_cold, ss_hot and ff_cold (10 fF: +0.0027, +0.0022, +0.0034, +0.0036), on the first-cut F DAC, commit 17d7af0. With both notches together, resonator 2's poles reach `x1` through k1, the summing node and k0, and resonator 1's numerator fit at code 16 at ss_hot left 16.7% of its peak against the bench's 15% (13.8% without the caps), so the `model4` bench stopped there, and rows that were met at ss_hot would have been lost. On the rail-switched F DAC (commit 616c224, scratch runs of the bench's operating-point seed, AC table and pole fit on copies of the netlists) the fit read 15.5% with the caps and 13.4% without. Fc strings 1.5 times longer brought it to 13.6%, but a tap step then left 3.4% of itself on the summing node at the sampling edge against 1.5% (a copy of Bunif's summing deck on the 7-tap DAC at tt), and the ss_cold operating point failed source stepping. With the summing node held at AC ground in the AC table, the fit read 9.4%, but resonator 1's damping rose to +0.0044 at ss_hot and the table no longer measured the network as it runs. At ss_cold the caps also scattered resonator 1's fitted damping to +0.0052 at code 3 against +0.002 at its neighbours. The caps were taken out.
-3. *A cap with a cross resistor, and more op-amp current.* A 6 fF cap with 2.7 Mohm beside it keeps the notches 0.2% apart and damps as the 12 fF cap does with an ideal resistor (+0.0026, fit 13.3% at ss_hot), but as an rppd string of 39 segments its own capacitance left resonator 2 at +0.0051 at ff_cold and the fit at 14.4% at ss_hot. Resonator 2's bias raised by 25% and 50% (the top-level mirror) moved its worst damping at ss_hot from +0.0066 to +0.0062 and +0.0060 only (commit 616c224, scratch runs as above).
+3. *A cap with a cross resistor, and more op-amp current.* A 6 fF cap with 2.7 Mohm beside it keeps the notches 0.2% apart and damps as the 12 fF cap does with an ideal resistor (+0.0026, fit 13.3% at ss_hot), but as an rppd string of 39 segments its own capacitance left resonator 2 at +0.0051 at ff_cold and the fit at 14.4% at ss_hot. These trials ran on copies of commit 17d7af0's netlists in the same way. Resonator 2's bias raised by 25% and 50% (the top-level mirror) moved its worst damping at ss_hot from +0.0066 to +0.0062 and +0.0060 only (commit 616c224, scratch runs as above).
 
 The open mend is less conductance on resonator 2's virtual grounds: F2 on strings 1.35 times longer at a drive swing 1.35 times larger would bring resonator 2 to resonator 1's 57 uS. That also lifts resonator 2's notch by about 0.2%, onto resonator 1's, so the fit's coupling through the summing node needs an answer of its own first.
 
-**The fit's run scale smeared F1's pulses.** `make fit4` drives both F DACs at 0.3 of F1's swing, so that resonator 2 does not clip in the open-loop impulse runs. With the Thevenin resistance of taps 1 to 5 held at its design value, the upper arm is that resistance over 0.16 times the scale, which at scale 0.3 is 375 to 833 kohm of rppd whose own RC left F1's taps up to 16.5% short half a cycle after the edge (the `fdac7` bench with F1 at scale 0.3, tt). The fit on those responses read 7.16% of the NTF peak, with k0 at +6.7 and k1 at -3.5, against 3.09% on the first-cut F DAC. Below scale 1 the upper arms of taps 1 to 5 now stay at their scale-1 length and the string takes the Thevenin share that they give up, so the built scales (1 and F2's) are unchanged and F1's taps at scale 0.3 read 0.07% at tt.
+**The fit's run scale smeared F1's pulses.** `make fit4` drives both F DACs at 0.3 of F1's swing, so that resonator 2 does not clip in the open-loop impulse runs. With the Thevenin resistance of taps 1 to 5 held at its design value, the upper arm is that resistance over 0.16 times the scale, which at scale 0.3 is 375 to 833 kohm of rppd whose own RC left F1's taps up to 16.5% short half a cycle after the edge (the `fdac7` bench with F1 at scale 0.3, tt, on commit a3d2a58). The fit on those responses (`make fit4` on the same commit) read 7.16% of the NTF peak, with k0 at +6.7 and k1 at -3.5, against 3.09% on the first-cut F DAC. Below scale 1 the upper arms of taps 1 to 5 now stay at their scale-1 length and the string takes the Thevenin share that they give up, so the built scales (1 and F2's) are unchanged and F1's taps at scale 0.3 read 0.07% at tt (the same bench on the tree that became commit 8b79a26).
 
 **Resonator 2 in resonator 1's fit after the refit.** Refitted on the rail-switched F DAC, the k0 path came out at 50 kohm against 116 kohm on the first cut, with k1 at 14 kohm. Resonator 2's output reaches resonator 1's through k1, the summing node and k0, so the stronger k0 put resonator 2's poles into resonator 1's response from the input, and the one-resonance numerator fit at code 16 left 15.7% of the peak at ss_cold and 17.5% at ss_hot against the bench's 15%. A `.ci/run` of commit 90d2e47 (run G0) stopped the `modulator4` bench on it at both slow corners and was ended there. With every Fc string twice as long (`K1_OHMS` of 28 kohm) the same AC table reads 11.8% at ss_cold and 13.4% at ss_hot, and with the summing node held at AC ground 9.2% at ss_hot (scratch runs of the bench's seed, AC table and pole fit on copies of the netlists of commit 90d2e47). The cost is the summing node's settling: a tap step leaves 4.2% (tt) and 5.1% (ss_hot) of itself on the node at the sampling edge against 1.0% and 1.2%, on a copy of Bunif's summing deck with the 7-tap DAC, because the longer strings' own RC dominates (halving the comparator's kick caps moved it by 0.2% only). The Fc strings are now twice as long and the Fc DAC was fitted again.
 
