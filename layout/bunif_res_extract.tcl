@@ -80,6 +80,30 @@ foreach net [lsort [dict keys $coupled]] {
 }
 regsub -line {^\.ends.*$} $text "[join $ties \n]\n&" text
 
+# Write the capacitors in one order, each with its terminals sorted
+# Magic lists the same capacitors in another order and with other numbers on
+# every run. The order changes the solver's rounding, which the one-bit loops
+# turned into other bitstreams and other solver stops from run to run.
+set kept {}
+set caps {}
+set first -1
+foreach line [split $text \n] {
+    if {[regexp {^C\S* (\S+) (\S+) (\S+)(.*)$} $line -> a b value tail]} {
+        if {$first < 0} { set first [llength $kept] }
+        lappend caps [list {*}[lsort [list $a $b]] $value $tail]
+    } else {
+        lappend kept $line
+    }
+}
+set caps [lsort -index 1 [lsort -index 0 [lsort -index 2 $caps]]]
+set lines {}
+foreach cap $caps {
+    lassign $cap a b value tail
+    lappend lines "C[llength $lines] $a $b $value$tail"
+}
+if {$first >= 0} { set kept [linsert $kept $first {*}$lines] }
+set text [join $kept \n]
+
 set file [open $out/bunif_res.spice w]
 puts -nonewline $file $text
 close $file

@@ -223,3 +223,5 @@ The open mend is less conductance on resonator 2's virtual grounds: F2 on string
 **Trapezoidal integration stopped on Bunif4.** In run G1 the first attempt of Bunif4's tone, trapezoidal integration with KLU and a T/8 cap, stopped on "timestep too small" after 25 to 50 cycles at ss_cold and ff_cold, 200 to 225 at ss_hot and 475 to 500 at tt (the bench prints every 25th cycle), and each run repeated from reset on gear with the T/32 cap, which finished. All eight of Bunif's runs went through on it. The wasted attempts cost up to 40 minutes of a run, so Bunif4's clocked runs (`modulator4`, `make cost4`, `make spectrum4`) now start on gear with the T/32 cap, which is the deck that finished in G1, and Bunif's keep the cheaper settings. The cause of the stops was not found, and the lead left to try is trapezoidal integration with some damping of its own (ngspice's `xmu`).
 
 **Trapezoidal integration moved the oscillation frequency.** In run G1 the oscillator bench, on trapezoidal integration with a T/8 cap, read the transistor oscillation at -0.158, +0.278, -0.058 and -0.125% from the AC notch at tt, ss_cold, ss_hot and ff_cold, against -0.057, +0.387, +0.053 and -0.020% on gear with a T/32 cap (run D2), so three corners fell outside the 0.1% row where only ss_cold had been. The shift is the same 0.10 to 0.11% at every corner, which is the phase error of the trapezoidal rule at about 0.2 rad a step at 8 MHz. The oscillator bench and Bunif's `make fit` keep gear with the T/32 cap, as `make fit4` does, and only the modulator tones of Bunif, whose rows read the bitstream, take the cheaper settings. Back on gear, `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit 1500719 reads -0.057, +0.387, +0.053 and -0.020% again.
+
+**Runs that did not repeat.** In run G1 the trapezoidal attempt stopped four of Bunif's eight tones, which had all run through on the same code in run B1, and in a second `.ci/run` (G2, on commit 1347338, ended after 11 minutes) the gear attempt of Bunif4's tone stopped at ff_cold, where it had finished in G1. Magic wrote the same 1,175 capacitors of the core in another order, with other numbers and terminals in another order, on every `make layout`, and the order changes the solver's rounding, which a one-bit loop turns into another bitstream and another solver stop. The extraction script now sorts the capacitors, each with its terminals in order, and numbers them afresh, so two runs of `make layout` write the same netlist to the byte, and every run simulates the same circuit.
