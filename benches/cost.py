@@ -13,9 +13,9 @@ from bunif import bench, spice
 # and any code near the notch costs the same.
 MODULATORS = {
     "bunif": {"code": 13, "files": bench.MODULATOR_FILES, "subcircuit": "bunif_mod",
-              "attempts": bench.TRANSIENT_ATTEMPTS},
+              "attempts": bench.TRAPEZOIDAL_ATTEMPTS},
     "bunif4": {"code": 13, "files": ("spice/bunif4_mod.spice",), "subcircuit": "bunif4_mod",
-               "attempts": bench.GEAR_ATTEMPTS},
+               "attempts": bench.TRANSIENT_ATTEMPTS},
 }
 CYCLES = 24
 TONE = bench.NOTCH + 160e3

@@ -39,7 +39,7 @@ def main():
     # Run the modulator with the -6 dBFS tone
     saves = [f"v(xdut.xfdac.{node})" for pair in FDAC_TAPS for node in pair] + ["v(xdut.xp)", "v(xdut.xn)"]
     vectors = bench.transient(context, folder / "tran", "modulator", code, CYCLES, saves,
-                              amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
+                              amplitude=0.5 * bench.FULL_SCALE, frequency=TONE, attempts=bench.TRAPEZOIDAL_ATTEMPTS)
     bits = bench.bits(vectors, vdd, CYCLES)
     np.savetxt(folder / "bits.txt", bits[DISCARD:CYCLES], fmt="%d")
 

@@ -87,7 +87,6 @@ def main(argv=None):
     # Run the modulator with the -6 dBFS tone
     saves = [] if options.spectrum else fdac_saves() + [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")]
     vectors = bench.transient(context, folder / "tran", "modulator4", code, cycles, saves, files=FILES,
-                              attempts=bench.GEAR_ATTEMPTS,
                               subcircuit=SUBCIRCUIT, amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
     bits = bench.bits(vectors, vdd, cycles)
     np.savetxt(folder / "bits.txt", bits, fmt="%d")

@@ -30,12 +30,10 @@ def main():
     # osc and cal_mode are high from reset, as the engine holds them.
     kick = (KICK_CYCLE + 0.5) * bench.PERIOD
     step = (STEP_CYCLE + 0.5) * bench.PERIOD
-    # Keep gear with the T/32 cap: trapezoidal integration at T/8 read the
-    # oscillation 0.10 to 0.11% lower at every corner, the width of its 0.1% row
     vectors = bench.transient(context, folder / "tran", "oscillator", bench.RESET_CODE, CYCLES,
                               ["v(xdut.outp)", "v(xdut.outn)"], amplitude=0.5 * bench.FULL_SCALE,
                               frequency=TONE, osc=1, cal_mode=1, cal_bit_flip_ns=kick * 1e9,
-                              code_step=(best, step * 1e9), attempts=bench.GEAR_ATTEMPTS)
+                              code_step=(best, step * 1e9))
     time = vectors["time"]
     differential = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
 

@@ -23,7 +23,7 @@ def main():
 
     # Run the modulator with the -6 dBFS tone
     vectors = bench.transient(context, folder / "tran", "spectrum", code, CYCLES,
-                              amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
+                              amplitude=0.5 * bench.FULL_SCALE, frequency=TONE, attempts=bench.TRAPEZOIDAL_ATTEMPTS)
     bits = bench.bits(vectors, context["vdd"], CYCLES)[CYCLES - KEEP:]
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
 

@@ -414,20 +414,19 @@ def error_pct(notch_hz):
     return 100 * (notch_hz - NOTCH) / NOTCH
 
 
-# Clocked runs use trapezoidal integration with KLU and a step cap of T/8,
-# which took 0.63 of the time of gear with a T/32 cap on Bunif's cost deck,
-# with every row of Bunif's eight modulator runs still met. A relative
-# tolerance of 1e-3 halves the run time against 1e-4. The comparator decides within
-# about 0.9 ns of the rising edge, so the default truncation-error tolerance
-# steps through the decision without help. A run that stops is repeated on
-# gear with the T/32 cap, then with trtol=1, then at reltol=1e-4. The 1 Tohm
-# shunts give the trim banks' floating plates a DC path. Bunif4's tone, the
-# oscillator and the impulse runs of both fits start on gear with the T/32 cap.
-TRANSIENT_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12", 8),
-                      (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32),
+# Clocked runs take gear with a step cap of T/32. A relative tolerance of 1e-3
+# halves the run time against 1e-4. The comparator decides within about 0.9 ns
+# of the rising edge, so the default truncation-error tolerance steps through
+# the decision without help. A run that stops is repeated with trtol=1, then at
+# reltol=1e-4. The 1 Tohm shunts give the trim banks' floating plates a DC path.
+TRANSIENT_ATTEMPTS = ((".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32),
                       (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12", 32),
                       (".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12", 32))
-GEAR_ATTEMPTS = TRANSIENT_ATTEMPTS[1:]
+# Bunif's tones first try trapezoidal integration with KLU and a T/8 cap, which
+# took 0.63 of gear's time with every row of its eight runs met. It stopped
+# Bunif4's tone at every corner, read the oscillation 0.1% low and moved
+# make fit4's error from 3.32% to 3.65%, so the other runs keep gear.
+TRAPEZOIDAL_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12", 8),) + TRANSIENT_ATTEMPTS
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
 
 

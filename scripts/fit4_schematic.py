@@ -129,10 +129,8 @@ def step_responses(context, code, hold_f2):
     saves = ["v(dout)", "v(clk)"] + [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")]
     saves += ["v(vrefp)", "v(vrefn)"]
     text = bench.testbench(code, cal_mode=1, cal_bit_flip_ns=flip_ns, subcircuit="bunif4_mod")
-    # Keep gear with the T/32 cap: on the same circuits, trapezoidal integration
-    # moved the fit error from 3.32% to 3.65% and F2's scale by 3%
     vectors = bench.run_transient(context, folder, name, text, ["option noinit", RUN_OPTIONS, "save " + " ".join(saves)],
-                                  [f"write {name}.raw"], cycles + 2, (str(netlist),), attempts=bench.GEAR_ATTEMPTS)
+                                  [f"write {name}.raw"], cycles + 2, (str(netlist),))
     edges = bench.decision_instants(vectors, context["vdd"], cycles)
     decision = FLIP_CYCLE - 1
     responses = []

@@ -43,8 +43,7 @@ def resonator_response(context, code):
     flip_ns = FLIP_CYCLE * bench.PERIOD * 1e9
     cycles = FLIP_CYCLE + SAMPLES + 4
     vectors = bench.transient(context, context["dir"] / "step", "step", code, cycles,
-                              ["v(xdut.outp)", "v(xdut.outn)"], cal_mode=1, cal_bit_flip_ns=flip_ns,
-                              attempts=bench.GEAR_ATTEMPTS)
+                              ["v(xdut.outp)", "v(xdut.outn)"], cal_mode=1, cal_bit_flip_ns=flip_ns)
     edges = bench.decision_instants(vectors, context["vdd"], cycles)
     differential = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
     sampled = np.interp(edges, vectors["time"], differential)
