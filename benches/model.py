@@ -5,7 +5,11 @@ import sys
 
 from bunif import bench, measure, model, spice
 
-CYCLES = 16384
+# 65,536 cycles a record: on 16,384 the worst of the eight offsets spread
+# 35.67 to 36.82 dB over four seeds at ss_hot with the parameters unchanged
+# (design notes, "Model SNDR set by the noise sequence"), against 36.74 to
+# 37.03 dB over three seeds on 65,536.
+CYCLES = 65536
 SETTLE = 512
 RING_CYCLES = 160
 RING_START_NS = 24 * bench.PERIOD * 1e9

@@ -60,7 +60,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 10
      - One tone offset is no SNDR budget, because the ideal loop spans 37.1 to 53.8 dB over offsets.
      - serious
-     - The model's ``sndr_db`` is the minimum over eight offsets at -6 dBFS, 16,384 cycles each, and the median is printed beside it.
+     - The model's ``sndr_db`` is the minimum over eight offsets at -6 dBFS, 65,536 cycles each (16,384 until the worst offset was seen to spread by more than 1 dB over noise seeds), and the median is printed beside it.
      - ``model_sndr`` row; datasheet SNDR-against-offset plot
    * - 11
      - The DAC-ratio reference was zero, because the four signed taps cancel.

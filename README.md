@@ -140,7 +140,7 @@ The same runs calibrated with the engine on the model at each crossing's paramet
 | `osc`, `cal_mode`, `cal_bit` | output | oscillation mode, delay line from `cal_bit`, and the kick |
 | `done`, `error` | output | modulator mode reached, and no usable oscillation |
 
-`model/bunif_model.sv` is the real-number model. The resonator is x'' + 2 zeta w0 x' + w0^2 x = u with an output of A w0 (x' + k w0 x), integrated exactly over each interval (16 a clock cycle, and at every clock edge). It takes w0 and zeta at each code from a pole fit of the extracted core's AC response, and A and k from the same response at the reset code. The zero sits at k = 1.14 to 1.24 times w0 on the drawn core rather than at w0, because of the Q-tuning skew and the op-amp. The DAC taps come from operating points of copies of the F and Fc DACs in a deck of their own (so that in a mismatch sample the taps carry that copy's own mismatch draw, not the modulator's), the input gain from operating points of Rin in the modulator, the delay from a clock edge to the F DAC current from a transient of the delay line, the comparator offset from a ramp, and the input-referred noise from `.noise` (an estimate, because ngspice has no periodic noise analysis). The AC responses, the input gain and the noise are simulated on the modulator with its clock stopped and its delay line taken out, the DAC tap inputs held at the levels of the reset delay line and the SR latch set, so that every operating point converges by plain Newton from a seed solved once. In oscillation mode the damping gains the oscillation cell's small-signal share, read from the AC response with `osc` high, which falls with the square of the envelope above 0.4 V differential, the op-amp's swing budget. An oscillation-mode shift of the natural frequency (`osc_shift`) is zero from the block simulations, and the `oscillator` bench sets it to the offset that it measures on the transistors. The comparator's own noise is left out. The `model` bench measures the model's notch and damping from a free ring at every code, calibrates with the engine, and runs eight tone offsets at -6 dBFS for 16,384 cycles each, with and without 1% rms clock jitter.
+`model/bunif_model.sv` is the real-number model. The resonator is x'' + 2 zeta w0 x' + w0^2 x = u with an output of A w0 (x' + k w0 x), integrated exactly over each interval (16 a clock cycle, and at every clock edge). It takes w0 and zeta at each code from a pole fit of the extracted core's AC response, and A and k from the same response at the reset code. The zero sits at k = 1.14 to 1.24 times w0 on the drawn core rather than at w0, because of the Q-tuning skew and the op-amp. The DAC taps come from operating points of copies of the F and Fc DACs in a deck of their own (so that in a mismatch sample the taps carry that copy's own mismatch draw, not the modulator's), the input gain from operating points of Rin in the modulator, the delay from a clock edge to the F DAC current from a transient of the delay line, the comparator offset from a ramp, and the input-referred noise from `.noise` (an estimate, because ngspice has no periodic noise analysis). The AC responses, the input gain and the noise are simulated on the modulator with its clock stopped and its delay line taken out, the DAC tap inputs held at the levels of the reset delay line and the SR latch set, so that every operating point converges by plain Newton from a seed solved once. In oscillation mode the damping gains the oscillation cell's small-signal share, read from the AC response with `osc` high, which falls with the square of the envelope above 0.4 V differential, the op-amp's swing budget. An oscillation-mode shift of the natural frequency (`osc_shift`) is zero from the block simulations, and the `oscillator` bench sets it to the offset that it measures on the transistors. The comparator's own noise is left out. The `model` bench measures the model's notch and damping from a free ring at every code, calibrates with the engine, and runs eight tone offsets at -6 dBFS for 65,536 cycles each, with and without 1% rms clock jitter. On 16,384 cycles the worst offset spread by more than 1 dB over noise seeds with the parameters unchanged (design notes, "Model SNDR set by the noise sequence"), about the margin at ss_hot, so the record is four times as long as the architecture's.
 
 ## Bunif4, the fourth-order loop
 

@@ -134,6 +134,8 @@ Attempt 6 brings the amplitude inside the 0.2 V budget but leaves a spread of 0.
 
 **KLU on the block simulations.** The seed's source stepping failed on a singular matrix at a trim plate, and the tap-delay transient under KLU had not finished after 10 minutes, against 90 s with the default solver. KLU is not used.
 
+**Model SNDR set by the noise sequence.** The `.ci/run` of commit 0804c0c read the model's SNDR at ss_hot at 35.67 dB against the 36 dB limit, where run D2 had read 36.59 dB and run G1 had met it. Only the order of the core's extracted capacitors had changed ("Runs that did not repeat" below), which leaves the circuit as it was and moves the block parameters in their last digits, yet the loop then runs another bitstream. With the parameters of that run held fixed, the worst of the eight 16,384-cycle records read 35.67, 36.71, 36.82 and 36.39 dB over four noise seeds, and one offset alone (-218.75 kHz) 35.67 to 38.09 dB, so the figure was set as much by the noise sequence as by the design. The margin itself is thin at ss_hot: the nearest code leaves the notch 0.69% low, where one trim step is 1.9%, and with the model's natural frequency at that code set to 8 MHz the worst offset read 37.16 to 38.09 dB over the same seeds (scratch runs of the model with the ss_hot parameters of the `model` bench on commit 0804c0c). The `model` bench now runs 65,536 cycles a record, on which the worst offset read 36.74, 37.03 and 36.83 dB over three seeds. The trim's step is the specification's (5 bits over +-25%), so the notch error at the slow corners stays, and the figure at ss_hot is 36.74 dB (`signoff sim signoff/bunif.toml model` at each corner on the tree that became the commit that lengthened the record).
+
 ## Bunif4
 
 **A singular fit passed as full rank.** With F1 on Bunif's rising-edge timing, the k0 and k1·k2 columns of the fourth-order basis differ only by rounding, at 1e-13 of the largest singular value. numpy's default rank tolerance (about 1.4e-14 here) called the system full rank, and the fit returned weights of +-4e9 with 5.13% error. The fourth-order fitter now passes a relative rank tolerance of 1e-9, and Bunif's timing raises the fitter's error, as a test holds.
