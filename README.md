@@ -33,9 +33,9 @@ The source says where a figure comes from: extracted (the drawn core's extractio
 | `calibration_mismatch` (steps), 8 samples at tt | <= 1 | 0 | | | | model with the engine | D2 |
 | `calibration_mismatch_ss_hot` (steps), 4 samples | <= 1 | | | 0 | | model with the engine | D2 |
 | `calibration_cycles` | <= 8192 | 5,972 | 5,997 | 6,001 | 5,947 | model with the engine | D2 |
-| `model_sndr` (dB), worst of 8 offsets | >= 36 | 37.46 | 37.33 | 36.59 | 36.84 | model | D2 |
-| `model_sndr_40` (dB, stretch) | >= 40 | the same figures, missed at every corner | | | | model | D2 |
-| `jitter` (dB, stretch), loss with 1% rms jitter | <= 3 | 0.67 | -0.24 | -0.57 | 1.02 | model | D2 |
+| `model_sndr` (dB), worst of 8 offsets, 65,536 cycles each | >= 36 | 38.29 | 37.64 | 36.74 | 37.92 | model | M1 |
+| `model_sndr_40` (dB, stretch) | >= 40 | the same figures, missed at every corner | | | | model | M1 |
+| `jitter` (dB, stretch), loss with 1% rms jitter | <= 3 | 1.74 | 0.55 | 0.57 | 1.67 | model | M1 |
 | `model_notch` (%), model ring against the extracted pole fit | <= 1 | 0.0023 | 0.0027 | 0.0021 | 0.0027 | model against extracted | D2 |
 | `model_notch_goal` (%) and `model_damping_goal` | <= 0.05 and <= 0.002 | 0.0023, 0.00004 | 0.0027, 0.00003 | 0.0021, 0.00004 | 0.0027, 0.00003 | model against extracted | D2 |
 | `model_oscillation_frequency` (%) | -0.1 to +0.1 | +0.0033 | +0.0001 | +0.0061 | -0.0021 | model | D2 |
@@ -70,7 +70,7 @@ Unlocked figures of the same run:
 | calibrated code (best code of the AC table) | 13 (13) | 4 (4) | 3 (3) | 28 (28) | D2 |
 | notch at the calibrated code, signed (%) | -0.327 | +0.004 | -0.693 | +0.556 | D2 |
 | code from the shifted model | 13 | 4 | 3 | 28 | D2 |
-| model SNDR, median of 8 offsets (dB) | 39.88 | 39.77 | 37.89 | 39.79 | D2 |
+| model SNDR, median of 8 offsets (dB) | 39.85 | 39.71 | 38.13 | 39.92 | M1 |
 | notch at codes 0 and 31 (MHz) | 10.34, 6.28 | 8.74, 5.28 | 8.49, 5.16 | 12.78, 7.76 | CI |
 | resonator zero over w0, fitted at code 16 | 1.178 | 1.178 | 1.234 | 1.138 | C3 |
 | op-amp loaded DC gain (dB) | 54.1 | 55.2 | 53.4 | 54.7 | CI |
@@ -87,6 +87,7 @@ Runs:
 - C3: `.ci/run` from a fresh clone of commit abea391, on an earlier host, with signoff's extraction of the core and the comparator with a weak tail.
 - CI: `.ci/run` from a fresh clone of commit 5b34e16, whose core is the present one.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b, with the old comparator and a breakpoint window.
+- M1: `signoff sim signoff/bunif.toml model --corner X` at each corner on the tree of commit 312beed, four runs side by side, 5.3 to 5.7 minutes each. On 16,384-cycle records run D2 had read 37.46, 37.33, 36.59 and 36.84 dB, and the `.ci/run` of commit 0804c0c 35.67 dB at ss_hot (design notes, "Model SNDR set by the noise sequence").
 - S: `make spectrum` on commit db76921, with signoff's extraction and the old comparator.
 - X: `make crossed` on commit db76921 (see below), with the same.
 
