@@ -1,4 +1,4 @@
-# Bunif4 model bench: calibration from reset, both notches at the code found, and model SNDR
+# Bunif4 model bench: calibration from reset, both notches at the code found, model SNDR and overload
 
 import math
 import statistics
@@ -13,6 +13,13 @@ BAND = (bench.NOTCH - 250e3, bench.NOTCH + 250e3)
 LEVELS_DBFS = (-6, -30)
 # Two Icarus runs at once, so the bench keeps to its share of the machine
 WORKERS = 2
+# Overload: each -6 dBFS record goes on with a 0 dBFS burst of 200 cycles and
+# another record at -6 dBFS. Each resonator's peak over 1,024 cycles from 256
+# cycles after the burst is held to its peak over the clean record before it,
+# and the SNDR of the 16,384 cycles after the burst to the model_sndr limit.
+BURST = 200
+RECOVERY = 256
+HOLD = 1024
 
 
 def noise_dbfs(density):
@@ -22,68 +29,67 @@ def noise_dbfs(density):
 
 
 def tone_sndr(image, folder, parameters_path, code, level_dbfs, index, offset):
+    """SNDR of a clean record; at -6 dBFS also the overload figures of the burst that follows it."""
     tone = bench.NOTCH + offset
-    amplitude = 2 * bench.FULL_SCALE * 10 ** (level_dbfs / 20)
-    _, bits = model.run_model(image, folder / f"tone_{-level_dbfs}_{index}", parameters_path, "modulate",
-                              SETTLE + CYCLES, code=code, amplitude=amplitude, frequency=tone, model_seed=index + 1)
+    amplitude = model4.FULL_SCALE_V * 10 ** (level_dbfs / 20)
+    run = folder / f"tone_{-level_dbfs}_{index}"
+    settings = dict(code=code, amplitude=amplitude, frequency=tone, model_seed=index + 1)
+    cycles = SETTLE + CYCLES
+    if level_dbfs == -6:
+        cycles += BURST + CYCLES
+        settings.update(burst_start=SETTLE + CYCLES, burst_cycles=BURST, burst_amplitude=model4.FULL_SCALE_V,
+                        envelope=(run / "envelope.txt").resolve())
+    _, bits = model.run_model(image, run, parameters_path, "modulate", cycles, **settings)
+    if bits.size != cycles:
+        raise model.ModelError(f"model run in {run.name} wrote {bits.size} decisions, not {cycles}")
     sndr = measure.sndr_db(bits[SETTLE:SETTLE + CYCLES], tone, bench.FS, BAND)
     print(f"{level_dbfs} dBFS, tone {offset / 1e3:+8.2f} kHz: SNDR {sndr:.2f} dB", flush=True)
-    return sndr
+    if level_dbfs != -6:
+        return sndr, None
+    after = SETTLE + CYCLES + BURST
+    overload = {"sndr_db": measure.sndr_db(bits[after:after + CYCLES], tone, bench.FS, BAND)}
+    envelope = model4.read_envelope(run / "envelope.txt", cycles)
+    for resonator in (1, 2):
+        clean = envelope[SETTLE:SETTLE + CYCLES, resonator - 1].max()
+        held = envelope[after + RECOVERY:after + RECOVERY + HOLD, resonator - 1].max()
+        overload[f"res{resonator}_ratio"] = held / clean
+    burst_peak = [envelope[SETTLE + CYCLES:after, column].max() / envelope[SETTLE:SETTLE + CYCLES, column].max()
+                  for column in (0, 1)]
+    print(f"overload, tone {offset / 1e3:+8.2f} kHz: burst peaks {burst_peak[0]:.2f} and {burst_peak[1]:.2f} "
+          f"of the clean ones, then {overload['res1_ratio']:.3f} and {overload['res2_ratio']:.3f}, "
+          f"SNDR after {overload['sndr_db']:.2f} dB", flush=True)
+    return sndr, overload
 
 
 def sndr_over_offsets(image, folder, parameters_path, code):
     runs = [(level, index, offset) for level in LEVELS_DBFS for index, offset in enumerate(model.OFFSETS_HZ)]
     with ThreadPoolExecutor(WORKERS) as pool:
         figures = list(pool.map(lambda run: tone_sndr(image, folder, parameters_path, code, *run), runs))
-    return {level: [sndr for (run_level, _, _), sndr in zip(runs, figures) if run_level == level]
+    sndr = {level: [figure[0] for (run_level, _, _), figure in zip(runs, figures) if run_level == level]
             for level in LEVELS_DBFS}
+    overload = [figure[1] for (run_level, _, _), figure in zip(runs, figures) if run_level == -6]
+    return sndr, overload
 
 
 def main():
     context = spice.environment()
     folder = context["dir"]
 
-    # Take the parameters from block simulations
-    table, parameters = model4.simulate_block_parameters(context, folder / "blocks")
-    for code in sorted(table):
-        first, second = table[code][1], table[code][2]
-        print(f"code {code:2d}: resonator 1 {first['notch_hz'] / 1e6:.4f} MHz, zeta {first['zeta']:+.5f}; "
-              f"resonator 2 {second['notch_hz'] / 1e6:.4f} MHz, zeta {second['zeta']:+.5f}", flush=True)
-    worst = {resonator: model4.worst_damping(table, resonator) for resonator in (1, 2)}
-    for resonator, (worst_code, zeta) in worst.items():
-        print(f"resonator {resonator}: worst damping {zeta:+.5f} at code {worst_code}", flush=True)
-    parameters_path = model4.write_parameters(parameters, folder / "model.params",
-                                              f"block simulations at {context['corner']} {context['seed']}".strip())
-    image = model4.compile_model(folder / "image")
-
-    # Calibrate from reset
-    code, cycles, error = model.calibrate(image, folder / "calibrate", parameters_path)
-    print(f"calibration: code {code} after {cycles} cycles, error flag {error}", flush=True)
-    if error:
-        raise model.ModelError("the engine found no usable oscillation on the model")
-
-    # Judge the code found on both cores' AC
-    best = model4.best_code(table)
-    notch = {resonator: bench.error_pct(table[code][resonator]["notch_hz"]) for resonator in (1, 2)}
+    # Take the parameters from block simulations, calibrate and judge both notches
+    _, parameters, parameters_path, image, code, figures = model4.calibrated(context, folder)
 
     # Run the eight tone offsets at both levels
-    sndr = sndr_over_offsets(image, folder, parameters_path, code)
+    sndr, overload = sndr_over_offsets(image, folder, parameters_path, code)
 
-    print(f"calibrated_code = {code}")
-    print(f"best_code = {best}")
-    print(f"step_error = {abs(code - best)}")
-    print(f"cycles = {cycles}")
-    for resonator in (1, 2):
-        print(f"notch{resonator}_error_pct = {abs(notch[resonator]):.3f}")
-        print(f"notch{resonator}_signed_pct = {notch[resonator]:.3f}")
-        print(f"zeta{resonator} = {table[code][resonator]['zeta']:.5f}")
-    for resonator, (worst_code, zeta) in worst.items():
-        print(f"zeta{resonator}_worst = {zeta:.5f}")
-        print(f"zeta{resonator}_worst_code = {worst_code}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"sndr_db = {min(sndr[-6]):.2f}")
     print(f"sndr_median_db = {statistics.median(sndr[-6]):.2f}")
     print(f"sndr_30_db = {min(sndr[-30]):.2f}")
     print(f"sndr_30_median_db = {statistics.median(sndr[-30]):.2f}")
+    print(f"overload_sndr_db = {min(run['sndr_db'] for run in overload):.2f}")
+    for resonator in (1, 2):
+        print(f"overload_res{resonator}_ratio = {max(run[f'res{resonator}_ratio'] for run in overload):.3f}")
     print(f"input_noise_nv_rthz = {1e9 * parameters['input_noise_vrthz']:.2f}")
     print(f"input_noise_dbfs = {noise_dbfs(parameters['input_noise_vrthz']):.2f}")
     print(f"clip_v = {parameters['res1_clip_v']:.4f}")

@@ -23,6 +23,10 @@ F_UNIT_OHMS = 720e3
 F_STRING_OHMS = (324e3, 104e3, 720e3 / 7 - 20e3, 72e3, 720e3 / 7 - 20e3, 104e3, 324e3)
 F_DIVIDER_RATIO = 0.16
 
+# Overload: each resonator's peak from this many cycles after the burst on is
+# held to its peak over the clean record before the burst
+RECOVERY = 256
+
 
 def fdac_current(vectors, prefix="xdut.xfdac1", vp="xdut.v1p", vn="xdut.v1n"):
     """Differential current of a 7-tap F DAC, from the voltage across each tap string."""
@@ -55,6 +59,31 @@ def peaks(vectors, start):
     return result
 
 
+def overload(vectors, bits, discard, start, length, vdd, cycles):
+    """Each resonator's peak after a burst against its peak in the clean record before it."""
+    edges = bench.decision_instants(vectors, vdd, cycles)
+    stop = start + length
+    windows = {"clean": (discard, start), "burst": (start, stop), "recovery": (stop, stop + RECOVERY),
+               "held": (stop + RECOVERY, cycles)}
+    time = vectors["time"]
+    peak = {}
+    for name in ("x1", "x2"):
+        differential = vectors[f"v(xdut.{name}p)"] - vectors[f"v(xdut.{name}n)"]
+        for window, (first, last) in windows.items():
+            keep = (time >= edges[first]) & (time < edges[last])
+            if not np.any(keep):
+                raise measure.MeasurementError(f"no samples of {name} in the {window} window")
+            peak[name, window] = 0.5 * float(np.max(np.abs(differential[keep])))
+    for window, (first, last) in windows.items():
+        print(f"{window} cycles {first} to {last}: x1 peak {peak['x1', window]:.4f} V, x2 peak "
+              f"{peak['x2', window]:.4f} V a side, fs/4 share {fs4_share(bits[first:last]):.3f}", flush=True)
+    print(f"held_cycles = {cycles - stop - RECOVERY}")
+    for number, name in ((1, "x1"), (2, "x2")):
+        print(f"res{number}_clean_peak_v = {peak[name, 'clean']:.4f}")
+        print(f"res{number}_held_peak_v = {peak[name, 'held']:.4f}")
+        print(f"overload_res{number}_ratio = {peak[name, 'held'] / peak[name, 'clean']:.3f}")
+
+
 def fs4_share(bits):
     """Share of bits that differ from the bit two before; 0.36 for the ideal fourth-order loop at -6 dBFS.
 
@@ -69,10 +98,15 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=CYCLES, help="clock cycles after reset (default 500)")
     parser.add_argument("--discard", type=int, default=DISCARD, help="cycles dropped before the kept record")
     parser.add_argument("--spectrum", action="store_true", help="bits and SNDR only, for long records")
+    parser.add_argument("--burst", type=int, nargs=2, metavar=("START", "LENGTH"),
+                        help="a 0 dBFS burst over LENGTH cycles from cycle START, then the resonators' recovery")
     options = parser.parse_args(argv)
     cycles, discard = options.cycles, options.discard
     if not 0 < discard < cycles:
         raise measure.MeasurementError(f"cannot drop {discard} of {cycles} cycles")
+    if options.burst and not discard < options.burst[0] < options.burst[0] + options.burst[1] + RECOVERY < cycles:
+        raise measure.MeasurementError(f"a burst {options.burst} leaves no clean record before it "
+                                       f"or no cycles {RECOVERY} after it within {cycles}")
     context = spice.environment()
     folder = context["dir"]
     vdd = context["vdd"]
@@ -85,10 +119,18 @@ def main(argv=None):
           f"and resonator 2 at {two['notch_hz'] / 1e6:.4f} MHz", flush=True)
 
     # Run the modulator with the -6 dBFS tone
-    saves = [] if options.spectrum else fdac_saves() + [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")]
+    outputs = [f"v(xdut.{net})" for net in ("x1p", "x1n", "x2p", "x2n")]
+    saves = [] if options.spectrum else outputs if options.burst else fdac_saves() + outputs
+    stimulus = dict(amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
+    if options.burst:
+        start, length = options.burst
+        stimulus["burst"] = (start * bench.PERIOD, (start + length) * bench.PERIOD, 0.5 * bench.FULL_SCALE)
     vectors = bench.transient(context, folder / "tran", "modulator4", code, cycles, saves, files=FILES,
-                              subcircuit=SUBCIRCUIT, amplitude=0.5 * bench.FULL_SCALE, frequency=TONE)
+                              subcircuit=SUBCIRCUIT, **stimulus)
     bits = bench.bits(vectors, vdd, cycles)
+    if options.burst:
+        overload(vectors, bits, discard, *options.burst, vdd, cycles)
+        return
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
     kept = bits[discard:]
     print(f"trim_code = {code}")

@@ -40,10 +40,13 @@ def code_params(code):
 
 
 def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0, cal_mode=0,
-              cal_bit_flip_ns=None, rst_release_ns=None, mode_on_ns=None, code_step=None, subcircuit="bunif_mod"):
+              cal_bit_flip_ns=None, rst_release_ns=None, mode_on_ns=None, code_step=None, subcircuit="bunif_mod",
+              burst=None):
     """Sources, loads and the modulator instance, as the IP sees them on a board.
 
     subcircuit names the modulator to instantiate, which must have Bunif's ports.
+    burst = (start_s, stop_s, amplitude) adds the same tone, in phase, at that
+    amplitude a side between the two instants.
     """
     rst_release_ns = 1.5 * PERIOD * 1e9 if rst_release_ns is None else rst_release_ns
     lines = [
@@ -53,7 +56,24 @@ def testbench(code, amplitude=0.0, frequency=NOTCH + 160e3, clocked=True, osc=0,
         "",
         "* differential input from 50 ohm",
     ]
-    if amplitude:
+    if amplitude and burst:
+        # Two more sources in series, of opposite sign, carry the burst. A
+        # sine source holds VO + VA sin(phase) before its delay, so each starts
+        # with phase zero at a whole number of tone periods, where it is in
+        # phase with the tone and both are at a zero crossing.
+        start, stop, extra = burst
+        if not 0 < start < stop or extra <= 0:
+            raise ValueError(f"burst {burst} is not a positive amplitude between two instants in order")
+        start, stop = (round(instant * frequency) / frequency for instant in (start, stop))
+        lines += [
+            f"vinp inp_tone 0 dc {VCM} ac 0.5 sin({VCM} {amplitude} {frequency} 0 0 0)",
+            f"vinn inn_tone 0 dc {VCM} ac 0.5 180 sin({VCM} {-amplitude} {frequency} 0 0 0)",
+            f"vburstp inp_burst inp_tone sin(0 {extra} {frequency} {start} 0 0)",
+            f"vburstn inn_burst inn_tone sin(0 {-extra} {frequency} {start} 0 0)",
+            f"vbackp inp_source inp_burst sin(0 {-extra} {frequency} {stop} 0 0)",
+            f"vbackn inn_source inn_burst sin(0 {extra} {frequency} {stop} 0 0)",
+        ]
+    elif amplitude:
         lines += [
             f"vinp inp_source 0 dc {VCM} ac 0.5 sin({VCM} {amplitude} {frequency} 0 0 0)",
             f"vinn inn_source 0 dc {VCM} ac 0.5 180 sin({VCM} {-amplitude} {frequency} 0 0 0)",

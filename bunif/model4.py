@@ -449,3 +449,56 @@ def simulate_block_parameters(context, folder):
     clock.lap("clipping")
     clock.total("block simulations")
     return table, parameters
+
+
+def calibrated(context, folder):
+    """Block parameters, the engine on the model from reset, and both cores' notch at the code found.
+
+    Returns the AC table, the parameters, the parameter file, the model image
+    and the figures that the `model4` and `calibration4` benches print.
+    """
+    folder = pathlib.Path(folder)
+    table, parameters = simulate_block_parameters(context, folder / "blocks")
+    for code in sorted(table):
+        first, second = table[code][1], table[code][2]
+        print(f"code {code:2d}: resonator 1 {first['notch_hz'] / 1e6:.4f} MHz, zeta {first['zeta']:+.5f}; "
+              f"resonator 2 {second['notch_hz'] / 1e6:.4f} MHz, zeta {second['zeta']:+.5f}", flush=True)
+    worst = {resonator: worst_damping(table, resonator) for resonator in (1, 2)}
+    for resonator, (worst_code, zeta) in worst.items():
+        print(f"resonator {resonator}: worst damping {zeta:+.5f} at code {worst_code}", flush=True)
+    parameters_path = write_parameters(parameters, folder / "model.params",
+                                       f"block simulations at {context['corner']} {context['seed']}".strip())
+    image = compile_model(folder / "image")
+
+    # Calibrate from reset
+    code, cycles, error = model.calibrate(image, folder / "calibrate", parameters_path)
+    print(f"calibration: code {code} after {cycles} cycles, error flag {error}", flush=True)
+    if error:
+        raise model.ModelError("the engine found no usable oscillation on the model")
+
+    # Judge the code found on both cores' AC
+    best = best_code(table)
+    figures = {"calibrated_code": str(code), "best_code": str(best), "step_error": str(abs(code - best)),
+               "cycles": str(cycles)}
+    for resonator in (1, 2):
+        notch = bench.error_pct(table[code][resonator]["notch_hz"])
+        figures[f"notch{resonator}_error_pct"] = f"{abs(notch):.3f}"
+        figures[f"notch{resonator}_signed_pct"] = f"{notch:.3f}"
+        figures[f"zeta{resonator}"] = f"{table[code][resonator]['zeta']:.5f}"
+    for resonator, (worst_code, zeta) in worst.items():
+        figures[f"zeta{resonator}_worst"] = f"{zeta:.5f}"
+        figures[f"zeta{resonator}_worst_code"] = str(worst_code)
+    return table, parameters, parameters_path, image, code, figures
+
+
+def read_envelope(path, cycles):
+    """Each resonator's peak output in every clock cycle, from the model testbench's envelope file."""
+    try:
+        envelope = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise model.ModelError(f"envelope file {path} is missing or garbled") from error
+    if envelope.shape != (cycles, 2) or not np.all(np.isfinite(envelope)) or np.any(envelope < 0):
+        raise model.ModelError(f"envelope file {path} holds no {cycles} rows of two peaks")
+    if np.any(envelope.max(axis=0) <= 0):
+        raise model.ModelError(f"envelope file {path} shows a resonator that never moved")
+    return envelope

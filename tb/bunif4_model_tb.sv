@@ -14,9 +14,10 @@ module bunif4_model_tb;
     logic       osc, cal_mode, cal_bit;
     logic       dout;
 
-    string mode, bits_path, trace_path;
-    real   amplitude, frequency, jitter, half_ns;
-    integer code, cycles, seed, bits_file, trace_file, count;
+    string mode, bits_path, trace_path, envelope_path;
+    real   amplitude, burst_amplitude, frequency, jitter, half_ns;
+    integer code, cycles, seed, bits_file, trace_file, envelope_file, count, burst_start, burst_cycles;
+    real   peak1, peak2;
 
     // Engine outputs, used in calibrate mode only
     logic [4:0] engine_trim;
@@ -51,6 +52,13 @@ module bunif4_model_tb;
         if (!$value$plusargs("clock_seed=%d", seed)) seed = 7;
         if (!$value$plusargs("bits=%s", bits_path)) bits_path = "bits.txt";
         if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
+        if (!$value$plusargs("envelope=%s", envelope_path)) envelope_path = "";
+        // An input burst from cycle burst_start for burst_cycles cycles, at burst_amplitude
+        if (!$value$plusargs("burst_start=%d", burst_start)) burst_start = -1;
+        if (!$value$plusargs("burst_cycles=%d", burst_cycles)) burst_cycles = 0;
+        if (!$value$plusargs("burst_amplitude=%f", burst_amplitude)) burst_amplitude = amplitude;
+        if (burst_start >= 0 && (burst_cycles <= 0 || mode != "modulate"))
+            $fatal(1, "bunif4_model_tb: a burst needs +burst_cycles above zero and modulate mode");
         if (mode != "modulate" && mode != "ring" && mode != "oscillate" && mode != "calibrate" && mode != "impulse")
             $fatal(1, "bunif4_model_tb: unknown mode %s", mode);
         bits_file = $fopen(bits_path, "w");
@@ -58,6 +66,10 @@ module bunif4_model_tb;
         if (trace_path != "") begin
             trace_file = $fopen(trace_path, "w");
             if (trace_file == 0) $fatal(1, "bunif4_model_tb: cannot write %s", trace_path);
+        end
+        if (envelope_path != "") begin
+            envelope_file = $fopen(envelope_path, "w");
+            if (envelope_file == 0) $fatal(1, "bunif4_model_tb: cannot write %s", envelope_path);
         end
         fixed_trim = code[4:0];
         calibrating = mode == "calibrate";
@@ -88,8 +100,24 @@ module bunif4_model_tb;
         #(2.2 * PERIOD_NS - 1.0) rst_n = 1'b1;
     end
 
-    // Input tone, held for each substep
-    always #(SUBSTEP_NS) vin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1.0e-9);
+    // Input tone, held for each substep, at the burst's amplitude during the burst
+    function automatic real level();
+        if (burst_start >= 0 && count >= burst_start && count < burst_start + burst_cycles) return burst_amplitude;
+        return amplitude;
+    endfunction
+
+    always #(SUBSTEP_NS) vin = level() * $sin(2.0 * PI * frequency * $realtime * 1.0e-9);
+
+    // Peak of each resonator output over every clock cycle
+    initial begin
+        peak1 = 0.0;
+        peak2 = 0.0;
+    end
+
+    always #(SUBSTEP_NS) if (envelope_path != "") begin
+        if ((model.res1_v < 0.0 ? -model.res1_v : model.res1_v) > peak1) peak1 = model.res1_v < 0.0 ? -model.res1_v : model.res1_v;
+        if ((model.res2_v < 0.0 ? -model.res2_v : model.res2_v) > peak2) peak2 = model.res2_v < 0.0 ? -model.res2_v : model.res2_v;
+    end
 
     // Kick resonator 2 through F2 in ring and oscillate modes
     initial begin
@@ -128,6 +156,11 @@ module bunif4_model_tb;
         forever begin
             @(posedge clk);
             $fwrite(bits_file, "%0d\n", dout);
+            if (envelope_path != "") begin
+                $fwrite(envelope_file, "%.6e %.6e\n", peak1, peak2);
+                peak1 = 0.0;
+                peak2 = 0.0;
+            end
             count++;
             if (mode == "calibrate" && engine_done) begin
                 $display("code = %0d", engine_trim);
@@ -145,6 +178,7 @@ module bunif4_model_tb;
     task automatic finish_run();
         $fclose(bits_file);
         if (trace_path != "") $fclose(trace_file);
+        if (envelope_path != "") $fclose(envelope_file);
         $display("run complete");
         $finish;
     endtask
