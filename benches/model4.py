@@ -14,12 +14,14 @@ LEVELS_DBFS = (-6, -30)
 # Two Icarus runs at once, so the bench keeps to its share of the machine
 WORKERS = 2
 # Overload: each -6 dBFS record goes on with a 0 dBFS burst of 200 cycles and
-# another record at -6 dBFS. Each resonator's peak over 1,024 cycles from 256
-# cycles after the burst is held to its peak over the clean record before it,
-# and the SNDR of the 16,384 cycles after the burst to the model_sndr limit.
+# another 16,384 cycles at -6 dBFS. From 256 cycles after the burst to the end,
+# each resonator's peak is held to the -6 dBFS swing budget of +-0.25 V a side
+# (Bunif4's architecture, Budgets), and the SNDR of the 16,384 cycles after the
+# burst to the model_sndr limit. A peak against the clean record's own peak
+# would be a coin toss for a loop that has recovered, because every 256-cycle
+# window of a clean record reaches 98 to 99% of the record's peak.
 BURST = 200
 RECOVERY = 256
-HOLD = 1024
 
 
 def noise_dbfs(density):
@@ -49,16 +51,25 @@ def tone_sndr(image, folder, parameters_path, code, level_dbfs, index, offset):
     after = SETTLE + CYCLES + BURST
     overload = {"sndr_db": measure.sndr_db(bits[after:after + CYCLES], tone, bench.FS, BAND)}
     envelope = model4.read_envelope(run / "envelope.txt", cycles)
+    windows = {"clean": (SETTLE, SETTLE + CYCLES), "burst": (SETTLE + CYCLES, after), "held": (after + RECOVERY, cycles)}
+    # The model's outputs are differential, and the budget is a side's
+    peaks = {(window, resonator): 0.5 * float(envelope[first:last, resonator - 1].max())
+             for window, (first, last) in windows.items() for resonator in (1, 2)}
     for resonator in (1, 2):
-        clean = envelope[SETTLE:SETTLE + CYCLES, resonator - 1].max()
-        held = envelope[after + RECOVERY:after + RECOVERY + HOLD, resonator - 1].max()
-        overload[f"res{resonator}_ratio"] = held / clean
-    burst_peak = [envelope[SETTLE + CYCLES:after, column].max() / envelope[SETTLE:SETTLE + CYCLES, column].max()
-                  for column in (0, 1)]
-    print(f"overload, tone {offset / 1e3:+8.2f} kHz: burst peaks {burst_peak[0]:.2f} and {burst_peak[1]:.2f} "
-          f"of the clean ones, then {overload['res1_ratio']:.3f} and {overload['res2_ratio']:.3f}, "
-          f"SNDR after {overload['sndr_db']:.2f} dB", flush=True)
+        overload[f"res{resonator}_swing_v"] = peaks["clean", resonator]
+        overload[f"res{resonator}_held_v"] = peaks["held", resonator]
+    print(f"overload, tone {offset / 1e3:+8.2f} kHz: peaks a side, clean {peaks['clean', 1]:.4f} and "
+          f"{peaks['clean', 2]:.4f} V, burst {peaks['burst', 1]:.4f} and {peaks['burst', 2]:.4f} V, held "
+          f"{peaks['held', 1]:.4f} and {peaks['held', 2]:.4f} V; SNDR after {overload['sndr_db']:.2f} dB", flush=True)
     return sndr, overload
+
+
+def worst_overload(runs):
+    """The lowest SNDR after the burst, and each resonator's largest clean and held peaks, over the offsets."""
+    if not runs:
+        raise measure.MeasurementError("no overload runs to judge")
+    keys = [f"res{resonator}_{kind}_v" for kind in ("swing", "held") for resonator in (1, 2)]
+    return {"sndr_db": min(run["sndr_db"] for run in runs), **{key: max(run[key] for run in runs) for key in keys}}
 
 
 def sndr_over_offsets(image, folder, parameters_path, code):
@@ -87,9 +98,11 @@ def main():
     print(f"sndr_median_db = {statistics.median(sndr[-6]):.2f}")
     print(f"sndr_30_db = {min(sndr[-30]):.2f}")
     print(f"sndr_30_median_db = {statistics.median(sndr[-30]):.2f}")
-    print(f"overload_sndr_db = {min(run['sndr_db'] for run in overload):.2f}")
+    worst = worst_overload(overload)
+    print(f"overload_sndr_db = {worst['sndr_db']:.2f}")
     for resonator in (1, 2):
-        print(f"overload_res{resonator}_ratio = {max(run[f'res{resonator}_ratio'] for run in overload):.3f}")
+        print(f"swing_res{resonator}_v = {worst[f'res{resonator}_swing_v']:.4f}")
+        print(f"overload_res{resonator}_v = {worst[f'res{resonator}_held_v']:.4f}")
     print(f"input_noise_nv_rthz = {1e9 * parameters['input_noise_vrthz']:.2f}")
     print(f"input_noise_dbfs = {noise_dbfs(parameters['input_noise_vrthz']):.2f}")
     print(f"clip_v = {parameters['res1_clip_v']:.4f}")

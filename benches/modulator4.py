@@ -23,8 +23,9 @@ F_UNIT_OHMS = 720e3
 F_STRING_OHMS = (324e3, 104e3, 720e3 / 7 - 20e3, 72e3, 720e3 / 7 - 20e3, 104e3, 324e3)
 F_DIVIDER_RATIO = 0.16
 
-# Overload: each resonator's peak from this many cycles after the burst on is
-# held to its peak over the clean record before the burst
+# Overload: each resonator's peak a side from this many cycles after the burst
+# to the end of the run, against the -6 dBFS swing budget of +-0.25 V a side
+# (Bunif4's architecture, Budgets); the clean record's own peak is printed
 RECOVERY = 256
 
 
@@ -60,7 +61,7 @@ def peaks(vectors, start):
 
 
 def overload(vectors, bits, discard, start, length, vdd, cycles):
-    """Each resonator's peak after a burst against its peak in the clean record before it."""
+    """Each resonator's peak a side before, during and after a burst, from RECOVERY cycles after it on."""
     edges = bench.decision_instants(vectors, vdd, cycles)
     stop = start + length
     windows = {"clean": (discard, start), "burst": (start, stop), "recovery": (stop, stop + RECOVERY),
@@ -79,9 +80,8 @@ def overload(vectors, bits, discard, start, length, vdd, cycles):
               f"{peak['x2', window]:.4f} V a side, fs/4 share {fs4_share(bits[first:last]):.3f}", flush=True)
     print(f"held_cycles = {cycles - stop - RECOVERY}")
     for number, name in ((1, "x1"), (2, "x2")):
-        print(f"res{number}_clean_peak_v = {peak[name, 'clean']:.4f}")
-        print(f"res{number}_held_peak_v = {peak[name, 'held']:.4f}")
-        print(f"overload_res{number}_ratio = {peak[name, 'held'] / peak[name, 'clean']:.3f}")
+        print(f"swing_res{number}_v = {peak[name, 'clean']:.4f}")
+        print(f"overload_res{number}_v = {peak[name, 'held']:.4f}")
 
 
 def fs4_share(bits):

@@ -311,3 +311,42 @@ def test_clipping_sweep_without_both_limits_fails(damage):
         output = -output
     with pytest.raises(spice.SimulationError):
         model4.read_clip(drive, output)
+
+
+def test_envelope_known_answer():
+    envelope = model4.read_envelope(CASES / "model4" / "envelope_clean.txt", 3)
+    assert envelope[:, 0].max() == pytest.approx(0.15)
+    assert envelope[:, 1].max() == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("name", ["envelope_garbled.txt", "envelope_short.txt", "envelope_absent.txt"])
+def test_envelope_garbled_short_or_missing_fails(name):
+    with pytest.raises(model.ModelError):
+        model4.read_envelope(CASES / "model4" / name, 3)
+
+
+def test_burst_is_in_phase_and_recovers_on_the_ideal_model(image, tmp_path):
+    print("a 0 dBFS burst of 200 cycles on the ideal model, clipping at the ideal levels")
+    path = write(model4.ideal_parameters(), tmp_path)
+    tone = bench.NOTCH + 160e3
+    clean, burst, after = 2048, 200, 1280
+    cycles = clean + burst + after
+    envelope_path = (tmp_path / "envelope.txt").resolve()
+    settings = dict(code=16, amplitude=model4.FULL_SCALE_V / 2, frequency=tone, model_seed=1)
+    _, plain = model.run_model(image, tmp_path / "plain", path, "modulate", clean, **settings)
+    _, bits = model.run_model(image, tmp_path / "burst", path, "modulate", cycles, burst_start=clean,
+                              burst_cycles=burst, burst_amplitude=model4.FULL_SCALE_V, envelope=envelope_path,
+                              **settings)
+    # Nothing before the burst moves, the burst doubles the input, and the peaks come back
+    assert np.array_equal(plain, bits[:clean])
+    envelope = model4.read_envelope(envelope_path, cycles)
+    for column in (0, 1):
+        reference = envelope[SETTLE:clean, column].max()
+        assert envelope[clean:clean + burst, column].max() > 1.5 * reference
+        assert envelope[clean + burst + 256:, column].max() < reference
+
+
+def test_burst_needs_a_length(image, tmp_path):
+    path = write(model4.ideal_parameters(), tmp_path)
+    with pytest.raises(model.ModelError):
+        model.run_model(image, tmp_path / "burst", path, "modulate", 600, code=16, amplitude=0.1, burst_start=100)

@@ -151,3 +151,64 @@ def test_f1_ratio_of_the_ideal_loop():
     ratio = measure.dac_rms_ratio((vectors["time"], modulator4.fdac_current(vectors)), reference,
                                   reference.time[0], reference.time[-1])
     assert ratio == pytest.approx(0.364, abs=0.005)
+
+
+def test_worst_overload_in_both_orders():
+    from benches import model4 as model4_bench
+    runs = [{"sndr_db": 47.0, "res1_swing_v": 0.17, "res2_swing_v": 0.22, "res1_held_v": 0.12, "res2_held_v": 0.26},
+            {"sndr_db": 49.0, "res1_swing_v": 0.18, "res2_swing_v": 0.21, "res1_held_v": 0.19, "res2_held_v": 0.20}]
+    for order in (runs, runs[::-1]):
+        assert model4_bench.worst_overload(order) == {"sndr_db": 47.0, "res1_swing_v": 0.18, "res2_swing_v": 0.22,
+                                                      "res1_held_v": 0.19, "res2_held_v": 0.26}
+    with pytest.raises(measure.MeasurementError):
+        model4_bench.worst_overload([])
+
+
+def overload_vectors(cycles, peaks):
+    """A clock rising at every whole period and both resonators at a given peak a side in each window of cycles."""
+    steps = 32
+    time = (np.arange(cycles * steps + 2 * steps) - steps / 2) * bench.PERIOD / steps
+    phase = (time / bench.PERIOD) % 1.0
+    vectors = {"time": time, "v(clk)": np.where(phase < 0.5, 1.2, 0.0)}
+    for name, windows in peaks.items():
+        amplitude = np.zeros_like(time)
+        for (first, last), peak in windows:
+            amplitude[(time >= first * bench.PERIOD) & (time < last * bench.PERIOD)] = peak
+        wave = amplitude * np.sin(2 * np.pi * bench.NOTCH * time + 0.3)
+        vectors[f"v(xdut.{name}p)"] = 0.4 + wave
+        vectors[f"v(xdut.{name}n)"] = 0.4 - wave
+    return vectors
+
+
+def overload_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_overload_known_answer(capsys):
+    # Clean 0.1 and 0.2 V a side, 0.3 and 0.4 in the burst, then 0.05 and 0.3 once held
+    peaks = {"x1": [((10, 40), 0.1), ((40, 60), 0.3), ((60, 400), 0.05)],
+             "x2": [((10, 40), 0.2), ((40, 60), 0.4), ((60, 400), 0.3)]}
+    bits = np.tile([1, 1, 0, 0], 100)
+    modulator4.overload(overload_vectors(400, peaks), bits, 10, 40, 20, 0.6 * 2, 400)
+    figures = overload_figures(capsys)
+    assert float(figures["swing_res1_v"]) == pytest.approx(0.1, rel=0.01)
+    assert float(figures["swing_res2_v"]) == pytest.approx(0.2, rel=0.01)
+    assert float(figures["overload_res1_v"]) == pytest.approx(0.05, rel=0.01)
+    assert float(figures["overload_res2_v"]) == pytest.approx(0.3, rel=0.01)
+    assert int(figures["held_cycles"]) == 400 - 60 - modulator4.RECOVERY
+
+
+def test_overload_without_held_cycles_fails():
+    with pytest.raises(measure.MeasurementError):
+        modulator4.main(["--cycles", "500", "--discard", "100", "--burst", "400", "200"])
+
+
+def test_burst_sources_start_on_whole_tone_periods():
+    text = bench.testbench(13, amplitude=0.1, frequency=8.16e6, burst=(400.2 * bench.PERIOD, 600 * bench.PERIOD, 0.1))
+    starts = [float(line.split()[6]) for line in text.splitlines() if line.startswith(("vburst", "vback"))]
+    assert len(starts) == 4
+    for start in starts:
+        assert start * 8.16e6 == pytest.approx(round(start * 8.16e6), abs=1e-9)
+    assert starts[0] == pytest.approx(400 * bench.PERIOD, abs=0.5 / 8.16e6)
+    with pytest.raises(ValueError):
+        bench.testbench(13, amplitude=0.1, burst=(600e-9, 400e-9, 0.1))
