@@ -80,8 +80,8 @@ tone4_mismatch: setup layout
 
 overload4: setup layout
 	signoff sim long/bunif4_long.toml overload4 --corner tt --samples 0 | tee build/overload4.log
-	$(call RECORD,signoff sim long/bunif4_long.toml overload4 --corner tt --samples 0,trim_code|held_cycles|swing_res[12]_v|overload_res[12]_v,build/signoff/bunif4_long.sim.overload4/spec/overload4/tt/command.log) > build/overload4.txt
-	test "$$(grep -c 'overload_res[12]_v = ' build/overload4.txt)" -eq 2
+	$(call RECORD,signoff sim long/bunif4_long.toml overload4 --corner tt --samples 0,trim_code|swing_res[12]_v|held_res[12]_v|overload_res[12]_ratio,build/signoff/bunif4_long.sim.overload4/spec/overload4/tt/command.log) > build/overload4.txt
+	test "$$(grep -c 'overload_res[12]_ratio = ' build/overload4.txt)" -eq 2
 	cp build/overload4.txt doc/overload4.txt
 
 cost4: setup layout

@@ -14,14 +14,17 @@ LEVELS_DBFS = (-6, -30)
 # Two Icarus runs at once, so the bench keeps to its share of the machine
 WORKERS = 2
 # Overload: each -6 dBFS record goes on with a 0 dBFS burst of 200 cycles and
-# another 16,384 cycles at -6 dBFS. From 256 cycles after the burst to the end,
-# each resonator's peak is held to the -6 dBFS swing budget of +-0.25 V a side
-# (Bunif4's architecture, Budgets), and the SNDR of the 16,384 cycles after the
-# burst to the model_sndr limit. A peak against the clean record's own peak
-# would be a coin toss for a loop that has recovered, because every 256-cycle
-# window of a clean record reaches 98 to 99% of the record's peak.
+# another 16,384 cycles at -6 dBFS. A resonator is back within its -6 dBFS
+# swing when the median of its envelope (the peak over each four-cycle period
+# of fs/4) over the 256 cycles that start 256 cycles after the burst is under
+# the peak of the clean record before the burst. Peak against peak would be a
+# coin toss for a loop that has recovered, because every 256-cycle window of a
+# clean record reaches 98 to 99% of its peak; a loop that stays overloaded
+# sits at the clipping level, 1.6 to 2 times the clean peak. The SNDR of the
+# 16,384 cycles after the burst is held to the model_sndr limit.
 BURST = 200
 RECOVERY = 256
+PERIOD_CYCLES = 4
 
 
 def noise_dbfs(density):
@@ -51,24 +54,25 @@ def tone_sndr(image, folder, parameters_path, code, level_dbfs, index, offset):
     after = SETTLE + CYCLES + BURST
     overload = {"sndr_db": measure.sndr_db(bits[after:after + CYCLES], tone, bench.FS, BAND)}
     envelope = model4.read_envelope(run / "envelope.txt", cycles)
-    windows = {"clean": (SETTLE, SETTLE + CYCLES), "burst": (SETTLE + CYCLES, after), "held": (after + RECOVERY, cycles)}
-    # The model's outputs are differential, and the budget is a side's
-    peaks = {(window, resonator): 0.5 * float(envelope[first:last, resonator - 1].max())
-             for window, (first, last) in windows.items() for resonator in (1, 2)}
+    clean = envelope[SETTLE:SETTLE + CYCLES].max(axis=0)
+    burst = envelope[SETTLE + CYCLES:after].max(axis=0)
+    held = model4.envelope_median(envelope[after + RECOVERY:after + 2 * RECOVERY], PERIOD_CYCLES)
     for resonator in (1, 2):
-        overload[f"res{resonator}_swing_v"] = peaks["clean", resonator]
-        overload[f"res{resonator}_held_v"] = peaks["held", resonator]
-    print(f"overload, tone {offset / 1e3:+8.2f} kHz: peaks a side, clean {peaks['clean', 1]:.4f} and "
-          f"{peaks['clean', 2]:.4f} V, burst {peaks['burst', 1]:.4f} and {peaks['burst', 2]:.4f} V, held "
-          f"{peaks['held', 1]:.4f} and {peaks['held', 2]:.4f} V; SNDR after {overload['sndr_db']:.2f} dB", flush=True)
+        # The model's outputs are differential; the printed swing is a side's
+        overload[f"res{resonator}_swing_v"] = 0.5 * clean[resonator - 1]
+        overload[f"res{resonator}_ratio"] = held[resonator - 1] / clean[resonator - 1]
+    print(f"overload, tone {offset / 1e3:+8.2f} kHz: clean peaks {0.5 * clean[0]:.4f} and {0.5 * clean[1]:.4f} V a side, "
+          f"burst {burst[0] / clean[0]:.2f} and {burst[1] / clean[1]:.2f} of them, envelope from cycle {RECOVERY} "
+          f"after {overload['res1_ratio']:.3f} and {overload['res2_ratio']:.3f} of them; "
+          f"SNDR after {overload['sndr_db']:.2f} dB", flush=True)
     return sndr, overload
 
 
 def worst_overload(runs):
-    """The lowest SNDR after the burst, and each resonator's largest clean and held peaks, over the offsets."""
+    """The lowest SNDR after the burst, and each resonator's largest swing and envelope ratio, over the offsets."""
     if not runs:
         raise measure.MeasurementError("no overload runs to judge")
-    keys = [f"res{resonator}_{kind}_v" for kind in ("swing", "held") for resonator in (1, 2)]
+    keys = ["res1_swing_v", "res2_swing_v", "res1_ratio", "res2_ratio"]
     return {"sndr_db": min(run["sndr_db"] for run in runs), **{key: max(run[key] for run in runs) for key in keys}}
 
 
@@ -102,7 +106,7 @@ def main():
     print(f"overload_sndr_db = {worst['sndr_db']:.2f}")
     for resonator in (1, 2):
         print(f"swing_res{resonator}_v = {worst[f'res{resonator}_swing_v']:.4f}")
-        print(f"overload_res{resonator}_v = {worst[f'res{resonator}_held_v']:.4f}")
+        print(f"overload_res{resonator}_ratio = {worst[f'res{resonator}_ratio']:.3f}")
     print(f"input_noise_nv_rthz = {1e9 * parameters['input_noise_vrthz']:.2f}")
     print(f"input_noise_dbfs = {noise_dbfs(parameters['input_noise_vrthz']):.2f}")
     print(f"clip_v = {parameters['res1_clip_v']:.4f}")

@@ -23,10 +23,12 @@ F_UNIT_OHMS = 720e3
 F_STRING_OHMS = (324e3, 104e3, 720e3 / 7 - 20e3, 72e3, 720e3 / 7 - 20e3, 104e3, 324e3)
 F_DIVIDER_RATIO = 0.16
 
-# Overload: each resonator's peak a side from this many cycles after the burst
-# to the end of the run, against the -6 dBFS swing budget of +-0.25 V a side
-# (Bunif4's architecture, Budgets); the clean record's own peak is printed
+# Overload: as the model4 bench judges it, a resonator is back within its
+# -6 dBFS swing when the median of its envelope (the peak over each four-cycle
+# period of fs/4) over the 256 cycles from RECOVERY cycles after the burst is
+# under its peak over the clean record before the burst
 RECOVERY = 256
+PERIOD_CYCLES = 4
 
 
 def fdac_current(vectors, prefix="xdut.xfdac1", vp="xdut.v1p", vn="xdut.v1n"):
@@ -61,27 +63,34 @@ def peaks(vectors, start):
 
 
 def overload(vectors, bits, discard, start, length, vdd, cycles):
-    """Each resonator's peak a side before, during and after a burst, from RECOVERY cycles after it on."""
+    """Each resonator's peaks before and during a burst, and its envelope from RECOVERY cycles after it."""
     edges = bench.decision_instants(vectors, vdd, cycles)
     stop = start + length
     windows = {"clean": (discard, start), "burst": (start, stop), "recovery": (stop, stop + RECOVERY),
-               "held": (stop + RECOVERY, cycles)}
+               "held": (stop + RECOVERY, stop + 2 * RECOVERY)}
+    if stop + 2 * RECOVERY > cycles:
+        raise measure.MeasurementError(f"{cycles} cycles end before the held window of a burst from {start} to {stop}")
     time = vectors["time"]
-    peak = {}
+    cycle = np.searchsorted(edges, time, side="right") - 1
+    peaks = {}
     for name in ("x1", "x2"):
-        differential = vectors[f"v(xdut.{name}p)"] - vectors[f"v(xdut.{name}n)"]
-        for window, (first, last) in windows.items():
-            keep = (time >= edges[first]) & (time < edges[last])
-            if not np.any(keep):
-                raise measure.MeasurementError(f"no samples of {name} in the {window} window")
-            peak[name, window] = 0.5 * float(np.max(np.abs(differential[keep])))
+        # A side's excursion, half the differential output
+        side = 0.5 * np.abs(vectors[f"v(xdut.{name}p)"] - vectors[f"v(xdut.{name}n)"])
+        per_cycle = np.full(cycles, -1.0)
+        np.maximum.at(per_cycle, cycle[(cycle >= 0) & (cycle < cycles)], side[(cycle >= 0) & (cycle < cycles)])
+        if np.any(per_cycle[discard:] < 0):
+            raise measure.MeasurementError(f"a cycle of {name} after cycle {discard} holds no sample")
+        peaks[name] = per_cycle
     for window, (first, last) in windows.items():
-        print(f"{window} cycles {first} to {last}: x1 peak {peak['x1', window]:.4f} V, x2 peak "
-              f"{peak['x2', window]:.4f} V a side, fs/4 share {fs4_share(bits[first:last]):.3f}", flush=True)
-    print(f"held_cycles = {cycles - stop - RECOVERY}")
+        print(f"{window} cycles {first} to {last}: x1 peak {peaks['x1'][first:last].max():.4f} V, x2 peak "
+              f"{peaks['x2'][first:last].max():.4f} V a side, fs/4 share {fs4_share(bits[first:last]):.3f}", flush=True)
+    first, last = windows["held"]
+    held = model4.envelope_median(np.column_stack([peaks["x1"][first:last], peaks["x2"][first:last]]), PERIOD_CYCLES)
     for number, name in ((1, "x1"), (2, "x2")):
-        print(f"swing_res{number}_v = {peak[name, 'clean']:.4f}")
-        print(f"overload_res{number}_v = {peak[name, 'held']:.4f}")
+        clean = peaks[name][discard:start].max()
+        print(f"swing_res{number}_v = {clean:.4f}")
+        print(f"held_res{number}_v = {held[number - 1]:.4f}")
+        print(f"overload_res{number}_ratio = {held[number - 1] / clean:.3f}")
 
 
 def fs4_share(bits):
@@ -104,9 +113,9 @@ def main(argv=None):
     cycles, discard = options.cycles, options.discard
     if not 0 < discard < cycles:
         raise measure.MeasurementError(f"cannot drop {discard} of {cycles} cycles")
-    if options.burst and not discard < options.burst[0] < options.burst[0] + options.burst[1] + RECOVERY < cycles:
+    if options.burst and not discard < options.burst[0] < options.burst[0] + options.burst[1] + 2 * RECOVERY <= cycles:
         raise measure.MeasurementError(f"a burst {options.burst} leaves no clean record before it "
-                                       f"or no cycles {RECOVERY} after it within {cycles}")
+                                       f"or no {2 * RECOVERY} cycles after it within {cycles}")
     context = spice.environment()
     folder = context["dir"]
     vdd = context["vdd"]

@@ -438,10 +438,15 @@ def error_pct(notch_hz):
 # halves the run time against 1e-4. The comparator decides within about 0.9 ns
 # of the rising edge, so the default truncation-error tolerance steps through
 # the decision without help. A run that stops is repeated with trtol=1, then at
-# reltol=1e-4. The 1 Tohm shunts give the trim banks' floating plates a DC path.
+# reltol=1e-4, then with the node and current tolerances ten times looser. The
+# last attempt passes Bunif4's tone at ff_cold, which the first three stop at
+# a rising edge of the clock source between cycles 34 and 45, where Newton then
+# fails down to a 1e-21 s step (design notes, "Stops at the clock source's
+# edge"). The 1 Tohm shunts give the trim banks' floating plates a DC path.
 TRANSIENT_ATTEMPTS = ((".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32),
                       (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12", 32),
-                      (".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12", 32))
+                      (".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12", 32),
+                      (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12 vntol=1e-5 abstol=1e-11", 32))
 # Bunif's tones first try trapezoidal integration with KLU and a T/8 cap, which
 # took 0.63 of gear's time with every row of its eight runs met. It stopped
 # Bunif4's tone at every corner, read the oscillation 0.1% low and moved

@@ -502,3 +502,17 @@ def read_envelope(path, cycles):
     if np.any(envelope.max(axis=0) <= 0):
         raise model.ModelError(f"envelope file {path} shows a resonator that never moved")
     return envelope
+
+
+def envelope_median(peaks, period_cycles):
+    """Median over a window of each column's envelope, the peak over every period of period_cycles cycles.
+
+    peaks holds a peak a cycle in each column, as read_envelope gives them;
+    the window must hold whole periods.
+    """
+    peaks = np.asarray(peaks, dtype=float)
+    if peaks.ndim != 2 or peaks.shape[0] == 0 or peaks.shape[0] % period_cycles:
+        raise model.ModelError(f"an envelope window of {peaks.shape[0] if peaks.ndim else 0} cycles "
+                               f"is no whole number of {period_cycles}-cycle periods")
+    periods = peaks.reshape(-1, period_cycles, peaks.shape[1]).max(axis=1)
+    return np.median(periods, axis=0)

@@ -350,3 +350,16 @@ def test_burst_needs_a_length(image, tmp_path):
     path = write(model4.ideal_parameters(), tmp_path)
     with pytest.raises(model.ModelError):
         model.run_model(image, tmp_path / "burst", path, "modulate", 600, code=16, amplitude=0.1, burst_start=100)
+
+
+def test_envelope_median_takes_the_peak_of_each_period():
+    # Two columns, periods of four cycles: peaks 4, 8, 12 and 3, 2, 1 (an unequal order in each)
+    peaks = np.column_stack([np.arange(1.0, 13.0), np.array([3, 0, 0, 0, 2, 0, 0, 0, 1, 0, 0, 0], dtype=float)])
+    assert model4.envelope_median(peaks, 4) == pytest.approx([8.0, 2.0])
+    assert model4.envelope_median(peaks[::-1], 4) == pytest.approx([8.0, 2.0])
+
+
+@pytest.mark.parametrize("rows", [0, 10])
+def test_envelope_median_of_a_broken_window_fails(rows):
+    with pytest.raises(model.ModelError):
+        model4.envelope_median(np.ones((rows, 2)), 4)

@@ -155,11 +155,11 @@ def test_f1_ratio_of_the_ideal_loop():
 
 def test_worst_overload_in_both_orders():
     from benches import model4 as model4_bench
-    runs = [{"sndr_db": 47.0, "res1_swing_v": 0.17, "res2_swing_v": 0.22, "res1_held_v": 0.12, "res2_held_v": 0.26},
-            {"sndr_db": 49.0, "res1_swing_v": 0.18, "res2_swing_v": 0.21, "res1_held_v": 0.19, "res2_held_v": 0.20}]
+    runs = [{"sndr_db": 47.0, "res1_swing_v": 0.17, "res2_swing_v": 0.22, "res1_ratio": 0.82, "res2_ratio": 1.3},
+            {"sndr_db": 49.0, "res1_swing_v": 0.18, "res2_swing_v": 0.21, "res1_ratio": 0.91, "res2_ratio": 0.85}]
     for order in (runs, runs[::-1]):
         assert model4_bench.worst_overload(order) == {"sndr_db": 47.0, "res1_swing_v": 0.18, "res2_swing_v": 0.22,
-                                                      "res1_held_v": 0.19, "res2_held_v": 0.26}
+                                                      "res1_ratio": 0.91, "res2_ratio": 1.3}
     with pytest.raises(measure.MeasurementError):
         model4_bench.worst_overload([])
 
@@ -185,17 +185,23 @@ def overload_figures(capsys):
 
 
 def test_overload_known_answer(capsys):
-    # Clean 0.1 and 0.2 V a side, 0.3 and 0.4 in the burst, then 0.05 and 0.3 once held
-    peaks = {"x1": [((10, 40), 0.1), ((40, 60), 0.3), ((60, 400), 0.05)],
-             "x2": [((10, 40), 0.2), ((40, 60), 0.4), ((60, 400), 0.3)]}
-    bits = np.tile([1, 1, 0, 0], 100)
-    modulator4.overload(overload_vectors(400, peaks), bits, 10, 40, 20, 0.6 * 2, 400)
+    # Clean peaks 0.1 and 0.2 V a side, 0.3 and 0.4 in the burst, then envelopes of 0.05 and 0.3 once held
+    peaks = {"x1": [((10, 40), 0.1), ((40, 60), 0.3), ((60, 600), 0.05)],
+             "x2": [((10, 40), 0.2), ((40, 60), 0.4), ((60, 600), 0.3)]}
+    bits = np.tile([1, 1, 0, 0], 150)
+    modulator4.overload(overload_vectors(600, peaks), bits, 10, 40, 20, 0.6 * 2, 600)
     figures = overload_figures(capsys)
     assert float(figures["swing_res1_v"]) == pytest.approx(0.1, rel=0.01)
     assert float(figures["swing_res2_v"]) == pytest.approx(0.2, rel=0.01)
-    assert float(figures["overload_res1_v"]) == pytest.approx(0.05, rel=0.01)
-    assert float(figures["overload_res2_v"]) == pytest.approx(0.3, rel=0.01)
-    assert int(figures["held_cycles"]) == 400 - 60 - modulator4.RECOVERY
+    assert float(figures["held_res1_v"]) == pytest.approx(0.05, rel=0.01)
+    assert float(figures["overload_res1_ratio"]) == pytest.approx(0.5, rel=0.01)
+    assert float(figures["overload_res2_ratio"]) == pytest.approx(1.5, rel=0.01)
+
+
+def test_overload_needs_the_held_window():
+    peaks = {"x1": [((10, 300), 0.1)], "x2": [((10, 300), 0.2)]}
+    with pytest.raises(measure.MeasurementError):
+        modulator4.overload(overload_vectors(300, peaks), np.zeros(300), 10, 40, 20, 1.2, 300)
 
 
 def test_overload_without_held_cycles_fails():

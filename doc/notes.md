@@ -227,3 +227,5 @@ The open mend is less conductance on resonator 2's virtual grounds: F2 on string
 **Trapezoidal integration moved the oscillation frequency.** In run G1 the oscillator bench, on trapezoidal integration with a T/8 cap, read the transistor oscillation at -0.158, +0.278, -0.058 and -0.125% from the AC notch at tt, ss_cold, ss_hot and ff_cold, against -0.057, +0.387, +0.053 and -0.020% on gear with a T/32 cap (run D2), so three corners fell outside the 0.1% row where only ss_cold had been. The shift is the same 0.10 to 0.11% at every corner, which is the phase error of the trapezoidal rule at about 0.2 rad a step at 8 MHz. The oscillator bench and Bunif's `make fit` keep gear with the T/32 cap, as `make fit4` does, and only the modulator tones of Bunif, whose rows read the bitstream, take the cheaper settings. Back on gear, `signoff sim signoff/bunif.toml oscillator --corner X --samples 0` on commit 1500719 reads -0.057, +0.387, +0.053 and -0.020% again.
 
 **Runs that did not repeat.** In run G1 the trapezoidal attempt stopped four of Bunif's eight tones, which had all run through on the same code in run B1, and in a second `.ci/run` (G2, on commit 1347338, ended after 11 minutes) the gear attempt of Bunif4's tone stopped at ff_cold, where it had finished in G1. Magic wrote the same 1,175 capacitors of the core in another order, with other numbers and terminals in another order, on every `make layout`, and the order changes the solver's rounding, which a one-bit loop turns into another bitstream and another solver stop. The extraction script now sorts the capacitors, each with its terminals in order, and numbers them afresh, so two runs of `make layout` write the same netlist to the byte, and every run simulates the same circuit.
+
+**Stops at the clock source's edge.** In the `.ci/run` of commit 63df9f3 (run G3) all three gear attempts of Bunif4's tone at ff_cold stopped at 1.234375 us, the rising edge of the clock source at cycle 39.5, on "timestep too small" with the step cut to 1.2e-21 s, and the bench failed. Run G1 had passed the same corner on gear before the extraction's capacitors were sorted. Copies of the deck, run alone for 51 to 70 cycles, stopped at the clock source's rising edge at cycle 34.5 (step cap T/33), 41.5 (gear, T/32, a shorter stop time), 44.5 (trapezoidal, KLU, T/8) and 39.5 (`abstol=1e-11` alone, `vntol=1e-5` alone), always at the source's corner and never at the buffered edge. Newton failing at any step down to 1e-21 s, where every capacitor holds its node, points at the tolerance tests of the nodes without capacitance (the references and `vcm` named in each message) rather than at the circuit's motion. Gear at T/32 with both `vntol=1e-5` and `abstol=1e-11` passed the same instant and ran on. It is now a fourth attempt after the three that every other run passes on, so no other figure moves; the cause inside the solver was not found.
