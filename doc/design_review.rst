@@ -225,8 +225,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 43
      - The overload row was decided by where a 4,096-point record falls, which moves the SNDR by 4.6 dB on a healthy loop.
      - minor
-     - Recovery is to be judged on the resonator envelopes within 256 cycles and on a 16,384-cycle model record. The overload row is not built yet.
-     - ``signoff/pending`` (``bunif4_overload``)
+     - Recovery is judged on the resonator envelopes from 256 cycles after the burst and on a 16,384-cycle model record (finding 55).
+     - ``overload_res1``, ``overload_res2`` and ``overload_sndr`` rows of ``bunif4``
    * - 44
      - At 0 dBFS resonator 2 reaches 3.1 times its -6 dBFS peak, so its op-amp clips.
      - minor
@@ -262,6 +262,16 @@ The plan was reviewed before design work by readers who had only the requirement
      - serious
      - Each tap side is an inverter between ``vrefp`` and ``vrefn`` followed by a divider, whose level is a resistor ratio. The ``fdac7`` bench reads the worst tap of F1 and F2 at 0.30%, 0.46%, 0.46% and 0.22% at tt, ss_cold, ss_hot and ff_cold, against 18.2% for the first cut at ss_cold.
      - ``fdac_level`` row of ``bunif4`` at every corner; Bunif4's ``tone`` row at every corner
+   * - 51
+     - At ss_cold on the typical code resonator 2 swings from 0.008 to 0.928 V a side and the loop no longer modulates; an input overload could reach the same state, and a one-bit fourth-order loop need not leave it.
+     - serious
+     - The ``model4`` bench follows each -6 dBFS record with a 200-cycle 0 dBFS burst and another 16,384 cycles at -6 dBFS, at every corner. A resonator is back within its -6 dBFS swing when the median of its envelope over 256 cycles, from 256 cycles after the burst, is under its peak in the clean record before it. The model's envelope is back under 0.9 of the clean peak within the first 256 cycles at every corner (run G4), so no recovery mode was built. ``make overload4`` runs the same burst on the transistors at tt over 1,112 cycles with the same figures; it has not been run to its end, and ``signoff/pending`` says so.
+     - ``overload_res1``, ``overload_res2`` and ``overload_sndr`` rows of ``bunif4``; ``make overload4`` (not yet recorded)
+   * - 52
+     - ``make spectrum4`` ran 4,196 cycles, about eight hours, so it had never been run.
+     - minor
+     - ``make spectrum4`` runs 1,124 cycles and keeps the last 1,024, as Bunif's long record, and writes its figures to ``doc/spectrum4.txt``.
+     - ``make spectrum4`` (not yet recorded; ``signoff/pending``)
    * - 53
      - ``make cost`` and ``make cost4`` side by side both ran ``make layout``, and one of them simulated a 2-MOS netlist that the other was writing.
      - minor
@@ -272,8 +282,13 @@ The plan was reviewed before design work by readers who had only the requirement
      - serious
      - Each divider's Thevenin resistance (18 to 40 kohm) is a designed part of its tap, with the string shortened to match, and the inverter's spread over the corners stays under 0.4% of the upper arm at any scale up to 3. Taps 0 and 6 return their lower arm to the other side's inverter, which cuts their upper arm to 62 kohm and lets them settle in half a cycle.
      - ``fdac_level`` row of ``bunif4``; ``tests/test_fdac7.py``
+   * - 55
+     - Clean 16,384-cycle records of the fourth-order loop spread by up to 4 dB with the start state alone, so comparing the record after a burst with one before it judges chance.
+     - serious
+     - No record is compared with another. The SNDR after the burst is held to the ``model_sndr`` limit of 46 dB at the worst offset. The envelope is held by its median over 256 cycles against the clean record's peak, because a peak against a peak is a coin toss for a loop that has recovered: every 256-cycle window of a clean record reaches 98 to 99% of its peak.
+     - ``overload_sndr``, ``overload_res1`` and ``overload_res2`` rows of ``bunif4``
    * - 56
      - At two thirds of a cycle's cost, CI with Bunif4's corner tones came to about 90 minutes before the new rows.
      - serious
-     - Bunif4's four tones start first in CI, with six jobs, and Bunif's configurations run niced beside them. CI's time and core-minutes are in the README (run G1). The Bunif4 mismatch tone is not built and stands in ``signoff/pending``.
+     - Bunif4's four tones start first in CI, with six jobs, and Bunif's configurations run niced beside them. CI's time and core-minutes are in the README (runs G1, G3 and G4). The Bunif4 mismatch tone is ``make tone4_mismatch``, a make target outside CI, and its record stands in ``signoff/pending`` until it is run.
      - README CI time and core-minutes; ``ci_time`` in ``signoff/pending``

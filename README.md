@@ -80,7 +80,7 @@ The oscillation misses its 0.1% at ss_cold after six recorded attempts (`doc/att
 
 The fast comparator moved the recovered tone up by 0.1 to 0.3 dB against run C3 (+0.414 dB at tt against +0.104 dB), while the model's tone is unchanged, so `model_agreement` reads -0.36 and -0.39 dB at tt and ss_hot against its 0.5 dB. Both rows are met.
 
-The clocked modulator runs now use trapezoidal integration with KLU and a T/8 step cap, and fall back to gear with a T/32 cap after a stop (Run times). Run G1 met every row of the table above on them. At tt its tone read +0.257 dB, the SNDR 37.86 dB, the F DAC ratio 0.4078, the power 1.3134 mW and the model agreement -0.201 dB. At the other three corners and in one typical sample the trapezoidal attempt stopped, and the runs repeated run D2's figures on gear.
+Bunif's clocked modulator runs use trapezoidal integration with KLU and a T/8 step cap, and fall back to gear with a T/32 cap after a stop (Run times). Runs G3 and G4 met every row of the table above on them, with run B1's figures at every corner and sample (Run times): at tt the tone read +0.257 dB, the SNDR 37.86 dB, the F DAC ratio 0.4078, the power 1.3134 mW and the model agreement -0.201 dB. The model's SNDR rows are those of run M1, which G3 and G4 repeated.
 
 Runs:
 - D2: `.ci/run` from a fresh clone of commit 8f59156 beside the shared folder, with an empty HOME, on this 8-core machine, in 58 minutes 43 s. `bunif_core` ended SIGNOFF PASS and `bunif` SIGNOFF OPEN with only `oscillation_frequency` open (37 of 38 rows, three faults of three). Later commits change only the README, `doc/` and `signoff/pending`, apart from the removal of an operating-point check mode that no bench used any more, with its test case.
@@ -145,7 +145,7 @@ The same runs calibrated with the engine on the model at each crossing's paramet
 
 ## Bunif4, the fourth-order loop
 
-Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). Its transistor loop runs at all four corners in CI, and the model at every corner. Mismatch, the overload row and the drawn 7-tap DACs and comparator are not built yet.
+Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). Its transistor loop runs at all four corners in CI, the model with its overload rows at every corner, and both cores' notch at the calibrated code with mismatch, 8 samples at tt and 4 at ss_hot. The transistor tone with mismatch, the transistor overload run and the long record are make targets, and the drawn 7-tap DACs and comparator are not built yet.
 
 ```
                 Rin                                R12
@@ -193,7 +193,7 @@ F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larg
 
 ### Bunif4 results
 
-The rows are the project's own, in `signoff/bunif4.toml`, and every row that is not met stands in `signoff/pending`. Both cores are simulated from their merged extraction, and the DACs, comparator and delay line as schematics. Every figure below is from run G1, except the op-amp rows at ss_cold, whose deck was mended after it (see G1 below).
+The rows are the project's own, in `signoff/bunif4.toml`, and every row that is not met stands in `signoff/pending`. Both cores are simulated from their merged extraction, and the DACs, comparator and delay line as schematics. Every figure below is from run G4, which repeated run G1's figures wherever G1 gave one.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -209,22 +209,31 @@ The rows are the project's own, in `signoff/bunif4.toml`, and every row that is 
 | calibrated code | | 13 | 4 | 2 | 29 | model with the engine |
 | `notch_res1` (%), signed | <= 1.5 | -0.370 | -0.413 | +0.730 | -0.586 | extracted core AC at the calibrated code |
 | `notch_res2` (%), signed | <= 1.5 | -0.530 | -0.599 | +0.509 | -0.682 | extracted core AC at the calibrated code |
+| `notch_res1_mismatch` and `_ss_hot` (%), signed, 8 and 4 samples | <= 1.5 | -0.547 to +1.278 | | +0.645 to +0.891 | | extracted core AC, code from the model |
+| `notch_res2_mismatch` and `_ss_hot` (%), signed, 8 and 4 samples | <= 1.5 | -0.661 to +0.549 | | +0.355 to +0.459 | | extracted core AC, code from the model |
+| `calibration_mismatch` and `_ss_hot` (steps), 8 and 4 samples | <= 1 | 0 (7 samples), 1 (sample 7) | | 0 | | model with the engine |
 | `damping_res1`, worst of the 32 codes | +-0.005 | +0.00249 | +0.00289 | +0.00320 | +0.00374 | extracted core AC in the network |
 | `damping_res2`, worst of the 32 codes | +-0.005 | **+0.00585** | **+0.00539** | **+0.00635** | **+0.00709** | extracted core AC in the network |
 | `model_sndr` (dB), -6 dBFS, worst of 8 offsets | >= 46 | 48.65 | 46.60 | 48.80 | 48.13 | model |
 | `model_sndr_48` (dB, stretch) | >= 48 | the same figures, missed at ss_cold | | | | model |
 | median of the 8 offsets at -6 dBFS (dB) | | 49.56 | 49.44 | 50.38 | 49.68 | model |
 | `model_sndr_30` (dB), -30 dBFS, worst of 8 offsets | >= 18 | 22.74 | 23.75 | 23.72 | 20.16 | model |
+| `overload_sndr` (dB), -6 dBFS over the 16,384 cycles after a 200-cycle 0 dBFS burst, worst of 8 offsets | >= 46 | 48.88 | 47.87 | 49.76 | 48.24 | model |
+| `overload_res1`, median envelope from 256 cycles after the burst over the clean peak, worst offset | <= 1 | 0.882 | 0.878 | 0.863 | 0.888 | model |
+| `overload_res2`, the same for resonator 2 | <= 1 | 0.777 | 0.755 | 0.733 | 0.798 | model |
+| clean -6 dBFS peak a side, resonator 1 and 2, worst offset (V, no row) | | 0.197, 0.241 | 0.206, 0.252 | 0.200, 0.248 | 0.201, 0.243 | model |
 | `noise` (dBFS), input-referred over the band, `.noise` estimate | <= -62 | -62.91 | -62.76 | **-61.30** | -64.54 | clock-stopped network, extracted core |
 | `opamp_gbw` (MHz), resonator 2's network | >= 80 | 124.4 | 119.3 | 96.8 | 157.0 | extracted core |
 | `opamp_pm` (deg), resonator 2's network | >= 55 | 78.2 | 78.9 | 79.8 | 76.3 | extracted core |
 | `rest_hold` (dB), resonator 1 in calibration mode against modulator mode | <= -40 | -59.1 | -50.6 | -52.9 | -61.9 | extracted core |
 
-Figures in parentheses have no row at that corner. Two rows are missed and stand in `signoff/pending`: resonator 2's damping at every corner, after three recorded attempts (design notes, "Resonator 2 overdamped in Bunif4's network"), and the noise estimate at ss_hot. The -30 dBFS SNDR at ff_cold, missed in run E2 (17.11 dB), now reads 20.16 dB. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 2.6 to 4.8 dB under the ideal loop. The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. `make spectrum4` was not run, and the pending list says why.
+Figures in parentheses have no row at that corner. Two rows are missed and stand in `signoff/pending`: resonator 2's damping at every corner, after three recorded attempts (design notes, "Resonator 2 overdamped in Bunif4's network"), and the noise estimate at ss_hot, which has no recorded attempt yet. The -30 dBFS SNDR at ff_cold, missed in run E2 (17.11 dB), reads 20.16 dB. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 2.6 to 4.8 dB under the ideal loop. In typical sample 7 the engine lands one code above the best (code 12 against 13), which leaves resonator 1 at +1.278%, the largest notch error of any sample. During a 0 dBFS burst the model's resonator 2 sits at its clipping knee (0.39 to 0.40 V a side) at every offset and resonator 1 reaches 0.33 to 0.40 V, and the median envelope over the first 256 cycles after the burst is already at most 0.892 (resonator 1) and 0.797 (resonator 2) of the clean peak at every corner (run G4's envelope records; design notes, "The overload row judged chance"), so no recovery mode was built; `make overload4` runs the same burst on the transistors at tt and was not run to its end (`signoff/pending`). The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. `make spectrum4` runs 1,124 cycles with the last 1,024 kept and was not run, and the pending list says why.
 
 Runs:
 - E2: `.ci/run` from a fresh clone of commit dfd4a70 on the first-cut F DAC and Fc DAC, with an empty HOME, on this 8-core machine. At tt it read a +0.340 dB tone, 49.78 dB of SNDR over the 400 kept cycles, an F1 ratio of 0.3995 and 2.93 mW.
 - F1: `signoff sim signoff/bunif4.toml fdac7 --corner X --samples 0` at each corner on commit ac428c1, the F DAC with rail inverters and dividers, and the same bench with the first-cut netlist at ss_cold (18.17%).
+- G3: `.ci/run` from a fresh clone of commit 63df9f3 beside the shared folder, with an empty HOME, on this 8-core machine, in 77 minutes 56 s and 499 core-minutes. It ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open, and SIGNOFF FAIL bunif4, because all three gear attempts of the ff_cold tone stopped at cycle 39.5 (design notes, "Stops at the clock source's edge"). Its other Bunif4 figures are G1's.
+- G4: `.ci/run` from a fresh clone of commit 0ac5f7e beside the shared folder, with an empty HOME, on this 8-core machine. It passed its 335 tests, ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open (37 of 38 rows, three faults of three), and SIGNOFF OPEN bunif4 with only `damping_res2` and `noise` open (25 of 27 rows, one fault of one), and exited 0. The ff_cold tone ran on the fourth attempt, gear at T/32 with `vntol=1e-5` and `abstol=1e-11`, and read G1's figures. Later commits change only the README, `doc/` and the reasons and unkeyed rows of `signoff/pending`.
 - G1: `.ci/run` from a fresh clone of commit 41fdfd6 beside the shared folder, with an empty HOME, on this 8-core machine. It passed its 321 tests, ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open, and SIGNOFF FAIL bunif4, on resonator 2's damping and the noise at ss_hot (both pending) and on the op-amp deck's operating point at ss_cold, which gave no figure. The deck now gives the trim banks' floating plates a DC path, and `signoff sim signoff/bunif4.toml opamp4 --corner X --samples 0` on commit 45916e0 reads the figures above at every corner (124.4, 119.3, 96.8 and 157.0 MHz). G1's Bunif4 tones started on trapezoidal integration, stopped at every corner and finished on gear with a T/32 cap, which is now their first attempt, so the decks that now run first are those that finished in G1. The other later commits change only documents, the pending list and the Fc DAC's provenance line.
 
 ## Using the design
@@ -274,7 +283,7 @@ The modulator's ports, conditions and budgets are those of the architecture. Ben
 
 ## Run times
 
-The clocked transistor runs set CI's time. `make cost` and `make cost4` run 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and print the solver's work a cycle. Bunif's clocked modulator runs use trapezoidal integration with KLU and a step cap of T/8, and fall back to gear with a T/32 cap after a stop. Bunif4's tone, the oscillator bench and both fits start on gear with the T/32 cap (design notes). Run K5 ran both decks under both settings side by side, four runs at once on this machine:
+The clocked transistor runs set CI's time. `make cost` and `make cost4` run 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and print the solver's work a cycle. Bunif's clocked modulator runs use trapezoidal integration with KLU and a step cap of T/8, and fall back to gear with a T/32 cap after a stop. Bunif4's tone, the oscillator bench and both fits start on gear with the T/32 cap (design notes). After gear at T/32 come `trtol=1`, `reltol=1e-4`, and last gear at T/32 with `vntol=1e-5` and `abstol=1e-11`, which only Bunif4's ff_cold tone needs (design notes, "Stops at the clock source's edge"). Run K5 ran both decks under both settings side by side, four runs at once on this machine:
 
 | Design and settings | Points a cycle | Newton iterations a point | Equations | Device load | Seconds a cycle |
 |---|---|---|---|---|---|
@@ -302,23 +311,23 @@ A one-bit loop does not repeat its bitstream under other solver settings, so the
 
 The block simulations behind the model (AC tables at 32 codes, the AC table with `osc` high, DAC probes, noise, tap delay and comparator offset) now take 91 to 99 s a run with eight runs side by side (run D1, the same in D2), against 4 to 18 minutes in run C3. Every command bench simulates its own.
 
-Each bench's cost in run G1 (`.ci/run` from a fresh clone of commit 41fdfd6, eight cores, this machine), from the first and last file that each run wrote, with up to sixteen runs sharing the eight cores:
+Each bench's cost in run G4 (`.ci/run` from a fresh clone of commit 0ac5f7e, eight cores, this machine), from the first and last file that each run wrote, with up to fourteen CI runs sharing the eight cores and, over the whole run, the four typical Bunif4 tones with mismatch of `make tone4_mismatch` (niced) beside them, and over its first 40 minutes a copy of the ff_cold tone deck and the start of `make overload4`:
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| `modulator` (block simulations, then 502 clocked cycles) | 8 | 33.3 to 54.3 | 342 |
-| `modulator4` (block simulations, then 502 clocked cycles) | 4 | 49.4 to 75.5 | 241 |
-| `calibration` | 16 | 0.8 to 3.9 | 48 |
-| `oscillator` | 4 | 7.9 to 8.9 | 34 |
-| `model4` | 4 | 5.4 to 7.9 | 26 |
-| `comparator` | 8 | 2.2 to 2.4 | 18 |
-| `opamp4` | 4 | 0.3 to 15.4 | 18 |
-| `model` | 4 | 2.9 to 3.1 | 12 |
-| `fdac7` | 4 | 2.3 to 2.5 | 10 |
-| `summing`, `flow`, `opamp`, `startup`, `logic`, `fit`, `rest4`, `fit4` and the core's `opamp` | 30 | 0 to 3.5 | 21 |
-| the whole `.ci/run` | | 77 minutes 47 s | 491 core-minutes of user and system time |
+| `modulator` (block simulations, then 502 clocked cycles) | 8 | 53.5 to 68.1 | 459 |
+| `modulator4` (block simulations, then 502 clocked cycles; ff_cold with three stopped attempts first) | 4 | 67.7 to 88.7 | 296 |
+| `calibration` | 16 | 1.1 to 7.4 | 62 |
+| `oscillator` | 4 | 11.3 to 24.0 | 59 |
+| `model4` (with the overload records) | 4 | 9.3 to 9.9 | 39 |
+| `calibration4` (mismatch samples) | 12 | 2.8 to 3.3 | 37 |
+| `model` (65,536-cycle records) | 4 | 8.4 to 9.7 | 36 |
+| `comparator` | 8 | 2.6 to 3.2 | 23 |
+| `fdac7` | 4 | 3.6 to 3.9 | 15 |
+| `summing`, `flow`, `opamp`, `startup`, `logic`, `fit`, `rest4`, `opamp4`, `fit4` and the core's `opamp` | 30 | 0 to 4.2 | 27 |
+| the whole `.ci/run` | | 92 minutes 29 s | 618 core-minutes of user and system time |
 
-In G1 the trapezoidal attempt stopped four of Bunif's eight tones and all four of Bunif4's, which then ran again from reset on gear. The typical Bunif4 tone lost about 40 minutes that way. Bunif4's tones and the oscillator now start on gear, which saves those attempts and costs the oscillator about 5 minutes a run, so the next CI should take about 450 core-minutes and about 70 minutes on eight cores. CI with the four Bunif4 tones meets the architecture's 100 minutes on eight cores. Two cores would need at least 245 minutes for G1's work (225 for the estimate), so the goal of 100 minutes on two cores is missed, and a two-core run was not made. The eight 502-cycle Bunif tones, which the locked rows `tone` and `tone_mismatch` need at 400 kept cycles after 100, and the four Bunif4 tones are three quarters of the work. No record was shortened and no sample dropped.
+Run G3, with the model's 65,536-cycle records but without Bunif4's mismatch and overload rows, took 77 minutes 56 s and 499 core-minutes, and stopped at Bunif4's ff_cold tone. G4's core-minutes hold CI's work alone, including the three stopped attempts of the ff_cold tone, while its wall time also holds the long-record runs beside it, which a quiet machine would not have. CI meets the architecture's 100 minutes on eight cores. Two cores would need at least 309 minutes for G4's work, so the goal of 100 minutes on two cores is missed, and a two-core run was not made. The eight 502-cycle Bunif tones, which the locked rows `tone` and `tone_mismatch` need at 400 kept cycles after 100, and the four Bunif4 tones are three quarters of the work. No record was shortened and no sample dropped.
 
 Runs:
 - K0: `make cost` in a copy of commit 26ab4d7 with the cost bench added.
@@ -328,4 +337,5 @@ Runs:
 - K1: `make cost` on commit c5df0d6, whose transient is that of this commit.
 - D1: `.ci/run` from a fresh clone of commit d88e03c beside the shared folder, with an empty HOME, on this 8-core machine. It ended SIGNOFF FAIL on three items that were then mended: the logic cases lacked the model's new oscillation shift, the block network's seed at ss_hot sample 4 needed ngspice's transient operating point, and the out-of-reach attempts were not named as files.
 - D2: `.ci/run` from a fresh clone of commit 8f59156, the mended code, with an empty HOME, on this 8-core machine. It passed its 216 tests, ended SIGNOFF PASS on `bunif_core` and SIGNOFF OPEN on `bunif` with only `oscillation_frequency` open (37 of 38 rows, three faults of three), and exited 0. Its figures are those of D1 wherever D1 gave one.
+- G3 and G4: see Bunif4 results.
 - G1: `.ci/run` from a fresh clone of commit 41fdfd6 beside the shared folder, with an empty HOME, on this 8-core machine (see Bunif4 results). It exited 2 after 77 minutes 47 s, on the op-amp deck of Bunif4 at ss_cold, which was then mended.
