@@ -253,7 +253,9 @@ The Makefile builds a virtual environment in `build/venv` with the Python packag
 | `make fit` | simulates the loop's impulse response on the schematic at typical, fits the compensation taps by closed-loop fitting and rewrites the unit counts in `spice/bunif_fcdac.spice` |
 | `make fit4` | simulates Bunif4's impulse responses on the extracted core at typical, fits k0, k1, F2's drive and the seven Fc taps, and rewrites `spice/bunif_fcdac7.spice` and F2's scale in `spice/bunif4_mod.spice` |
 | `make cost4` | runs 24 clocked cycles of the typical Bunif4 modulator with `rusage` (outside CI) |
-| `make spectrum4` | runs the typical Bunif4 modulator over 4,196 cycles with the last 4,096 kept (outside CI, about eight hours) |
+| `make spectrum4` | runs the typical Bunif4 modulator over 1,124 cycles with the last 1,024 kept and writes its SNDR to `doc/spectrum4.txt` (outside CI, about two hours) |
+| `make tone4_mismatch` | runs the typical Bunif4 tone of the `modulator4` bench on four mismatch samples side by side and writes its figures to `doc/tone4_mismatch.txt` (outside CI, about an hour) |
+| `make overload4` | runs the typical Bunif4 modulator over 1,112 cycles with a 0 dBFS burst over cycles 400 to 600 and writes each resonator's clean peak and envelope after the burst to `doc/overload4.txt` (outside CI, about two hours) |
 | `make logic` | runs the calibration engine's self-checking cases and reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on the engine and times it at the slow and fast corners |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the records of the last `make check` |
@@ -275,7 +277,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make check`.
 | `scripts/` | the tap fit on the schematic, the plots and the datasheet |
 | `bunif/` | measurements, the tap fitter, the bench helpers and the model's parameter transfer |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
-| `crossed/`, `long/` | configurations of the crossed corners, the long spectra, the cost runs and Bunif4's corner tones, outside CI |
+| `crossed/`, `long/` | configurations of the crossed corners, the long spectra, the cost runs, and Bunif4's mismatch tone and overload run, outside CI |
 | `tests/` | unit tests of the measurements and the fitter, test cases and the planted faults |
 | `doc/` | design review table, design notes and plots |
 
