@@ -290,5 +290,5 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 56
      - At two thirds of a cycle's cost, CI with Bunif4's corner tones came to about 90 minutes before the new rows.
      - serious
-     - Bunif4's four tones start first in CI, with six jobs, and Bunif's configurations run niced beside them. CI's time and core-minutes are in the README (runs G1, G3 and G4). The Bunif4 mismatch tone is ``make tone4_mismatch``, a make target outside CI, and its record stands in ``signoff/pending`` until it is run.
+     - Bunif4's four tones start first in CI, with six jobs, and Bunif's configurations run niced beside them. CI's time and core-minutes are in the README (runs G1, G3 and G4). The Bunif4 mismatch tone is ``make tone4_mismatch``, a make target outside CI, recorded in ``doc/tone4_mismatch.txt`` (four samples at tt, tone +0.093 to +0.519 dB).
      - README CI time and core-minutes; ``ci_time`` in ``signoff/pending``

@@ -145,7 +145,7 @@ The same runs calibrated with the engine on the model at each crossing's paramet
 
 ## Bunif4, the fourth-order loop
 
-Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). Its transistor loop runs at all four corners in CI, the model with its overload rows at every corner, and both cores' notch at the calibrated code with mismatch, 8 samples at tt and 4 at ss_hot. The transistor tone with mismatch, the transistor overload run and the long record are make targets, and the drawn 7-tap DACs and comparator are not built yet.
+Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). Its transistor loop runs at all four corners in CI, the model with its overload rows at every corner, and both cores' notch at the calibrated code with mismatch, 8 samples at tt and 4 at ss_hot. The transistor tone with mismatch, the transistor overload run and the long record are make targets (the first recorded in `doc/tone4_mismatch.txt`), and the drawn 7-tap DACs and comparator are not built yet.
 
 ```
                 Rin                                R12
@@ -201,6 +201,8 @@ The rows are the project's own, in `signoff/bunif4.toml`, and every row that is 
 | `tone` (dB), -6 dBFS at fs/4 + 160 kHz, 400 cycles after 100 | +-1 | +0.257 | +0.177 | +0.078 | +0.343 | extracted cores |
 | SNDR over the 400 kept cycles (dB, no limit) | | 48.82 | 54.64 | 46.87 | 46.16 | extracted cores |
 | `model_agreement` (dB), model tone against the transistors' | +-0.5 | +0.066 | +0.231 | +0.068 | +0.154 | model against extracted |
+| tone with mismatch (dB), 4 samples at tt, `make tone4_mismatch` (run T4, no CI row) | +-1 | +0.093 to +0.519 | | | | extracted cores |
+| SNDR, F1 ratio, power and model agreement of the same 4 samples (no CI row) | | 44.36 to 55.70 dB, 0.3921 to 0.4070, 2.884 to 2.958 mW, +0.046 to +0.220 dB | | | | extracted cores |
 | `dac_current`, F1 rms current over the unfiltered bitstream's | <= 0.5 | 0.3996 | (0.3993) | (0.4085) | (0.3982) | extracted cores |
 | `power` (mW) | <= 4 | 2.910 | (2.265) | (2.314) | (3.644) | extracted cores |
 | `fdac_level` (% of a tap's swing), worst F1 and F2 tap half a cycle after its edge | <= 1 | 0.295 | 0.459 | 0.455 | 0.222 | schematic DACs and delay line |
@@ -234,6 +236,7 @@ Runs:
 - F1: `signoff sim signoff/bunif4.toml fdac7 --corner X --samples 0` at each corner on commit ac428c1, the F DAC with rail inverters and dividers, and the same bench with the first-cut netlist at ss_cold (18.17%).
 - G3: `.ci/run` from a fresh clone of commit 63df9f3 beside the shared folder, with an empty HOME, on this 8-core machine, in 77 minutes 56 s and 499 core-minutes. It ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open, and SIGNOFF FAIL bunif4, because all three gear attempts of the ff_cold tone stopped at cycle 39.5 (design notes, "Stops at the clock source's edge"). Its other Bunif4 figures are G1's.
 - G4: `.ci/run` from a fresh clone of commit 0ac5f7e beside the shared folder, with an empty HOME, on this 8-core machine. It passed its 335 tests, ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open (37 of 38 rows, three faults of three), and SIGNOFF OPEN bunif4 with only `damping_res2` and `noise` open (25 of 27 rows, one fault of one), and exited 0. The ff_cold tone ran on the fourth attempt, gear at T/32 with `vntol=1e-5` and `abstol=1e-11`, and read G1's figures. Later commits change only the README, `doc/` and the reasons and unkeyed rows of `signoff/pending`.
+- T4: `make tone4_mismatch` on commit e3d0157, four samples side by side beside run G4, each on the first transient attempt; its figures are in `doc/tone4_mismatch.txt`. The tone's bench path and netlists are those of the present commit, whose fourth transient attempt none of the samples needed.
 - G1: `.ci/run` from a fresh clone of commit 41fdfd6 beside the shared folder, with an empty HOME, on this 8-core machine. It passed its 321 tests, ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open, and SIGNOFF FAIL bunif4, on resonator 2's damping and the noise at ss_hot (both pending) and on the op-amp deck's operating point at ss_cold, which gave no figure. The deck now gives the trim banks' floating plates a DC path, and `signoff sim signoff/bunif4.toml opamp4 --corner X --samples 0` on commit 45916e0 reads the figures above at every corner (124.4, 119.3, 96.8 and 157.0 MHz). G1's Bunif4 tones started on trapezoidal integration, stopped at every corner and finished on gear with a T/32 cap, which is now their first attempt, so the decks that now run first are those that finished in G1. The other later commits change only documents, the pending list and the Fc DAC's provenance line.
 
 ## Using the design
