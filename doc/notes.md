@@ -218,6 +218,8 @@ The damping follows the conductance at resonator 2's virtual grounds (R12 and F2
 
 The open mend is less conductance on resonator 2's virtual grounds: F2 on strings 1.35 times longer at a drive swing 1.35 times larger would bring resonator 2 to resonator 1's 57 uS. That also lifts resonator 2's notch by about 0.2%, onto resonator 1's, so the fit's coupling through the summing node needs an answer of its own first.
 
+**Noise at ss_hot.** The `.noise` estimate of the clock-stopped network, referred to the input over the band, reads -61.30 dBFS at ss_hot against -62 dBFS (602 nV/rtHz, run G4). Resonator 1's op-amp noise reaches the input through the gain Rin over the feedback (138.5 against 10 kohm), and Rin is set by the full scale that the core's swing allows. Attempt 1, more bias current for resonator 1 alone: with its mirror output at 10 and 12 um against 8 um (12.5 and 15 uA against 10 uA), the estimate read -61.50 and -61.64 dBFS (589 and 579 nV/rtHz), so the op-amp's input pair is not the whole of it, and the larger GBW lifted resonator 1's notch at the calibrated code from +0.73% to +1.97% and +2.90% while resonator 2's stayed at +0.51%, which breaks the `notch_res1` row (`signoff sim signoff/bunif4.toml model4 --corner ss_hot` on copies of commit d9b78bf with the mirror changed; power was not measured). The change is not in the design. What the noise is made of (the op-amp's pair, its loads, Rin, the F1 strings) has not been split yet, and that split is the next step before a second attempt.
+
 **The fit's run scale smeared F1's pulses.** `make fit4` drives both F DACs at 0.3 of F1's swing, so that resonator 2 does not clip in the open-loop impulse runs. With the Thevenin resistance of taps 1 to 5 held at its design value, the upper arm is that resistance over 0.16 times the scale, which at scale 0.3 is 375 to 833 kohm of rppd whose own RC left F1's taps up to 16.5% short half a cycle after the edge (the `fdac7` bench with F1 at scale 0.3, tt, on commit a3d2a58). The fit on those responses (`make fit4` on the same commit) read 7.16% of the NTF peak, with k0 at +6.7 and k1 at -3.5, against 3.09% on the first-cut F DAC. Below scale 1 the upper arms of taps 1 to 5 now stay at their scale-1 length and the string takes the Thevenin share that they give up, so the built scales (1 and F2's) are unchanged and F1's taps at scale 0.3 read 0.07% at tt (the same bench on the tree that became commit 8b79a26).
 
 **Resonator 2 in resonator 1's fit after the refit.** Refitted on the rail-switched F DAC, the k0 path came out at 50 kohm against 116 kohm on the first cut, with k1 at 14 kohm. Resonator 2's output reaches resonator 1's through k1, the summing node and k0, so the stronger k0 put resonator 2's poles into resonator 1's response from the input, and the one-resonance numerator fit at code 16 left 15.7% of the peak at ss_cold and 17.5% at ss_hot against the bench's 15%. A `.ci/run` of commit 90d2e47 (run G0) stopped the `modulator4` bench on it at both slow corners and was ended there. With every Fc string twice as long (`K1_OHMS` of 28 kohm) the same AC table reads 11.8% at ss_cold and 13.4% at ss_hot, and with the summing node held at AC ground 9.2% at ss_hot (scratch runs of the bench's seed, AC table and pole fit on copies of the netlists of commit 90d2e47). The cost is the summing node's settling: a tap step leaves 4.2% (tt) and 5.1% (ss_hot) of itself on the node at the sampling edge against 1.0% and 1.2%, on a copy of Bunif's summing deck with the 7-tap DAC, because the longer strings' own RC dominates (halving the comparator's kick caps moved it by 0.2% only). The Fc strings are now twice as long and the Fc DAC was fitted again.
