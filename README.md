@@ -229,7 +229,7 @@ The rows are the project's own, in `signoff/bunif4.toml`, and every row that is 
 | `opamp_pm` (deg), resonator 2's network | >= 55 | 78.2 | 78.9 | 79.8 | 76.3 | extracted core |
 | `rest_hold` (dB), resonator 1 in calibration mode against modulator mode | <= -40 | -59.1 | -50.6 | -52.9 | -61.9 | extracted core |
 
-Figures in parentheses have no row at that corner. Two rows are missed and stand in `signoff/pending`: resonator 2's damping at every corner, after three recorded attempts (design notes, "Resonator 2 overdamped in Bunif4's network"), and the noise estimate at ss_hot, which has no recorded attempt yet. The -30 dBFS SNDR at ff_cold, missed in run E2 (17.11 dB), reads 20.16 dB. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 2.6 to 4.8 dB under the ideal loop. In typical sample 7 the engine lands one code above the best (code 12 against 13), which leaves resonator 1 at +1.278%, the largest notch error of any sample. During a 0 dBFS burst the model's resonator 2 sits at its clipping knee (0.39 to 0.40 V a side) at every offset and resonator 1 reaches 0.33 to 0.40 V, and the median envelope over the first 256 cycles after the burst is already at most 0.892 (resonator 1) and 0.797 (resonator 2) of the clean peak at every corner (run G4's envelope records; design notes, "The overload row judged chance"), so no recovery mode was built; `make overload4` runs the same burst on the transistors at tt and was not run to its end (`signoff/pending`). The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. `make spectrum4` runs 1,124 cycles with the last 1,024 kept and was not run, and the pending list says why.
+Figures in parentheses have no row at that corner. Two rows are missed and stand in `signoff/pending`: resonator 2's damping at every corner, after three recorded attempts (design notes, "Resonator 2 overdamped in Bunif4's network"), and the noise estimate at ss_hot, with one recorded attempt (design notes, "Noise at ss_hot"). The -30 dBFS SNDR at ff_cold, missed in run E2 (17.11 dB), reads 20.16 dB. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 2.6 to 4.8 dB under the ideal loop. In typical sample 7 the engine lands one code above the best (code 12 against 13), which leaves resonator 1 at +1.278%, the largest notch error of any sample. During a 0 dBFS burst the model's resonator 2 sits at its clipping knee (0.39 to 0.40 V a side) at every offset and resonator 1 reaches 0.33 to 0.40 V, and the median envelope over the first 256 cycles after the burst is already at most 0.892 (resonator 1) and 0.797 (resonator 2) of the clean peak at every corner (run G4's envelope records; design notes, "The overload row judged chance"), so no recovery mode was built; `make overload4` runs the same burst on the transistors at tt and was not run to its end (`signoff/pending`). The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. `make spectrum4` runs 1,124 cycles with the last 1,024 kept and was not run, and the pending list says why.
 
 Runs:
 - E2: `.ci/run` from a fresh clone of commit dfd4a70 on the first-cut F DAC and Fc DAC, with an empty HOME, on this 8-core machine. At tt it read a +0.340 dB tone, 49.78 dB of SNDR over the 400 kept cycles, an F1 ratio of 0.3995 and 2.93 mW.
