@@ -14,17 +14,10 @@ LEVELS_DBFS = (-6, -30)
 # Two Icarus runs at once, so the bench keeps to its share of the machine
 WORKERS = 2
 # Overload: each -6 dBFS record goes on with a 0 dBFS burst of 200 cycles and
-# another 16,384 cycles at -6 dBFS. A resonator is back within its -6 dBFS
-# swing when the median of its envelope (the peak over each four-cycle period
-# of fs/4) over the 256 cycles that start 256 cycles after the burst is under
-# the peak of the clean record before the burst. Peak against peak would be a
-# coin toss for a loop that has recovered, because every 256-cycle window of a
-# clean record reaches 98 to 99% of its peak; a loop that stays overloaded
-# sits at the clipping level, 1.6 to 2 times the clean peak. The SNDR of the
-# 16,384 cycles after the burst is held to the model_sndr limit.
+# another 16,384 cycles at -6 dBFS, judged by bunif.model4.recovered_envelope,
+# and the SNDR of the 16,384 cycles after the burst is held to the model_sndr
+# limit.
 BURST = 200
-RECOVERY = 256
-PERIOD_CYCLES = 4
 
 
 def noise_dbfs(density):
@@ -56,13 +49,13 @@ def tone_sndr(image, folder, parameters_path, code, level_dbfs, index, offset):
     envelope = model4.read_envelope(run / "envelope.txt", cycles)
     clean = envelope[SETTLE:SETTLE + CYCLES].max(axis=0)
     burst = envelope[SETTLE + CYCLES:after].max(axis=0)
-    held = model4.envelope_median(envelope[after + RECOVERY:after + 2 * RECOVERY], PERIOD_CYCLES)
+    held = model4.recovered_envelope(envelope, after)
     for resonator in (1, 2):
         # The model's outputs are differential; the printed swing is a side's
         overload[f"res{resonator}_swing_v"] = 0.5 * clean[resonator - 1]
         overload[f"res{resonator}_ratio"] = held[resonator - 1] / clean[resonator - 1]
     print(f"overload, tone {offset / 1e3:+8.2f} kHz: clean peaks {0.5 * clean[0]:.4f} and {0.5 * clean[1]:.4f} V a side, "
-          f"burst {burst[0] / clean[0]:.2f} and {burst[1] / clean[1]:.2f} of them, envelope from cycle {RECOVERY} "
+          f"burst {burst[0] / clean[0]:.2f} and {burst[1] / clean[1]:.2f} of them, envelope from cycle {model4.OVERLOAD_RECOVERY} "
           f"after {overload['res1_ratio']:.3f} and {overload['res2_ratio']:.3f} of them; "
           f"SNDR after {overload['sndr_db']:.2f} dB", flush=True)
     return sndr, overload

@@ -23,12 +23,8 @@ F_UNIT_OHMS = 720e3
 F_STRING_OHMS = (324e3, 104e3, 720e3 / 7 - 20e3, 72e3, 720e3 / 7 - 20e3, 104e3, 324e3)
 F_DIVIDER_RATIO = 0.16
 
-# Overload: as the model4 bench judges it, a resonator is back within its
-# -6 dBFS swing when the median of its envelope (the peak over each four-cycle
-# period of fs/4) over the 256 cycles from RECOVERY cycles after the burst is
-# under its peak over the clean record before the burst
-RECOVERY = 256
-PERIOD_CYCLES = 4
+# Overload: judged as the model4 bench judges it (bunif.model4.recovered_envelope)
+RECOVERY = model4.OVERLOAD_RECOVERY
 
 
 def fdac_current(vectors, prefix="xdut.xfdac1", vp="xdut.v1p", vn="xdut.v1n"):
@@ -84,8 +80,7 @@ def overload(vectors, bits, discard, start, length, vdd, cycles):
     for window, (first, last) in windows.items():
         print(f"{window} cycles {first} to {last}: x1 peak {peaks['x1'][first:last].max():.4f} V, x2 peak "
               f"{peaks['x2'][first:last].max():.4f} V a side, fs/4 share {fs4_share(bits[first:last]):.3f}", flush=True)
-    first, last = windows["held"]
-    held = model4.envelope_median(np.column_stack([peaks["x1"][first:last], peaks["x2"][first:last]]), PERIOD_CYCLES)
+    held = model4.recovered_envelope(np.column_stack([peaks["x1"], peaks["x2"]]), stop)
     for number, name in ((1, "x1"), (2, "x2")):
         clean = peaks[name][discard:start].max()
         print(f"swing_res{number}_v = {clean:.4f}")

@@ -504,7 +504,18 @@ def read_envelope(path, cycles):
     return envelope
 
 
-def envelope_median(peaks, period_cycles):
+# Overload: a resonator is back within its -6 dBFS swing when the median of its
+# envelope (the peak over each four-cycle period of fs/4) over the 256 cycles
+# that start 256 cycles after the burst is under the peak of the clean record
+# before the burst. Peak against peak would be a coin toss for a loop that has
+# recovered, because every 256-cycle window of a clean record reaches 98 to 99%
+# of its peak; a loop that stays overloaded sits at its clipping level, 1.6 to
+# 2 times the clean peak. The model4 bench and the transistor run both use it.
+OVERLOAD_RECOVERY = 256
+ENVELOPE_PERIOD = 4
+
+
+def envelope_median(peaks, period_cycles=ENVELOPE_PERIOD):
     """Median over a window of each column's envelope, the peak over every period of period_cycles cycles.
 
     peaks holds a peak a cycle in each column, as read_envelope gives them;
@@ -516,3 +527,11 @@ def envelope_median(peaks, period_cycles):
                                f"is no whole number of {period_cycles}-cycle periods")
     periods = peaks.reshape(-1, period_cycles, peaks.shape[1]).max(axis=1)
     return np.median(periods, axis=0)
+
+
+def recovered_envelope(peaks, stop):
+    """Each column's median envelope over the held window after a burst that ends at cycle stop."""
+    first = stop + OVERLOAD_RECOVERY
+    if first + OVERLOAD_RECOVERY > len(peaks):
+        raise model.ModelError(f"{len(peaks)} cycles end before the held window of a burst ending at {stop}")
+    return envelope_median(peaks[first:first + OVERLOAD_RECOVERY])

@@ -363,3 +363,11 @@ def test_envelope_median_takes_the_peak_of_each_period():
 def test_envelope_median_of_a_broken_window_fails(rows):
     with pytest.raises(model.ModelError):
         model4.envelope_median(np.ones((rows, 2)), 4)
+
+
+def test_recovered_envelope_takes_the_held_window():
+    # Cycles 0 to 9 are the burst's, then 256 cycles of recovery at 5, then 256 held at 1
+    peaks = np.concatenate([np.full(10, 9.0), np.full(256, 5.0), np.full(256, 1.0)])[:, None]
+    assert model4.recovered_envelope(peaks, 10) == pytest.approx([1.0])
+    with pytest.raises(model.ModelError):
+        model4.recovered_envelope(peaks[:-1], 10)
