@@ -235,7 +235,7 @@ Runs:
 - E2: `.ci/run` from a fresh clone of commit dfd4a70 on the first-cut F DAC and Fc DAC, with an empty HOME, on this 8-core machine. At tt it read a +0.340 dB tone, 49.78 dB of SNDR over the 400 kept cycles, an F1 ratio of 0.3995 and 2.93 mW.
 - F1: `signoff sim signoff/bunif4.toml fdac7 --corner X --samples 0` at each corner on commit ac428c1, the F DAC with rail inverters and dividers, and the same bench with the first-cut netlist at ss_cold (18.17%).
 - G3: `.ci/run` from a fresh clone of commit 63df9f3 beside the shared folder, with an empty HOME, on this 8-core machine, in 77 minutes 56 s and 499 core-minutes. It ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open, and SIGNOFF FAIL bunif4, because all three gear attempts of the ff_cold tone stopped at cycle 39.5 (design notes, "Stops at the clock source's edge"). Its other Bunif4 figures are G1's.
-- G4: `.ci/run` from a fresh clone of commit 0ac5f7e beside the shared folder, with an empty HOME, on this 8-core machine. It passed its 335 tests, ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open (37 of 38 rows, three faults of three), and SIGNOFF OPEN bunif4 with only `damping_res2` and `noise` open (25 of 27 rows, one fault of one), and exited 0. The ff_cold tone ran on the fourth attempt, gear at T/32 with `vntol=1e-5` and `abstol=1e-11`, and read G1's figures. Later commits change only the README, `doc/` and the reasons and unkeyed rows of `signoff/pending`.
+- G4: `.ci/run` from a fresh clone of commit 0ac5f7e beside the shared folder, with an empty HOME, on this 8-core machine. It passed its 335 tests, ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open (37 of 38 rows, three faults of three), and SIGNOFF OPEN bunif4 with only `damping_res2` and `noise` open (25 of 27 rows, one fault of one), and exited 0. The ff_cold tone ran on the fourth attempt, gear at T/32 with `vntol=1e-5` and `abstol=1e-11`, and read G1's figures. Later commits change only the README, `doc/` and the reasons and unkeyed rows of `signoff/pending`, apart from commit d7faa54, which moves the overload criterion of the `model4` bench and the transistor run into one function of `bunif.model4` without changing it: the unit tests pass, and the model's overload run at ss_cold and -218.75 kHz on G4's parameters repeats G4's figures to the last digit. A `.ci/run` of commit d7faa54 (G5) was started, and its result is not recorded here.
 - T4: `make tone4_mismatch` on commit e3d0157, four samples side by side beside run G4, each on the first transient attempt; its figures are in `doc/tone4_mismatch.txt`. The tone's bench path and netlists are those of the present commit, whose fourth transient attempt none of the samples needed.
 - G1: `.ci/run` from a fresh clone of commit 41fdfd6 beside the shared folder, with an empty HOME, on this 8-core machine. It passed its 321 tests, ended SIGNOFF PASS bunif_core, SIGNOFF OPEN bunif with only `oscillation_frequency` open, and SIGNOFF FAIL bunif4, on resonator 2's damping and the noise at ss_hot (both pending) and on the op-amp deck's operating point at ss_cold, which gave no figure. The deck now gives the trim banks' floating plates a DC path, and `signoff sim signoff/bunif4.toml opamp4 --corner X --samples 0` on commit 45916e0 reads the figures above at every corner (124.4, 119.3, 96.8 and 157.0 MHz). G1's Bunif4 tones started on trapezoidal integration, stopped at every corner and finished on gear with a T/32 cap, which is now their first attempt, so the decks that now run first are those that finished in G1. The other later commits change only documents, the pending list and the Fc DAC's provenance line.
 
