@@ -60,7 +60,7 @@ The source says where a figure comes from: extracted (the drawn core's extractio
 | `trim_centring` (steps from either end) | >= 2 | 13 | 4 | 3 | 3 | extracted | D2 |
 | `damping` (worst over 32 codes) | -0.005 to +0.005 | -0.0028 | -0.0036 | -0.0036 | -0.0027 | extracted | D2 |
 | `damping_mismatch`, 8 samples at tt | -0.005 to +0.005 | -0.0013 to -0.0035 | | | | extracted | D2 |
-| `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | -0.057 | +0.387 (missed, out of reach) | +0.053 | -0.020 | extracted | D2 |
+| `oscillation_frequency` (%), at the best code | -0.1 to +0.1 | -0.057 | +0.387 (missed, out of reach) | +0.053 | -0.020 (-0.014 in G4) | extracted | D2 |
 | `oscillator_start` (cycles) | <= 1024 | 20.3 | 23.7 | 26.7 | 23.9 | extracted | D2 |
 
 Unlocked figures of the same run:
