@@ -88,6 +88,7 @@ Runs:
 - CI: `.ci/run` from a fresh clone of commit 5b34e16, whose core is the present one.
 - M: `signoff sim signoff/bunif.toml modulator --corner X --samples 0` on commit 89b644b, with the old comparator and a breakpoint window.
 - M1: `signoff sim signoff/bunif.toml model --corner X` at each corner on the tree of commit 312beed, four runs side by side, 5.3 to 5.7 minutes each. On 16,384-cycle records run D2 had read 37.46, 37.33, 36.59 and 36.84 dB, and the `.ci/run` of commit 0804c0c 35.67 dB at ss_hot (design notes, "Model SNDR set by the noise sequence").
+- N1: `signoff sim signoff/bunif.toml calibration --corner X --samples 0` at each corner, one after another, on commit d5e368b. Its calibrated codes and notch errors repeat D2's, and its AC tables at ss_cold and ss_hot give the notch's drift with temperature at a held code (Calibration engine and model).
 - S: `make spectrum` on commit db76921, with signoff's extraction and the old comparator.
 - X: `make crossed` on commit db76921 (see below), with the same.
 
@@ -132,6 +133,8 @@ The same runs calibrated with the engine on the model at each crossing's paramet
 ## Calibration engine and model
 
 `rtl/bunif_cal.sv` holds the calibration engine. After reset it waits 128 cycles, raises `osc` and `cal_mode` at mid-scale, waits 8 cycles for the delay line to hold only `cal_bit`, and flips `cal_bit` once. It counts only after 32 periods in a row on `dout` (rising edges 3 to 6 cycles apart), with a 1,024-cycle time-out and one repeated kick. A 5-step binary search follows, with 64 settling cycles and a 1,024-cycle window counting both edges of `dout` at each step. An oscillator at fs/4 gives 512, and a count outside 512 +- 35% sets `error`. The nearer of the two codes around the crossing is kept, with code 0's count extrapolated from codes 1 and 2, and `done` rises 256 cycles after the return to modulator mode. The worst case is 7,881 cycles.
+
+The engine runs once after each reset, and the code it finds holds the notch within 1.5% only near the temperature and supply at which it ran. The AC tables at ss_cold and ss_hot, slow devices with worst-case passives at 1.08 V and -10 and 70 C, give the drift at a held code: over those 80 C the notch falls by 2.34 to 2.94% across the 32 codes, 0.030 to 0.037% a degree, and by 2.8% (0.036% a degree) at codes 3 and 4, which hold it near fs/4 (run N1). Calibrated at ss_cold (code 4, +0.004%) and held, the notch reads -2.81% at 70 C; calibrated at ss_hot (code 3, -0.693%) and held, +2.21% at -10 C. The nearer of two codes can leave the notch up to half a step from fs/4, 1.1% at ss_cold, so `rst_n` must be pulsed to calibrate again once the temperature has moved 10 C from that of the last calibration, and after a change of supply, whose effect alone no run here has measured.
 
 | Port | Direction | Function |
 |---|---|---|
