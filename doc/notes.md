@@ -233,3 +233,5 @@ The open mend is less conductance on resonator 2's virtual grounds: F2 on string
 **The overload row judged chance.** The first overload figure held each resonator's peak over 1,024 cycles, from 256 cycles after the burst, to its peak over the clean 16,384-cycle record before it. On the model at ss_cold and ff_cold (block parameters of run G3) the ratios read 0.93 to 0.997, because every 256-cycle window of a clean record reaches 98 to 99% of the record's peak, so a loop that had recovered would fail by chance at some offset and corner. The architecture's swing budget of 0.25 V a side as the reference fared no better: resonator 2's clean peak at ss_cold reads 0.2517 V at +218.75 kHz, and its peak after the burst 0.2448 V. The row now takes the median of each resonator's envelope (the peak over each four-cycle period of fs/4) over the 256 cycles that start 256 cycles after the burst, against the clean record's peak. On the eight offsets at ss_cold (`signoff sim signoff/bunif4.toml model4 --corner ss_cold` on commit fc85ffc) that reads 0.84 to 0.88 (resonator 1) and 0.69 to 0.76 (resonator 2), and 0.70 to 0.88 over the first 256 cycles after the burst, while a resonator that stays at its clipping level would read 1.6 to 2.
 
 **Stops at the clock source's edge.** In the `.ci/run` of commit 63df9f3 (run G3) all three gear attempts of Bunif4's tone at ff_cold stopped at 1.234375 us, the rising edge of the clock source at cycle 39.5, on "timestep too small" with the step cut to 1.2e-21 s, and the bench failed. Run G1 had passed the same corner on gear before the extraction's capacitors were sorted. Copies of the deck, run alone for 51 to 70 cycles, stopped at the clock source's rising edge at cycle 34.5 (step cap T/33), 41.5 (gear, T/32, a shorter stop time), 44.5 (trapezoidal, KLU, T/8) and 39.5 (`abstol=1e-11` alone, `vntol=1e-5` alone), always at the source's corner and never at the buffered edge. Newton failing at any step down to 1e-21 s, where every capacitor holds its node, points at the tolerance tests of the nodes without capacitance (the references and `vcm` named in each message) rather than at the circuit's motion. Gear at T/32 with both `vntol=1e-5` and `abstol=1e-11` passed the same instant and ran on. It is now a fourth attempt after the three that every other run passes on, so no other figure moves; the cause inside the solver was not found.
+
+**Typical sample 4 stopped on trapezoidal integration.** In a `.ci/run` from a fresh clone of commit 0a655f1 (run H1), the trapezoidal attempt of Bunif's tone at tt sample 4 stopped on "timestep too small" at 3.796875 us, the clock source's rising edge at cycle 121.5, with the step cut to 4.9e-21 s and the trouble named at `vcm`, as in "Stops at the clock source's edge" above. The bench repeated the run from reset on gear with the T/32 cap, which had reached cycle 450 of 502 after 69 minutes under CI's load when the bench's 100-minute time-out ended it, so `tone_mismatch` had no value and `bunif` ended SIGNOFF FAIL. Runs G3 and G4 had run the same sample through on trapezoidal integration, and H1's other seven tones repeated run B1's figures to the last digit. The trapezoidal deck of that sample, run alone on this machine, stops at the same instant, so the stop repeats here; what differs from the runs of G3 and G4 was not found. With the fourth attempt's `vntol=1e-5` and `abstol=1e-11` added, the same trapezoidal deck stopped earlier, at the clock source's edge of cycle 67.5, so those tolerances were not made an attempt of Bunif's tones. The attempts stay as they were, and the `modulator` bench's time-out is now 150 minutes, as the `modulator4` bench's is, so that the gear repeat fits under CI's load. On gear the sample reads a +0.139 dB tone, 39.72 dB of SNDR, an F DAC ratio of 0.4027, 1.3481 mW and a model agreement of -0.099 dB, and the typical corner's rows are met (run V1: `signoff sim signoff/bunif.toml modulator --corner tt -j 5` on commit 0a655f1 with the longer time-out, 43 minutes, the sample's repeat last).
