@@ -99,11 +99,12 @@ flow:
 check: test layout
 	{ git rev-parse --short HEAD 2>/dev/null || echo unknown; git status --porcelain 2>/dev/null | grep -q . && echo dirty; true; } > build/check_commit.txt
 	# Start Bunif4 first and run Bunif's configurations niced, because Bunif4's
-	# four transistor tones are the longest single runs
+	# four transistor tones are the longest single runs. Bunif's tones go ahead
+	# of the core's short checks.
 	status=0; \
 	signoff run signoff/bunif4.toml -j $(JOBS4) > build/bunif4.log 2>&1 & fourth=$$!; \
-	nice -n 5 signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log || status=1; \
 	nice -n 5 signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log || status=1; \
+	nice -n 5 signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log || status=1; \
 	wait $$fourth || status=1; \
 	cat build/bunif4.log; \
 	exit $$status

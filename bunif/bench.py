@@ -451,7 +451,11 @@ TRANSIENT_ATTEMPTS = ((".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12"
 # took 0.63 of gear's time with every row of its eight runs met. It stopped
 # Bunif4's tone at every corner, read the oscillation 0.1% low and moved
 # make fit4's error from 3.32% to 3.65%, so the other runs keep gear.
-TRAPEZOIDAL_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12", 8),) + TRANSIENT_ATTEMPTS
+# A tone that stops at the clock source's edge is repeated with xmu=0.45, which
+# mixes a little backward Euler into the trapezoidal rule and passed the stop
+# of typical sample 4 at the same cost a cycle.
+TRAPEZOIDAL_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12", 8),
+                        (".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12 xmu=0.45", 8)) + TRANSIENT_ATTEMPTS
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
 
 
