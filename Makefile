@@ -7,12 +7,14 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CONFIG := signoff/bunif.toml
 JOBS ?= $(shell nproc)
-JOBS4 ?= 6
+JOBS4 ?= 3
+# CI's simulations share the cores with Bunif4's, and no more runs than cores go at once
+CHECK_JOBS := $(shell n=$$(( $(JOBS) - $(JOBS4) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
 .PHONY: all setup test layout sim spectrum cost crossed fit logic flow datasheet check clean fit4 spectrum4 cost4 \
-	tone4_mismatch overload4
+	tone4_mismatch tone4_corners overload4
 
 all: check
 
@@ -78,6 +80,12 @@ tone4_mismatch: setup layout
 	test "$$(grep -c 'tone_error_db = ' build/tone4_mismatch.txt)" -ge 4
 	cp build/tone4_mismatch.txt doc/tone4_mismatch.txt
 
+tone4_corners: setup layout
+	signoff sim long/bunif4_long.toml tone4 --samples 0 -j 4 | tee build/tone4_corners.log
+	$(call RECORD,signoff sim long/bunif4_long.toml tone4 --samples 0,trim_code|tone_error_db|sndr_db|dac_rms_ratio|power_mw|model_delta_db,build/signoff/bunif4_long.sim.tone4/spec/tone4/*/command.log) > build/tone4_corners.txt
+	test "$$(grep -c 'tone_error_db = ' build/tone4_corners.txt)" -eq 4
+	cp build/tone4_corners.txt doc/tone4_corners.txt
+
 overload4: setup layout
 	signoff sim long/bunif4_long.toml overload4 --corner tt --samples 0 | tee build/overload4.log
 	$(call RECORD,signoff sim long/bunif4_long.toml overload4 --corner tt --samples 0,trim_code|swing_res[12]_v|held_res[12]_v|overload_res[12]_ratio,build/signoff/bunif4_long.sim.overload4/spec/overload4/tt/command.log) > build/overload4.txt
@@ -99,12 +107,13 @@ flow:
 check: test layout
 	{ git rev-parse --short HEAD 2>/dev/null || echo unknown; git status --porcelain 2>/dev/null | grep -q . && echo dirty; true; } > build/check_commit.txt
 	# Start Bunif4 first and run Bunif's configurations niced, because Bunif4's
-	# four transistor tones are the longest single runs. Bunif's tones go ahead
-	# of the core's short checks.
+	# typical transistor tone is the longest single run. Bunif's tones go ahead
+	# of the core's short checks. More runs than cores thrash the caches and
+	# lose about a fifth of the machine.
 	status=0; \
 	signoff run signoff/bunif4.toml -j $(JOBS4) > build/bunif4.log 2>&1 & fourth=$$!; \
-	nice -n 5 signoff run $(CONFIG) -j $(JOBS) | tee build/bunif.log || status=1; \
-	nice -n 5 signoff run signoff/bunif_core.toml -j $(JOBS) | tee build/bunif_core.log || status=1; \
+	nice -n 5 signoff run $(CONFIG) -j $(CHECK_JOBS) | tee build/bunif.log || status=1; \
+	nice -n 5 signoff run signoff/bunif_core.toml -j $(CHECK_JOBS) | tee build/bunif_core.log || status=1; \
 	wait $$fourth || status=1; \
 	cat build/bunif4.log; \
 	exit $$status

@@ -80,7 +80,7 @@ The oscillation misses its 0.1% at ss_cold after six recorded attempts (`doc/att
 
 The fast comparator moved the recovered tone up by 0.1 to 0.3 dB against run C3 (+0.414 dB at tt against +0.104 dB), while the model's tone is unchanged, so `model_agreement` reads -0.36 and -0.39 dB at tt and ss_hot against its 0.5 dB. Both rows are met.
 
-Bunif's clocked modulator runs use trapezoidal integration with KLU and a T/8 step cap, and fall back to gear with a T/32 cap after a stop (Run times). Runs G3 and G4 met every row of the table above on them, with run B1's figures at every corner and sample (Run times): at tt the tone read +0.257 dB, the SNDR 37.86 dB, the F DAC ratio 0.4078, the power 1.3134 mW and the model agreement -0.201 dB. The model's SNDR rows are those of run M1, which G3 and G4 repeated. In run H1 typical sample 4 stopped on trapezoidal integration at cycle 121.5, and its gear repeat ran past the bench's 100-minute time-out under CI's load. The time-out is now 150 minutes, and on gear the sample meets its rows (run V1; design notes, "Typical sample 4 stopped on trapezoidal integration").
+Bunif's clocked modulator runs use trapezoidal integration with KLU and a T/8 step cap, repeat a stop with `xmu=0.45`, and fall back to gear with a T/32 cap after a second stop (Run times). Runs G3 and G4 met every row of the table above on them, with run B1's figures at every corner and sample (Run times): at tt the tone read +0.257 dB, the SNDR 37.86 dB, the F DAC ratio 0.4078, the power 1.3134 mW and the model agreement -0.201 dB. The model's SNDR rows are those of run M1, which G3 and G4 repeated. Typical sample 4 stops on plain trapezoidal integration at cycle 121.5 and runs through on the damped repeat, where it reads a tone of -0.276 dB (run V2; design notes, "CI past its two hours").
 
 Runs:
 - D2: `.ci/run` from a fresh clone of commit 8f59156 beside the shared folder, with an empty HOME, on this 8-core machine, in 58 minutes 43 s. `bunif_core` ended SIGNOFF PASS and `bunif` SIGNOFF OPEN with only `oscillation_frequency` open (37 of 38 rows, three faults of three). Later commits change only the README, `doc/` and `signoff/pending`, apart from the removal of an operating-point check mode that no bench used any more, with its test case.
@@ -291,7 +291,7 @@ The modulator's ports, conditions and budgets are those of the architecture. Ben
 
 ## Run times
 
-The clocked transistor runs set CI's time. `make cost` and `make cost4` run 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and print the solver's work a cycle. Bunif's clocked modulator runs use trapezoidal integration with KLU and a step cap of T/8, and fall back to gear with a T/32 cap after a stop. Bunif4's tone, the oscillator bench and both fits start on gear with the T/32 cap (design notes). After gear at T/32 come `trtol=1`, `reltol=1e-4`, and last gear at T/32 with `vntol=1e-5` and `abstol=1e-11`, which only Bunif4's ff_cold tone needs (design notes, "Stops at the clock source's edge"). Run K5 ran both decks under both settings side by side, four runs at once on this machine:
+The clocked transistor runs set CI's time. `make cost` and `make cost4` run 24 clocked cycles of the typical modulator after reset with ngspice's `rusage` and print the solver's work a cycle. Bunif's clocked modulator runs use trapezoidal integration with KLU and a step cap of T/8, repeat a stop with `xmu=0.45` (ngspice's damping coefficient of the trapezoidal rule, 0.5 and undamped by default), and fall back to gear with a T/32 cap after a second stop. Bunif4's tone, the oscillator bench and both fits start on gear with the T/32 cap (design notes). After gear at T/32 come `trtol=1`, `reltol=1e-4`, and last gear at T/32 with `vntol=1e-5` and `abstol=1e-11`, which only Bunif4's ff_cold tone needs, so Bunif4's tone takes that attempt second (design notes, "Stops at the clock source's edge" and "CI past its two hours"). Run K5 ran both decks under both settings side by side, four runs at once on this machine:
 
 | Design and settings | Points a cycle | Newton iterations a point | Equations | Device load | Seconds a cycle |
 |---|---|---|---|---|---|
@@ -309,6 +309,7 @@ On this deck a Bunif4 cycle costs 2.3 Bunif cycles under the same settings, beca
 | tt samples, gear (D2) | +0.139 to +0.264 | | | | |
 | tt samples, trapezoidal (B1) | +0.139 to +0.303 | 39.10 to 41.56 | 0.4027 to 0.4065 | 1.3033 to 1.3481 | -0.187 to -0.099 |
 | tt sample 4, gear after the trapezoidal stop (V1) | +0.139 | 39.72 | 0.4027 | 1.3481 | -0.099 |
+| tt sample 4, `xmu=0.45` after the trapezoidal stop (V2) | -0.276 | 45.19 | 0.3886 | 1.3483 | +0.316 |
 | ss_cold, gear (D2) | +0.007 | 39.10 | 0.395 | 1.084 | -0.135 |
 | ss_cold, trapezoidal (B1) | -0.031 | 40.58 | 0.3943 | 1.0854 | -0.097 |
 | ss_hot, gear (D2) | +0.491 | 38.63 | 0.405 | 1.101 | -0.390 |
@@ -349,4 +350,8 @@ Runs:
 - G3 and G4: see Bunif4 results.
 - H1: `.ci/run` from a fresh clone of commit 0a655f1 beside the shared folder, with an empty HOME, on this 8-core machine, in 137 minutes. It passed its 336 tests, ended SIGNOFF PASS bunif_core and SIGNOFF OPEN bunif4 with G4's open rows, and SIGNOFF FAIL bunif, because the gear repeat of typical sample 4's tone ran past the `modulator` bench's 100-minute time-out (design notes, "Typical sample 4 stopped on trapezoidal integration"). Its other seven Bunif tones read run B1's figures.
 - V1: `signoff sim signoff/bunif.toml modulator --corner tt -j 5` on commit 0a655f1 with the 150-minute time-out, five runs side by side, in 43 minutes. The nominal run and samples 1 to 3 read B1's figures, and sample 4 stopped on trapezoidal integration again and read the figures of the table above on gear.
+- H2: `.ci/run` from a fresh clone of commit 9a6b02d beside the shared folder, with an empty HOME, on this 8-core machine, ended after 102 minutes with all twelve transistor tones still running. The same commit's CI did not finish inside its 120 minutes.
+- X1: copies of typical sample 4's trapezoidal deck from run H2, run to 4 us, five side by side on this machine (design notes, "CI past its two hours").
+- X2: `signoff sim signoff/bunif4.toml modulator4 --samples 0 -j 4` on a tree of commit 9a6b02d whose Bunif4 tone started on trapezoidal integration with `xmu=0.45`, ended after every corner's first attempt had stopped, and copies of the ss_cold deck run to 1.15 us, four side by side.
+- V2: `signoff sim signoff/bunif.toml modulator --corner tt -j 5` on the tree that became commit 573dd52, five runs side by side beside run X2, in 33 minutes. The nominal run and samples 1 to 3 read B1's figures, and sample 4 read the figures of the table above on the damped repeat.
 - G1: `.ci/run` from a fresh clone of commit 41fdfd6 beside the shared folder, with an empty HOME, on this 8-core machine (see Bunif4 results). It exited 2 after 77 minutes 47 s, on the op-amp deck of Bunif4 at ss_cold, which was then mended.
