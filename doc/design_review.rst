@@ -261,7 +261,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The F DAC's NMOS switches pass F2's 0.54 V level with about 0.5 V of gate drive at 1.08 V, so F2's tap 3 sat 12.7% of its swing off its level at ss_cold.
      - serious
      - Each tap side is an inverter between ``vrefp`` and ``vrefn`` followed by a divider, whose level is a resistor ratio. The ``fdac7`` bench reads the worst tap of F1 and F2 at 0.30%, 0.46%, 0.46% and 0.22% at tt, ss_cold, ss_hot and ff_cold, against 18.2% for the first cut at ss_cold.
-     - ``fdac_level`` row of ``bunif4`` at every corner; Bunif4's ``tone`` row at every corner
+     - ``fdac_level`` row of ``bunif4`` at every corner; Bunif4's ``tone`` row at tt and ``make tone4_corners``
    * - 51
      - At ss_cold on the typical code resonator 2 swings from 0.008 to 0.928 V a side and the loop no longer modulates; an input overload could reach the same state, and a one-bit fourth-order loop need not leave it.
      - serious
@@ -290,5 +290,5 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 56
      - At two thirds of a cycle's cost, CI with Bunif4's corner tones came to about 90 minutes before the new rows.
      - serious
-     - Bunif4's four tones start first in CI, with six jobs, and Bunif's configurations run niced beside them. CI's time and core-minutes are in the README (runs G1, G3 and G4). The Bunif4 mismatch tone is ``make tone4_mismatch``, a make target outside CI, recorded in ``doc/tone4_mismatch.txt`` (four samples at tt, tone +0.093 to +0.519 dB).
+     - Bunif4's configuration starts first in CI on three cores, and Bunif's configurations run niced on the other five, so that no more runs than cores go at once. With all four Bunif4 tones CI ran past its 120 minutes on this machine (README, runs H2 and H3), so CI runs the tone at tt and the corner tones are ``make tone4_corners``, as in finding 42. CI's time and core-minutes are in the README (runs G1, G3, G4 and H4). The Bunif4 mismatch tone is ``make tone4_mismatch``, a make target outside CI, recorded in ``doc/tone4_mismatch.txt`` (four samples at tt, tone +0.093 to +0.519 dB).
      - README CI time and core-minutes; ``ci_time`` in ``signoff/pending``

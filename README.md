@@ -148,7 +148,7 @@ The engine runs once after each reset, and the code it finds holds the notch wit
 
 ## Bunif4, the fourth-order loop
 
-Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). Its transistor loop runs at all four corners in CI, the model with its overload rows at every corner, and both cores' notch at the calibrated code with mismatch, 8 samples at tt and 4 at ss_hot. The transistor tone with mismatch, the transistor overload run and the long record are make targets (the first recorded in `doc/tone4_mismatch.txt`), and the drawn 7-tap DACs and comparator are not built yet.
+Bunif4 is the fourth-order variant of Bunif, with the same clock, IF, band, supply, ports and calibration engine. Two drawn resonator cores in the CRFF-B arrangement replace the single resonator, and a 7-tap bandpass FIR DAC with unequal taps, F(z) = (2 - 5z^-2 + 7z^-4 - 8z^-6 + 7z^-8 - 5z^-10 + 2z^-12)/36, feeds each of them. The compensation DAC takes both resonators' outputs (k0 and k1) and seven fitted taps, and restores the maximally flat NTF(z) = (1 + z^-2)^2 / (1 + 1.2251 z^-2 + 0.4415 z^-4), whose out-of-band gain is 1.5. A one-bit second-order loop cannot do better than Bunif's 37.5 dB at its worst tone offset, and this NTF gives about 51 dB on an ideal one-bit loop (`bunif.fit4.ideal_loop_bits`, worst of the model's eight offsets at -6 dBFS). Its transistor loop runs at the typical corner in CI and at the other three in `make tone4_corners`, the model with its overload rows at every corner in CI, and both cores' notch at the calibrated code with mismatch, 8 samples at tt and 4 at ss_hot. The transistor tone at the other corners and with mismatch, the transistor overload run and the long record are make targets (the tone with mismatch recorded in `doc/tone4_mismatch.txt`), and the drawn 7-tap DACs and comparator are not built yet.
 
 ```
                 Rin                                R12
@@ -196,14 +196,14 @@ F2 uses F1's strings at a larger drive swing (2.49 times F1's), because the larg
 
 ### Bunif4 results
 
-The rows are the project's own, in `signoff/bunif4.toml`, and every row that is not met stands in `signoff/pending`. Both cores are simulated from their merged extraction, and the DACs, comparator and delay line as schematics. Every figure below is from run G4, which repeated run G1's figures wherever G1 gave one.
+The rows are the project's own, in `signoff/bunif4.toml`, and every row that is not met stands in `signoff/pending`. Both cores are simulated from their merged extraction, and the DACs, comparator and delay line as schematics. Every figure below is from run G4, which repeated run G1's figures wherever G1 gave one, and run H4 read the same worst figures and ranges on every row that CI still runs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | `fit4_ideal` (% of the NTF peak) | <= 1 | 0.184 | | | | ideal resonators |
-| `tone` (dB), -6 dBFS at fs/4 + 160 kHz, 400 cycles after 100 | +-1 | +0.257 | +0.177 | +0.078 | +0.343 | extracted cores |
-| SNDR over the 400 kept cycles (dB, no limit) | | 48.82 | 54.64 | 46.87 | 46.16 | extracted cores |
-| `model_agreement` (dB), model tone against the transistors' | +-0.5 | +0.066 | +0.231 | +0.068 | +0.154 | model against extracted |
+| `tone` (dB), -6 dBFS at fs/4 + 160 kHz, 400 cycles after 100 | +-1 | +0.257 | (+0.177) | (+0.078) | (+0.343) | extracted cores |
+| SNDR over the 400 kept cycles (dB, no limit) | | 48.82 | (54.64) | (46.87) | (46.16) | extracted cores |
+| `model_agreement` (dB), model tone against the transistors' | +-0.5 | +0.066 | (+0.231) | (+0.068) | (+0.154) | model against extracted |
 | tone with mismatch (dB), 4 samples at tt, `make tone4_mismatch` (run T4, no CI row) | +-1 | +0.093 to +0.519 | | | | extracted cores |
 | SNDR, F1 ratio, power and model agreement of the same 4 samples (no CI row) | | 44.36 to 55.70 dB, 0.3921 to 0.4070, 2.884 to 2.958 mW, +0.046 to +0.220 dB | | | | extracted cores |
 | `dac_current`, F1 rms current over the unfiltered bitstream's | <= 0.5 | 0.3996 | (0.3993) | (0.4085) | (0.3982) | extracted cores |
@@ -232,7 +232,7 @@ The rows are the project's own, in `signoff/bunif4.toml`, and every row that is 
 | `opamp_pm` (deg), resonator 2's network | >= 55 | 78.2 | 78.9 | 79.8 | 76.3 | extracted core |
 | `rest_hold` (dB), resonator 1 in calibration mode against modulator mode | <= -40 | -59.1 | -50.6 | -52.9 | -61.9 | extracted core |
 
-Figures in parentheses have no row at that corner. Two rows are missed and stand in `signoff/pending`: resonator 2's damping at every corner, after three recorded attempts (design notes, "Resonator 2 overdamped in Bunif4's network"), and the noise estimate at ss_hot, with one recorded attempt (design notes, "Noise at ss_hot"). The -30 dBFS SNDR at ff_cold, missed in run E2 (17.11 dB), reads 20.16 dB. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 2.6 to 4.8 dB under the ideal loop. In typical sample 7 the engine lands one code above the best (code 12 against 13), which leaves resonator 1 at +1.278%, the largest notch error of any sample. During a 0 dBFS burst the model's resonator 2 sits at its clipping knee (0.39 to 0.40 V a side) at every offset and resonator 1 reaches 0.33 to 0.40 V, and the median envelope over the first 256 cycles after the burst is already at most 0.892 (resonator 1) and 0.797 (resonator 2) of the clean peak at every corner (run G4's envelope records; design notes, "The overload row judged chance"), so no recovery mode was built; `make overload4` runs the same burst on the transistors at tt and was not run to its end (`signoff/pending`). The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. `make spectrum4` runs 1,124 cycles with the last 1,024 kept and was not run, and the pending list says why.
+Figures in parentheses have no row at that corner. The tone, its SNDR and the model agreement at ss_cold, ss_hot and ff_cold are those of run G4, when CI still ran them. CI now runs the transistor tone at tt only, because with all four tones it ran past its 120 minutes on this machine (Run times), and `make tone4_corners` runs all four corners outside CI and writes `doc/tone4_corners.txt`. It has not been run on the present commit (`signoff/pending`). Two rows are missed and stand in `signoff/pending`: resonator 2's damping at every corner, after three recorded attempts (design notes, "Resonator 2 overdamped in Bunif4's network"), and the noise estimate at ss_hot, with one recorded attempt (design notes, "Noise at ss_hot"). The -30 dBFS SNDR at ff_cold, missed in run E2 (17.11 dB), reads 20.16 dB. The ideal one-bit loop of the same NTF reads 51.35 dB and 21.66 dB at the worst offset (`bunif.fit4.ideal_loop_bits`, 16,384 cycles), so the model at -6 dBFS reads 2.6 to 4.8 dB under the ideal loop. In typical sample 7 the engine lands one code above the best (code 12 against 13), which leaves resonator 1 at +1.278%, the largest notch error of any sample. During a 0 dBFS burst the model's resonator 2 sits at its clipping knee (0.39 to 0.40 V a side) at every offset and resonator 1 reaches 0.33 to 0.40 V, and the median envelope over the first 256 cycles after the burst is already at most 0.892 (resonator 1) and 0.797 (resonator 2) of the clean peak at every corner (run G4's envelope records; design notes, "The overload row judged chance"), so no recovery mode was built; `make overload4` runs the same burst on the transistors at tt and was not run to its end (`signoff/pending`). The planted fault of Bunif4 ties resonator 1's reset switches to the inverted `cal_mode`, and the `rest4` bench catches it. `make spectrum4` runs 1,124 cycles with the last 1,024 kept and was not run, and the pending list says why.
 
 Runs:
 - E2: `.ci/run` from a fresh clone of commit dfd4a70 on the first-cut F DAC and Fc DAC, with an empty HOME, on this 8-core machine. At tt it read a +0.340 dB tone, 49.78 dB of SNDR over the 400 kept cycles, an F1 ratio of 0.3995 and 2.93 mW.
@@ -250,7 +250,7 @@ The Makefile builds a virtual environment in `build/venv` with the Python packag
 
 | Command | What it does |
 |---|---|
-| `make check` | runs the Python tests, builds the layout and runs `signoff run` on `signoff/bunif_core.toml`, `signoff/bunif.toml` and `signoff/bunif4.toml` (the last beside the others, because its four transistor tones are the longest runs, and the others niced), the whole sign-off |
+| `make check` | runs the Python tests, builds the layout and runs `signoff run` on `signoff/bunif.toml`, `signoff/bunif_core.toml` and `signoff/bunif4.toml` (the last beside the others on `JOBS4` cores, 3 by default, because its typical transistor tone is the longest run, and the others niced on the rest), the whole sign-off |
 | `make layout` | draws the resonator core into `build/layout/bunif_res.gds` and extracts it with parallel devices merged into `build/layout/bunif_res.spice` |
 | `make sim` | runs the typical-corner modulator bench alone (500 cycles, the last 400 kept), showing each block simulation and the transient's cycles as they pass, and writes `doc/spectrum.png` |
 | `make cost` | runs 24 clocked cycles of the typical modulator with ngspice's `rusage` and prints the cost of a cycle (outside CI) |
@@ -260,6 +260,7 @@ The Makefile builds a virtual environment in `build/venv` with the Python packag
 | `make fit4` | simulates Bunif4's impulse responses on the extracted core at typical, fits k0, k1, F2's drive and the seven Fc taps, and rewrites `spice/bunif_fcdac7.spice` and F2's scale in `spice/bunif4_mod.spice` |
 | `make cost4` | runs 24 clocked cycles of the typical Bunif4 modulator with `rusage` (outside CI) |
 | `make spectrum4` | runs the typical Bunif4 modulator over 1,124 cycles with the last 1,024 kept and writes its SNDR to `doc/spectrum4.txt` (outside CI, about two hours) |
+| `make tone4_corners` | runs Bunif4's tone of the `modulator4` bench at all four corners side by side and writes its figures to `doc/tone4_corners.txt` (outside CI, about 70 minutes) |
 | `make tone4_mismatch` | runs the typical Bunif4 tone of the `modulator4` bench on four mismatch samples side by side and writes its figures to `doc/tone4_mismatch.txt` (outside CI, about an hour) |
 | `make overload4` | runs the typical Bunif4 modulator over 1,112 cycles with a 0 dBFS burst over cycles 400 to 600 and writes each resonator's clean peak and envelope after the burst to `doc/overload4.txt` (outside CI, about two hours) |
 | `make logic` | runs the calibration engine's self-checking cases and reset test in Icarus |
@@ -339,6 +340,8 @@ Each bench's cost in run G4 (`.ci/run` from a fresh clone of commit 0ac5f7e, eig
 
 Run G3, with the model's 65,536-cycle records but without Bunif4's mismatch and overload rows, took 77 minutes 56 s and 499 core-minutes, and stopped at Bunif4's ff_cold tone. G4's core-minutes hold CI's work alone, including the three stopped attempts of the ff_cold tone, while its wall time also holds the long-record runs beside it, which a quiet machine would not have. CI meets the architecture's 100 minutes on eight cores. Two cores would need at least 309 minutes for G4's work, so the goal of 100 minutes on two cores is missed, and a two-core run was not made. The eight 502-cycle Bunif tones, which the locked rows `tone` and `tone_mismatch` need at 400 kept cycles after 100, and the four Bunif4 tones are three quarters of the work. No record was shortened and no sample dropped.
 
+The machine is slower now: a Bunif cycle costs 2.08 s alone (`make cost` on commit 9a6b02d) against 1.86 s with four runs side by side in run K5, so G4's work takes longer than it did. Eight copies of the 24-cycle cost deck side by side each take 1.3 times as long as one alone (run S1), and with fourteen CI runs on the eight cores Bunif4's tones ran at about 13 s a cycle, twice their cost alone, and Bunif's niced tones at 9 s (run H3), so the machine gave about five cores' worth of work and CI with all four Bunif4 tones would have needed about 120 minutes. CI now runs Bunif4's transistor tone at tt only, `make tone4_corners` runs the other corners, and `make check` holds CI's runs to the core count, with Bunif4's configuration on three cores and Bunif's and the core's on the other five. So run, CI took 95 minutes 31 s and 611 core-minutes of user and system time (run H4), with the typical Bunif4 tone the longest single run at 82 minutes and the core's configuration in its last few minutes. On a 36.8-cycle copy of Bunif4's ss_cold tone deck, four runs side by side (run K7), gear with the T/32 cap took 280.7 s, gear with KLU and a T/8 cap 240.4 s, trapezoidal integration with KLU and `xmu=0.3` 207.4 s, and with a T/16 cap 200.3 s, but both stopped whole tones, the T/16 cap at every corner (runs X3 and X4), so Bunif4's tone keeps gear.
+
 Runs:
 - K0: `make cost` in a copy of commit 26ab4d7 with the cost bench added.
 - K5: `make cost` and `make cost4` on commit 379fa85 and, for the gear rows, in a checkout of commit 10ecc97, whose decks are the same, all four side by side on this machine in one hour.
@@ -354,4 +357,10 @@ Runs:
 - X1: copies of typical sample 4's trapezoidal deck from run H2, run to 4 us, five side by side on this machine (design notes, "CI past its two hours").
 - X2: `signoff sim signoff/bunif4.toml modulator4 --samples 0 -j 4` on a tree of commit 9a6b02d whose Bunif4 tone started on trapezoidal integration with `xmu=0.45`, ended after every corner's first attempt had stopped, and copies of the ss_cold deck run to 1.15 us, four side by side.
 - V2: `signoff sim signoff/bunif.toml modulator --corner tt -j 5` on the tree that became commit 573dd52, five runs side by side beside run X2, in 33 minutes. The nominal run and samples 1 to 3 read B1's figures, and sample 4 read the figures of the table above on the damped repeat.
+- H3: `.ci/run` from a fresh clone of commit 573dd52 beside the shared folder, with an empty HOME, on this 8-core machine, ended after 35 minutes, when Bunif4's ff_cold tone had passed its stop on the second attempt and the tones' pace pointed to about 120 minutes in all.
+- S1: one, four and eight copies of the `make cost` deck of commit 9a6b02d side by side on this machine: 54.1 s alone, 59.9 to 70.1 s four at once, 65.8 to 71.2 s eight at once.
+- K7: four copies of Bunif4's ss_cold tone deck from run X2 under other solver settings, run to 1.15 us side by side.
+- X3: `signoff sim signoff/bunif4.toml modulator4 --samples 0 -j 4` on trees of commit 573dd52 whose Bunif4 tone started on trapezoidal integration with KLU and `xmu=0.3`, or with KLU and a T/16 cap, the two side by side. `xmu=0.3` stopped tt at 3.640625 us, ss_cold at 1.765625 us and ff_cold at 2.109375 us, and the T/16 cap stopped ss_cold at 2.265625 us, ss_hot at 1.390625 us and ff_cold at 3.484375 us. Both were ended there, with ss_hot (`xmu=0.3`) and tt (T/16) still running past cycle 100.
+- H4: `.ci/run` from a fresh clone of commit 2efeb4c beside the shared folder, with an empty HOME, on this 8-core machine, in 95 minutes 31 s and 611 core-minutes, with run X4 beside it from its 31st to its 61st minute. It passed its 336 tests, ended SIGNOFF OPEN bunif with only `oscillation_frequency` open (37 of 38 rows), SIGNOFF PASS bunif_core and SIGNOFF OPEN bunif4 with only `damping_res2` and `noise` open (25 of 27 rows), and exited 0. Bunif's eight tones read run B1's figures and sample 4 run V2's, and Bunif4's typical tone read run G4's. Later commits change only the README, `doc/` and `signoff/pending`.
+- X4: the T/16 tree of run X3 at tt alone, `signoff sim signoff/bunif4.toml modulator4 --corner tt --samples 0` beside run H4. It stopped at 7.578125 us, cycle 242.5, and was ended there.
 - G1: `.ci/run` from a fresh clone of commit 41fdfd6 beside the shared folder, with an empty HOME, on this 8-core machine (see Bunif4 results). It exited 2 after 77 minutes 47 s, on the op-amp deck of Bunif4 at ss_cold, which was then mended.
