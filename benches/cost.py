@@ -15,7 +15,7 @@ MODULATORS = {
     "bunif": {"code": 13, "files": bench.MODULATOR_FILES, "subcircuit": "bunif_mod",
               "attempts": bench.TRAPEZOIDAL_ATTEMPTS},
     "bunif4": {"code": 13, "files": ("spice/bunif4_mod.spice",), "subcircuit": "bunif4_mod",
-               "attempts": bench.TRANSIENT_ATTEMPTS},
+               "attempts": bench.FOURTH_ORDER_ATTEMPTS},
 }
 CYCLES = 24
 TONE = bench.NOTCH + 160e3

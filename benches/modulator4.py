@@ -26,11 +26,6 @@ F_DIVIDER_RATIO = 0.16
 # Overload: judged as the model4 bench judges it (bunif.model4.recovered_envelope)
 RECOVERY = model4.OVERLOAD_RECOVERY
 
-# Try the looser node and current tolerances right after plain gear, because
-# they pass the stop at the clock source's edge that plain gear, trtol=1 and
-# reltol=1e-4 all meet at ff_cold
-ATTEMPTS = bench.TRANSIENT_ATTEMPTS[:1] + bench.TRANSIENT_ATTEMPTS[3:] + bench.TRANSIENT_ATTEMPTS[1:3]
-
 
 def fdac_current(vectors, prefix="xdut.xfdac1", vp="xdut.v1p", vn="xdut.v1n"):
     """Differential current of a 7-tap F DAC, from the voltage across each tap string."""
@@ -135,7 +130,7 @@ def main(argv=None):
         start, length = options.burst
         stimulus["burst"] = (start * bench.PERIOD, (start + length) * bench.PERIOD, 0.5 * bench.FULL_SCALE)
     vectors = bench.transient(context, folder / "tran", "modulator4", code, cycles, saves, files=FILES,
-                              subcircuit=SUBCIRCUIT, attempts=ATTEMPTS, **stimulus)
+                              subcircuit=SUBCIRCUIT, attempts=bench.FOURTH_ORDER_ATTEMPTS, **stimulus)
     bits = bench.bits(vectors, vdd, cycles)
     if options.burst:
         overload(vectors, bits, discard, *options.burst, vdd, cycles)

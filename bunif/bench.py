@@ -443,17 +443,21 @@ def error_pct(notch_hz):
 # a rising edge of the clock source between cycles 34 and 45, where Newton then
 # fails down to a 1e-21 s step (design notes, "Stops at the clock source's
 # edge"). The 1 Tohm shunts give the trim banks' floating plates a DC path.
-TRANSIENT_ATTEMPTS = ((".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32),
-                      (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12", 32),
-                      (".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12", 32),
-                      (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12 vntol=1e-5 abstol=1e-11", 32))
+GEAR = (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12", 32)
+GEAR_TRTOL = (".options method=gear reltol=1e-3 trtol=1 gmin=1e-11 rshunt=1e12", 32)
+GEAR_TIGHT = (".options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12", 32)
+GEAR_LOOSE = (".options method=gear reltol=1e-3 gmin=1e-11 rshunt=1e12 vntol=1e-5 abstol=1e-11", 32)
+TRANSIENT_ATTEMPTS = (GEAR, GEAR_TRTOL, GEAR_TIGHT, GEAR_LOOSE)
+# Bunif4's tone takes the looser tolerances second, because its ff_cold run
+# meets the stop on plain gear, trtol=1 and reltol=1e-4 alike
+FOURTH_ORDER_ATTEMPTS = (GEAR, GEAR_LOOSE, GEAR_TRTOL, GEAR_TIGHT)
 # Bunif's tones first try trapezoidal integration with KLU and a T/8 cap, which
 # took 0.63 of gear's time with every row of its eight runs met. It stopped
 # Bunif4's tone at every corner, read the oscillation 0.1% low and moved
 # make fit4's error from 3.32% to 3.65%, so the other runs keep gear.
 # A tone that stops at the clock source's edge is repeated with xmu=0.45, which
-# mixes a little backward Euler into the trapezoidal rule and passed the stop
-# of typical sample 4 at the same cost a cycle.
+# damps the trapezoidal rule a little and passed the stop of typical sample 4
+# at the same cost a cycle.
 TRAPEZOIDAL_ATTEMPTS = ((".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12", 8),
                         (".options method=trap klu reltol=1e-3 gmin=1e-11 rshunt=1e12 xmu=0.45", 8)) + TRANSIENT_ATTEMPTS
 SUPPLIES = {"vvdd": "vdd", "vvrefp": VREFP, "vvrefn": VREFN, "vvcm": VCM}
