@@ -340,7 +340,7 @@ Each bench's cost in run G4 (`.ci/run` from a fresh clone of commit 0ac5f7e, eig
 
 Run G3, with the model's 65,536-cycle records but without Bunif4's mismatch and overload rows, took 77 minutes 56 s and 499 core-minutes, and stopped at Bunif4's ff_cold tone. G4's core-minutes hold CI's work alone, including the three stopped attempts of the ff_cold tone, while its wall time also holds the long-record runs beside it, which a quiet machine would not have. CI meets the architecture's 100 minutes on eight cores. Two cores would need at least 309 minutes for G4's work, so the goal of 100 minutes on two cores is missed, and a two-core run was not made. The eight 502-cycle Bunif tones, which the locked rows `tone` and `tone_mismatch` need at 400 kept cycles after 100, and the four Bunif4 tones are three quarters of the work. No record was shortened and no sample dropped.
 
-The machine is slower now: a Bunif cycle costs 2.08 s alone (`make cost` on commit 9a6b02d) against 1.86 s with four runs side by side in run K5, so G4's work takes longer than it did. Eight copies of the 24-cycle cost deck side by side each take 1.3 times as long as one alone (run S1), and with fourteen CI runs on the eight cores Bunif4's tones ran at about 13 s a cycle, twice their cost alone, and Bunif's niced tones at 9 s (run H3), so the machine gave about five cores' worth of work and CI with all four Bunif4 tones would have needed about 120 minutes. CI now runs Bunif4's transistor tone at tt only, `make tone4_corners` runs the other corners, and `make check` holds CI's runs to the core count, with Bunif4's configuration on three cores and Bunif's and the core's on the other five. So run, CI took 95 minutes 31 s and 611 core-minutes of user and system time (run H4), with the typical Bunif4 tone the longest single run at 82 minutes and the core's configuration in its last few minutes. On a 36.8-cycle copy of Bunif4's ss_cold tone deck, four runs side by side (run K7), gear with the T/32 cap took 280.7 s, gear with KLU and a T/8 cap 240.4 s, trapezoidal integration with KLU and `xmu=0.3` 207.4 s, and with a T/16 cap 200.3 s, but both stopped whole tones, the T/16 cap at every corner (runs X3 and X4), so Bunif4's tone keeps gear.
+The machine is slower now: a Bunif cycle costs 2.08 s alone (run K8) against 1.86 s with four runs side by side in run K5, so G4's work takes longer than it did. Eight copies of the 24-cycle cost deck side by side each take 1.3 times as long as one alone (run S1), and with fourteen CI runs on the eight cores Bunif4's tones ran at about 13 s a cycle, against 6.04 s in run K5, and Bunif's niced tones at 9 s (run H3), so the machine gave about five cores' worth of work and CI with all four Bunif4 tones would have needed about 120 minutes. CI now runs Bunif4's transistor tone at tt only, `make tone4_corners` runs the other corners, and `make check` holds CI's runs to the core count, with Bunif4's configuration on three cores and Bunif's and the core's on the other five. So run, CI took 95 minutes 31 s and 611 core-minutes of user and system time (run H4), with the typical Bunif4 tone the longest single run at 82 minutes and the core's configuration in its last few minutes. On a 36.8-cycle copy of Bunif4's ss_cold tone deck, four runs side by side (run K7), gear with the T/32 cap took 280.7 s, gear with KLU and a T/8 cap 240.4 s, trapezoidal integration with KLU and `xmu=0.3` 207.4 s, and with a T/16 cap 200.3 s, but both stopped whole tones, the T/16 cap at every corner (runs X3 and X4), so Bunif4's tone keeps gear.
 
 Runs:
 - K0: `make cost` in a copy of commit 26ab4d7 with the cost bench added.
@@ -358,9 +358,10 @@ Runs:
 - X2: `signoff sim signoff/bunif4.toml modulator4 --samples 0 -j 4` on a tree of commit 9a6b02d whose Bunif4 tone started on trapezoidal integration with `xmu=0.45`, ended after every corner's first attempt had stopped, and copies of the ss_cold deck run to 1.15 us, four side by side.
 - V2: `signoff sim signoff/bunif.toml modulator --corner tt -j 5` on the tree that became commit 573dd52, five runs side by side beside run X2, in 33 minutes. The nominal run and samples 1 to 3 read B1's figures, and sample 4 read the figures of the table above on the damped repeat.
 - H3: `.ci/run` from a fresh clone of commit 573dd52 beside the shared folder, with an empty HOME, on this 8-core machine, ended after 35 minutes, when Bunif4's ff_cold tone had passed its stop on the second attempt and the tones' pace pointed to about 120 minutes in all.
+- K8: `make cost` on commit 9a6b02d, alone on this machine: 2.08 s a cycle, 59.8 points a cycle, 5.11 Newton iterations a point.
 - S1: one, four and eight copies of the `make cost` deck of commit 9a6b02d side by side on this machine: 54.1 s alone, 59.9 to 70.1 s four at once, 65.8 to 71.2 s eight at once.
 - K7: four copies of Bunif4's ss_cold tone deck from run X2 under other solver settings, run to 1.15 us side by side.
 - X3: `signoff sim signoff/bunif4.toml modulator4 --samples 0 -j 4` on trees of commit 573dd52 whose Bunif4 tone started on trapezoidal integration with KLU and `xmu=0.3`, or with KLU and a T/16 cap, the two side by side. `xmu=0.3` stopped tt at 3.640625 us, ss_cold at 1.765625 us and ff_cold at 2.109375 us, and the T/16 cap stopped ss_cold at 2.265625 us, ss_hot at 1.390625 us and ff_cold at 3.484375 us. Both were ended there, with ss_hot (`xmu=0.3`) and tt (T/16) still running past cycle 100.
-- H4: `.ci/run` from a fresh clone of commit 2efeb4c beside the shared folder, with an empty HOME, on this 8-core machine, in 95 minutes 31 s and 611 core-minutes, with run X4 beside it from its 31st to its 61st minute. It passed its 336 tests, ended SIGNOFF OPEN bunif with only `oscillation_frequency` open (37 of 38 rows), SIGNOFF PASS bunif_core and SIGNOFF OPEN bunif4 with only `damping_res2` and `noise` open (25 of 27 rows), and exited 0. Bunif's eight tones read run B1's figures and sample 4 run V2's, and Bunif4's typical tone read run G4's. Later commits change only the README, `doc/` and `signoff/pending`.
+- H4: `.ci/run` from a fresh clone of commit 2efeb4c beside the shared folder, with an empty HOME, on this 8-core machine, in 95 minutes 31 s and 611 core-minutes, with run X4 beside it from its 31st to its 61st minute. It passed its 336 tests, ended SIGNOFF OPEN bunif with only `oscillation_frequency` open (37 of 38 rows), SIGNOFF PASS bunif_core and SIGNOFF OPEN bunif4 with only `damping_res2` and `noise` open (25 of 27 rows), and exited 0. Bunif's eight tones read run B1's figures and sample 4 run V2's, and Bunif4's typical tone read run G4's. Later commits change the README, `doc/` and `signoff/pending`, name the transient attempts in `bunif/bench.py` (the lists hold the same tuples in the same order, which a comparison with the older module confirmed, and the 336 unit tests pass), let `make cost4` take Bunif4's order, whose first attempt is the same, and reword one row's reason in `signoff/bunif4.toml`.
 - X4: the T/16 tree of run X3 at tt alone, `signoff sim signoff/bunif4.toml modulator4 --corner tt --samples 0` beside run H4. It stopped at 7.578125 us, cycle 242.5, and was ended there.
 - G1: `.ci/run` from a fresh clone of commit 41fdfd6 beside the shared folder, with an empty HOME, on this 8-core machine (see Bunif4 results). It exited 2 after 77 minutes 47 s, on the op-amp deck of Bunif4 at ss_cold, which was then mended.

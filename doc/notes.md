@@ -236,4 +236,4 @@ The open mend is less conductance on resonator 2's virtual grounds: F2 on string
 
 **Typical sample 4 stopped on trapezoidal integration.** In a `.ci/run` from a fresh clone of commit 0a655f1 (run H1), the trapezoidal attempt of Bunif's tone at tt sample 4 stopped on "timestep too small" at 3.796875 us, the clock source's rising edge at cycle 121.5, with the step cut to 4.9e-21 s and the trouble named at `vcm`, as in "Stops at the clock source's edge" above. The bench repeated the run from reset on gear with the T/32 cap, which had reached cycle 450 of 502 after 69 minutes under CI's load when the bench's 100-minute time-out ended it, so `tone_mismatch` had no value and `bunif` ended SIGNOFF FAIL. Runs G3 and G4 had run the same sample through on trapezoidal integration, and H1's other seven tones repeated run B1's figures to the last digit. The trapezoidal deck of that sample, run alone on this machine, stops at the same instant, so the stop repeats here; what differs from the runs of G3 and G4 was not found. With the fourth attempt's `vntol=1e-5` and `abstol=1e-11` added, the same trapezoidal deck stopped earlier, at the clock source's edge of cycle 67.5, so those tolerances were not made an attempt of Bunif's tones. The attempts stay as they were, and the `modulator` bench's time-out is now 150 minutes, as the `modulator4` bench's is, so that the gear repeat fits under CI's load. On gear the sample reads a +0.139 dB tone, 39.72 dB of SNDR, an F DAC ratio of 0.4027, 1.3481 mW and a model agreement of -0.099 dB, and the typical corner's rows are met (run V1: `signoff sim signoff/bunif.toml modulator --corner tt -j 5` on commit 0a655f1 with the longer time-out, 43 minutes, the sample's repeat last).
 
-**CI past its two hours.** The `.ci/run` of commit 9a6b02d, with the `modulator` bench's 150-minute time-out, did not finish inside CI's 120 minutes, because typical sample 4's tone again stopped on trapezoidal integration and its gear repeat started late and ran slowly under CI's load. A second run of the same commit on this machine (H2) had all twelve transistor tones still running after 102 minutes when it was ended. The gear repeat costs 1.6 times a trapezoidal cycle over the whole record, so the stop must be passed on trapezoidal integration. Copies of the sample's trapezoidal deck, run to 4 us five side by side (run X1), stopped at the same 3.796875 us as before, and so did the same deck with `itl4=40` and with ngspice's default sparse solver in place of KLU. With a T/16 cap or with `xmu=0.45` the deck ran through to 4 us, the latter in the time that the plain deck took to its stop. The tone now repeats with `xmu=0.45`, which damps the trapezoidal rule a little (ngspice's coefficient is 0.5 and undamped by default), before it falls back to gear. On that attempt sample 4 reads a tone of -0.276 dB, 45.19 dB of SNDR, an F DAC ratio of 0.3886, 1.3483 mW and a model agreement of +0.316 dB, and the nominal run and samples 1 to 3 read run B1's figures (run V2). On Bunif4 the same damped attempt stopped every corner's tone (tt at 3.640625 us, ss_cold and ss_hot at 0.984375 us, ff_cold at 1.296875 us, run X2), so Bunif4's tones stay on gear. Copies of the ss_cold deck ran through 0.984375 us to 1.15 us with `xmu=0.3` or a T/16 cap, at 0.74 and 0.71 of gear's time (run K7), and 1 pF on `vcm` only moved the stop to 1.140625 us. On whole tones `xmu=0.3` stopped three of the four corners between cycles 56 and 117 and the T/16 cap all four between cycles 44 and 243 (runs X3 and X4), so every trapezoidal setting tried meets the clock-source stop on Bunif4 within a record. Bunif4's tone now takes the looser node and current tolerances as its second attempt, because its ff_cold run meets the same stop on plain gear, `trtol=1` and `reltol=1e-4`, and the three stopped attempts of about 40 cycles each sat on CI's longest run. Bunif's configuration also now runs ahead of the core's, so that its tones start a few minutes earlier. A `.ci/run` with these changes (H3) was ended after 35 minutes, because its pace still pointed to about 120 minutes. The machine is about a fifth slower than in run K5, and with fourteen CI runs on eight cores it gave about five cores' worth of work, where eight copies of one deck each take 1.3 times their time alone (run S1). Bunif4's four tones, each more than an hour of one core on gear, were most of the rest. CI now runs Bunif4's tone at the typical corner only, `make tone4_corners` runs all four corners outside CI, and `make check` runs no more simulations than cores, Bunif4's on three and Bunif's on five. So run, CI took 95 minutes 31 s (run H4), with the typical Bunif4 tone alone at 82 minutes, so the margin under the two hours is about a fifth. The lever that would bring the other corners back is a cheaper Bunif4 cycle, whose 29 flip-flops are 986 of its about 1,230 MOS (design review, finding 48).
+**CI past its two hours.** The `.ci/run` of commit 9a6b02d, with the `modulator` bench's 150-minute time-out, did not finish inside CI's 120 minutes, because typical sample 4's tone again stopped on trapezoidal integration and its gear repeat started late and ran slowly under CI's load. A second run of the same commit on this machine (H2) had all twelve transistor tones still running after 102 minutes when it was ended. The gear repeat costs 1.6 times a trapezoidal cycle over the whole record, so the stop must be passed on trapezoidal integration. Copies of the sample's trapezoidal deck, run to 4 us five side by side (run X1), stopped at the same 3.796875 us as before, and so did the same deck with `itl4=40` and with ngspice's default sparse solver in place of KLU. With a T/16 cap or with `xmu=0.45` the deck ran through to 4 us, the latter in the time that the plain deck took to its stop. The tone now repeats with `xmu=0.45`, which damps the trapezoidal rule a little (ngspice's coefficient is 0.5 and undamped by default), before it falls back to gear. On that attempt sample 4 reads a tone of -0.276 dB, 45.19 dB of SNDR, an F DAC ratio of 0.3886, 1.3483 mW and a model agreement of +0.316 dB, and the nominal run and samples 1 to 3 read run B1's figures (run V2). On Bunif4 the same damped attempt stopped every corner's tone (tt at 3.640625 us, ss_cold and ss_hot at 0.984375 us, ff_cold at 1.296875 us, run X2), so Bunif4's tones stay on gear. Copies of the ss_cold deck ran through 0.984375 us to 1.15 us with `xmu=0.3` or a T/16 cap, at 0.74 and 0.71 of gear's time (run K7), and 1 pF on `vcm` only moved the stop to 1.140625 us. On whole tones `xmu=0.3` stopped three of the four corners between cycles 56 and 117 and the T/16 cap all four between cycles 44 and 243 (runs X3 and X4), so every trapezoidal setting tried meets the clock-source stop on Bunif4 within a record. Bunif4's tone now takes the looser node and current tolerances as its second attempt, because its ff_cold run meets the same stop on plain gear, `trtol=1` and `reltol=1e-4`, and the three stopped attempts of about 40 cycles each sat on CI's longest run. Bunif's configuration also now runs ahead of the core's, so that its tones start a few minutes earlier. A `.ci/run` with these changes (H3) was ended after 35 minutes, because its pace still pointed to about 120 minutes. The machine is about a fifth slower than in run K5 (2.08 against 1.86 s a Bunif cycle, run K8), and with fourteen CI runs on eight cores it gave about five cores' worth of work, where eight copies of one deck each take 1.3 times their time alone (run S1). Bunif4's four tones on gear, of which the typical one alone later took 82 minutes under CI's load (run H4), were most of the rest. CI now runs Bunif4's tone at the typical corner only, `make tone4_corners` runs all four corners outside CI, and `make check` runs no more simulations than cores, Bunif4's on three and Bunif's on five. So run, CI took 95 minutes 31 s (run H4), with the typical Bunif4 tone alone at 82 minutes, so the margin under the two hours is about a fifth. The lever that would bring the other corners back is a cheaper Bunif4 cycle, whose 29 flip-flops are 986 of its about 1,230 MOS (design review, finding 48).
